@@ -1,0 +1,31 @@
+# ---------------------------------------------------------------------------
+# sky130_fd_sc_hd.tcl : kit facts for the SkyWater 130 nm HD cells
+# ---------------------------------------------------------------------------
+
+# models and netlists
+set models         {${PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice}
+set process        tt
+set netlist        {${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}
+set netlist_fixes  {}
+set pmos_models    {sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_hvt}
+set nmos_models    {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt}
+set spiceinit      {}
+
+# supplies, power then ground, rail then bulk
+set power          {VPWR VPB}
+set ground         {VGND VNB}
+set vdd            1.80
+
+# Liberty, named exactly: the kit ships corners whose index values differ
+set liberty_typical {
+    ${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+}
+set liberty_scaling {
+    ${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib
+    ${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+    ${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
+}
+set library_name   wearchar_sky130_fd_sc_hd
+
+# signoff
+set signoff_kit    sky130hd

@@ -1,0 +1,185 @@
+# ---------------------------------------------------------------------------
+# wearchar.tcl : package root, command dispatch and shared helpers
+# ---------------------------------------------------------------------------
+package require Tcl 8.6
+
+namespace eval ::wearchar {
+    variable version 0.1
+    variable libdir  [file dirname [file normalize [info script]]]
+    variable root    [file dirname [file dirname $libdir]]
+    variable work    ""
+}
+
+# ---------------------------------------------------------------------------
+# Errors
+# ---------------------------------------------------------------------------
+
+# usage error: names the bad argument and the accepted form
+proc ::wearchar::usage {argument message} {
+    return -code error -errorcode [list WEARCHAR USAGE $argument] \
+        "wearchar: $argument: $message"
+}
+
+# failure of a run, a file or a measurement
+proc ::wearchar::fail {what message} {
+    return -code error -errorcode [list WEARCHAR FAIL $what] \
+        "wearchar: $what: $message"
+}
+
+# ---------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------
+
+proc ::wearchar::read_file {path} {
+    if {![file readable $path]} {
+        fail $path "file not found or not readable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write through a temporary name and rename, so an interrupted command
+# leaves the previous file intact.
+proc ::wearchar::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.tmp[pid]
+    set channel [open $temporary w]
+    if {[catch {puts -nonewline $channel $text} message]} {
+        close $channel
+        file delete -force $temporary
+        fail $path $message
+    }
+    close $channel
+    file rename -force $temporary $path
+    return $path
+}
+
+# state files are Tcl dicts in text form
+proc ::wearchar::write_state {path state} {
+    set lines {}
+    dict for {key value} $state {
+        lappend lines [list $key $value]
+    }
+    write_file $path "[join $lines \n]\n"
+}
+
+proc ::wearchar::read_state {path} {
+    set text [read_file $path]
+    if {[catch {dict size $text}]} {
+        fail $path "not a state file (garbled dict)"
+    }
+    return $text
+}
+
+# digest of the inputs a state file was made from
+proc ::wearchar::digest {args} {
+    package require sha256
+    return [::sha2::sha256 -hex [join $args \x1f]]
+}
+
+# ---------------------------------------------------------------------------
+# Work area
+# ---------------------------------------------------------------------------
+
+proc ::wearchar::work {} {
+    variable work
+    variable root
+    if {$work ne ""} {
+        return $work
+    }
+    if {[info exists ::env(WEARCHAR_WORK)] && $::env(WEARCHAR_WORK) ne ""} {
+        return [file normalize $::env(WEARCHAR_WORK)]
+    }
+    return [file join [pwd] build work]
+}
+
+proc ::wearchar::set_work {dir} {
+    variable work
+    set work [file normalize $dir]
+}
+
+# ---------------------------------------------------------------------------
+# Options
+# ---------------------------------------------------------------------------
+
+# Parse "-name value" pairs against a dict of defaults. Flags listed in
+# $switches take no value. Unknown options are usage errors.
+proc ::wearchar::options {command arguments defaults {switches {}}} {
+    set result $defaults
+    foreach flag $switches {
+        dict set result $flag 0
+    }
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments name]
+        if {$name in $switches} {
+            dict set result $name 1
+            continue
+        }
+        if {![dict exists $defaults $name]} {
+            set known [lsort [concat [dict keys $defaults] $switches]]
+            usage $name "unknown option of '$command'; accepted: [join $known {, }]"
+        }
+        if {![llength $arguments]} {
+            usage $name "needs a value"
+        }
+        set arguments [lassign $arguments value]
+        if {$name eq "-work"} {
+            set_work $value
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc ::wearchar::is_number {value} {
+    string is double -strict $value
+}
+
+proc ::wearchar::progress {message} {
+    puts stderr "wearchar: $message"
+    flush stderr
+}
+
+# ---------------------------------------------------------------------------
+# Command dispatch
+# ---------------------------------------------------------------------------
+
+proc ::wearchar::not_built {name} {
+    return -code error -errorcode [list WEARCHAR NOTBUILT $name] \
+        "wearchar: $name: not built yet (listed in signoff/pending)"
+}
+
+foreach file {
+    kit liberty func mission methods stress shift netlist deck measure
+    interp tables lib grid verify
+} {
+    set path [file join $::wearchar::libdir $file.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+unset file path
+
+namespace eval ::wearchar {
+    namespace ensemble create -command ::wearchar -map {
+        cells     ::wearchar::cmd_cells
+        map       ::wearchar::cmd_map
+        mission   ::wearchar::cmd_mission
+        shift     ::wearchar::cmd_shift
+        grid      ::wearchar::cmd_grid
+        inversion ::wearchar::cmd_inversion
+        lib       ::wearchar::cmd_lib
+        verify    ::wearchar::cmd_verify
+        refine    ::wearchar::cmd_refine
+        report    ::wearchar::cmd_report
+    }
+}
+
+proc ::wearchar::cmd_map {args}       { not_built map }
+proc ::wearchar::cmd_grid {args}      { not_built grid }
+proc ::wearchar::cmd_inversion {args} { not_built inversion }
+proc ::wearchar::cmd_report {args}    { not_built report }
+
+package provide wearchar $::wearchar::version

@@ -1,0 +1,26 @@
+# ---------------------------------------------------------------------------
+# kit.test : kit files and kit netlists
+# ---------------------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
+
+test kit-1.1 {an unknown kit name fails and names the argument} -body {
+    ::wearchar::kit::load nokit
+} -returnCodes error -match glob -result {wearchar: kit: unknown kit 'nokit'*}
+
+test kit-1.2 {sky130 kit file loads with expanded paths} -constraints pdk -body {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    list [file exists [dict get $kit models]] [dict get $kit vdd] [dict get $kit power]
+} -result {1 1.80 {VPWR VPB}}
+
+test kit-1.3 {a cell missing from the kit netlist fails by name} -constraints pdk -body {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    ::wearchar::kit::subckt $kit sky130_fd_sc_hd__nocell_1
+} -returnCodes error -match glob -result {wearchar: cell: 'sky130_fd_sc_hd__nocell_1' is not a cell*}
+
+test kit-1.4 {continuation lines and ports of a subcircuit} -body {
+    set cells [::wearchar::kit::split_subckts ".subckt c1 A Y VDD VSS\nX0 Y A VDD VDD pch\n+ w=1u l=0.15u\n.ends\n"]
+    set cell [dict get $cells c1]
+    list [dict get $cell ports] [dict get [lindex [dict get $cell devices] 0] params]
+} -result {{A Y VDD VSS} {w=1u l=0.15u}}
+
+cleanupTests
