@@ -7,20 +7,24 @@ set auto_path [linsert $auto_path 0 [file join [file dirname $here] lib]]
 
 ::tcltest::configure -testdir $here -singleproc 1 -verbose e {*}$argv
 
-# totals across files, for the closing line
-set passed 0
-set failed 0
-set skipped 0
+# Totals for the closing line. In one process tcltest keeps running
+# totals, so the last file's counts are the sums.
+namespace eval ::runner {
+    variable counts {Passed 0 Failed 0 Skipped 0}
+}
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
     if {![string match *.test [info script]]} {
         return
     }
-    set ::passed  [expr {$::passed + $numTests(Passed)}]
-    set ::failed  [expr {$::failed + $numTests(Failed)}]
-    set ::skipped [expr {$::skipped + $numTests(Skipped)}]
+    foreach key {Passed Failed Skipped} {
+        dict set ::runner::counts $key $numTests($key)
+    }
 }
 ::tcltest::runAllTests
+set passed  [dict get $::runner::counts Passed]
+set failed  [dict get $::runner::counts Failed]
+set skipped [dict get $::runner::counts Skipped]
 
 # a test that could not run counts as failed
 if {$skipped > 0} {

@@ -10,6 +10,13 @@ if {[lsearch -exact $::auto_path [file join $::repo_root lib]] < 0} {
 }
 package require wearchar
 
+# scratch files stay out of the source tree
+if {[::tcltest::temporaryDirectory] eq [pwd]} {
+    set scratch [file join $::repo_root build tests]
+    file mkdir $scratch
+    ::tcltest::temporaryDirectory $scratch
+}
+
 # each test file gets its own work area
 proc scratch_work {name} {
     set dir [file join [::tcltest::temporaryDirectory] work-$name-[pid]]

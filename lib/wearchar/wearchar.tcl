@@ -152,8 +152,8 @@ proc ::wearchar::not_built {name} {
 }
 
 foreach file {
-    kit liberty func mission methods stress shift netlist deck measure
-    interp tables lib grid verify
+    kit liberty func mission methods stress shift cells netlist deck
+    measure interp tables lib refine verify
 } {
     set path [file join $::wearchar::libdir $file.tcl]
     if {[file exists $path]} {

@@ -1,0 +1,345 @@
+# ---------------------------------------------------------------------------
+# deck.tcl : timing decks from the SPICE template
+# ---------------------------------------------------------------------------
+
+namespace eval ::wearchar::deck {
+    # retries double the settling window, at most this often
+    variable retries 3
+    # missing-value sentinel inside ngspice; no measured figure comes near it
+    variable missing 1e99
+}
+
+# ---------------------------------------------------------------------------
+# Input edge
+# ---------------------------------------------------------------------------
+
+# Time offsets (seconds) and normalized voltages of one input edge. The
+# library's normalized_driver_waveform is followed where there is one, else
+# a straight ramp whose threshold-to-threshold time is slew times derate.
+proc ::wearchar::deck::edge {plan slew} {
+    set scale [dict get $plan units time]
+    set waveform [dict get $plan waveform]
+    if {[dict size $waveform]} {
+        set slews [dict get $waveform index_1]
+        set voltages [dict get $waveform index_2]
+        set times {}
+        foreach column [lsearch -all -glob $voltages *] {
+            set curve {}
+            foreach row [dict get $waveform values] {
+                lappend curve [lindex $row $column]
+            }
+            lappend times [expr {[line_at $slews $curve $slew] * $scale}]
+        }
+        return [list $times $voltages]
+    }
+    set threshold [dict get $plan thresholds]
+    set span [expr {([dict get $threshold upper_rise] - [dict get $threshold lower_rise]) / 100.0}]
+    set full [expr {$slew * [dict get $threshold derate] / $span * $scale}]
+    return [list [list 0.0 $full] {0.0 1.0}]
+}
+
+# piecewise-linear lookup with linear extension past both ends
+proc ::wearchar::deck::line_at {xs ys x} {
+    set count [llength $xs]
+    if {$count < 2} {
+        ::wearchar::fail driver_waveform "needs two slews at least"
+    }
+    set last [expr {$count - 2}]
+    for {set k 0} {$k < $last} {incr k} {
+        if {$x < [lindex $xs $k+1]} break
+    }
+    set x0 [lindex $xs $k]
+    set x1 [lindex $xs $k+1]
+    set y0 [lindex $ys $k]
+    set y1 [lindex $ys $k+1]
+    expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}
+}
+
+# ---------------------------------------------------------------------------
+# Deck text
+# ---------------------------------------------------------------------------
+
+proc ::wearchar::deck::node {pin} {
+    return [string tolower $pin]
+}
+
+proc ::wearchar::deck::write {plan path} {
+    set kit [dict get $plan kit]
+    set template [::wearchar::read_file [file join $::wearchar::root decks timing.sp]]
+    set count [llength [dict get [dict get $plan waveform_points] voltages]]
+
+    # waveform time parameters
+    set wave {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend wave ".param wave$k = 0"
+    }
+
+    # input levels and sources
+    set levels {}
+    set inputs {}
+    set voltages [dict get [dict get $plan waveform_points] voltages]
+    foreach pin [dict get $plan inputs] {
+        set low low_$pin
+        set high high_$pin
+        lappend levels ".param $low = 0 $high = 0"
+        set points [list 0 "{$low*vdd}"]
+        for {set k 0} {$k < $count} {incr k} {
+            set v [lindex $voltages $k]
+            lappend points "{tedge1+wave$k}" "{($low+($high-$low)*$v)*vdd}"
+        }
+        for {set k 0} {$k < $count} {incr k} {
+            set v [lindex $voltages $k]
+            lappend points "{tedge2+wave$k}" "{($high+($low-$high)*$v)*vdd}"
+        }
+        lappend inputs "vin_$pin [node $pin] 0 pwl([join $points { }])"
+    }
+
+    # supplies: power rails at vdd, ground rails at 0
+    set supplies {}
+    foreach rail [dict get $kit power] {
+        lappend supplies "vsupply_$rail [node $rail] 0 {vdd}"
+    }
+    foreach rail [dict get $kit ground] {
+        lappend supplies "vsupply_$rail [node $rail] 0 0"
+    }
+
+    set ports [lmap port [dict get $plan ports] {node $port}]
+    set corner [dict get $plan corner]
+    set map [list \
+        @CELL@         [dict get $plan cell] \
+        @CORNER@       [dict get $corner name] \
+        @MODELS@       [dict get $kit models] \
+        @PROCESS@      [dict get $kit process] \
+        @NETLIST@      [dict get $plan netlist] \
+        @VDD@          [dict get $corner vdd] \
+        @TEDGE1@       [format %.6g [dict get $plan tedge1]] \
+        @WAVE_PARAMS@  [join $wave \n] \
+        @LEVEL_PARAMS@ [join $levels \n] \
+        @TEMP@         [dict get $corner temp] \
+        @OPTIONS@      [dict get $plan options] \
+        @SUPPLIES@     [join $supplies \n] \
+        @INPUTS@       [join $inputs \n] \
+        @PORTS@        [join $ports { }] \
+        @LOADNODE@     [node [dict get $plan output]] \
+        @CONTROL@      [control $plan] \
+    ]
+    ::wearchar::write_file $path [string map $map $template]
+    return $path
+}
+
+# ---------------------------------------------------------------------------
+# Control section
+# ---------------------------------------------------------------------------
+
+proc ::wearchar::deck::count {plan} {
+    set total 0
+    foreach arc [dict get $plan arcs] {
+        incr total [expr {[llength [dict get $arc states]] * [llength [dict get $arc points]]
+                          * [dict size [dict get $plan variants]]}]
+    }
+    return $total
+}
+
+proc ::wearchar::deck::control {plan} {
+    variable missing
+    set vdd [dict get $plan corner vdd]
+    set threshold [dict get $plan thresholds]
+    set time [dict get $plan units time]
+    set cap [dict get $plan units cap]
+    set results [dict get $plan results]
+    set output [node [dict get $plan output]]
+    set power [lmap rail [dict get $plan kit power] {string tolower "vsupply_$rail"}]
+
+    set lines {}
+    lappend lines "echo \"transients: [count $plan]\""
+    lappend lines "echo \"@begin [dict get $plan cell] [dict get $plan corner name]\" > $results"
+    lappend lines "let prev_delay = 50p" "let prev_slew = 50p"
+
+    set arc_number 0
+    set arc_total [llength [dict get $plan arcs]]
+    foreach arc [dict get $plan arcs] {
+        incr arc_number
+        set pin [dict get $arc pin]
+        set state_number 0
+        foreach state [dict get $arc states] {
+            set edge [dict get $state rise]
+            set back [expr {$edge eq "rise" ? "fall" : "rise"}]
+            lappend lines "echo \"progress: arc $arc_number of $arc_total, $pin to [dict get $plan output], state $state_number ([::wearchar::func::when [dict get $state side]])\""
+
+            # side levels for this state, switching pin low then high
+            set params {}
+            foreach input [dict get $plan inputs] {
+                if {$input eq $pin} {
+                    lappend params low_$input=0 high_$input=1
+                } else {
+                    set level [dict get $state side $input]
+                    lappend params low_$input=$level high_$input=$level
+                }
+            }
+            foreach param $params {
+                lappend lines "alterparam $param"
+            }
+
+            # each row of loads starts from the first point of the row before
+            foreach {method number} [dict get $plan variants] {
+                lappend lines "alterparam variant=$number"
+                lappend lines "let row_delay = 50p" "let row_slew = 50p"
+                foreach point [dict get $arc points] {
+                    lassign $point kind i j slew load
+                    if {$j == 0} {
+                        lappend lines "let prev_delay = row_delay" "let prev_slew = row_slew"
+                    }
+                    lappend lines {*}[point_lines $plan $pin $edge $back $state_number \
+                        $method $kind $i $j $slew $load $output $power]
+                    if {$j == 0} {
+                        lappend lines "let row_delay = prev_delay" "let row_slew = prev_slew"
+                    }
+                }
+            }
+            incr state_number
+        }
+    }
+    lappend lines {*}[leakage_lines $plan]
+    lappend lines "echo \"@end\" >> $results"
+    return [join $lines \n]
+}
+
+# One point: both input edges in one transient. The window after each edge
+# starts from the previous point's delay and slew, and doubles on a missed
+# crossing or an output that has not settled, at most three times.
+proc ::wearchar::deck::point_lines {plan pin edge back state method kind i j slew load output power} {
+    variable retries
+    variable missing
+    set vdd [dict get $plan corner vdd]
+    set threshold [dict get $plan thresholds]
+    set results [dict get $plan results]
+    set input [node $pin]
+    lassign [edge $plan $slew] times
+    set ramp [lindex $times end]
+    set tedge1 [dict get $plan tedge1]
+
+    set in_rise  [expr {[dict get $threshold in_rise] / 100.0 * $vdd}]
+    set in_fall  [expr {[dict get $threshold in_fall] / 100.0 * $vdd}]
+    set out_rise [expr {[dict get $threshold out_rise] / 100.0 * $vdd}]
+    set out_fall [expr {[dict get $threshold out_fall] / 100.0 * $vdd}]
+    set lower_rise [expr {[dict get $threshold lower_rise] / 100.0 * $vdd}]
+    set upper_rise [expr {[dict get $threshold upper_rise] / 100.0 * $vdd}]
+    set lower_fall [expr {[dict get $threshold lower_fall] / 100.0 * $vdd}]
+    set upper_fall [expr {[dict get $threshold upper_fall] / 100.0 * $vdd}]
+    set out1 [expr {$edge eq "rise" ? $out_rise : $out_fall}]
+    set out2 [expr {$back eq "rise" ? $out_rise : $out_fall}]
+    set settle_low [expr {0.02 * $vdd}]
+    set settle_high [expr {0.98 * $vdd}]
+
+    set lines {}
+    set k 0
+    foreach t $times {
+        lappend lines "alterparam wave$k=[format %.6e $t]"
+        incr k
+    }
+    lappend lines "alterparam cload=[format %.6e [expr {$load * [dict get $plan units cap]}]]"
+    lappend lines "let ramp = [format %.6e $ramp]"
+    lappend lines "let window = 2*abs(prev_delay) + 4*prev_slew + ramp + 20p"
+    lappend lines "let step = ramp/40"
+    lappend lines "if step gt prev_slew/20" "let step = prev_slew/20" "end"
+    lappend lines "if step lt 0.1p" "let step = 0.1p" "end"
+    lappend lines "let tries = 0" "let done = 0"
+    lappend lines "while done lt 1"
+    lappend lines "let t1 = [format %.6e $tedge1]"
+    lappend lines "let t2 = t1 + ramp + window"
+    lappend lines "let tstop = t2 + ramp + window"
+    lappend lines "alterparam tedge2=\$&t2"
+    lappend lines "reset"
+    lappend lines "tran \$&step \$&tstop"
+    foreach name {delay1 slew1 delay2 slew2 level1 level2 supply1 supply2 charge1 charge2 leak0 leak1 leak2} {
+        lappend lines "let $name = $missing"
+    }
+
+    # delays: input threshold to output threshold
+    lappend lines "meas tran delay1 trig v($input) val=$in_rise rise=1 targ v($output) val=$out1 $edge=1"
+    lappend lines "meas tran delay2 trig v($input) val=$in_fall fall=1 td=\$&t2 targ v($output) val=$out2 $back=1 td=\$&t2"
+
+    # transitions between the slew thresholds
+    lappend lines {*}[slew_lines slew1 $output $edge 0 $lower_rise $upper_rise $lower_fall $upper_fall]
+    lappend lines {*}[slew_lines slew2 $output $back t2 $lower_rise $upper_rise $lower_fall $upper_fall]
+
+    # settled levels, supply and input charge
+    lappend lines "let probe1 = t2 - 1p" "let probe2 = tstop - 1p"
+    lappend lines "meas tran level1 find v($output) at=\$&probe1"
+    lappend lines "meas tran level2 find v($output) at=\$&probe2"
+    set supply [join [lmap source $power {format "i(%s)" $source}] +]
+    lappend lines "let supply_current = -($supply)"
+    lappend lines "meas tran supply1 integ supply_current from=\$&t1 to=\$&t2"
+    lappend lines "meas tran supply2 integ supply_current from=\$&t2 to=\$&tstop"
+    lappend lines "meas tran leak0 find supply_current at=\$&t1"
+    lappend lines "meas tran leak1 find supply_current at=\$&probe1"
+    lappend lines "meas tran leak2 find supply_current at=\$&probe2"
+    lappend lines "meas tran charge1 integ i(vin_$pin) from=\$&t1 to=\$&t2"
+    lappend lines "meas tran charge2 integ i(vin_$pin) from=\$&t2 to=\$&tstop"
+
+    # complete and settled, or widen the window
+    set settled1 [expr {$edge eq "rise" ? "level1 gt $settle_high" : "level1 lt $settle_low"}]
+    set settled2 [expr {$back eq "rise" ? "level2 gt $settle_high" : "level2 lt $settle_low"}]
+    set checks [lmap name {delay1 delay2 slew1 slew2 supply1 supply2 charge1 charge2 leak0 leak1 leak2} {
+        format "(%s lt 1e98)" $name
+    }]
+    lappend lines "let found = [join $checks { and }]"
+    lappend lines "let settled = ($settled1) and ($settled2) and (level1 lt 1e98) and (level2 lt 1e98)"
+    lappend lines "if found and settled" "let done = 1" "else"
+    lappend lines "let tries = tries + 1"
+    lappend lines "if tries gt $retries" "let done = 1" "else" "let window = 2*window" "end"
+    lappend lines "end"
+    lappend lines "end"
+
+    # one line per point, failed values included
+    lappend lines "let span1 = t2 - t1" "let span2 = tstop - t2"
+    set fields {delay1 slew1 delay2 slew2 supply1 supply2 charge1 charge2 leak0 leak1 leak2 span1 span2}
+    set values {}
+    foreach name $fields {
+        lappend values "$name=\$&$name"
+    }
+    lappend lines "if found and settled"
+    lappend lines "echo \"@m $pin $state $method $kind $i $j ok [join $values { }]\" >> $results"
+    lappend lines "let prev_delay = max(abs(delay1), abs(delay2))"
+    lappend lines "let prev_slew = max(slew1, slew2)"
+    lappend lines "else"
+    lappend lines "echo \"@m $pin $state $method $kind $i $j failed [join $values { }] settled=\$&settled\" >> $results"
+    lappend lines "end"
+    return $lines
+}
+
+proc ::wearchar::deck::slew_lines {name output edge start lower_rise upper_rise lower_fall upper_fall} {
+    set delay [expr {$start eq "0" ? "" : "td=\$&$start"}]
+    if {$edge eq "rise"} {
+        return [list "meas tran $name trig v($output) val=$lower_rise rise=1 $delay targ v($output) val=$upper_rise rise=1 $delay"]
+    }
+    return [list "meas tran $name trig v($output) val=$upper_fall fall=1 $delay targ v($output) val=$lower_fall fall=1 $delay"]
+}
+
+# Leakage: one operating point per input state and variant, drawn from the
+# power rails. The deck runs with gmin 1e-15, so the figure is not masked.
+proc ::wearchar::deck::leakage_lines {plan} {
+    set results [dict get $plan results]
+    set power [lmap rail [dict get $plan kit power] {string tolower "i(vsupply_$rail)"}]
+    set inputs [dict get $plan inputs]
+    set count [llength $inputs]
+    set lines {}
+    lappend lines "echo \"progress: leakage, [expr {1 << $count}] states\""
+    foreach {method number} [dict get $plan variants] {
+        lappend lines "alterparam variant=$number"
+        for {set code 0} {$code < (1 << $count)} {incr code} {
+            set state {}
+            set bit [expr {$count - 1}]
+            foreach input $inputs {
+                set level [expr {($code >> $bit) & 1}]
+                lappend lines "alterparam low_$input=$level" "alterparam high_$input=$level"
+                lappend state $input=$level
+                incr bit -1
+            }
+            lappend lines "reset" "op"
+            lappend lines "let leakage = -([join $power +])"
+            lappend lines "echo \"@leak $method [join $state ,] leakage=\$&leakage\" >> $results"
+        }
+    }
+    return $lines
+}

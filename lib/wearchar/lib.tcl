@@ -1,0 +1,465 @@
+# ---------------------------------------------------------------------------
+# lib.tcl : corners, timing runs and Liberty output
+# ---------------------------------------------------------------------------
+
+namespace eval ::wearchar::lib {
+    variable temperatures {cold -40 typ 25 hot 125}
+    variable built_methods {powerlaw}
+    # first input edge, after the operating point
+    variable tedge1 10e-12
+    variable options "reltol=1e-4 gmin=1e-15"
+}
+
+# ---------------------------------------------------------------------------
+# Corners
+# ---------------------------------------------------------------------------
+
+# MISSION_TIME_TEMP[_METHOD]; fresh_TEMP for the unaged cells. A name
+# without METHOD means cet.
+proc ::wearchar::lib::corner {name kit} {
+    variable temperatures
+    variable built_methods
+    set temps [join [dict keys $temperatures] |]
+    set vdd [dict get $kit vdd]
+    if {[regexp "^fresh_($temps)\$" $name -> temp]} {
+        return [dict create name $name fresh 1 temp [dict get $temperatures $temp] \
+                    temp_name $temp vdd $vdd mission "" method fresh]
+    }
+    if {![regexp "^(\[A-Za-z0-9\]+)_end_($temps)(?:_(\[a-z\]+))?\$" $name -> mission temp method]} {
+        ::wearchar::usage -corner "'$name' is not a corner name; accepted: fresh_TEMP or MISSION_end_TEMP\[_METHOD\], TEMP cold, typ or hot, METHOD powerlaw, logmsa or cet"
+    }
+    if {$method eq ""} {
+        set method cet
+    }
+    if {$method ni {powerlaw logmsa cet}} {
+        ::wearchar::usage -corner "unknown method '$method' in '$name'; accepted: powerlaw, logmsa, cet"
+    }
+    if {$method ni $built_methods} {
+        ::wearchar::not_built $method
+    }
+    return [dict create name $name fresh 0 temp [dict get $temperatures $temp] \
+                temp_name $temp vdd $vdd mission $mission method $method]
+}
+
+# ---------------------------------------------------------------------------
+# Header facts
+# ---------------------------------------------------------------------------
+
+proc ::wearchar::lib::unit_scale {text what} {
+    if {![regexp -nocase {^\s*([0-9.eE+-]+)\s*([a-z]*)\s*$} $text -> number unit]} {
+        ::wearchar::fail $what "unit '$text' not understood"
+    }
+    set prefixes {"" 1 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set unit [string tolower $unit]
+    foreach base {s f v a w ohm} {
+        if {[string match *$base $unit]} {
+            set prefix [string range $unit 0 end-[string length $base]]
+            if {[dict exists $prefixes $prefix]} {
+                return [expr {$number * [dict get $prefixes $prefix]}]
+            }
+        }
+    }
+    ::wearchar::fail $what "unit '$text' not understood"
+}
+
+proc ::wearchar::lib::header_facts {header} {
+    set attributes [dict get $header attributes]
+    set need {
+        in_rise    input_threshold_pct_rise
+        in_fall    input_threshold_pct_fall
+        out_rise   output_threshold_pct_rise
+        out_fall   output_threshold_pct_fall
+        lower_rise slew_lower_threshold_pct_rise
+        upper_rise slew_upper_threshold_pct_rise
+        lower_fall slew_lower_threshold_pct_fall
+        upper_fall slew_upper_threshold_pct_fall
+        derate     slew_derate_from_library
+    }
+    set thresholds [dict create]
+    foreach {key attribute} $need {
+        if {![dict exists $attributes $attribute]} {
+            ::wearchar::fail $attribute "missing from the kit header"
+        }
+        dict set thresholds $key [dict get $attributes $attribute]
+    }
+    set time [unit_scale [dict get $attributes time_unit] time_unit]
+    set load [dict get $header complex capacitive_load_unit]
+    set cap [expr {[lindex $load 0] * [unit_scale 1[lindex $load 1] capacitive_load_unit]}]
+    set leakage [unit_scale [dict get $attributes leakage_power_unit] leakage_power_unit]
+    return [dict create thresholds $thresholds \
+                units [dict create time $time cap $cap leakage $leakage]]
+}
+
+# ---------------------------------------------------------------------------
+# Grids
+# ---------------------------------------------------------------------------
+
+# Index values of one arc: the committed refined grid where there is one,
+# else the kit's own index values for that cell and pin.
+proc ::wearchar::lib::grids {kit} {
+    set path [file join [dict get $kit dir] grids.tcl]
+    if {![file exists $path]} {
+        return {}
+    }
+    set text {}
+    foreach line [split [::wearchar::read_file $path] \n] {
+        if {![string match #* [string trim $line]]} {
+            append text $line \n
+        }
+    }
+    if {[catch {dict size $text}]} {
+        ::wearchar::fail $path "garbled grid file"
+    }
+    return $text
+}
+
+proc ::wearchar::lib::kit_index {entry output pin} {
+    foreach timing [dict get $entry pins $output timing] {
+        if {[dict get $timing related_pin] ne $pin} continue
+        dict for {kind table} [dict get $timing tables] {
+            if {$kind in {cell_rise cell_fall}} {
+                return [list [dict get $table index_1] [dict get $table index_2] [dict get $table template]]
+            }
+        }
+    }
+    ::wearchar::fail "[dict get $entry name] $pin" "the kit has no timing table for $pin to $output"
+}
+
+proc ::wearchar::lib::points {index_1 index_2} {
+    set points {}
+    set i 0
+    foreach slew $index_1 {
+        set j 0
+        foreach load $index_2 {
+            lappend points [list grid $i $j $slew $load]
+            incr j
+        }
+        incr i
+    }
+    set i 0
+    foreach slew [::wearchar::interp::one_third $index_1] {
+        set j 0
+        foreach load [::wearchar::interp::one_third $index_2] {
+            lappend points [list unseen $i $j $slew $load]
+            incr j
+        }
+        incr i
+    }
+    return $points
+}
+
+# ---------------------------------------------------------------------------
+# Plans
+# ---------------------------------------------------------------------------
+
+proc ::wearchar::lib::plan {kit cell corner variants header netlist rundir {only ""}} {
+    variable tedge1
+    variable options
+    set liberty [::wearchar::kit::liberty_of $kit $cell]
+    set entry [::wearchar::liberty::read_cell $liberty $cell]
+    set subckt [::wearchar::kit::subckt $kit $cell]
+    set facts [header_facts $header]
+    set grids [grids $kit]
+
+    set outputs {}
+    set inputs {}
+    dict for {pin attributes} [dict get $entry pins] {
+        switch -- [dict get $attributes direction] {
+            input  { lappend inputs $pin }
+            output { lappend outputs $pin }
+            default { ::wearchar::not_built "[dict get $attributes direction] pin $pin of $cell" }
+        }
+    }
+    if {[llength $outputs] != 1} {
+        ::wearchar::not_built "cell $cell with [llength $outputs] outputs"
+    }
+    set output [lindex $outputs 0]
+    set function [dict get $entry pins $output function]
+
+    set arcs {}
+    dict for {pin arc} [::wearchar::func::arcs $function $inputs] {
+        lassign [kit_index $entry $output $pin] index_1 index_2 template
+        if {[dict exists $grids $cell $pin]} {
+            set index_1 [dict get $grids $cell $pin index_1]
+            set index_2 [dict get $grids $cell $pin index_2]
+        }
+        set points [points $index_1 $index_2]
+        if {$only ne ""} {
+            set points [lmap point $points {
+                if {[lrange $point 0 2] ni $only} continue
+                set point
+            }]
+        }
+        lappend arcs [dict create pin $pin output $output sense [dict get $arc sense] \
+            states [dict get $arc states] index_1 $index_1 index_2 $index_2 \
+            template $template points $points]
+    }
+
+    set waveform [dict get $header driver_waveform]
+    set voltages {0.0 1.0}
+    if {[dict size $waveform]} {
+        set voltages [dict get $waveform index_2]
+    }
+    return [dict create kit $kit cell $cell corner $corner netlist $netlist \
+        variants $variants thresholds [dict get $facts thresholds] \
+        units [dict get $facts units] waveform $waveform \
+        waveform_points [dict create voltages $voltages] tedge1 $tedge1 \
+        options $options results [file join $rundir results.txt] \
+        ports [dict get $subckt ports] inputs [lsort $inputs] output $output \
+        function $function arcs $arcs entry $entry liberty $liberty \
+        header_templates [dict get $header templates]]
+}
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+proc ::wearchar::lib::jobs {} {
+    if {[info exists ::env(WEARCHAR_JOBS)] && [string is integer -strict $::env(WEARCHAR_JOBS)]} {
+        return $::env(WEARCHAR_JOBS)
+    }
+    if {![catch {exec nproc} count]} {
+        return $count
+    }
+    return 2
+}
+
+# Decks run through make on a generated makefile, one ngspice thread each.
+proc ::wearchar::lib::run {rundir cells} {
+    set lines [list "# generated by wearchar lib" "NGSPICE ?= ngspice" ""]
+    set targets [lmap cell $cells {format %s/results.txt $cell}]
+    lappend lines "all: [join $targets { }]" ""
+    foreach cell $cells {
+        lappend lines "$cell/results.txt: $cell/deck.sp $cell/cell.sp"
+        lappend lines "\trm -f $cell/results.txt"
+        lappend lines "\tcd $cell && \$(NGSPICE) -b deck.sp > deck.log 2>&1"
+        lappend lines ""
+    }
+    ::wearchar::write_file [file join $rundir Makefile] [join $lines \n]
+    set jobs [jobs]
+    ::wearchar::progress "running [llength $cells] decks with make -j $jobs in $rundir"
+    set status [catch {exec make -k -j $jobs -C $rundir 2>@1} log]
+    return $status
+}
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+proc ::wearchar::cmd_lib {args} {
+    set settings [options lib $args {-corner "" -out build/lib -kit "" -work ""}]
+    set name [dict get $settings -corner]
+    if {$name eq ""} {
+        usage -corner "needs a corner name, e.g. fresh_typ or cabin_end_hot_powerlaw"
+    }
+    set study [cells::load]
+    set kitname [dict get $settings -kit]
+    if {$kitname eq ""} {
+        set kitname [dict get $study kit]
+    }
+    set kit [kit::load $kitname]
+    set corner [lib::corner $name $kit]
+    lib::build $kit [dict get $study cells] $corner [dict get $settings -out]
+}
+
+proc ::wearchar::lib::build {kit cells corner out {only ""}} {
+    set kitname [dict get $kit name]
+    set name [dict get $corner name]
+    set fresh_name fresh_[dict get $corner temp_name]
+    set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
+    set rundir [file join build runs $kitname $name]
+    set outdir [file join $out $kitname]
+
+    # variants and shifts
+    if {[dict get $corner fresh]} {
+        set variants {fresh 0}
+    } else {
+        set method [dict get $corner method]
+        set variants [list fresh 0 $method [::wearchar::netlist::variant_number $method]]
+    }
+
+    # netlists and decks
+    set plans {}
+    set total 0
+    foreach cell $cells {
+        set celldir [file join $rundir $cell]
+        file mkdir $celldir
+        if {[dict get $corner fresh]} {
+            set text [::wearchar::netlist::plain $kit $cell]
+            set signoff [list $name $text]
+        } else {
+            set shift [::wearchar::shift::load $kitname $cell [dict get $corner mission]]
+            set shifts [dict create]
+            dict for {device entry} [dict get $shift devices] {
+                dict set shifts $device $method [dict get $entry shift $method peak]
+            }
+            set text [::wearchar::netlist::aged $kit $cell $shifts]
+            set fixed [::wearchar::netlist::aged $kit $cell $shifts -fixed $method]
+            ::wearchar::netlist::check $kit $fixed
+            set signoff [list $name $fixed $fresh_name [::wearchar::netlist::plain $kit $cell]]
+        }
+        ::wearchar::netlist::check $kit $text
+        set netlist [file normalize [file join $celldir cell.sp]]
+        ::wearchar::write_file $netlist $text
+        set plan [plan $kit $cell $corner $variants $header $netlist $celldir $only]
+        dict set plan results [file normalize [file join $celldir results.txt]]
+        ::wearchar::deck::write $plan [file join $celldir deck.sp]
+        incr total [::wearchar::deck::count $plan]
+        lappend plans $cell $plan $signoff
+    }
+    ::wearchar::progress "$name: [llength $cells] cells, $total transients"
+
+    # run every deck, then read each; a missing value fails the cell by name
+    set status [run $rundir $cells]
+    set measured {}
+    set errors {}
+    foreach {cell plan signoff} $plans {
+        if {[catch {
+            set results [::wearchar::measure::parse [dict get $plan results]]
+            ::wearchar::measure::complete $plan $results
+        } message]} {
+            lappend errors "$message (log: [file join $rundir $cell deck.log])"
+            continue
+        }
+        lappend measured $cell $plan $results $signoff
+    }
+    if {[llength $errors]} {
+        ::wearchar::fail "$kitname/$name" "[llength $errors] of [llength $cells] cells failed:\n  [join $errors "\n  "]"
+    }
+    if {$only ne ""} {
+        return $measured
+    }
+
+    # one library per variant
+    set written {}
+    foreach {method number} $variants {
+        set library_corner [expr {$method eq "fresh" ? $fresh_name : $name}]
+        lappend written {*}[write_corner $kit $header $corner $library_corner $method $measured $outdir]
+    }
+    return $written
+}
+
+# Tables of every cell for one variant. Arcs that miss the unseen-point
+# bound are left out and recorded with their error.
+proc ::wearchar::lib::write_corner {kit header corner library_corner method measured outdir} {
+    set kitname [dict get $kit name]
+    set dir [file join $outdir $library_corner]
+    set cells {}
+    set states {}
+    foreach {cell plan results signoff} $measured {
+        set state [::wearchar::verify::cell_state $plan $results $method $library_corner]
+        lappend states $cell $state
+        lappend cells [cell_entry $plan $results $method $state]
+        if {[dict exists $signoff $library_corner]} {
+            ::wearchar::write_file [file join $dir $cell.sp] [dict get $signoff $library_corner]
+        }
+    }
+
+    set library [dict create \
+        name    [dict get $kit library_name]__$library_corner \
+        comment "Generated by wearchar lib -corner [dict get $corner name] from ngspice runs of the kit netlists. Do not edit." \
+        header  $header \
+        corner  [dict create name $library_corner process 1.0 \
+                     temperature [dict get $corner temp] voltage [dict get $corner vdd]] \
+        cells   $cells]
+    set path [file join $dir wearchar_${kitname}__$library_corner.lib]
+    ::wearchar::liberty::write $path $library
+
+    foreach {cell state} $states {
+        ::wearchar::write_state [file join [::wearchar::work] lib $kitname $library_corner $cell.tcl] $state
+    }
+    ::wearchar::progress "wrote $path"
+    return [list $path]
+}
+
+# Writer input of one cell, from the arcs kept in the verify state.
+proc ::wearchar::lib::cell_entry {plan results method state} {
+    set entry [dict get $plan entry]
+    set units [dict get $plan units]
+    set output [dict get $plan output]
+    set kit [dict get $plan kit]
+
+    set pins [dict create]
+    foreach arc [dict get $plan arcs] {
+        set pin [dict get $arc pin]
+        set capacitance [::wearchar::tables::capacitance $plan $results $arc $method]
+        set attributes [dict get $entry pins $pin]
+        dict set pins $pin [dict create \
+            direction input \
+            capacitance [expr {0.5 * ([dict get $capacitance rise] + [dict get $capacitance fall])}] \
+            rise_capacitance [dict get $capacitance rise] \
+            fall_capacitance [dict get $capacitance fall] \
+            max_transition [lindex [dict get $arc index_1] end] \
+            related_power_pin [dict get $attributes related_power_pin] \
+            related_ground_pin [dict get $attributes related_ground_pin]]
+    }
+
+    set timing {}
+    set power {}
+    set max_load 0
+    foreach arc [dict get $plan arcs] {
+        set pin [dict get $arc pin]
+        if {![dict exists $state arcs $pin]} continue
+        set tables [dict get $state arcs $pin tables]
+        set index_1 [dict get $arc index_1]
+        set index_2 [dict get $arc index_2]
+        set max_load [expr {max($max_load, [lindex $index_2 end])}]
+        set template [dict get $arc template]
+        set timing_tables [dict create]
+        foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+            dict set timing_tables $kind [dict create template $template \
+                index_1 $index_1 index_2 $index_2 values [dict get $tables $kind]]
+        }
+        lappend timing [dict create related_pin $pin timing_sense [dict get $arc sense] \
+            timing_type combinational tables $timing_tables]
+        set power_template [power_template [dict get $plan header_templates]]
+        set power_tables [dict create]
+        foreach kind {rise_power fall_power} {
+            dict set power_tables $kind [dict create template $power_template \
+                index_1 $index_1 index_2 $index_2 values [dict get $tables $kind]]
+        }
+        lappend power [dict create related_pin $pin tables $power_tables]
+    }
+
+    set attributes [dict get $entry pins $output]
+    set output_entry [dict create direction output function [dict get $plan function] \
+        related_power_pin [dict get $attributes related_power_pin] \
+        related_ground_pin [dict get $attributes related_ground_pin] \
+        timing $timing internal_power $power]
+    if {$max_load > 0} {
+        dict set output_entry max_capacitance $max_load
+    }
+    dict set pins $output $output_entry
+
+    # leakage per input state
+    set leakage {}
+    set total 0.0
+    set count 0
+    dict for {code watts} [dict get $results leakage $method] {
+        set side {}
+        foreach pair [split $code ,] {
+            lassign [split $pair =] pin level
+            lappend side $pin $level
+        }
+        set value [expr {$watts / [dict get $units leakage]}]
+        lappend leakage [dict create when [::wearchar::func::when $side] value $value]
+        set total [expr {$total + $value}]
+        incr count
+    }
+
+    return [dict create name [dict get $plan cell] area [dict get $entry area] \
+        pg_pins [dict get $entry pg_pins] pins $pins leakage $leakage \
+        cell_leakage_power [expr {$total / $count}]]
+}
+
+# the kit's power template over input slew and output load
+proc ::wearchar::lib::power_template {templates} {
+    dict for {name template} $templates {
+        if {[dict exists $template variable_2]
+            && [dict get $template variable_1] eq "input_transition_time"
+            && [dict get $template variable_2] eq "total_output_net_capacitance"} {
+            return $name
+        }
+    }
+    ::wearchar::fail power_lut_template "the kit header has none over input_transition_time and total_output_net_capacitance"
+}

@@ -1,0 +1,111 @@
+# ---------------------------------------------------------------------------
+# measure.tcl : deck results reader and completeness check
+# ---------------------------------------------------------------------------
+
+namespace eval ::wearchar::measure {
+    variable fields {delay1 slew1 delay2 slew2 supply1 supply2 charge1 charge2
+                     leak0 leak1 leak2 span1 span2}
+}
+
+# Parse a results file. Returns dict {points {KEY VALUES ...} leakage
+# {METHOD {STATE WATTS ...}} failed {KEY ...}}, KEY = {pin state method kind
+# i j}. Any line that is not understood is an error.
+proc ::wearchar::measure::parse {path} {
+    variable fields
+    set text [::wearchar::read_file $path]
+    set points [dict create]
+    set leakage [dict create]
+    set failed {}
+    set begun 0
+    set ended 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            @begin {
+                set begun 1
+            }
+            @end {
+                set ended 1
+            }
+            @m {
+                lassign $words tag pin state method kind i j status
+                if {[llength $words] < 8 || $status ni {ok failed}} {
+                    ::wearchar::fail $path "line $number not understood: $line"
+                }
+                set key [list $pin $state $method $kind $i $j]
+                set values [dict create]
+                foreach word [lrange $words 8 end] {
+                    if {![regexp {^(\w+)=(.*)$} $word -> name value]} {
+                        ::wearchar::fail $path "line $number not understood: $line"
+                    }
+                    dict set values $name $value
+                }
+                if {$status eq "ok"} {
+                    foreach name $fields {
+                        if {![dict exists $values $name]
+                            || ![::wearchar::is_number [dict get $values $name]]
+                            || abs([dict get $values $name]) >= 1e98} {
+                            ::wearchar::fail $path "line $number: $name missing or not a number"
+                        }
+                    }
+                    dict set points $key $values
+                } else {
+                    lappend failed $key
+                }
+            }
+            @leak {
+                lassign $words tag method state value
+                if {![regexp {^leakage=(.*)$} $value -> watts] || ![::wearchar::is_number $watts]} {
+                    ::wearchar::fail $path "line $number not understood: $line"
+                }
+                dict set leakage $method $state $watts
+            }
+            default {
+                ::wearchar::fail $path "line $number not understood: $line"
+            }
+        }
+    }
+    if {!$begun || !$ended} {
+        ::wearchar::fail $path "results incomplete (deck stopped before its end)"
+    }
+    return [dict create points $points leakage $leakage failed $failed]
+}
+
+# Every arc, state, variant and point of the plan must have a value.
+# A missing value fails the cell and corner by name.
+proc ::wearchar::measure::complete {plan results} {
+    set missing {}
+    foreach arc [dict get $plan arcs] {
+        set pin [dict get $arc pin]
+        set count [llength [dict get $arc states]]
+        for {set state 0} {$state < $count} {incr state} {
+            foreach {method number} [dict get $plan variants] {
+                foreach point [dict get $arc points] {
+                    lassign $point kind i j
+                    set key [list $pin $state $method $kind $i $j]
+                    if {![dict exists $results points $key]} {
+                        lappend missing $key
+                    }
+                }
+            }
+        }
+    }
+    set states [expr {1 << [llength [dict get $plan inputs]]}]
+    foreach {method number} [dict get $plan variants] {
+        if {![dict exists $results leakage $method]
+            || [dict size [dict get $results leakage $method]] != $states} {
+            lappend missing [list leakage $method]
+        }
+    }
+    if {[llength $missing]} {
+        set shown [lrange $missing 0 4]
+        set more [expr {[llength $missing] > 5 ? " and [expr {[llength $missing] - 5}] more" : ""}]
+        ::wearchar::fail "[dict get $plan cell]/[dict get $plan corner name]" \
+            "[llength $missing] measurements missing: [join $shown {; }]$more"
+    }
+    return 1
+}

@@ -1,0 +1,412 @@
+# ---------------------------------------------------------------------------
+# stress.tcl : operating points and PMOS stress fractions
+# ---------------------------------------------------------------------------
+
+namespace eval ::wearchar::stress {
+    # stressed when Vgs <= -limit * VDD
+    variable limit 0.9
+    variable cache
+    array set cache {}
+}
+
+# kit name or a dict from kit::load
+proc ::wearchar::stress::kit_of {kit} {
+    if {[llength $kit] == 1} {
+        return [::wearchar::kit::load $kit]
+    }
+    return $kit
+}
+
+# ---------------------------------------------------------------------------
+# Cell netlist
+# ---------------------------------------------------------------------------
+
+# The kit's .subckt ... .ends block of one cell, as written in the kit
+proc ::wearchar::stress::subckt_text {kit cell} {
+    variable cache
+    set kit [kit_of $kit]
+    set path [dict get $kit netlist]
+    if {![info exists cache($path)]} {
+        set cache($path) [split_blocks [::wearchar::read_file $path]]
+    }
+    if {![dict exists $cache($path) $cell]} {
+        ::wearchar::usage cell "'$cell' is not a cell of kit [dict get $kit name] (no subcircuit in $path)"
+    }
+    dict get $cache($path) $cell
+}
+
+proc ::wearchar::stress::split_blocks {text} {
+    set blocks [dict create]
+    set name ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            set name [lindex $words 1]
+            set lines {}
+        }
+        if {$name eq ""} {
+            continue
+        }
+        lappend lines [string trimright $line]
+        if {$head eq ".ends"} {
+            dict set blocks $name "[join $lines \n]\n"
+            set name ""
+        }
+    }
+    return $blocks
+}
+
+# Ports on the .subckt line of the cell, continuation lines joined
+proc ::wearchar::stress::ports_of {text cell} {
+    set joined [regsub -all {\n\+} $text " "]
+    foreach line [split $joined \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} break
+                lappend ports $word
+            }
+            return $ports
+        }
+    }
+    ::wearchar::fail $cell "netlist text holds no .subckt $cell"
+}
+
+# Inputs are the signal ports that reach device gates only
+proc ::wearchar::stress::inputs {kit cell} {
+    set kit [kit_of $kit]
+    set subckt [::wearchar::kit::subckt $kit $cell]
+    set supplies [concat [dict get $kit power] [dict get $kit ground]]
+    set inputs {}
+    foreach port [dict get $subckt ports] {
+        if {$port in $supplies} {
+            continue
+        }
+        set gate 0
+        set other 0
+        foreach device [dict get $subckt devices] {
+            foreach index [lsearch -all -exact [dict get $device nodes] $port] {
+                if {$index == 1} {
+                    set gate 1
+                } else {
+                    set other 1
+                }
+            }
+        }
+        if {$gate && !$other} {
+            lappend inputs $port
+        }
+    }
+    return $inputs
+}
+
+# Every input state, the first input as the most significant bit
+proc ::wearchar::stress::states {inputs} {
+    set count [llength $inputs]
+    set states {}
+    for {set index 0} {$index < (1 << $count)} {incr index} {
+        set state [dict create]
+        for {set bit 0} {$bit < $count} {incr bit} {
+            dict set state [lindex $inputs $bit] [expr {($index >> ($count - 1 - $bit)) & 1}]
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+# ---------------------------------------------------------------------------
+# Pin probabilities
+# ---------------------------------------------------------------------------
+
+# The -prob list checked against the pins it may name. Returns pin -> value.
+proc ::wearchar::stress::check_prob {prob pins} {
+    if {[catch {llength $prob} count] || $count % 2} {
+        ::wearchar::usage -prob "'$prob' is not a list of pin and probability pairs ({A1 0.3 B1 0.8})"
+    }
+    set result [dict create]
+    foreach {pin value} $prob {
+        if {$pin ni $pins} {
+            ::wearchar::usage -prob "'$pin' is not an input of any study cell; accepted: [join [lsort $pins] {, }]"
+        }
+        if {[dict exists $result $pin]} {
+            ::wearchar::usage -prob "pin $pin is named twice"
+        }
+        if {![::wearchar::is_number $value]} {
+            ::wearchar::usage -prob "$pin '$value' is not a number from 0 to 1"
+        }
+        if {$value < 0 || $value > 1} {
+            ::wearchar::usage -prob "$pin $value lies outside 0 to 1"
+        }
+        dict set result $pin [expr {double($value)}]
+    }
+    return $result
+}
+
+# Per input of one cell, the probability used and where it came from
+proc ::wearchar::stress::pin_prob {inputs given} {
+    set result [dict create]
+    foreach pin $inputs {
+        if {[dict exists $given $pin]} {
+            dict set result $pin [dict create value [dict get $given $pin] source given]
+        } else {
+            dict set result $pin [dict create value 0.5 source default]
+        }
+    }
+    return $result
+}
+
+proc ::wearchar::stress::weight {state prob} {
+    set weight 1.0
+    dict for {pin level} $state {
+        set p [dict get $prob $pin]
+        set weight [expr {$weight * ($level ? $p : 1.0 - $p)}]
+    }
+    return $weight
+}
+
+# ---------------------------------------------------------------------------
+# Stress of one PMOS
+# ---------------------------------------------------------------------------
+
+proc ::wearchar::stress::voltage {nodes node} {
+    if {![dict exists $nodes $node]} {
+        ::wearchar::fail $node "no operating-point voltage for this node"
+    }
+    dict get $nodes $node
+}
+
+# The source is the diffusion terminal at the higher potential. Node order
+# is drain gate source bulk.
+proc ::wearchar::stress::source {device nodes} {
+    lassign [dict get $device nodes] first gate second
+    if {[voltage $nodes $second] >= [voltage $nodes $first]} {
+        return $second
+    }
+    return $first
+}
+
+proc ::wearchar::stress::gate_source {device nodes} {
+    set gate [lindex [dict get $device nodes] 1]
+    expr {[voltage $nodes $gate] - [voltage $nodes [source $device $nodes]]}
+}
+
+proc ::wearchar::stress::stressed {device nodes vdd} {
+    variable limit
+    expr {[gate_source $device $nodes] <= -$limit * $vdd}
+}
+
+# Stress fraction of every PMOS: the summed weight of the states in which
+# it is stressed. points come from operating_points in the order of states.
+proc ::wearchar::stress::fractions {kit cell points prob} {
+    set kit [kit_of $kit]
+    set vdd [dict get $kit vdd]
+    set subckt [::wearchar::kit::subckt $kit $cell]
+    set result [dict create]
+    foreach device [dict get $subckt devices] {
+        if {![::wearchar::kit::is_pmos $kit $device]} {
+            continue
+        }
+        set fraction 0.0
+        set indices {}
+        set index 0
+        foreach point $points {
+            if {[stressed $device [dict get $point nodes] $vdd]} {
+                set fraction [expr {$fraction + [weight [dict get $point pins] $prob]}]
+                lappend indices $index
+            }
+            incr index
+        }
+        dict set result [dict get $device name] [dict create \
+            model [dict get $device model] stress [format %.10g $fraction] states $indices]
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Operating-point runs
+# ---------------------------------------------------------------------------
+
+proc ::wearchar::stress::run_dir {cell deck} {
+    set tag [string range [::wearchar::digest $deck] 0 11]
+    file join [pwd] build runs op $cell-$tag
+}
+
+# One ngspice session per call. Returns one dict per state:
+# {pins {pin 0/1 ...} nodes {node volts ...} supply {rail amps ...}}, with
+# supply currents positive when the source delivers current into the cell.
+proc ::wearchar::stress::operating_points {kit cell text temp vdd states {params {}}} {
+    set kit [kit_of $kit]
+    if {![::wearchar::is_number $temp]} {
+        ::wearchar::usage temp "'$temp' is not a temperature in C"
+    }
+    if {![::wearchar::is_number $vdd] || $vdd <= 0} {
+        ::wearchar::usage vdd "'$vdd' is not a positive supply in V"
+    }
+    if {[catch {dict size $params}]} {
+        ::wearchar::usage params "'$params' is not a dict of .param values"
+    }
+    set ports [ports_of $text $cell]
+    set supplies {}
+    foreach rail [concat [dict get $kit power] [dict get $kit ground]] {
+        if {$rail in $ports} {
+            lappend supplies $rail
+        }
+    }
+
+    # every input set in every state, so no gate floats
+    if {![llength $states]} {
+        ::wearchar::usage states "no input state given for $cell"
+    }
+    set pins [inputs $kit $cell]
+    foreach state $states {
+        if {[catch {dict keys $state} keys] || [lsort $keys] ne [lsort $pins]} {
+            ::wearchar::usage states "state '$state' does not set exactly the inputs of $cell ([join $pins {, }])"
+        }
+        dict for {pin level} $state {
+            if {$level ni {0 1}} {
+                ::wearchar::usage states "$pin level '$level' is not 0 or 1"
+            }
+        }
+    }
+    foreach pin $pins {
+        if {$pin ni $ports} {
+            ::wearchar::fail $cell "netlist text lacks input port $pin"
+        }
+    }
+
+    set deck [op_deck $kit $cell $ports $supplies $pins $temp $vdd $states $params]
+    set dir [run_dir $cell $deck]
+    file mkdir $dir
+    ::wearchar::write_file [file join $dir cell.sp] $text
+    ::wearchar::write_file [file join $dir op.sp] [string map [list @NETLIST@ [file join $dir cell.sp]] $deck]
+    set log [run_ngspice $kit $cell $dir]
+    read_points $cell $log $text $ports $supplies $states
+}
+
+proc ::wearchar::stress::op_deck {kit cell ports supplies pins temp vdd states params} {
+    set lines {}
+    dict for {name value} $params {
+        lappend lines ".param $name = $value"
+    }
+    set sources {}
+    foreach rail $supplies {
+        set level [expr {$rail in [dict get $kit power] ? $vdd : 0}]
+        lappend sources "vsupply_$rail $rail 0 $level"
+    }
+    set inputs [lmap pin $pins {string cat "vinput_$pin $pin 0 0"}]
+
+    set control {}
+    set index 0
+    foreach state $states {
+        dict for {pin level} $state {
+            lappend control "alter vinput_$pin dc=[expr {$level ? $vdd : 0}]"
+        }
+        # a failed op must not leave the previous state's vectors to print
+        lappend control op "echo wearchar_state $index" "print all" \
+            "echo wearchar_end $index" "destroy all"
+        incr index
+    }
+
+    set template [::wearchar::read_file [file join $::wearchar::root decks op.sp]]
+    string map [list \
+        @CELL@     $cell \
+        @MODELS@   [dict get $kit models] \
+        @PROCESS@  [dict get $kit process] \
+        @PARAMS@   [join $lines \n] \
+        @TEMP@     $temp \
+        @SUPPLIES@ [join $sources \n] \
+        @INPUTS@   [join $inputs \n] \
+        @PORTS@    [join $ports { }] \
+        @STATES@   [join $control \n] \
+    ] $template
+}
+
+proc ::wearchar::stress::run_ngspice {kit cell dir} {
+    if {[auto_execok ngspice] eq ""} {
+        ::wearchar::fail ngspice "not found on PATH, needed for the operating points of $cell"
+    }
+    if {[dict get $kit spiceinit] ne ""} {
+        ::wearchar::write_file [file join $dir .spiceinit] [dict get $kit spiceinit]
+    }
+    set log [file join $dir op.log]
+    ::wearchar::progress "$cell: operating points in $dir"
+
+    # ngspice reads .spiceinit from its working folder
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b op.sp >& op.log} message]
+    cd $here
+    if {$failed} {
+        ::wearchar::fail $cell "ngspice failed on the operating-point deck ($message), see $log"
+    }
+    return $log
+}
+
+# Node voltages are returned under the netlist's own spelling, because
+# ngspice prints every name in lower case.
+proc ::wearchar::stress::read_points {cell log text ports supplies states} {
+    set spelling [dict create]
+    foreach word [regexp -all -inline {[^\s=()]+} $text] {
+        dict set spelling [string tolower $word] $word
+    }
+
+    set blocks [dict create]
+    set current ""
+    foreach line [split [::wearchar::read_file $log] \n] {
+        set line [string trim $line]
+        if {[regexp {^wearchar_state (\d+)$} $line -> current]} {
+            dict set blocks $current {}
+        } elseif {[regexp {^wearchar_end (\d+)$} $line]} {
+            set current ""
+        } elseif {$current ne "" && [regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict lappend blocks $current $name $value
+        }
+    }
+
+    set points {}
+    set index 0
+    foreach state $states {
+        if {![dict exists $blocks $index]} {
+            ::wearchar::fail $cell "no operating point printed for state $index ($state), see $log"
+        }
+        set nodes [dict create]
+        set currents [dict create]
+        foreach {name value} [dict get $blocks $index] {
+            if {[regexp {^(.+)#branch$} $name -> source]} {
+                dict set currents $source $value
+            } elseif {[regexp {^xcell\.([^.]+)$} $name -> node]
+                      || [regexp {^([^.]+)$} $name -> node]} {
+                if {[dict exists $spelling $node]} {
+                    set node [dict get $spelling $node]
+                }
+                dict set nodes $node $value
+            }
+        }
+
+        # a failed op leaves only ngspice's constants in the block
+        foreach port $ports {
+            if {![dict exists $nodes $port]} {
+                ::wearchar::fail $cell "state $index: no voltage of port $port (operating point failed), see $log"
+            }
+        }
+        set supply [dict create]
+        foreach rail $supplies {
+            set source vsupply_[string tolower $rail]
+            if {![dict exists $currents $source]
+                || ![::wearchar::is_number [dict get $currents $source]]} {
+                ::wearchar::fail $cell "state $index: no current of $source, see $log"
+            }
+            dict set supply $rail [expr {-[dict get $currents $source]}]
+        }
+        dict for {node value} $nodes {
+            if {![::wearchar::is_number $value]} {
+                ::wearchar::fail $cell "state $index: voltage of $node '$value' is not a number, see $log"
+            }
+        }
+        lappend points [dict create pins $state nodes $nodes supply $supply]
+        incr index
+    }
+    return $points
+}

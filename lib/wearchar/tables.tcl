@@ -1,0 +1,143 @@
+# ---------------------------------------------------------------------------
+# tables.tcl : NLDM tables from measured points
+# ---------------------------------------------------------------------------
+
+namespace eval ::wearchar::tables {}
+
+# Value of one state at one point, for the output edge asked. Input rise
+# is the first edge of each transient, input fall the second.
+proc ::wearchar::tables::state_value {values state output_edge quantity} {
+    set first [expr {[dict get $state rise] eq $output_edge}]
+    set suffix [expr {$first ? 1 : 2}]
+    switch -- $quantity {
+        delay { return [dict get $values delay$suffix] }
+        slew  { return [dict get $values slew$suffix] }
+        default { return [dict get $values $quantity$suffix] }
+    }
+}
+
+# Internal energy of one output edge: supply energy less the load's CV2
+# when the supply charges it, less leakage over the window.
+proc ::wearchar::tables::energy {values state output_edge vdd load} {
+    set first [expr {[dict get $state rise] eq $output_edge}]
+    if {$first} {
+        set charge [dict get $values supply1]
+        set static [expr {0.5 * ([dict get $values leak0] + [dict get $values leak1]) * [dict get $values span1]}]
+    } else {
+        set charge [dict get $values supply2]
+        set static [expr {0.5 * ([dict get $values leak1] + [dict get $values leak2]) * [dict get $values span2]}]
+    }
+    set value [expr {$vdd * $charge - $vdd * $static}]
+    if {$output_edge eq "rise"} {
+        set value [expr {$value - $load * $vdd * $vdd}]
+    }
+    return $value
+}
+
+# Worst over the sensitising states at one point. Delay picks the slowest
+# state; its energy goes with it. Transition is the largest over states.
+# Returns dict delay slew energy state.
+proc ::wearchar::tables::worst {results arc method kind i j output_edge vdd load} {
+    set pin [dict get $arc pin]
+    set best ""
+    set index 0
+    foreach state [dict get $arc states] {
+        set key [list $pin $index $method $kind $i $j]
+        if {![dict exists $results points $key]} {
+            ::wearchar::fail "$pin state $index $method $kind $i $j" "no measured value"
+        }
+        set values [dict get $results points $key]
+        set delay [state_value $values $state $output_edge delay]
+        set slew [state_value $values $state $output_edge slew]
+        if {$best eq ""} {
+            set best [dict create delay $delay slew $slew state $index \
+                          energy [energy $values $state $output_edge $vdd $load]]
+        } else {
+            if {$delay > [dict get $best delay]} {
+                dict set best delay $delay
+                dict set best state $index
+                dict set best energy [energy $values $state $output_edge $vdd $load]
+            }
+            if {$slew > [dict get $best slew]} {
+                dict set best slew $slew
+            }
+        }
+        incr index
+    }
+    return $best
+}
+
+# Liberty tables of one arc and variant, in library units.
+# plan units: time (s per unit), cap (F per unit); derate divides slews.
+proc ::wearchar::tables::arc {plan results arc method} {
+    set time [dict get $plan units time]
+    set cap [dict get $plan units cap]
+    set energy_unit [expr {$cap * 1.0}]
+    set derate [dict get $plan thresholds derate]
+    set vdd [dict get $plan corner vdd]
+    set index_1 [dict get $arc index_1]
+    set index_2 [dict get $arc index_2]
+
+    set tables [dict create]
+    foreach edge {rise fall} {
+        set delays {}
+        set slews {}
+        set energies {}
+        for {set i 0} {$i < [llength $index_1]} {incr i} {
+            set delay_row {}
+            set slew_row {}
+            set energy_row {}
+            for {set j 0} {$j < [llength $index_2]} {incr j} {
+                set load [expr {[lindex $index_2 $j] * $cap}]
+                set worst [worst $results $arc $method grid $i $j $edge $vdd $load]
+                lappend delay_row [expr {[dict get $worst delay] / $time}]
+                lappend slew_row [expr {[dict get $worst slew] / $derate / $time}]
+                lappend energy_row [expr {[dict get $worst energy] / $energy_unit}]
+            }
+            lappend delays $delay_row
+            lappend slews $slew_row
+            lappend energies $energy_row
+        }
+        dict set tables cell_$edge $delays
+        dict set tables ${edge}_transition $slews
+        dict set tables ${edge}_power $energies
+    }
+    return $tables
+}
+
+# Measured values at the unseen points of one arc and variant:
+# list of {x1 x2 KIND value} in library units.
+proc ::wearchar::tables::unseen {plan results arc method} {
+    set time [dict get $plan units time]
+    set cap [dict get $plan units cap]
+    set derate [dict get $plan thresholds derate]
+    set vdd [dict get $plan corner vdd]
+    set rows {}
+    foreach point [dict get $arc points] {
+        lassign $point kind i j slew load
+        if {$kind ne "unseen"} continue
+        foreach edge {rise fall} {
+            set worst [worst $results $arc $method unseen $i $j $edge $vdd [expr {$load * $cap}]]
+            lappend rows [list $slew $load cell_$edge [expr {[dict get $worst delay] / $time}]]
+            lappend rows [list $slew $load ${edge}_transition [expr {[dict get $worst slew] / $derate / $time}]]
+        }
+    }
+    return $rows
+}
+
+# Input pin capacitance (rise and fall) from the first sensitising state at
+# the middle grid point: charge into the pin over the ramp over the swing.
+proc ::wearchar::tables::capacitance {plan results arc method} {
+    set cap [dict get $plan units cap]
+    set vdd [dict get $plan corner vdd]
+    set i [expr {[llength [dict get $arc index_1]] / 2}]
+    set j [expr {[llength [dict get $arc index_2]] / 2}]
+    set key [list [dict get $arc pin] 0 $method grid $i $j]
+    if {![dict exists $results points $key]} {
+        ::wearchar::fail "[dict get $arc pin] capacitance" "no measured value at $key"
+    }
+    set values [dict get $results points $key]
+    set rise [expr {-[dict get $values charge1] / $vdd / $cap}]
+    set fall [expr {[dict get $values charge2] / $vdd / $cap}]
+    return [dict create rise $rise fall $fall]
+}

@@ -1,0 +1,162 @@
+# ---------------------------------------------------------------------------
+# verify.tcl : unseen-point accuracy gate
+# ---------------------------------------------------------------------------
+
+namespace eval ::wearchar::verify {
+    variable bound_pct 5.0
+    variable bound_ps  2.0
+    variable judged    {cell_rise cell_fall rise_transition fall_transition}
+}
+
+# Allowed error at one measured value, in library time units.
+proc ::wearchar::verify::allowed {measured time_unit} {
+    variable bound_pct
+    variable bound_ps
+    set absolute [expr {$bound_ps * 1e-12 / $time_unit}]
+    set relative [expr {$bound_pct / 100.0 * abs($measured)}]
+    expr {max($absolute, $relative)}
+}
+
+# Worst point of one table against its unseen measurements. Returns dict
+# {ratio R error E measured M table T x1 X x2 Y pass 0/1}, where ratio is
+# the error over its allowance (above 1 misses).
+proc ::wearchar::verify::worst {index_1 index_2 values rows kind time_unit} {
+    set worst ""
+    foreach row $rows {
+        lassign $row x1 x2 table_kind measured
+        if {$table_kind ne $kind} continue
+        set predicted [::wearchar::interp::bilinear $index_1 $index_2 $values $x1 $x2]
+        set error [expr {abs($predicted - $measured)}]
+        set ratio [expr {$error / [allowed $measured $time_unit]}]
+        if {$worst eq "" || $ratio > [dict get $worst ratio]} {
+            set worst [dict create ratio $ratio error $error measured $measured \
+                           table $predicted x1 $x1 x2 $x2]
+        }
+    }
+    if {$worst eq ""} {
+        ::wearchar::fail $kind "no unseen point measured"
+    }
+    dict set worst pass [expr {[dict get $worst ratio] <= 1.0}]
+    return $worst
+}
+
+# Verify state of one cell and variant: kept arcs with their tables and
+# worst unseen errors, and arcs left out with theirs.
+proc ::wearchar::verify::cell_state {plan results method library_corner} {
+    variable judged
+    set time [dict get $plan units time]
+    set arcs [dict create]
+    set left_out [dict create]
+    foreach arc [dict get $plan arcs] {
+        set pin [dict get $arc pin]
+        set tables [::wearchar::tables::arc $plan $results $arc $method]
+        set rows [::wearchar::tables::unseen $plan $results $arc $method]
+        set index_1 [dict get $arc index_1]
+        set index_2 [dict get $arc index_2]
+        set worst [dict create]
+        set pass 1
+        foreach kind $judged {
+            set entry [worst $index_1 $index_2 [dict get $tables $kind] $rows $kind $time]
+            dict set worst $kind $entry
+            if {![dict get $entry pass]} {
+                set pass 0
+            }
+        }
+        set record [dict create output [dict get $arc output] index_1 $index_1 \
+                        index_2 $index_2 tables $tables unseen $rows worst $worst]
+        if {$pass} {
+            dict set arcs $pin $record
+        } else {
+            dict set left_out $pin $record
+        }
+    }
+    return [dict create cell [dict get $plan cell] corner $library_corner method $method \
+                time_unit $time arcs $arcs left_out $left_out]
+}
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+proc ::wearchar::verify::describe {cell pin output kind entry time_unit} {
+    set ps [expr {[dict get $entry error] * $time_unit / 1e-12}]
+    set pct [expr {[dict get $entry measured] == 0 ? 0.0
+                   : 100.0 * [dict get $entry error] / abs([dict get $entry measured])}]
+    format "%-28s %-8s %-16s %8.3f ps %7.2f %%  at slew %.5g load %.5g" \
+        $cell "$pin->$output" $kind $ps $pct [dict get $entry x1] [dict get $entry x2]
+}
+
+# pending rows name a left-out arc as arc:KIT/CORNER/CELL/PIN
+proc ::wearchar::verify::pending_rows {path} {
+    set rows {}
+    if {![file exists $path]} {
+        return $rows
+    }
+    foreach line [split [::wearchar::read_file $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} continue
+        lappend rows [lindex [regexp -inline {^\S+} $line] 0]
+    }
+    return $rows
+}
+
+proc ::wearchar::cmd_verify {args} {
+    set settings [options verify $args {-corner "" -kit sky130_fd_sc_hd -work "" -pending signoff/pending}]
+    set corner [dict get $settings -corner]
+    set kitname [dict get $settings -kit]
+    if {$corner eq ""} {
+        usage -corner "needs a corner name"
+    }
+    set dir [file join [work] lib $kitname $corner]
+    set files [lsort [glob -nocomplain -directory $dir *.tcl]]
+    if {![llength $files]} {
+        fail $dir "no library state for corner $corner; run 'wearchar lib -corner ...' first"
+    }
+    set pending [verify::pending_rows [dict get $settings -pending]]
+
+    set lines [list "unseen-point gate, $kitname $corner, bound $verify::bound_pct % or $verify::bound_ps ps"]
+    set misses 0
+    set worst_ratio 0.0
+    set worst_line ""
+    foreach path $files {
+        set state [read_state $path]
+        set cell [dict get $state cell]
+        set time [dict get $state time_unit]
+        dict for {pin record} [dict get $state arcs] {
+            foreach kind $verify::judged {
+                set entry [verify::worst [dict get $record index_1] [dict get $record index_2] \
+                    [dict get $record tables $kind] [dict get $record unseen] $kind $time]
+                set line [verify::describe $cell $pin [dict get $record output] $kind $entry $time]
+                if {![dict get $entry pass]} {
+                    lappend lines "MISS  $line"
+                    incr misses
+                } else {
+                    lappend lines "ok    $line"
+                }
+                if {[dict get $entry ratio] >= $worst_ratio} {
+                    set worst_ratio [dict get $entry ratio]
+                    set worst_line $line
+                }
+            }
+        }
+        dict for {pin record} [dict get $state left_out] {
+            set key arc:$kitname/$corner/$cell/$pin
+            foreach kind $verify::judged {
+                set entry [dict get $record worst $kind]
+                if {![dict get $entry pass]} {
+                    lappend lines "left out [verify::describe $cell $pin [dict get $record output] $kind $entry $time]"
+                }
+            }
+            if {$key ni $pending} {
+                lappend lines "MISS  $key is left out of the library but not listed in [dict get $settings -pending]"
+                incr misses
+            }
+        }
+    }
+    lappend lines "worst: $worst_line"
+    set report [join $lines \n]
+    if {$misses} {
+        return -code error -errorcode {WEARCHAR FAIL verify} "$report\nwearchar: verify: $misses tables miss the unseen-point bound"
+    }
+    return $report
+}

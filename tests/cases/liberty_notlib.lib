@@ -1,0 +1,3 @@
+This is a netlist, not a library.
+.subckt inv A Y
+.ends

@@ -1,0 +1,238 @@
+# ---------------------------------------------------------------------------
+# shift.test : ageing parameters, power law, cell set and shift files
+# ---------------------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
+
+set cases [file join $::tests_dir cases]
+set a21oi sky130_fd_sc_hd__a21oi_2
+
+proc mission_of {args} {
+    ::wearchar::mission::create test [lmap phase $args {set phase}] 86400
+}
+
+set ageing {status assumed powerlaw_a 1.0e-3 powerlaw_b 0.2 powerlaw_ea 0.1 powerlaw_tref 350}
+
+# ---------------------------------------------------------------------------
+# Methods
+# ---------------------------------------------------------------------------
+
+test shift-1.1 {power law against a hand calculation} -body {
+    # t      = 1 x 365.25 x 86400             = 31557600 s
+    # t^b    = exp(0.2 x ln 31557600)         = exp(0.2 x 17.267325) = 31.609731
+    # Ea/kB  = 0.1 / 8.617333262e-5           = 1160.4518 K
+    # a(T)   = 1e-3 x exp(1160.4518 x (1/350 - 1/400))
+    #        = 1e-3 x exp(0.414447)           = 1.513534e-3 V
+    # shift  = 1.513534e-3 x 31.609731        = 0.0478424 V
+    format %.6e [::wearchar::methods::powerlaw $ageing [mission_of {stress 400K duty 0.5 years 1}]]
+} -result 4.784239e-02
+
+test shift-1.2 {power law takes the hottest phase in either order} -body {
+    # two years at 400 K: 1.513534e-3 x (63115200)^0.2 = 1.513534e-3 x 36.310045
+    set first [::wearchar::methods::powerlaw $ageing \
+        [mission_of {stress 350K duty 1 years 1} {idle 400K years 1}]]
+    set second [::wearchar::methods::powerlaw $ageing \
+        [mission_of {idle 400K years 1} {stress 350K duty 1 years 1}]]
+    list [format %.6e $first] [format %.6e $second]
+} -result {5.495648e-02 5.495648e-02}
+
+test shift-1.3 {power law at the reference temperature needs no Arrhenius factor} -body {
+    # 1e-3 x 31.609731
+    format %.6e [::wearchar::methods::powerlaw $ageing [mission_of {stress 350K duty 1 years 1}]]
+} -result 3.160973e-02
+
+test shift-1.4 {cabin with the kit's assumed values, idle years included} -body {
+    # t      = 10 x 365.25 x 86400            = 315576000 s
+    # t^b    = exp(0.16 x 19.569910)          = 22.901115
+    # a(T)   = 2.0e-3 x exp(1160.4518 x (1/398.15 - 1/400))
+    #        = 2.0e-3 x 1.0135713             = 2.027143e-3 V
+    # shift  = 2.027143e-3 x 22.901115        = 0.0464238 V
+    set mission [mission_of {stress 400K duty 0.5 years 3} {idle 300K years 7}]
+    set volts [::wearchar::methods::powerlaw [::wearchar::methods::ageing sky130_fd_sc_hd] $mission]
+    list [format %.6e $volts] [expr {$volts > 0.030 && $volts < 0.060}]
+} -result {4.642383e-02 1}
+
+test shift-1.5 {the kit's ageing file says its values are assumed} -body {
+    dict get [::wearchar::methods::ageing sky130_fd_sc_hd] status
+} -result assumed
+
+test shift-1.6 {a missing ageing file fails naming it} -body {
+    ::wearchar::methods::read_ageing [file join $cases ageing_none.tcl]
+} -returnCodes error -result "wearchar: [file join $cases ageing_none.tcl]: file not found or not readable"
+
+test shift-1.7 {a garbled ageing file fails naming it} -body {
+    ::wearchar::methods::read_ageing [file join $cases ageing_garbled.tcl]
+} -returnCodes error -match glob -result "wearchar: [file join $cases ageing_garbled.tcl]: garbled ageing file*"
+
+test shift-1.8 {an ageing file without a key fails naming the file and key} -body {
+    ::wearchar::methods::read_ageing [file join $cases ageing_no_exponent.tcl]
+} -returnCodes error -result "wearchar: [file join $cases ageing_no_exponent.tcl]: ageing file lacks 'powerlaw_b'"
+
+test shift-1.9 {a word for a number and a status other than assumed fail} -body {
+    list [catch {::wearchar::methods::read_ageing [file join $cases ageing_not_number.tcl]} one] $one \
+        [catch {::wearchar::methods::read_ageing [file join $cases ageing_fitted.tcl]} two] $two
+} -result [list 1 "wearchar: [file join $cases ageing_not_number.tcl]: powerlaw_b 'sixth' is not a number" \
+               1 "wearchar: [file join $cases ageing_fitted.tcl]: status 'fitted' is not 'assumed'"]
+
+test shift-1.10 {ageing of an unknown kit fails naming the argument} -body {
+    ::wearchar::methods::ageing nokit
+} -returnCodes error -match glob -result {wearchar: kit: unknown kit 'nokit'*}
+
+test shift-1.11 {logmsa and cet are not built, an unknown method is a usage error} -body {
+    list [catch {::wearchar::methods::check {powerlaw logmsa}} one] $one \
+        [catch {::wearchar::methods::check cet} two] $two \
+        [catch {::wearchar::methods::check {powerlaw fast}} three] $three \
+        [catch {::wearchar::methods::check {}} four] $four
+} -result {1 {wearchar: logmsa: not built yet (listed in signoff/pending)} 1 {wearchar: cet: not built yet (listed in signoff/pending)} 1 {wearchar: -method: unknown method 'fast'; accepted: powerlaw, logmsa, cet} 1 {wearchar: -method: '' names no method; accepted: powerlaw, logmsa, cet}}
+
+test shift-1.12 {power law reports peak and end alike} -body {
+    set shift [::wearchar::methods::shift powerlaw $ageing [mission_of {stress 350K duty 1 years 1}]]
+    list [dict keys $shift] [expr {[dict get $shift peak] == [dict get $shift end]}]
+} -result {{peak end} 1}
+
+# ---------------------------------------------------------------------------
+# Cell set
+# ---------------------------------------------------------------------------
+
+set work [scratch_work shift]
+set cells_file [file join $work cells.tcl]
+
+test shift-2.1 {the cells command is defined once the package is loaded} -body {
+    info commands ::wearchar::cmd_cells
+} -result ::wearchar::cmd_cells
+
+test shift-2.2 {cells writes the kit and the cell list} -constraints pdk -body {
+    wearchar cells $a21oi sky130_fd_sc_hd__inv_1
+    ::wearchar::read_state $cells_file
+} -result "kit sky130_fd_sc_hd\ncells {$a21oi sky130_fd_sc_hd__inv_1}\n"
+
+test shift-2.3 {bad cells leave the cell set unchanged} -constraints pdk -body {
+    set before [::wearchar::read_file $cells_file]
+    set messages {}
+    foreach arguments {
+        {sky130_fd_sc_hd__nocell_1}
+        {-kit nokit sky130_fd_sc_hd__inv_1}
+        {-kit sg13g2_stdcell sky130_fd_sc_hd__inv_1}
+        {-kit asap7 sky130_fd_sc_hd__inv_1}
+        {sky130_fd_sc_hd__dfxtp_1}
+        {sky130_fd_sc_hd__dlxtp_1}
+        {}
+        {sky130_fd_sc_hd__inv_1 -kit}
+    } {
+        catch {wearchar cells {*}$arguments} message
+        lappend messages $message
+    }
+    list [expr {[::wearchar::read_file $cells_file] eq $before}] {*}$messages
+} -match glob -result {1 {wearchar: cell: 'sky130_fd_sc_hd__nocell_1' is not a cell of kit sky130_fd_sc_hd*} {wearchar: kit: unknown kit 'nokit'*} {wearchar: kit sg13g2_stdcell: not built yet (listed in signoff/pending)} {wearchar: kit asap7: not built yet (listed in signoff/pending)} {wearchar: sequential cell sky130_fd_sc_hd__dfxtp_1 (ff group): not built yet*} {wearchar: sequential cell sky130_fd_sc_hd__dlxtp_1 (latch group): not built yet*} {wearchar: cells: name at least one cell*} {wearchar: -kit: needs a value}}
+
+# ---------------------------------------------------------------------------
+# Shift command and shift files
+# ---------------------------------------------------------------------------
+
+set shift_file [file join $work shift sky130_fd_sc_hd $a21oi.cabin.tcl]
+
+test shift-3.1 {arguments are checked before any run} -constraints pdk -body {
+    set messages {}
+    foreach arguments {
+        {-method logmsa}
+        {-method {powerlaw cet}}
+        {-method slow}
+        {-prob {A1 0.3 Z9 0.5}}
+        {-prob {A1 1.2}}
+        {-kit nokit}
+        {-kit sg13g2_stdcell}
+        {-mission nosuchmission}
+        {-speed 3}
+    } {
+        catch {wearchar shift {*}$arguments} message
+        lappend messages $message
+    }
+    list [file exists [file join $work shift]] {*}$messages
+} -match glob -result {0 {wearchar: logmsa: not built yet (listed in signoff/pending)} {wearchar: cet: not built yet (listed in signoff/pending)} {wearchar: -method: unknown method 'slow'*} {wearchar: -prob: 'Z9' is not an input of any study cell; accepted: A, A1, A2, B1} {wearchar: -prob: A1 1.2 lies outside 0 to 1} {wearchar: kit: unknown kit 'nokit'*} {wearchar: kit sg13g2_stdcell: not built yet*} {wearchar: mission: no mission 'nosuchmission'*} {wearchar: -speed: unknown option of 'shift'*}}
+
+test shift-3.2 {shift without a cell set fails naming the file} -constraints pdk -body {
+    set empty [scratch_work shift-empty]
+    wearchar shift -prob {A1 0.3}
+} -cleanup {
+    ::wearchar::set_work $work
+    file delete -force $empty
+} -returnCodes error -match glob -result {wearchar: */cells.tcl: no cell set; run 'wearchar cells CELL ...' first}
+
+test shift-3.3 {shift writes the file with stress, shift and digest} -constraints {ngspice pdk} -body {
+    wearchar cells $a21oi
+    set written [wearchar shift -method powerlaw -mission cabin -prob {A1 0.3 B1 0.8}]
+    set state [::wearchar::read_state $shift_file]
+    list [expr {$written eq [list $shift_file]}] \
+        [dict get $state kit] [dict get $state cell] [dict get $state mission] \
+        [dict get $state methods] [dict get $state prob] \
+        [dict map {name device} [dict get $state devices] {format %.4f [dict get $device stress]}] \
+        [format %.6e [dict get $state devices X4 shift powerlaw peak]] \
+        [format %.6e [dict get $state devices X4 shift powerlaw end]] \
+        [dict get $state extrapolated] \
+        [llength [dict get $state mission_phases]] \
+        [file tail [dict get $state ageing]] \
+        [regexp {^[0-9a-f]{64}$} [dict get $state digest]]
+} -result {1 sky130_fd_sc_hd sky130_fd_sc_hd__a21oi_2 cabin powerlaw {A1 {value 0.3 source given} A2 {value 0.5 source default} B1 {value 0.8 source given}} {X1 0.7000 X2 0.5000 X3 0.5000 X4 0.1700 X6 0.7000 X7 0.1700} 4.642383e-02 4.642383e-02 1 2 ageing.tcl 1}
+
+test shift-3.4 {the digest covers mission, ageing file, probabilities and cell} -constraints {ngspice pdk} -body {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set expected [::wearchar::digest \
+        [::wearchar::read_file [file join $work missions cabin.tcl]] \
+        [::wearchar::read_file [file join $::repo_root kits sky130_fd_sc_hd ageing.tcl]] \
+        {A1 0.3 A2 0.5 B1 0.8} \
+        [::wearchar::stress::subckt_text $kit $a21oi]]
+    expr {[dict get [::wearchar::read_state $shift_file] digest] eq $expected}
+} -result 1
+
+test shift-3.5 {load accepts a current file, with and without the -prob list} -constraints {ngspice pdk} -body {
+    list [dict get [::wearchar::shift::load sky130_fd_sc_hd $a21oi cabin] cell] \
+        [dict get [::wearchar::shift::load sky130_fd_sc_hd $a21oi cabin {A1 0.3 B1 0.8}] cell]
+} -result {sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__a21oi_2}
+
+test shift-3.6 {load refuses other probabilities as stale} -constraints {ngspice pdk} -body {
+    ::wearchar::shift::load sky130_fd_sc_hd $a21oi cabin {A1 0.4 B1 0.8}
+} -returnCodes error -match glob -result "wearchar: $shift_file: stale:*"
+
+test shift-3.7 {bad input to shift leaves the shift file unchanged} -constraints {ngspice pdk} -body {
+    set before [::wearchar::read_file $shift_file]
+    catch {wearchar shift -prob {A1 1.2}}
+    catch {wearchar shift -prob {Z9 0.5}}
+    catch {wearchar shift -method logmsa}
+    expr {[::wearchar::read_file $shift_file] eq $before}
+} -result 1
+
+test shift-3.8 {a write that fails midway leaves the previous file} -constraints {ngspice pdk} -body {
+    # a folder in place of write_file's temporary name makes its open fail
+    set before [::wearchar::read_file $shift_file]
+    set blocker $shift_file.tmp[pid]
+    file mkdir $blocker
+    set status [catch {wearchar shift -prob {A1 0.4 B1 0.8}}]
+    list $status [expr {[::wearchar::read_file $shift_file] eq $before}] \
+        [dict get [::wearchar::shift::load sky130_fd_sc_hd $a21oi cabin] prob A1 value]
+} -cleanup {
+    file delete -force $blocker
+} -result {1 1 0.3}
+
+test shift-3.9 {redefining the same mission keeps the file current} -constraints {ngspice pdk} -body {
+    wearchar mission define cabin -phase {stress 400K duty 0.5 years 3} -phase {idle 300K years 7}
+    dict get [::wearchar::shift::load sky130_fd_sc_hd $a21oi cabin] mission
+} -result cabin
+
+test shift-3.10 {redefining the mission after shift makes load fail naming the file} -constraints {ngspice pdk} -body {
+    wearchar mission define cabin -phase {stress 400K duty 0.5 years 4} -phase {idle 300K years 6}
+    ::wearchar::shift::load sky130_fd_sc_hd $a21oi cabin
+} -returnCodes error -match glob -result "wearchar: $shift_file: stale: the mission 'cabin'*"
+
+test shift-3.11 {a garbled mission file stops shift and names the file} -constraints {ngspice pdk} -body {
+    set before [::wearchar::read_file $shift_file]
+    ::wearchar::write_file [file join $work missions cabin.tcl] "name cabin phases \{\n"
+    list [catch {wearchar shift -prob {A1 0.3 B1 0.8}} message] \
+        [string match "wearchar: [file join $work missions cabin.tcl]: not a state file*" $message] \
+        [expr {[::wearchar::read_file $shift_file] eq $before}]
+} -result {1 1 1}
+
+test shift-3.12 {a missing shift file fails naming it} -constraints pdk -body {
+    ::wearchar::shift::load sky130_fd_sc_hd sky130_fd_sc_hd__inv_1 cabin
+} -returnCodes error -match glob -result "wearchar: [file join $work shift sky130_fd_sc_hd sky130_fd_sc_hd__inv_1.cabin.tcl]: file not found*"
+
+file delete -force $work
+cleanupTests
