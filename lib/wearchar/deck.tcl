@@ -240,6 +240,9 @@ proc ::wearchar::deck::point_lines {plan pin edge back state method kind i j sle
     lappend lines "alterparam cload=[format %.6e [expr {$load * [dict get $plan units cap]}]]"
     lappend lines "let ramp = [format %.6e $ramp]"
     lappend lines "let window = 2*abs(prev_delay) + 4*prev_slew + ramp + 20p"
+    # floor for a point with no close neighbour run before it: 20 kohm into the load
+    lappend lines "let floor = 20k*[format %.6e [expr {$load * [dict get $plan units cap]}]] + ramp"
+    lappend lines "if window lt floor" "let window = floor" "end"
     lappend lines "let step = ramp/40"
     lappend lines "if step gt prev_slew/20" "let step = prev_slew/20" "end"
     lappend lines "if step lt 0.1p" "let step = 0.1p" "end"
@@ -316,8 +319,9 @@ proc ::wearchar::deck::slew_lines {name output edge start lower_rise upper_rise 
     return [list "meas tran $name trig v($output) val=$upper_fall fall=1 $delay targ v($output) val=$lower_fall fall=1 $delay"]
 }
 
-# Leakage: one operating point per input state and variant, drawn from the
-# power rails. The deck runs with gmin 1e-15, so the figure is not masked.
+# Leakage: one operating point per input state and variant, the power
+# delivered by the supplies and the input sources. The deck runs with gmin
+# 1e-15, so the figure is not masked by the solver's shunts.
 proc ::wearchar::deck::leakage_lines {plan} {
     set results [dict get $plan results]
     set power [lmap rail [dict get $plan kit power] {string tolower "i(vsupply_$rail)"}]
@@ -337,7 +341,11 @@ proc ::wearchar::deck::leakage_lines {plan} {
                 incr bit -1
             }
             lappend lines "reset" "op"
-            lappend lines "let leakage = -([join $power +])"
+            set terms [lmap current $power {format "%s*%s" [dict get $plan corner vdd] $current}]
+            foreach input $inputs {
+                lappend terms "v([node $input])*i(vin_$input)"
+            }
+            lappend lines "let leakage = -([join $terms +])"
             lappend lines "echo \"@leak $method [join $state ,] leakage=\$&leakage\" >> $results"
         }
     }

@@ -153,7 +153,7 @@ proc ::wearchar::not_built {name} {
 
 foreach file {
     kit liberty func mission methods stress shift cells netlist deck
-    measure interp tables lib refine verify
+    measure interp tables lib refine verify paths
 } {
     set path [file join $::wearchar::libdir $file.tcl]
     if {[file exists $path]} {
@@ -172,6 +172,7 @@ namespace eval ::wearchar {
         inversion ::wearchar::cmd_inversion
         lib       ::wearchar::cmd_lib
         verify    ::wearchar::cmd_verify
+        paths     ::wearchar::cmd_paths
         refine    ::wearchar::cmd_refine
         report    ::wearchar::cmd_report
     }

@@ -1,0 +1,42 @@
+# ---------------------------------------------------------------------------
+# Makefile : set-up, library builds and checks
+# ---------------------------------------------------------------------------
+TCLSH    ?= tclsh
+WEARCHAR := $(TCLSH) bin/wearchar
+CELLS    := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2
+CORNERS  := fresh_typ cabin_end_hot_powerlaw
+PACKAGES := tcl-dev tcllib gnuplot-nox
+
+.PHONY: all install lib check refine clean
+
+all: lib
+
+# Debian packages, installed only when one is missing
+install:
+	@missing=""; for package in $(PACKAGES); do \
+	    dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	    echo "installing$$missing"; \
+	    apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; \
+	fi
+	@for tool in ngspice sta yosys signoff; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+
+lib: install
+	$(WEARCHAR) cells $(CELLS)
+	$(WEARCHAR) shift -method powerlaw -mission cabin
+	$(WEARCHAR) lib -corner "$(CORNERS)"
+
+check: install
+	$(TCLSH) tests/check.tcl
+
+# refinement run: rewrites kits/sky130_fd_sc_hd/grids.tcl
+refine: install
+	$(WEARCHAR) cells $(CELLS)
+	$(WEARCHAR) shift -method powerlaw -mission cabin
+	$(WEARCHAR) refine -corners "$(CORNERS)"
+
+clean:
+	rm -rf build

@@ -1,0 +1,263 @@
+# ---------------------------------------------------------------------------
+# refine.tcl : index grid refinement run
+# ---------------------------------------------------------------------------
+
+namespace eval ::wearchar::refine {
+    variable cap 10
+    variable kinds {cell_rise cell_fall rise_transition fall_transition}
+}
+
+proc ::wearchar::refine::midpoints {axis} {
+    ::wearchar::interp::midpoints $axis
+}
+
+# Points a pass needs: the grid, and the midpoint of every interval of
+# each axis on every grid line of the other.
+proc ::wearchar::refine::needed {index_1 index_2} {
+    set points {}
+    foreach slew $index_1 {
+        foreach load $index_2 {
+            lappend points [list $slew $load]
+        }
+    }
+    foreach slew [midpoints $index_1] {
+        foreach load $index_2 {
+            lappend points [list $slew $load]
+        }
+    }
+    foreach slew $index_1 {
+        foreach load [midpoints $index_2] {
+            lappend points [list $slew $load]
+        }
+    }
+    return $points
+}
+
+proc ::wearchar::refine::key {slew load} {
+    format "%.9g %.9g" $slew $load
+}
+
+# Worst value over the sensitising states at one cached point, per table
+# kind, in library units.
+proc ::wearchar::refine::values {plan results arc method number} {
+    set time [dict get $plan units time]
+    set derate [dict get $plan thresholds derate]
+    set vdd [dict get $plan corner vdd]
+    set values [dict create]
+    foreach edge {rise fall} {
+        set worst [::wearchar::tables::worst $results $arc $method check $number 0 $edge $vdd 0.0]
+        dict set values cell_$edge [expr {[dict get $worst delay] / $time}]
+        dict set values ${edge}_transition [expr {[dict get $worst slew] / $derate / $time}]
+    }
+    return $values
+}
+
+# Miss of linear interpolation at a midpoint, over half the gate's bound.
+proc ::wearchar::refine::ratio {low high measured time_unit} {
+    set predicted [expr {0.5 * ($low + $high)}]
+    set allowed [expr {0.5 * [::wearchar::verify::allowed $measured $time_unit]}]
+    expr {abs($predicted - $measured) / $allowed}
+}
+
+# Worst ratio of each interval of one axis, over corners, variants and
+# table kinds. cache: corner -> list of {method time values-by-key}.
+proc ::wearchar::refine::interval_ratios {index_1 index_2 lookup axis} {
+    variable kinds
+    set ratios {}
+    if {$axis == 1} {
+        set along $index_1
+        set across $index_2
+    } else {
+        set along $index_2
+        set across $index_1
+    }
+    for {set k 0} {$k < [llength $along] - 1} {incr k} {
+        set low [lindex $along $k]
+        set high [lindex $along $k+1]
+        set middle [expr {0.5 * ($low + $high)}]
+        set worst 0.0
+        foreach other $across {
+            if {$axis == 1} {
+                set keys [list [key $low $other] [key $high $other] [key $middle $other]]
+            } else {
+                set keys [list [key $other $low] [key $other $high] [key $other $middle]]
+            }
+            foreach {variant entry} $lookup {
+                set time [dict get $entry time]
+                lassign [lmap name $keys {dict get $entry values $name}] a b m
+                foreach kind $kinds {
+                    set r [ratio [dict get $a $kind] [dict get $b $kind] [dict get $m $kind] $time]
+                    set worst [expr {max($worst, $r)}]
+                }
+            }
+        }
+        lappend ratios $worst
+    }
+    return $ratios
+}
+
+# Insert the midpoints of the worst failing intervals, as many as the cap
+# allows. Returns the new axis.
+proc ::wearchar::refine::insert {axis ratios} {
+    variable cap
+    set room [expr {$cap - [llength $axis]}]
+    set failing {}
+    set k 0
+    foreach r $ratios {
+        if {$r > 1.0} {
+            lappend failing [list $k $r]
+        }
+        incr k
+    }
+    set chosen [lrange [lsort -real -decreasing -index 1 $failing] 0 [expr {$room - 1}]]
+    set result $axis
+    foreach item $chosen {
+        set k [lindex $item 0]
+        lappend result [expr {0.5 * ([lindex $axis $k] + [lindex $axis $k+1])}]
+    }
+    return [lsort -real $result]
+}
+
+proc ::wearchar::cmd_refine {args} {
+    set settings [options refine $args \
+        {-corners {fresh_typ cabin_end_hot_powerlaw} -kit "" -work "" -out ""}]
+    set study [cells::load]
+    set kitname [dict get $settings -kit]
+    if {$kitname eq ""} {
+        set kitname [dict get $study kit]
+    }
+    set kit [kit::load $kitname]
+    set cells [dict get $study cells]
+    set corners [lmap name [dict get $settings -corners] {lib::corner $name $kit}]
+    set header [liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
+
+    # start from the kit's own index values
+    set grids [dict create]
+    foreach cell $cells {
+        set entry [liberty::read_cell [kit::liberty_of $kit $cell] $cell]
+        set plan [lib::plan $kit $cell [lindex $corners 0] {fresh 0} $header "" build {}]
+        foreach arc [dict get $plan arcs] {
+            set pin [dict get $arc pin]
+            lassign [lib::kit_index $entry [dict get $arc output] $pin] index_1 index_2
+            dict set grids $cell $pin [dict create index_1 $index_1 index_2 $index_2 done 0]
+        }
+    }
+
+    # cache: corner -> cell -> pin -> variant -> {time T values {key -> kind values}}
+    set cache [dict create]
+    set pass 0
+    while 1 {
+        incr pass
+        set prepared {}
+        set numbers [dict create]
+        foreach corner $corners {
+            set overrides [dict create]
+            dict for {cell pins} $grids {
+                dict for {pin grid} $pins {
+                    if {[dict get $grid done]} continue
+                    set points {}
+                    set number 0
+                    foreach point [refine::needed [dict get $grid index_1] [dict get $grid index_2]] {
+                        lassign $point slew load
+                        set name [refine::key $slew $load]
+                        if {[dict exists $cache [dict get $corner name] $cell $pin fresh values $name]} continue
+                        lappend points [list check $number 0 $slew $load]
+                        dict set numbers [dict get $corner name] $cell $pin $number $name
+                        incr number
+                    }
+                    if {[llength $points]} {
+                        dict set overrides $cell $pin $points
+                    }
+                }
+            }
+            if {![dict size $overrides]} continue
+            set run [file join build runs refine $kitname [dict get $corner name] pass$pass]
+            lappend prepared [lib::prepare $kit [dict keys $overrides] $corner $overrides $run]
+        }
+        set active [llength $prepared]
+        if {$active} {
+            progress "refinement pass $pass"
+            lib::run $prepared
+        }
+        foreach item $prepared {
+            set corner_name [dict get $item name]
+            foreach {cell plan results signoff} [lib::collect $item] {
+                foreach arc [dict get $plan arcs] {
+                    set pin [dict get $arc pin]
+                    if {![dict exists $numbers $corner_name $cell $pin]} continue
+                    foreach {method number} [dict get $plan variants] {
+                        dict set cache $corner_name $cell $pin $method time [dict get $plan units time]
+                        dict for {index name} [dict get $numbers $corner_name $cell $pin] {
+                            dict set cache $corner_name $cell $pin $method values $name \
+                                [refine::values $plan $results $arc $method $index]
+                        }
+                    }
+                }
+            }
+        }
+        if {!$active && $pass > 1} break
+
+        # insert where interpolation misses
+        set changed 0
+        dict for {cell pins} $grids {
+            dict for {pin grid} $pins {
+                if {[dict get $grid done]} continue
+                set lookup {}
+                foreach corner $corners {
+                    set name [dict get $corner name]
+                    dict for {method entry} [dict get $cache $name $cell $pin] {
+                        lappend lookup $name/$method $entry
+                    }
+                }
+                set index_1 [dict get $grid index_1]
+                set index_2 [dict get $grid index_2]
+                set ratios_1 [refine::interval_ratios $index_1 $index_2 $lookup 1]
+                set ratios_2 [refine::interval_ratios $index_1 $index_2 $lookup 2]
+                set new_1 [refine::insert $index_1 $ratios_1]
+                set new_2 [refine::insert $index_2 $ratios_2]
+                dict set grids $cell $pin worst [list [format %.2f [tcl::mathfunc::max {*}$ratios_1]] \
+                                                      [format %.2f [tcl::mathfunc::max {*}$ratios_2]]]
+                if {$new_1 eq $index_1 && $new_2 eq $index_2} {
+                    dict set grids $cell $pin done 1
+                } else {
+                    dict set grids $cell $pin index_1 $new_1
+                    dict set grids $cell $pin index_2 $new_2
+                    set changed 1
+                }
+                progress "$cell $pin: [llength $new_1] by [llength $new_2] points, worst midpoint miss [dict get $grids $cell $pin worst] of half the bound"
+            }
+        }
+        if {!$changed} break
+    }
+
+    # generated grid file
+    set lines [list \
+        "# -------------------------------------------------------------------------" \
+        "# grids.tcl : refined index values, generated file" \
+        "# -------------------------------------------------------------------------" \
+        "# Generated by 'wearchar refine -corners [list [dict get $settings -corners]]'" \
+        "# in $pass passes. Do not edit; run the refinement again instead." \
+        "# Worst midpoint miss per arc, as a share of half the unseen-point bound:"]
+    dict for {cell pins} $grids {
+        dict for {pin grid} $pins {
+            lappend lines "#   $cell $pin axis 1 [lindex [dict get $grid worst] 0], axis 2 [lindex [dict get $grid worst] 1]"
+        }
+    }
+    set body [dict create]
+    dict for {cell pins} $grids {
+        dict for {pin grid} $pins {
+            dict set body $cell $pin [dict create \
+                index_1 [lmap value [dict get $grid index_1] {format %.7g $value}] \
+                index_2 [lmap value [dict get $grid index_2] {format %.7g $value}]]
+        }
+    }
+    foreach {cell pins} $body {
+        lappend lines [list $cell $pins]
+    }
+    set path [dict get $settings -out]
+    if {$path eq ""} {
+        set path [file join [dict get $kit dir] grids.tcl]
+    }
+    write_file $path "[join $lines \n]\n"
+    return $path
+}

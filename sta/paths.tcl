@@ -1,0 +1,32 @@
+# ---------------------------------------------------------------------------
+# paths.tcl : OpenSTA arrival times of a cell chain
+# ---------------------------------------------------------------------------
+# Environment: WEARCHAR_LIB (Liberty), WEARCHAR_VERILOG, WEARCHAR_TOP,
+# WEARCHAR_SLEW (input transition, library time unit), WEARCHAR_LOAD
+# (output load, library capacitance unit). Prints one line per input edge:
+# "arrival rise|fall VALUE".
+
+foreach name {WEARCHAR_LIB WEARCHAR_VERILOG WEARCHAR_TOP WEARCHAR_SLEW WEARCHAR_LOAD} {
+    if {![info exists ::env($name)]} {
+        puts "paths: $name not set"
+        exit 1
+    }
+}
+read_liberty $::env(WEARCHAR_LIB)
+read_verilog $::env(WEARCHAR_VERILOG)
+link_design $::env(WEARCHAR_TOP)
+
+set_input_transition $::env(WEARCHAR_SLEW) [all_inputs]
+set_load $::env(WEARCHAR_LOAD) [all_outputs]
+
+foreach edge {rise fall} {
+    set paths [find_timing_paths -unconstrained -${edge}_from [get_ports in] \
+                   -to [get_ports out] -path_delay max]
+    if {[llength $paths] != 1} {
+        puts "paths: [llength $paths] paths for input $edge"
+        exit 1
+    }
+    set points [get_property [lindex $paths 0] points]
+    puts "arrival $edge [get_property [lindex $points end] arrival]"
+}
+exit 0

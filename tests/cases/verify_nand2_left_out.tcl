@@ -1,0 +1,31 @@
+cell sky130_fd_sc_hd__nand2_1
+corner cabin_end_hot_powerlaw
+method powerlaw
+time_unit 1e-09
+arcs {A {
+    output Y index_1 {0.1 0.4} index_2 {0.01 0.04}
+    tables {
+        cell_rise       {{0.22 0.28} {0.52 0.58}}
+        cell_fall       {{0.11 0.14} {0.26 0.29}}
+        rise_transition {{0.14 0.26} {0.38 0.50}}
+        fall_transition {{0.10 0.19} {0.28 0.37}}
+    }
+    unseen {
+        {0.2 0.02 cell_rise 0.34}
+        {0.2 0.02 rise_transition 0.26}
+        {0.2 0.02 cell_fall 0.17}
+        {0.2 0.02 fall_transition 0.19}
+    }
+    worst {}
+}}
+left_out {B {
+    output Y index_1 {0.1 0.4} index_2 {0.01 0.04}
+    tables {}
+    unseen {}
+    worst {
+        cell_rise       {ratio 3.0 error 0.06 measured 0.40 table 0.34 x1 0.2 x2 0.02 pass 0}
+        cell_fall       {ratio 0.1 error 0.001 measured 0.17 table 0.171 x1 0.2 x2 0.02 pass 1}
+        rise_transition {ratio 0.1 error 0.001 measured 0.26 table 0.261 x1 0.2 x2 0.02 pass 1}
+        fall_transition {ratio 0.1 error 0.001 measured 0.19 table 0.191 x1 0.2 x2 0.02 pass 1}
+    }
+}}

@@ -1,0 +1,174 @@
+# ---------------------------------------------------------------------------
+# refine.test : midpoint ratios and index insertion
+# ---------------------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
+
+set kinds {cell_rise cell_fall rise_transition fall_transition}
+set axis_7 {0.01 0.02 0.05 0.1 0.2 0.5 1.5}
+
+# Lookup of one variant built from a function of slew and load, at every
+# point a refinement pass needs. The same value stands for every kind.
+proc lookup_of {index_1 index_2 function} {
+    set values [dict create]
+    foreach point [::wearchar::refine::needed $index_1 $index_2] {
+        lassign $point slew load
+        set value [$function $slew $load]
+        set kinds {}
+        foreach kind $::kinds {
+            lappend kinds $kind $value
+        }
+        dict set values [::wearchar::refine::key $slew $load] $kinds
+    }
+    list fresh_typ/fresh [dict create time 1e-9 values $values]
+}
+
+# delays in ns: linear in load, quadratic in slew
+proc linear_load {slew load} {
+    expr {0.05 + 0.4 * $slew + 3.0 * $load}
+}
+proc quadratic_slew {slew load} {
+    expr {0.05 + 0.4 * $slew * $slew + 3.0 * $load}
+}
+
+# ---------------------------------------------------------------------------
+# Insertion
+# ---------------------------------------------------------------------------
+
+proc inserted {axis ratios} {
+    lmap value [::wearchar::refine::insert $axis $ratios] {format %.6g $value}
+}
+
+test refine-1.1 {cap 10, axis of 7, five failing: the three worst inserted} -body {
+    # intervals 0 to 4 fail, the worst being 4, 3 and 2
+    inserted $axis_7 {2.0 3.0 4.0 5.0 6.0 0.5}
+} -result {0.01 0.02 0.05 0.075 0.1 0.15 0.2 0.35 0.5 1.5}
+
+test refine-1.2 {the same ratios in the other order pick the other end} -body {
+    # intervals 1 to 5 fail, the worst being 1, 2 and 3
+    inserted $axis_7 {0.5 6.0 5.0 4.0 3.0 2.0}
+} -result {0.01 0.02 0.035 0.05 0.075 0.1 0.15 0.2 0.5 1.5}
+
+test refine-1.3 {unequal ratios in mixed order: ranking decides, not position} -body {
+    # the worst are 2, 4 and 0
+    inserted $axis_7 {4.0 0.2 6.0 2.0 5.0 3.0}
+} -result {0.01 0.015 0.02 0.05 0.075 0.1 0.2 0.35 0.5 1.5}
+
+test refine-1.4 {a ratio of exactly 1 is not inserted, just above is} -body {
+    list [inserted $axis_7 {1.0 1.0 1.0 1.0 1.0 1.0}] \
+         [inserted $axis_7 {1.0 1.0 1.0 1.0 1.0 1.001}]
+} -result {{0.01 0.02 0.05 0.1 0.2 0.5 1.5} {0.01 0.02 0.05 0.1 0.2 0.5 1 1.5}}
+
+test refine-1.5 {a full axis takes no more points} -body {
+    set full {1 2 3 4 5 6 7 8 9 10}
+    inserted $full {9 9 9 9 9 9 9 9 9}
+} -result {1 2 3 4 5 6 7 8 9 10}
+
+# ---------------------------------------------------------------------------
+# Midpoint ratio
+# ---------------------------------------------------------------------------
+
+# Half the bound at 1 ns measured is 25 ps, at 10 ps measured 1 ps.
+test refine-2.1 {a miss of exactly half the bound has ratio 1} -body {
+    list [format %.9f [::wearchar::refine::ratio 1.0 1.05 1.0 1e-9]] \
+         [format %.9f [::wearchar::refine::ratio 0.010 0.014 0.011 1e-9]]
+} -result {1.000000000 1.000000000}
+
+test refine-2.2 {just inside and just past half the bound} -body {
+    # 24.9 ps and 25.1 ps off at 1 ns, then 0.99 ps and 1.01 ps off at 10 ps
+    list [expr {[::wearchar::refine::ratio 1.0 1.0498 1.0 1e-9] <= 1.0}] \
+         [expr {[::wearchar::refine::ratio 1.0 1.0502 1.0 1e-9] <= 1.0}] \
+         [expr {[::wearchar::refine::ratio 0.01 0.01198 0.01 1e-9] <= 1.0}] \
+         [expr {[::wearchar::refine::ratio 0.01 0.01202 0.01 1e-9] <= 1.0}]
+} -result {1 0 1 0}
+
+# ---------------------------------------------------------------------------
+# Interval ratios
+# ---------------------------------------------------------------------------
+
+set slews {0.01 0.1 0.5 1.5}
+set loads {0.0005 0.01 0.1}
+
+test refine-3.1 {needed points: grid plus midpoints on every grid line} -body {
+    # 4 x 3 grid, 3 slew midpoints x 3 loads, 4 slews x 2 load midpoints
+    llength [::wearchar::refine::needed $slews $loads]
+} -result 29
+
+test refine-3.2 {linear in load: nothing to insert along axis 2} -body {
+    set lookup [lookup_of $slews $loads linear_load]
+    lmap ratio [::wearchar::refine::interval_ratios $slews $loads $lookup 2] {
+        expr {$ratio < 1e-9}
+    }
+} -result {1 1}
+
+test refine-3.3 {linear in slew too: nothing along axis 1 either} -body {
+    set lookup [lookup_of $slews $loads linear_load]
+    lmap ratio [::wearchar::refine::interval_ratios $slews $loads $lookup 1] {
+        expr {$ratio < 1e-9}
+    }
+} -result {1 1 1}
+
+# Quadratic in slew misses by 0.4 x h^2 / 4 at an interval's midpoint,
+# and the smallest load gives the smallest measured value, so the largest
+# share of the bound:
+#   0.01 to 0.1   miss 0.00081 ns  measured 0.05271 ns  half bound 1.31775 ps  0.6147
+#   0.1  to 0.5   miss 0.016 ns    measured 0.0875 ns   half bound 2.1875 ps   7.3143
+#   0.5  to 1.5   miss 0.1 ns      measured 0.4515 ns   half bound 11.2875 ps  8.8594
+test refine-3.4 {quadratic in slew misses along axis 1, zero along axis 2} -body {
+    set lookup [lookup_of $slews $loads quadratic_slew]
+    set along_1 [::wearchar::refine::interval_ratios $slews $loads $lookup 1]
+    set along_2 [::wearchar::refine::interval_ratios $slews $loads $lookup 2]
+    list [lmap ratio $along_1 {format %.4f $ratio}] [lmap ratio $along_2 {expr {$ratio < 1e-9}}]
+} -result {{0.6147 7.3143 8.8594} {1 1}}
+
+test refine-3.5 {the worst variant counts} -body {
+    set calm [lindex [lookup_of $slews $loads linear_load] 1]
+    set bent [lindex [lookup_of $slews $loads quadratic_slew] 1]
+    list [lmap ratio [::wearchar::refine::interval_ratios $slews $loads \
+                          [list hot/fresh $calm hot/powerlaw $bent] 1] {format %.4f $ratio}] \
+         [lmap ratio [::wearchar::refine::interval_ratios $slews $loads \
+                          [list hot/fresh $bent hot/powerlaw $calm] 1] {format %.4f $ratio}]
+} -result {{0.6147 7.3143 8.8594} {0.6147 7.3143 8.8594}}
+
+test refine-3.6 {a point missing from the lookup fails} -body {
+    set entry [lindex [lookup_of $slews $loads linear_load] 1]
+    dict unset entry values [::wearchar::refine::key 1.0 0.0005]
+    ::wearchar::refine::interval_ratios $slews $loads [list typ/fresh $entry] 1
+} -returnCodes error -match glob -result {*1 0.0005*}
+
+# ---------------------------------------------------------------------------
+# Refinement loop
+# ---------------------------------------------------------------------------
+
+# The passes of cmd_refine without ngspice: every pass rebuilds the lookup
+# from the function and inserts where the midpoints miss.
+# Returns passes, axis lengths and whether axis 1 still misses at the end.
+proc refine_loop {index_1 index_2 function} {
+    set passes 0
+    while 1 {
+        incr passes
+        set lookup [lookup_of $index_1 $index_2 $function]
+        set ratios_1 [::wearchar::refine::interval_ratios $index_1 $index_2 $lookup 1]
+        set ratios_2 [::wearchar::refine::interval_ratios $index_1 $index_2 $lookup 2]
+        set new_1 [::wearchar::refine::insert $index_1 $ratios_1]
+        set new_2 [::wearchar::refine::insert $index_2 $ratios_2]
+        if {$new_1 eq $index_1 && $new_2 eq $index_2} break
+        set index_1 $new_1
+        set index_2 $new_2
+    }
+    list $passes [llength $index_1] [llength $index_2] \
+        [expr {[tcl::mathfunc::max {*}$ratios_1] > 1.0}]
+}
+
+proc steep {slew load} {
+    expr {0.05 + 4.0 * $slew * $slew + 3.0 * $load}
+}
+
+test refine-4.1 {a synthetic refinement stops at the cap} -body {
+    refine_loop $axis_7 {0.0005 0.002 0.005 0.01 0.02 0.05 0.1} steep
+} -result {2 10 7 1}
+
+test refine-4.2 {a linear table stops after one pass with nothing inserted} -body {
+    refine_loop $axis_7 {0.0005 0.002 0.005 0.01 0.02 0.05 0.1} linear_load
+} -result {1 7 7 0}
+
+cleanupTests

@@ -1,0 +1,70 @@
+# ---------------------------------------------------------------------------
+# second_sim.test : one measured delay against a hand-written deck
+# ---------------------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
+
+proc run_hand_deck {work} {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set text [::wearchar::read_file [file join $::tests_dir cases second_sim_inv1.sp]]
+    set text [string map [list @MODELS@ [dict get $kit models] @NETLIST@ [dict get $kit netlist]] $text]
+    set deck [file join $work hand.sp]
+    ::wearchar::write_file $deck $text
+    set log [exec ngspice -b $deck 2>@1]
+    set values {}
+    foreach name {fall_delay rise_delay} {
+        if {![regexp "$name\\s*=\\s*(\\S+)" $log -> value]} {
+            error "hand deck: $name not measured"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc run_product_point {work} {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set cell sky130_fd_sc_hd__inv_1
+    set corner [::wearchar::lib::corner fresh_typ $kit]
+    set netlist [file join $work cell.sp]
+    ::wearchar::write_file $netlist [::wearchar::netlist::plain $kit $cell]
+    set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
+    set plan [::wearchar::lib::plan $kit $cell $corner {fresh 0} $header $netlist $work \
+                  [dict create A [list [list grid 0 0 0.1224745 0.0095206]]]]
+    dict set plan results [file join $work results.txt]
+    ::wearchar::deck::write $plan [file join $work deck.sp]
+    exec ngspice -b [file join $work deck.sp] > [file join $work deck.log] 2>@1
+    set results [::wearchar::measure::parse [dict get $plan results]]
+    ::wearchar::measure::complete $plan $results
+    set arc [lindex [dict get $plan arcs] 0]
+    set values {}
+    foreach edge {rise fall} {
+        set worst [::wearchar::tables::worst $results $arc fresh grid 0 0 $edge 1.8 0]
+        dict set values ${edge}_delay [dict get $worst delay]
+    }
+    return $values
+}
+
+test second-1.1 {inv_1 delays agree with an independent hand-written deck} -constraints {ngspice pdk} -setup {
+    set work [scratch_work second]
+} -body {
+    set hand [run_hand_deck $work]
+    set product [run_product_point $work]
+    set lines {}
+    foreach name {rise_delay fall_delay} {
+        set reference [dict get $hand $name]
+        set value [dict get $product $name]
+        # 1 % catches a factor of 2 and a swapped edge (rise and fall differ by over 40 %)
+        if {abs($value - $reference) > 0.01 * abs($reference)} {
+            lappend lines "$name: product [format %.4g $value] s, hand [format %.4g $reference] s"
+        }
+    }
+    list [llength $lines] $lines
+} -result {0 {}}
+
+test second-1.2 {rise and fall differ enough for the comparison to see a swap} -constraints {ngspice pdk} -setup {
+    set work [scratch_work second2]
+} -body {
+    set hand [run_hand_deck $work]
+    expr {abs([dict get $hand rise_delay] - [dict get $hand fall_delay]) > 0.2 * [dict get $hand fall_delay]}
+} -result 1
+
+cleanupTests

@@ -1,0 +1,207 @@
+# ---------------------------------------------------------------------------
+# tables.test : worst state, energy, NLDM tables and pin capacitance
+# ---------------------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
+
+# numbers agree to 1e-9 relative, element by element
+proc near {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {![string is double -strict $got]
+            || abs($got - $want) > 1e-9 * max(abs($want), 1e-30)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
+
+# one measured point with every field, overridden by the arguments
+proc point {args} {
+    dict merge {
+        delay1 20e-12 slew1 30e-12 delay2 25e-12 slew2 35e-12
+        supply1 1e-14 supply2 2e-13 charge1 -3e-15 charge2 3e-15
+        leak0 1e-9 leak1 1e-9 leak2 1e-9 span1 1e-9 span2 1e-9
+    } $args
+}
+
+# a21oi_2 A1 to Y, sensitised with B1 low and A2 high, then A2 low
+set arc [dict create pin A1 output Y \
+    states {{side {A2 1 B1 0} rise fall} {side {A2 0 B1 0} rise fall}}]
+
+proc results_of {points} {
+    dict create points $points leakage {} failed {}
+}
+
+# ---------------------------------------------------------------------------
+# Worst state
+# ---------------------------------------------------------------------------
+
+test tables-1.1 {state 0 slower: its delay and state are taken} -body {
+    set results [results_of [dict create \
+        {A1 0 fresh grid 0 0} [point delay1 40e-12 slew1 30e-12] \
+        {A1 1 fresh grid 0 0} [point delay1 30e-12 slew1 50e-12]]]
+    set worst [::wearchar::tables::worst $results $arc fresh grid 0 0 fall 1.8 0.0]
+    list [dict get $worst delay] [dict get $worst state] [dict get $worst slew]
+} -result {40e-12 0 50e-12}
+
+test tables-1.2 {state 1 slower: its delay and state are taken} -body {
+    set results [results_of [dict create \
+        {A1 0 fresh grid 0 0} [point delay1 30e-12 slew1 50e-12] \
+        {A1 1 fresh grid 0 0} [point delay1 40e-12 slew1 30e-12]]]
+    set worst [::wearchar::tables::worst $results $arc fresh grid 0 0 fall 1.8 0.0]
+    list [dict get $worst delay] [dict get $worst state] [dict get $worst slew]
+} -result {40e-12 1 50e-12}
+
+test tables-1.3 {output rise reads the second edge of each transient} -body {
+    set results [results_of [dict create \
+        {A1 0 fresh grid 0 0} [point delay1 90e-12 delay2 45e-12 slew2 60e-12] \
+        {A1 1 fresh grid 0 0} [point delay1 10e-12 delay2 55e-12 slew2 70e-12]]]
+    set worst [::wearchar::tables::worst $results $arc fresh grid 0 0 rise 1.8 0.0]
+    list [dict get $worst delay] [dict get $worst state] [dict get $worst slew]
+} -result {55e-12 1 70e-12}
+
+test tables-1.4 {the energy goes with the slowest state, in both orders} -body {
+    set slow [point delay1 40e-12 supply1 3e-14 leak0 0 leak1 0]
+    set fast [point delay1 30e-12 supply1 1e-14 leak0 0 leak1 0]
+    set one [::wearchar::tables::worst [results_of [dict create \
+        {A1 0 fresh grid 0 0} $slow {A1 1 fresh grid 0 0} $fast]] $arc fresh grid 0 0 fall 1.8 0.0]
+    set two [::wearchar::tables::worst [results_of [dict create \
+        {A1 0 fresh grid 0 0} $fast {A1 1 fresh grid 0 0} $slow]] $arc fresh grid 0 0 fall 1.8 0.0]
+    list [dict get $one energy] [dict get $two energy]
+} -match near -result {5.4e-14 5.4e-14}
+
+test tables-1.5 {a missing state fails naming the point} -body {
+    set results [results_of [dict create {A1 0 fresh grid 0 0} [point]]]
+    ::wearchar::tables::worst $results $arc fresh grid 0 0 fall 1.8 0.0
+} -returnCodes error -result {wearchar: A1 state 1 fresh grid 0 0: no measured value}
+
+# ---------------------------------------------------------------------------
+# Internal energy
+# ---------------------------------------------------------------------------
+
+# Output rise is the second edge of an inverting arc:
+#   leakage  0.5 x (1 nA + 3 nA) x 1 ns     = 2e-18 C
+#   supply   1.8 V x 2e-13 C                = 3.6e-13 J
+#   load     5 fF x 1.8 V x 1.8 V           = 1.62e-14 J
+#   energy   3.6e-13 - 1.8 x 2e-18 - 1.62e-14 = 3.437964e-13 J
+test tables-2.1 {output-rise energy subtracts C x V^2 and leakage} -body {
+    set values [point supply2 2e-13 leak1 1e-9 leak2 3e-9 span2 1e-9]
+    ::wearchar::tables::energy $values {side {} rise fall} rise 1.8 5e-15
+} -match near -result 3.437964e-13
+
+# Output fall is the first edge:
+#   leakage  0.5 x (2 nA + 1 nA) x 1 ns     = 1.5e-18 C
+#   energy   1.8 x 5e-14 - 1.8 x 1.5e-18    = 8.99973e-14 J, load ignored
+test tables-2.2 {output-fall energy does not subtract the load} -body {
+    set values [point supply1 5e-14 leak0 2e-9 leak1 1e-9 span1 1e-9]
+    list [::wearchar::tables::energy $values {side {} rise fall} fall 1.8 5e-15] \
+         [::wearchar::tables::energy $values {side {} rise fall} fall 1.8 0.0]
+} -match near -result {8.99973e-14 8.99973e-14}
+
+test tables-2.3 {positive unate arc: output rise is the first edge} -body {
+    # 1.8 x 2e-13 - 1.8 x 1e-18 - 1.62e-14 = 3.437982e-13 J
+    set values [point supply1 2e-13 leak0 1e-9 leak1 1e-9 span1 1e-9]
+    ::wearchar::tables::energy $values {side {} rise rise} rise 1.8 5e-15
+} -match near -result 3.437982e-13
+
+# ---------------------------------------------------------------------------
+# Tables of one arc
+# ---------------------------------------------------------------------------
+
+# inverter A to Y on a 2 by 3 grid, every value different:
+# delay1 = (10 (i+1) + (j+1)) ps, delay2 = that + 100 ps,
+# slew1 = delay1 + 200 ps, slew2 = delay1 + 300 ps
+set inverter [dict create pin A output Y states {{side {} rise fall}} \
+    index_1 {0.01 0.5} index_2 {0.0005 0.01 0.1}]
+set grid_points [dict create]
+foreach i {0 1} {
+    foreach j {0 1 2} {
+        set base [expr {(10 * ($i + 1) + $j + 1) * 1e-12}]
+        dict set grid_points [list A 0 fresh grid $i $j] [point \
+            delay1 $base delay2 [expr {$base + 100e-12}] \
+            slew1 [expr {$base + 200e-12}] slew2 [expr {$base + 300e-12}] \
+            supply1 [expr {$base * 1e-3}] supply2 [expr {$base * 1e-2}] \
+            leak0 0 leak1 0 leak2 0]
+    }
+}
+set table_plan [dict create units {time 1e-9 cap 1e-12 leakage 1e-9} \
+    thresholds {derate 0.5} corner {vdd 1.8}]
+
+proc rounded {table} {
+    lmap row $table {lmap value $row {format %.6g $value}}
+}
+
+test tables-3.1 {cell_fall: index_1 on rows, index_2 on columns} -body {
+    rounded [dict get [::wearchar::tables::arc $table_plan [results_of $grid_points] $inverter fresh] cell_fall]
+} -result {{0.011 0.012 0.013} {0.021 0.022 0.023}}
+
+test tables-3.2 {cell_rise from the second edge} -body {
+    rounded [dict get [::wearchar::tables::arc $table_plan [results_of $grid_points] $inverter fresh] cell_rise]
+} -result {{0.111 0.112 0.113} {0.121 0.122 0.123}}
+
+test tables-3.3 {transitions are divided by the derate} -body {
+    set tables [::wearchar::tables::arc $table_plan [results_of $grid_points] $inverter fresh]
+    list [rounded [dict get $tables fall_transition]] [rounded [dict get $tables rise_transition]]
+} -result {{{0.422 0.424 0.426} {0.442 0.444 0.446}} {{0.622 0.624 0.626} {0.642 0.644 0.646}}}
+
+# supply1 = delay1 x 1e-3 and supply2 = delay1 x 1e-2, leakage zero:
+#   fall_power (1, 2)  1.8 x 23e-15                   = 0.0414 pJ
+#   rise_power (1, 2)  1.8 x 230e-15 - 0.1 pF x 3.24  = 0.414 - 0.324  = 0.09 pJ
+#   rise_power (0, 0)  1.8 x 110e-15 - 0.5 fF x 3.24  = 0.198 - 0.00162 = 0.19638 pJ
+test tables-3.4 {energies in pJ, load charge taken off rise only} -body {
+    set tables [::wearchar::tables::arc $table_plan [results_of $grid_points] $inverter fresh]
+    list [format %.6g [lindex [dict get $tables fall_power] 1 2]] \
+         [format %.6g [lindex [dict get $tables rise_power] 1 2]] \
+         [format %.6g [lindex [dict get $tables rise_power] 0 0]]
+} -result {0.0414 0.09 0.19638}
+
+test tables-3.5 {six tables per arc} -body {
+    lsort [dict keys [::wearchar::tables::arc $table_plan [results_of $grid_points] $inverter fresh]]
+} -result {cell_fall cell_rise fall_power fall_transition rise_power rise_transition}
+
+test tables-3.6 {a grid point missing fails naming it} -body {
+    ::wearchar::tables::arc $table_plan [results_of [dict remove $grid_points {A 0 fresh grid 1 1}]] $inverter fresh
+} -returnCodes error -result {wearchar: A state 0 fresh grid 1 1: no measured value}
+
+# ---------------------------------------------------------------------------
+# Unseen rows
+# ---------------------------------------------------------------------------
+
+test tables-4.1 {unseen rows carry slew, load, kind and value} -body {
+    set arc [dict replace $inverter points {{grid 0 0 0.01 0.0005} {unseen 0 1 0.17 0.04}}]
+    set results [results_of [dict create {A 0 fresh unseen 0 1} [point delay1 30e-12 delay2 40e-12 slew1 50e-12 slew2 60e-12]]]
+    lmap row [::wearchar::tables::unseen $table_plan $results $arc fresh] {
+        lreplace $row 3 3 [format %.6g [lindex $row 3]]
+    }
+} -result {{0.17 0.04 cell_rise 0.04} {0.17 0.04 rise_transition 0.12} {0.17 0.04 cell_fall 0.03} {0.17 0.04 fall_transition 0.1}}
+
+# ---------------------------------------------------------------------------
+# Pin capacitance
+# ---------------------------------------------------------------------------
+
+# middle point of the 2 by 3 grid is (1, 1), and 3.6 fC over 1.8 V is 2 fF
+test tables-5.1 {negative charge1 gives a positive rise capacitance} -body {
+    set points $grid_points
+    dict set points {A 0 fresh grid 1 1} charge1 -3.6e-15
+    dict set points {A 0 fresh grid 1 1} charge2 3.24e-15
+    dict set points {A 0 fresh grid 0 0} charge1 -9e-15
+    set capacitance [::wearchar::tables::capacitance $table_plan [results_of $points] $inverter fresh]
+    list [format %.6g [dict get $capacitance rise]] [format %.6g [dict get $capacitance fall]]
+} -result {0.002 0.0018}
+
+test tables-5.2 {a positive charge1 gives a negative rise capacitance} -body {
+    set points $grid_points
+    dict set points {A 0 fresh grid 1 1} charge1 3.6e-15
+    dict set points {A 0 fresh grid 1 1} charge2 -3.6e-15
+    set capacitance [::wearchar::tables::capacitance $table_plan [results_of $points] $inverter fresh]
+    list [format %.6g [dict get $capacitance rise]] [format %.6g [dict get $capacitance fall]]
+} -result {-0.002 -0.002}
+
+test tables-5.3 {capacitance without the middle point fails naming the pin} -body {
+    ::wearchar::tables::capacitance $table_plan [results_of [dict remove $grid_points {A 0 fresh grid 1 1}]] $inverter fresh
+} -returnCodes error -result {wearchar: A capacitance: no measured value at A 0 fresh grid 1 1}
+
+cleanupTests

@@ -1,0 +1,209 @@
+# ---------------------------------------------------------------------------
+# verify.test : unseen-point bound, worst point and the verify command
+# ---------------------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
+
+set cases [file join $::tests_dir cases]
+set corner cabin_end_hot_powerlaw
+
+# ---------------------------------------------------------------------------
+# Allowed error
+# ---------------------------------------------------------------------------
+
+# 5 % of 1 ns is 50 ps, above the 2 ps floor
+test verify-1.1 {at 1 ns measured an error of 49.9 ps passes, 50.1 ps fails} -body {
+    set allowed [::wearchar::verify::allowed 1.0 1e-9]
+    list [format %.6g $allowed] [expr {0.0499 <= $allowed}] [expr {0.0501 <= $allowed}]
+} -result {0.05 1 0}
+
+# 5 % of 10 ps is 0.5 ps, so the 2 ps floor applies
+test verify-1.2 {at 10 ps measured the 2 ps floor applies} -body {
+    set allowed [::wearchar::verify::allowed 0.010 1e-9]
+    list [format %.6g $allowed] [expr {0.00199 <= $allowed}] [expr {0.00201 <= $allowed}]
+} -result {0.002 1 0}
+
+test verify-1.3 {the floor follows the time unit, a negative delay uses its size} -body {
+    list [format %.6g [::wearchar::verify::allowed 10.0 1e-12]] \
+         [format %.6g [::wearchar::verify::allowed -1.0 1e-9]]
+} -result {2 0.05}
+
+# ---------------------------------------------------------------------------
+# Worst unseen point of one table
+# ---------------------------------------------------------------------------
+
+# flat tables on a 2 by 2 grid, so every prediction is the flat value
+set flat_1 {0.1 0.4}
+set flat_2 {0.01 0.04}
+
+proc worst_of {rows {kind cell_rise} {value 1.0}} {
+    set table [list [list $value $value] [list $value $value]]
+    ::wearchar::verify::worst $::flat_1 $::flat_2 $table $rows $kind 1e-9
+}
+
+test verify-2.1 {the same limits through worst: 49.9 ps passes, 50.1 ps fails} -body {
+    set measured {{0.2 0.02 cell_rise 1.0}}
+    lmap value {1.0499 1.0501 0.9501 0.9499} {
+        dict get [worst_of $measured cell_rise $value] pass
+    }
+} -result {1 0 1 0}
+
+test verify-2.2 {the 2 ps floor through worst: 1.99 ps passes, 2.01 ps fails} -body {
+    set measured {{0.2 0.02 cell_rise 0.010}}
+    lmap value {0.01199 0.01201 0.00801 0.00799} {
+        dict get [worst_of $measured cell_rise $value] pass
+    }
+} -result {1 0 1 0}
+
+test verify-2.3 {larger ratio taken, larger error first} -body {
+    set worst [worst_of {{0.2 0.02 cell_rise 1.04} {0.3 0.03 cell_rise 1.01}}]
+    list [dict get $worst x1] [format %.4f [dict get $worst ratio]] [dict get $worst pass]
+} -result {0.2 0.7692 1}
+
+test verify-2.4 {larger ratio taken, larger error second} -body {
+    set worst [worst_of {{0.3 0.03 cell_rise 1.01} {0.2 0.02 cell_rise 1.04}}]
+    list [dict get $worst x1] [format %.4f [dict get $worst ratio]] [dict get $worst pass]
+} -result {0.2 0.7692 1}
+
+# 1.1 ns off by 0.1 has ratio 0.1/0.055 = 1.82 and 0.9 ns off by 0.1 has
+# 0.1/0.045 = 2.22, so the ratio decides, not the error
+test verify-2.5 {equal errors: the smaller measured value has the larger ratio} -body {
+    list [dict get [worst_of {{0.2 0.02 cell_rise 1.1} {0.3 0.03 cell_rise 0.9}}] x1] \
+         [dict get [worst_of {{0.3 0.03 cell_rise 0.9} {0.2 0.02 cell_rise 1.1}}] x1]
+} -result {0.3 0.3}
+
+test verify-2.6 {rows of other kinds are not judged} -body {
+    set worst [worst_of {{0.2 0.02 cell_fall 3.0} {0.3 0.03 cell_rise 1.01}} cell_rise]
+    list [dict get $worst x1] [dict get $worst pass]
+} -result {0.3 1}
+
+test verify-2.7 {no unseen row of the kind fails naming it} -body {
+    worst_of {{0.2 0.02 cell_fall 1.0}} rise_transition
+} -returnCodes error -result {wearchar: rise_transition: no unseen point measured}
+
+test verify-2.8 {no unseen row at all fails} -body {
+    worst_of {} cell_fall
+} -returnCodes error -result {wearchar: cell_fall: no unseen point measured}
+
+# ---------------------------------------------------------------------------
+# Cell state
+# ---------------------------------------------------------------------------
+
+# Every measured value is linear in slew and load, so bilinear lookup
+# meets it exactly. Arc B has its unseen cell_fall raised by 20 %.
+proc linear {slew load offset} {
+    expr {($offset + 0.5 * $slew + 2.0 * $load) * 1e-9}
+}
+
+proc point_values {slew load scale} {
+    dict create \
+        delay1 [expr {$scale * [linear $slew $load 0.02]}] \
+        slew1  [linear $slew $load 0.04] \
+        delay2 [linear $slew $load 0.03] \
+        slew2  [linear $slew $load 0.05] \
+        supply1 1e-14 supply2 2e-13 charge1 -3e-15 charge2 3e-15 \
+        leak0 1e-9 leak1 1e-9 leak2 1e-9 span1 1e-9 span2 1e-9
+}
+
+set index_1 {0.01 0.1 0.5}
+set index_2 {0.001 0.05}
+set cell_points [dict create]
+set arcs {}
+foreach pin {A B} {
+    set points [::wearchar::lib::points $index_1 $index_2]
+    foreach point $points {
+        lassign $point kind i j slew load
+        set scale [expr {$pin eq "B" && $kind eq "unseen" ? 1.2 : 1.0}]
+        dict set cell_points [list $pin 0 powerlaw $kind $i $j] [point_values $slew $load $scale]
+    }
+    lappend arcs [dict create pin $pin output Y states {{side {} rise fall}} \
+        index_1 $index_1 index_2 $index_2 points $points]
+}
+set cell_plan [dict create cell sky130_fd_sc_hd__nand2_1 arcs $arcs \
+    units {time 1e-9 cap 1e-12 leakage 1e-9} thresholds {derate 1.0} corner {vdd 1.8}]
+set cell_results [dict create points $cell_points leakage {} failed {}]
+
+test verify-3.1 {an arc that misses is moved into left_out} -body {
+    set state [::wearchar::verify::cell_state $cell_plan $cell_results powerlaw $corner]
+    list [dict get $state cell] [dict get $state corner] [dict get $state method] \
+        [dict keys [dict get $state arcs]] [dict keys [dict get $state left_out]] \
+        [dict get $state left_out B worst cell_fall pass] \
+        [dict get $state left_out B worst cell_rise pass]
+} -result {sky130_fd_sc_hd__nand2_1 cabin_end_hot_powerlaw powerlaw A B 0 1}
+
+test verify-3.2 {kept arc: exact lookup, four unseen rows per unseen point} -body {
+    set state [::wearchar::verify::cell_state $cell_plan $cell_results powerlaw $corner]
+    set record [dict get $state arcs A]
+    list [llength [dict get $record unseen]] \
+        [lmap kind {cell_rise cell_fall rise_transition fall_transition} {
+            expr {[dict get $record worst $kind ratio] < 1e-6}
+        }]
+} -result {8 {1 1 1 1}}
+
+test verify-3.3 {the left-out arc keeps its tables and the error found} -body {
+    set state [::wearchar::verify::cell_state $cell_plan $cell_results powerlaw $corner]
+    set entry [dict get $state left_out B worst cell_fall]
+    list [lsort [dict keys [dict get $state left_out B tables]]] \
+        [expr {[dict get $entry ratio] > 1.0}] [format %.4g [dict get $entry x1]]
+} -result {{cell_fall cell_rise fall_power fall_transition rise_power rise_transition} 1 0.04}
+
+# ---------------------------------------------------------------------------
+# Verify command
+# ---------------------------------------------------------------------------
+
+# fresh work area holding the given state files for the corner
+proc corner_area {args} {
+    set work [scratch_work verify]
+    set dir [file join $work lib sky130_fd_sc_hd $::corner]
+    file mkdir $dir
+    foreach {file cell} $args {
+        file copy [file join $::cases $file] [file join $dir $cell.tcl]
+    }
+    return $work
+}
+
+test verify-4.1 {kept tables within the bound pass} -body {
+    set work [corner_area verify_inv_pass.tcl sky130_fd_sc_hd__inv_1]
+    set report [wearchar verify -corner $corner -work $work \
+                    -pending [file join $cases verify_pending_other.txt]]
+    list [llength [lsearch -all [split $report \n] {ok *}]] [lindex [split $report \n] 0]
+} -result {4 {unseen-point gate, sky130_fd_sc_hd cabin_end_hot_powerlaw, bound 5.0 % or 2.0 ps}}
+
+test verify-4.2 {a kept table that misses fails} -body {
+    set work [corner_area verify_inv_pass.tcl sky130_fd_sc_hd__inv_1 \
+                          verify_inv_miss.tcl sky130_fd_sc_hd__inv_2]
+    wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending.txt]
+} -returnCodes error -match glob -result {*MISS  sky130_fd_sc_hd__inv_2 * A->Y * cell_rise *  60.000 ps   15.00 %*wearchar: verify: 1 tables miss the unseen-point bound}
+
+test verify-4.3 {a left-out arc without a pending row fails naming it} -body {
+    set work [corner_area verify_nand2_left_out.tcl sky130_fd_sc_hd__nand2_1]
+    wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending_other.txt]
+} -returnCodes error -match glob -result "*MISS  arc:sky130_fd_sc_hd/$corner/sky130_fd_sc_hd__nand2_1/B is left out of the library but not listed in [file join $cases verify_pending_other.txt]*wearchar: verify: 1 tables miss*"
+
+test verify-4.4 {a left-out arc with its pending row passes and is reported} -body {
+    set work [corner_area verify_nand2_left_out.tcl sky130_fd_sc_hd__nand2_1]
+    set report [wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending.txt]]
+    list [llength [lsearch -all [split $report \n] {ok *}]] \
+        [llength [lsearch -all [split $report \n] {left out *B->Y*cell_rise*}]]
+} -result {4 1}
+
+test verify-4.5 {no state files fails naming the folder} -body {
+    set work [corner_area]
+    wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending.txt]
+} -returnCodes error -result "wearchar: [file join [file normalize [file join [::tcltest::temporaryDirectory] work-verify-[pid]]] lib sky130_fd_sc_hd $corner]: no library state for corner $corner; run 'wearchar lib -corner ...' first"
+
+test verify-4.6 {no corner is a usage error} -body {
+    wearchar verify -work [corner_area]
+} -returnCodes error -result {wearchar: -corner: needs a corner name}
+
+test verify-4.7 {a garbled state file fails naming it} -body {
+    set work [corner_area verify_garbled.tcl sky130_fd_sc_hd__inv_1]
+    wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending.txt]
+} -returnCodes error -result "wearchar: [file join $work lib sky130_fd_sc_hd $corner sky130_fd_sc_hd__inv_1.tcl]: not a state file (garbled dict)"
+
+test verify-4.8 {a pending file that does not exist fails naming it} -body {
+    set work [corner_area verify_inv_pass.tcl sky130_fd_sc_hd__inv_1]
+    wearchar verify -corner $corner -work $work -pending [file join $cases verify_no_pending.txt]
+} -returnCodes error -match glob -result "wearchar: [file join $cases verify_no_pending.txt]: *"
+
+file delete -force [file join [::tcltest::temporaryDirectory] work-verify-[pid]]
+cleanupTests

@@ -1,0 +1,90 @@
+# wearchar
+
+## 1 Design
+
+wearchar characterises standard cells fresh and after NBTI ageing, and writes Liberty that OpenSTA and Yosys read. It is a Tcl package (tclsh 8.6 with tcllib) that drives ngspice 45 in batch mode. Every table value in a written library comes from the project's own ngspice runs. The kit's Liberty files are read only for their header, their index values and their pin functions.
+
+A cell is aged in two steps. An operating-point deck sets every input state of the cell and gives each PMOS its stress fraction, the weighted share of states in which its gate-source voltage is at most -0.9 VDD. A mission, an ordered list of stress and idle phases, then turns the stress fraction into a threshold shift. In the timing deck every shifted PMOS has a voltage source in series with its gate, and a parameter steps the deck through the fresh and the aged values, so the fresh and aged tables of a cell come from one ngspice session.
+
+Three ageing methods are compared, following the thesis "Abstraction of Aging Models for High Level Degradation Prediction". They are listed in the following table.
+
+| method   | model                                                             | thesis section | state     |
+|----------|-------------------------------------------------------------------|----------------|-----------|
+| powerlaw | a t^b at the hottest phase, constant stress over the whole mission | 3.1.4          | built     |
+| logmsa   | log law with stress and relaxation per phase                       | 3.1.5          | not built |
+| cet      | capture-emission-time map of trap occupancy                        | 3.1.3          | not built |
+
+The kits are sky130_fd_sc_hd, sg13g2_stdcell and ASAP7 (RVT, 7.5 track). Only sky130_fd_sc_hd has a kit file so far. A kit file in kits/ holds every fact that differs between kits and names its Liberty files exactly, because the kits ship several corners whose index values differ. A cell found in no named file, or in more than one, is an error.
+
+The ageing parameters in kits/sky130_fd_sc_hd/ageing.tcl are assumed, not fitted to silicon. The file must say so (`status assumed`), or it is refused.
+
+## 2 Set-up
+
+Two commands are needed, both run from the repository's root:
+
+```
+make lib     # characterise the study cells on the embedded default mission
+make check   # unit tests, characterisation, gates and signoff
+```
+
+`make lib` builds the libraries of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2 at cabin_end_hot_powerlaw and the fresh corners fresh_typ and fresh_hot. The cabin mission is kept in missions/cabin.tcl, so no input is needed on a fresh machine.
+
+`make check` runs the unit tests (`tclsh tests/all.tcl`), the aged-point test that guards the aged netlist, the characterisation of the three cells at both corners, the unseen-point gate on every library written, the OpenSTA reading gate (`tclsh sta/read_all.tcl FILE ...`), a check that signoff/pending holds no accuracy gate, and `signoff run signoff/sky130.toml`. It prints the pending list, the time of each stage and a closing line 'N passed, N failed'. .ci/run calls `make check`.
+
+Both commands first install the apt packages they use (tcl-dev, tcllib, gnuplot-nox) where one is missing. ngspice, OpenSTA (`sta`), Yosys and the PDK under $PDK_ROOT come with the machine image, and a missing tool stops the build with its name. The project also needs `signoff`, which judges the written libraries against its own ngspice runs. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in signoff/pending, and `make check` accepts it as a passing stage without the libraries being signed off.
+
+## 3 Commands
+
+Each command can be typed in tclsh after `package require wearchar`, or in a shell as `bin/wearchar CMD ...`, which runs one command and exits. The commands are listed in the following table.
+
+| command        | example                                                                                          | reads                                | writes |
+|----------------|--------------------------------------------------------------------------------------------------|--------------------------------------|--------|
+| cells          | `wearchar cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a21oi_2`                                 | kit netlist and Liberty              | work/cells.tcl |
+| mission define | `wearchar mission define cabin -phase {stress 400K duty 0.5 years 3} -phase {idle 300K years 7}` | nothing                              | work/missions/cabin.tcl |
+| shift          | `wearchar shift -method powerlaw -mission cabin -prob {A1 0.3 B1 0.8}`                           | cells, mission, kit ageing file      | work/shift/KIT/CELL.MISSION.tcl |
+| lib            | `wearchar lib -corner {fresh_typ cabin_end_hot_powerlaw}`                                        | cells, shift, kits/KIT/grids.tcl     | build/lib/KIT/CORNER/wearchar_KIT__CORNER.lib and CELL.sp, work/lib/KIT/CORNER/CELL.tcl |
+| verify         | `wearchar verify -corner fresh_hot`                                                              | work/lib/KIT/CORNER                  | report of the worst unseen-point error per table |
+| refine         | `wearchar refine -corners {fresh_typ cabin_end_hot_powerlaw}`                                    | cells, shift                         | kits/KIT/grids.tcl |
+
+Bad input gets a message that names the argument and the accepted form, exit status 1, and no state file is changed. Pins left out of `-prob` take 0.5, and the shift file lists them as defaulted.
+
+`verify` fails when a table in a library misses the ngspice value at an off-grid point (one third into every interval of both axes) by more than 5% or 2 ps, whichever is larger. `lib` leaves an arc that misses out of the library, and `verify` then fails unless the arc stands in signoff/pending by name. `refine` is a separate run that inserts index points where interpolation misses, at most 10 per axis, and writes them to kits/KIT/grids.tcl, which is committed. Library builds and CI read that file and never refine.
+
+The commands `map`, `grid`, `inversion` and `report`, and the methods logmsa and cet, are not built yet. Each stops with a message saying so and stands in signoff/pending.
+
+## 4 Corners
+
+A corner name has the form MISSION_end_TEMP[_METHOD], or fresh_TEMP for unaged cells. TEMP is cold, typ or hot for -40 C, 25 C and 125 C. The process is typical and the supply is the kit's nominal. A name without METHOD means cet. The corners built now are listed in the following table.
+
+| corner                 | temperature | supply | threshold shift |
+|------------------------|-------------|--------|-----------------|
+| fresh_typ              | 25 C        | 1.80 V | none |
+| fresh_hot              | 125 C       | 1.80 V | none, written from the same decks as cabin_end_hot_powerlaw |
+| cabin_end_hot_powerlaw | 125 C       | 1.80 V | power law, largest shift over the powered time of the cabin mission |
+
+The cabin mission is three years of stress at 400 K with duty 0.5, then seven idle years at 300 K. Its stress phase lies above 125 C, so it is marked extrapolated in every output that uses it. Each aged library takes the largest shift at any powered moment of the mission, because that is when the cell is slowest in use. For the power law this equals the value at the mission's end.
+
+The netlist written beside each library (CELL.sp) is the one that `signoff` simulates. For an aged corner it has the corner's shift fixed in, and for a fresh corner it is the kit's subcircuit unchanged.
+
+## 5 Work area
+
+State files go to build/work, unless `-work DIR` or the environment variable WEARCHAR_WORK names another folder. Every state file is a Tcl dict in text form, written to a temporary name and renamed, so an interrupted command leaves the previous file intact. A shift file stores a digest of the mission, the ageing file, the probabilities and the cell netlist it was made from. `lib` stops with an error naming a shift file whose inputs have changed since.
+
+Each ngspice run works single threaded in its own folder under build/runs (deck.sp, cell.sp, results.txt and deck.log). A deck prints its transient count first and a progress line per arc, and appends every finished point to results.txt. The decks of one `lib` call run through `make -j` on a generated makefile. WEARCHAR_JOBS sets the number of parallel decks, which defaults to the number of cores.
+
+## 6 Repository layout
+
+The repository is laid out as follows.
+
+| path           | contents |
+|----------------|----------|
+| bin/wearchar   | shell entry |
+| lib/wearchar/  | Tcl package: commands, kit access, Liberty reader and writer, missions, shifts, decks, measurement, tables, refinement, unseen-point gate |
+| decks/         | SPICE templates of the operating-point and timing decks |
+| kits/          | kit files, assumed ageing parameters, committed index grids |
+| missions/      | embedded default missions |
+| signoff/       | signoff configuration and the pending list |
+| sta/           | OpenSTA scripts (read_all.tcl) |
+| tests/         | tcltest files, check stages, cases/ (written here), fixtures/ (taken from elsewhere), faults/ (fault patches) |
+| doc/           | design review table |
+| .ci/run        | CI entry |
