@@ -16,6 +16,10 @@ proc liberty_files {named} {
         return [lmap path $named {file normalize $path}]
     }
     if {[info exists ::env(WEARCHAR_LIBS)]} {
+        if {[catch {llength $::env(WEARCHAR_LIBS)}]} {
+            complain "WEARCHAR_LIBS is not a Tcl list of paths: $::env(WEARCHAR_LIBS)"
+            exit 1
+        }
         return [lmap path $::env(WEARCHAR_LIBS) {file normalize $path}]
     }
     lsort [glob -nocomplain -directory [file join $root build lib] */*/*.lib]
@@ -65,7 +69,7 @@ proc read_one {path} {
         complain "$path: no cells read"
         return 0
     }
-    puts "ok    $path ($cells cells)"
+    puts "ok    $path (cells: $cells)"
     return 1
 }
 
@@ -118,11 +122,12 @@ proc read_with_sta {path} {
 
     set passed ""
     set details {}
+    set own "read_all: $path: "
     foreach line [split $log \n] {
         if {[string first "ok    $path (" $line] == 0} {
             set passed $line
-        } elseif {[string match "read_all: $path: *" $line]} {
-            lappend details [string range $line [string length "read_all: $path: "] end]
+        } elseif {[string first $own $line] == 0} {
+            lappend details [string range $line [string length $own] end]
         }
     }
     set trouble [trouble_lines $log]

@@ -65,12 +65,12 @@ set good [inverter sta_good A {}]
 test sta-1.1 {a clean written library passes under tclsh} -constraints sta -body {
     lassign [run_tclsh $good] status output
     list $status [split $output \n]
-} -result [list 0 [list "ok    $good (1 cells)" "read_all: 1 Liberty files read without warning or error"]]
+} -result [list 0 [list "ok    $good (cells: 1)" "read_all: 1 Liberty files read without warning or error"]]
 
 test sta-1.2 {a clean written library passes under OpenSTA} -constraints sta -body {
     lassign [run_sta [list $good]] status output
     list $status [lindex [split $output \n] end]
-} -result [list 0 "ok    $good (1 cells)"]
+} -result [list 0 "ok    $good (cells: 1)"]
 
 test sta-1.3 {two clean libraries with their own names pass in one OpenSTA session} -constraints sta -body {
     set other [inverter sta_other A {}]
@@ -150,7 +150,18 @@ test sta-3.2 {an empty WEARCHAR_LIBS fails in both forms} -constraints sta -body
     concat [run_sta {}] [run env WEARCHAR_LIBS= [info nameofexecutable] $reader]
 } -match glob -result {1 {*read_all: no Liberty files to read*} 1 {read_all: no Liberty files to read*}}
 
-test sta-3.3 {OpenSTA missing from PATH fails naming it} -body {
+test sta-3.3 {a WEARCHAR_LIBS that is not a Tcl list fails naming it, in both forms} -constraints sta -body {
+    set result {}
+    foreach form [list [list env "WEARCHAR_LIBS=\{$good" sta -no_init -exit $reader] \
+                       [list env "WEARCHAR_LIBS=\{$good" [info nameofexecutable] $reader]] {
+        lassign [run {*}$form] status output
+        lappend result $status [string equal [lindex [split $output \n] end] \
+            "read_all: WEARCHAR_LIBS is not a Tcl list of paths: \{$good"]
+    }
+    set result
+} -result {1 1 1 1}
+
+test sta-3.4 {OpenSTA missing from PATH fails naming it} -body {
     set empty [file join $work empty-bin]
     file mkdir $empty
     run env PATH=$empty [info nameofexecutable] $reader $good

@@ -171,20 +171,26 @@ test verify-4.1 {kept tables within the bound pass} -body {
 test verify-4.2 {a kept table that misses fails} -body {
     set work [corner_area verify_inv_pass.tcl sky130_fd_sc_hd__inv_1 \
                           verify_inv_miss.tcl sky130_fd_sc_hd__inv_2]
-    wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending.txt]
-} -returnCodes error -match glob -result {*MISS  sky130_fd_sc_hd__inv_2 * A->Y * cell_rise *  60.000 ps   15.00 %*wearchar: verify: 1 tables miss the unseen-point bound}
+    wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending_other.txt]
+} -returnCodes error -match glob -result {*MISS  sky130_fd_sc_hd__inv_2 * A->Y * cell_rise *  60.000 ps   15.00 %*wearchar: verify: 1 misses}
 
 test verify-4.3 {a left-out arc without a pending row fails naming it} -body {
     set work [corner_area verify_nand2_left_out.tcl sky130_fd_sc_hd__nand2_1]
     wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending_other.txt]
-} -returnCodes error -match glob -result "*MISS  arc:sky130_fd_sc_hd/$corner/sky130_fd_sc_hd__nand2_1/B is left out of the library but not listed in [file join $cases verify_pending_other.txt]*wearchar: verify: 1 tables miss*"
+} -returnCodes error -match glob -result "*MISS  arc:sky130_fd_sc_hd/$corner/sky130_fd_sc_hd__nand2_1/B/Y is left out of the library but not listed in [file join $cases verify_pending_other.txt]*wearchar: verify: 1 misses*"
 
-test verify-4.4 {a left-out arc with its pending row passes and is reported} -body {
+test verify-4.4 {a left-out arc with its pending row passes, and its cell's other arcs are not judged as written} -body {
     set work [corner_area verify_nand2_left_out.tcl sky130_fd_sc_hd__nand2_1]
     set report [wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending.txt]]
     list [llength [lsearch -all [split $report \n] {ok *}]] \
-        [llength [lsearch -all [split $report \n] {left out *B->Y*cell_rise*}]]
-} -result {4 1}
+        [llength [lsearch -all [split $report \n] {cell left out, arc passes: *A->Y*}]] \
+        [llength [lsearch -all [split $report \n] {left out: *B->Y*cell_rise*}]]
+} -result {0 4 1}
+
+test verify-4.9 {a pending row for an arc that is written is stale and fails} -body {
+    set work [corner_area verify_inv_pass.tcl sky130_fd_sc_hd__inv_1]
+    wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending.txt]
+} -returnCodes error -match glob -result "*MISS  arc:sky130_fd_sc_hd/$corner/sky130_fd_sc_hd__nand2_1/B/Y stands in*but the arc is written or gone*"
 
 test verify-4.5 {no state files fails naming the folder} -body {
     set work [corner_area]

@@ -228,8 +228,8 @@ proc ::wearchar::deck::point_lines {plan pin edge back state method kind i j sle
     set upper_fall [expr {[dict get $threshold upper_fall] / 100.0 * $vdd}]
     set out1 [expr {$edge eq "rise" ? $out_rise : $out_fall}]
     set out2 [expr {$back eq "rise" ? $out_rise : $out_fall}]
-    set settle_low [expr {0.02 * $vdd}]
-    set settle_high [expr {0.98 * $vdd}]
+    set settle_low [expr {0.005 * $vdd}]
+    set settle_high [expr {0.995 * $vdd}]
 
     set lines {}
     set k 0
@@ -243,8 +243,9 @@ proc ::wearchar::deck::point_lines {plan pin edge back state method kind i j sle
     # floor for a point with no close neighbour run before it: 20 kohm into the load
     lappend lines "let floor = 20k*[format %.6e [expr {$load * [dict get $plan units cap]}]] + ramp"
     lappend lines "if window lt floor" "let window = floor" "end"
-    lappend lines "let step = ramp/40"
-    lappend lines "if step gt prev_slew/20" "let step = prev_slew/20" "end"
+    # Step from the previous point's output slew; a transient whose own
+    # output edge turns out faster than 12 steps is run again finer.
+    lappend lines "let step = prev_slew/20"
     lappend lines "if step lt 0.1p" "let step = 0.1p" "end"
     lappend lines "let tries = 0" "let done = 0"
     lappend lines "while done lt 1"
@@ -288,9 +289,13 @@ proc ::wearchar::deck::point_lines {plan pin edge back state method kind i j sle
     }]
     lappend lines "let found = [join $checks { and }]"
     lappend lines "let settled = ($settled1) and ($settled2) and (level1 lt 1e98) and (level2 lt 1e98)"
-    lappend lines "if found and settled" "let done = 1" "else"
+    lappend lines "let coarse = 0"
+    lappend lines "if found" "let fastest = min(slew1, slew2)" "if step gt fastest/12" "let coarse = 1" "end" "end"
+    lappend lines "if found and settled and (coarse eq 0)" "let done = 1" "else"
     lappend lines "let tries = tries + 1"
-    lappend lines "if tries gt $retries" "let done = 1" "else" "let window = 2*window" "end"
+    lappend lines "if tries gt $retries" "let done = 1" "else"
+    lappend lines "if coarse" "let step = fastest/20" "if step lt 0.1p" "let step = 0.1p" "end" "else" "let window = 2*window" "end"
+    lappend lines "end"
     lappend lines "end"
     lappend lines "end"
 
@@ -301,7 +306,7 @@ proc ::wearchar::deck::point_lines {plan pin edge back state method kind i j sle
     foreach name $fields {
         lappend values "$name=\$&$name"
     }
-    lappend lines "if found and settled"
+    lappend lines "if found and settled and (coarse eq 0)"
     lappend lines "echo \"@m $pin $state $method $kind $i $j ok [join $values { }]\" >> $results"
     lappend lines "let prev_delay = max(abs(delay1), abs(delay2))"
     lappend lines "let prev_slew = max(slew1, slew2)"

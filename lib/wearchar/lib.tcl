@@ -46,7 +46,8 @@ proc ::wearchar::lib::corner {name kit} {
 # ---------------------------------------------------------------------------
 
 proc ::wearchar::lib::unit_scale {text what} {
-    if {![regexp -nocase {^\s*([0-9.eE+-]+)\s*([a-z]*)\s*$} $text -> number unit]} {
+    if {![regexp -nocase {^\s*([0-9.eE+-]+)\s*([a-z]*)\s*$} $text -> number unit]
+        || ![string is double -strict $number]} {
         ::wearchar::fail $what "unit '$text' not understood"
     }
     set prefixes {"" 1 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
@@ -125,7 +126,11 @@ proc ::wearchar::lib::kit_index {entry output pin} {
     ::wearchar::fail "[dict get $entry name] $pin" "the kit has no timing table for $pin to $output"
 }
 
+# Grid rows and unseen rows interleaved by slew, so each transient's step
+# and window start from a close neighbour.
 proc ::wearchar::lib::points {index_1 index_2} {
+    set thirds_1 [::wearchar::interp::one_third $index_1]
+    set thirds_2 [::wearchar::interp::one_third $index_2]
     set points {}
     set i 0
     foreach slew $index_1 {
@@ -134,14 +139,12 @@ proc ::wearchar::lib::points {index_1 index_2} {
             lappend points [list grid $i $j $slew $load]
             incr j
         }
-        incr i
-    }
-    set i 0
-    foreach slew [::wearchar::interp::one_third $index_1] {
-        set j 0
-        foreach load [::wearchar::interp::one_third $index_2] {
-            lappend points [list unseen $i $j $slew $load]
-            incr j
+        if {$i < [llength $thirds_1]} {
+            set j 0
+            foreach load $thirds_2 {
+                lappend points [list unseen $i $j [lindex $thirds_1 $i] $load]
+                incr j
+            }
         }
         incr i
     }
@@ -364,8 +367,8 @@ proc ::wearchar::lib::collect {prepared} {
     return $measured
 }
 
-# Tables of every cell for one variant. Arcs that miss the unseen-point
-# bound are left out and recorded with their error.
+# Tables of every cell for one variant. A cell with an arc that misses the
+# unseen-point bound is left out whole, and its errors are recorded.
 proc ::wearchar::lib::write_corner {kit header corner library_corner method measured outdir} {
     set kitname [dict get $kit name]
     set dir [file join $outdir $library_corner]
@@ -374,7 +377,11 @@ proc ::wearchar::lib::write_corner {kit header corner library_corner method meas
     foreach {cell plan results signoff} $measured {
         set state [::wearchar::verify::cell_state $plan $results $method $library_corner]
         lappend states $cell $state
-        lappend cells [cell_entry $plan $results $method $state]
+        if {[::wearchar::verify::written $state]} {
+            lappend cells [cell_entry $plan $results $method $state]
+        } else {
+            ::wearchar::progress "$cell left out of $library_corner: arcs [join [dict keys [dict get $state left_out]] {, }] miss the unseen-point bound"
+        }
         if {[dict exists $signoff $library_corner]} {
             ::wearchar::write_file [file join $dir $cell.sp] [dict get $signoff $library_corner]
         }
@@ -390,6 +397,10 @@ proc ::wearchar::lib::write_corner {kit header corner library_corner method meas
     set path [file join $dir wearchar_${kitname}__$library_corner.lib]
     ::wearchar::liberty::write $path $library
 
+    set statedir [file join [::wearchar::work] lib $kitname $library_corner]
+    foreach old [glob -nocomplain -directory $statedir *.tcl] {
+        file delete $old
+    }
     foreach {cell state} $states {
         ::wearchar::write_state [file join [::wearchar::work] lib $kitname $library_corner $cell.tcl] $state
     }

@@ -18,6 +18,7 @@ proc ::wearchar::measure::parse {path} {
     set failed {}
     set begun 0
     set ended 0
+    set header {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -27,6 +28,7 @@ proc ::wearchar::measure::parse {path} {
         switch -- [lindex $words 0] {
             @begin {
                 set begun 1
+                set header [lrange $words 1 end]
             }
             @end {
                 set ended 1
@@ -72,12 +74,17 @@ proc ::wearchar::measure::parse {path} {
     if {!$begun || !$ended} {
         ::wearchar::fail $path "results incomplete (deck stopped before its end)"
     }
-    return [dict create points $points leakage $leakage failed $failed]
+    return [dict create points $points leakage $leakage failed $failed begin $header]
 }
 
 # Every arc, state, variant and point of the plan must have a value.
 # A missing value fails the cell and corner by name.
 proc ::wearchar::measure::complete {plan results} {
+    set expected [list [dict get $plan cell] [dict get $plan corner name]]
+    if {[dict exists $results begin] && [dict get $results begin] ne $expected} {
+        ::wearchar::fail "[dict get $plan cell]/[dict get $plan corner name]" \
+            "results file is for [join [dict get $results begin] /], a leftover of another run"
+    }
     set missing {}
     foreach arc [dict get $plan arcs] {
         set pin [dict get $arc pin]

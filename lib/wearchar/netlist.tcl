@@ -40,7 +40,12 @@ proc ::wearchar::netlist::source_value {name methods fixed} {
 # values are written as numbers; otherwise as .param lines per method.
 proc ::wearchar::netlist::aged {kit cell shifts args} {
     array set option {-fixed ""}
-    array set option $args
+    foreach {name value} $args {
+        if {![info exists option($name)]} {
+            ::wearchar::usage $name "unknown option of the aged netlist; accepted: -fixed"
+        }
+        set option($name) $value
+    }
     set subckt [::wearchar::kit::subckt $kit $cell]
     set methods {}
     dict for {device values} $shifts {
@@ -65,6 +70,9 @@ proc ::wearchar::netlist::aged {kit cell shifts args} {
         set gate [lindex [dict get $device nodes] 1]
         set inner ${name}_gate
         if {$option(-fixed) ne ""} {
+            if {![dict exists $shifts $name $option(-fixed)]} {
+                ::wearchar::fail $cell "no $option(-fixed) shift for PMOS $name"
+            }
             set value [source_value $name {} [dict get $shifts $name $option(-fixed)]]
         } else {
             set value [source_value $name $methods ""]

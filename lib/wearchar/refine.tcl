@@ -39,13 +39,13 @@ proc ::wearchar::refine::key {slew load} {
 
 # Worst value over the sensitising states at one cached point, per table
 # kind, in library units.
-proc ::wearchar::refine::values {plan results arc method number} {
+proc ::wearchar::refine::values {plan results arc method number {column 0}} {
     set time [dict get $plan units time]
     set derate [dict get $plan thresholds derate]
     set vdd [dict get $plan corner vdd]
     set values [dict create]
     foreach edge {rise fall} {
-        set worst [::wearchar::tables::worst $results $arc $method check $number 0 $edge $vdd 0.0]
+        set worst [::wearchar::tables::worst $results $arc $method check $number $column $edge $vdd 0.0]
         dict set values cell_$edge [expr {[dict get $worst delay] / $time}]
         dict set values ${edge}_transition [expr {[dict get $worst slew] / $derate / $time}]
     }
@@ -157,12 +157,18 @@ proc ::wearchar::cmd_refine {args} {
                     if {[dict get $grid done]} continue
                     set points {}
                     set number 0
-                    foreach point [refine::needed [dict get $grid index_1] [dict get $grid index_2]] {
+                    # by slew, then load, so each transient starts from a close neighbour
+                    set wanted [lsort -real -index 0 [lsort -real -index 1 \
+                        [refine::needed [dict get $grid index_1] [dict get $grid index_2]]]]
+                    set row ""
+                    foreach point $wanted {
                         lassign $point slew load
                         set name [refine::key $slew $load]
                         if {[dict exists $cache [dict get $corner name] $cell $pin fresh values $name]} continue
-                        lappend points [list check $number 0 $slew $load]
-                        dict set numbers [dict get $corner name] $cell $pin $number $name
+                        set column [expr {$slew eq $row ? $column + 1 : 0}]
+                        set row $slew
+                        lappend points [list check $number $column $slew $load]
+                        dict set numbers [dict get $corner name] $cell $pin $number [list $name $column]
                         incr number
                     }
                     if {[llength $points]} {
@@ -187,9 +193,10 @@ proc ::wearchar::cmd_refine {args} {
                     if {![dict exists $numbers $corner_name $cell $pin]} continue
                     foreach {method number} [dict get $plan variants] {
                         dict set cache $corner_name $cell $pin $method time [dict get $plan units time]
-                        dict for {index name} [dict get $numbers $corner_name $cell $pin] {
+                        dict for {index entry} [dict get $numbers $corner_name $cell $pin] {
+                            lassign $entry name column
                             dict set cache $corner_name $cell $pin $method values $name \
-                                [refine::values $plan $results $arc $method $index]
+                                [refine::values $plan $results $arc $method $index $column]
                         }
                     }
                 }

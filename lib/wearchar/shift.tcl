@@ -22,6 +22,8 @@ proc ::wearchar::shift::prob_list {prob} {
 
 proc ::wearchar::shift::digest {kit cell mission prob} {
     ::wearchar::digest \
+        $::wearchar::version \
+        [::wearchar::read_file [::wearchar::kit::file_of [dict get $kit name]]] \
         [::wearchar::read_file [::wearchar::mission::file_of $mission]] \
         [::wearchar::read_file [::wearchar::methods::ageing_file [dict get $kit name]]] \
         [prob_list $prob] \

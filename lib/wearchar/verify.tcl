@@ -86,11 +86,21 @@ proc ::wearchar::verify::describe {cell pin output kind entry time_unit} {
         $cell "$pin->$output" $kind $ps $pct [dict get $entry x1] [dict get $entry x2]
 }
 
-# pending rows name a left-out arc as arc:KIT/CORNER/CELL/PIN
+# A cell with any arc that misses is left out of the library whole, so no
+# input of a written cell is without its arcs. Each missing arc stands in
+# the pending list as arc:KIT/CORNER/CELL/PIN/OUTPUT.
+proc ::wearchar::verify::arc_key {kit corner cell pin output} {
+    return arc:$kit/$corner/$cell/$pin/$output
+}
+
+proc ::wearchar::verify::written {state} {
+    expr {[dict size [dict get $state left_out]] == 0}
+}
+
 proc ::wearchar::verify::pending_rows {path} {
     set rows {}
     if {![file exists $path]} {
-        return $rows
+        ::wearchar::fail $path "pending list not found"
     }
     foreach line [split [::wearchar::read_file $path] \n] {
         set line [string trim $line]
@@ -116,35 +126,42 @@ proc ::wearchar::cmd_verify {args} {
 
     set lines [list "unseen-point gate, $kitname $corner, bound $verify::bound_pct % or $verify::bound_ps ps"]
     set misses 0
-    set worst_ratio 0.0
+    set worst_ratio -1.0
     set worst_line ""
+    set expected {}
     foreach path $files {
         set state [read_state $path]
         set cell [dict get $state cell]
         set time [dict get $state time_unit]
+        set written [verify::written $state]
         dict for {pin record} [dict get $state arcs] {
             foreach kind $verify::judged {
                 set entry [verify::worst [dict get $record index_1] [dict get $record index_2] \
                     [dict get $record tables $kind] [dict get $record unseen] $kind $time]
                 set line [verify::describe $cell $pin [dict get $record output] $kind $entry $time]
+                if {!$written} {
+                    lappend lines "cell left out, arc passes: $line"
+                    continue
+                }
                 if {![dict get $entry pass]} {
                     lappend lines "MISS  $line"
                     incr misses
                 } else {
                     lappend lines "ok    $line"
                 }
-                if {[dict get $entry ratio] >= $worst_ratio} {
+                if {[dict get $entry ratio] > $worst_ratio} {
                     set worst_ratio [dict get $entry ratio]
                     set worst_line $line
                 }
             }
         }
         dict for {pin record} [dict get $state left_out] {
-            set key arc:$kitname/$corner/$cell/$pin
+            set key [verify::arc_key $kitname $corner $cell $pin [dict get $record output]]
+            lappend expected $key
             foreach kind $verify::judged {
                 set entry [dict get $record worst $kind]
                 if {![dict get $entry pass]} {
-                    lappend lines "left out [verify::describe $cell $pin [dict get $record output] $kind $entry $time]"
+                    lappend lines "left out: [verify::describe $cell $pin [dict get $record output] $kind $entry $time]"
                 }
             }
             if {$key ni $pending} {
@@ -153,10 +170,20 @@ proc ::wearchar::cmd_verify {args} {
             }
         }
     }
-    lappend lines "worst: $worst_line"
+
+    # a row for an arc that is now written is stale
+    foreach key $pending {
+        if {[string match "arc:$kitname/$corner/*" $key] && $key ni $expected} {
+            lappend lines "MISS  $key stands in [dict get $settings -pending] but the arc is written or gone"
+            incr misses
+        }
+    }
+    if {$worst_line ne ""} {
+        lappend lines "worst: $worst_line"
+    }
     set report [join $lines \n]
     if {$misses} {
-        return -code error -errorcode {WEARCHAR FAIL verify} "$report\nwearchar: verify: $misses tables miss the unseen-point bound"
+        return -code error -errorcode {WEARCHAR FAIL verify} "$report\nwearchar: verify: $misses misses"
     }
     return $report
 }

@@ -1,0 +1,138 @@
+=============================
+wearchar design review record
+=============================
+
+1 Review of the plan
+====================
+
+The plan was reviewed before any design work by three reviewers who had no part in it and were given only the requirements and the plan. One worked through ordinary operation, one through limits, errors and mode changes, and one through the run-time budgets. Each worked concrete cases through the plan and reported only faults that it could show, and the plan was changed for every finding. A second review of the plan, by reading alone, added five cases (Section 3).
+
+Each row below names the test or CI stage that covers the finding. A test is named by its tcltest id in tests/ or by its script. The status is covered when that test or stage runs in `make check` now, and otherwise names the part of the specification the finding waits for. Every part that is not built stands in signoff/pending.
+
+2 Findings of the first review
+==============================
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 6 26 22 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR-1
+     - The timing deck switched one aged value on or off, so only one of the three methods could reach a table, and a library of a second method would have overwritten the first under the same corner name.
+     - high
+     - Each PMOS gate source selects its shift by the parameter variant (fresh or a method), stepped in one ngspice session. The method is part of the corner name, so each method has its own folder and library.
+     - netlist-1.7 and netlist-1.8 (each variant selects its own shift), corner-1.4 (method in the corner name), tests/aged_point.tcl (fresh and power-law delays of inv_1 from one deck)
+     - covered for fresh and powerlaw. Four distinct delays from one deck, and two libraries from two methods, wait for logmsa and cet.
+   * - DR-2
+     - A PMOS-only shift moves the inv_1 fall delay a long way at a slow input edge and a small load. The thesis statement then fails on a correct design, and a fault test on that delay passes without the fault.
+     - high
+     - The NMOS fault is judged at the smallest slew and largest load, where a PMOS-only shift moves the fall delay by less than 0.1 ps against a limit of 1 ps, together with the netlist check. The PMOS-only statement is judged at the kit's middle slew and load, with the move over the whole table reported. Shifts are given in ps.
+     - tests/aged_point.tcl with the faults shift_on_nmos and shift_sign_reversed in signoff/sky130.toml, netlist-2.3 (a source on an NMOS gate fails)
+     - covered for both faults. The PMOS-only statement waits for ``report``.
+   * - DR-3
+     - A file pattern misses the only ASAP7 typical file with flip-flops, and in sky130 and sg13g2 it matches several corners whose index values differ, in no defined order.
+     - high
+     - Each kit file names its Liberty files exactly. A cell found in no named file, or in more than one, is an error (``kit::liberty_of``).
+     - kits/sky130_fd_sc_hd.tcl, shift-2.2 and shift-2.3 (``cells`` looks up every cell through ``kit::liberty_of``)
+     - covered for sky130_fd_sc_hd. The test that every study and support cell lies in exactly one file per kit waits for the sg13g2_stdcell and ASAP7 kit files.
+   * - DR-4
+     - Every sg13g2 flip-flop has a reset input, so matching by exact or complemented function finds no flip-flop in that kit.
+     - medium
+     - A match may hold extra inputs at a non-controlling value, recorded in the map and applied in the decks (see also case 3 of Section 3).
+     - a test that ``map`` finds a flip-flop in every kit
+     - waits for ``map`` and the sg13g2_stdcell kit
+   * - DR-5
+     - Probabilities given by sky130 pin name leave a pin of another kit's equivalent cell at 0.5, so the kits are aged under different workloads without notice.
+     - high
+     - Probabilities reach other kits through the stored pin correspondence. An unknown pin name fails, and defaulted pins are listed in the shift file.
+     - stress-2.3 (unknown pin fails), stress-2.5 (defaulted pins listed)
+     - covered within sky130_fd_sc_hd. The cross-kit comparison of stress fractions waits for ``map``.
+   * - DR-6
+     - A supply list in volts runs the 0.70 V kit far beyond its rating, and the planned comparison with header k-factors has no source, since no kit header carries them.
+     - medium
+     - ``grid -vdd`` takes fractions of each kit's nominal supply, and volts only with ``-kit``. Scaling factors are set beside the ratios of each kit's own corner libraries.
+     - a test that ``grid`` refuses volts without ``-kit``, and the report showing both columns
+     - waits for ``grid``
+   * - DR-7
+     - A slow aged point crosses its threshold after a fixed window closes. ngspice then prints an empty value and exits 0, so a failed state could be dropped and a faster one written as the worst.
+     - high
+     - The window is set per point and doubled at most three times. The deck prints one line for every expected measurement, failed ones included. A missing value fails the cell and corner by name, and the worst is taken only over a complete set.
+     - deck-5.4 (an ok and a failed line for every point and variant), measure-1.8 (the missing-value sentinel fails), measure-2.2 (a missing point fails naming cell and corner), tables-1.5 (worst over states needs every state)
+     - covered. The doubling in ``deck::point_lines`` has no simulated test of a slow point yet.
+   * - DR-8
+     - In sky130 the inverter rise is slower cold than hot over most of the supply range, and a bisection started from the range ends misses a range with two crossings.
+     - medium
+     - The slope of delay against temperature is reported against supply, per arc and for the cell, fresh and per method. A sweep runs first and every interval that changes sign is bisected. A range without a crossing is reported with its end slopes.
+     - a test on synthetic slope curves with zero, one and two crossings
+     - waits for ``inversion``
+   * - DR-9
+     - At the first plan's rates the CI sample alone needed most of the one-hour limit on two cores, before signoff and faults.
+     - high
+     - Stop time per point, both edges in one transient, committed grids, and no refinement or midpoint checks in CI.
+     - the transient count that ``lib`` prints before its decks start, and the stage times printed by ``make check`` (tests/check.tcl)
+     - covered for the sky130_fd_sc_hd cells built. The full CI sample of three kits waits for the other cells and kits.
+   * - DR-10
+     - Refinement limited by passes rather than points can turn a 7 by 7 table into 25 by 25 and one deck into hours.
+     - high
+     - At most 10 points per axis (``refine::cap``), refinement only in a refinement run, and the chosen grids committed in kits/KIT/grids.tcl for builds to read.
+     - refine-1.1 to refine-1.5 (insertion stops at the cap), refine-4.1 (a synthetic refinement stops at the cap), corner-4.2 (builds read the committed grids)
+     - covered
+   * - DR-11
+     - Each fault in each configuration made its own project copy, and two of them characterised the inverter again in full.
+     - medium
+     - Each fault is one ``[[fault]]`` entry in signoff/sky130.toml, and its build reruns only the points its test reads.
+     - signoff/sky130.toml, whose faults run tests/aged_point.tcl on one inv_1 point, and the signoff stage time in the ``make check`` log
+     - covered for the two faults built. The other two faults wait for cet.
+   * - DR-12
+     - One study deck runs longer than a single foreground command and shows no sign of progress.
+     - medium
+     - Each deck prints its transient count first and a progress line per arc, and appends each finished point to its run folder.
+     - deck-5.3 (count first), deck-5.5 (every result appended to the run folder), the progress lines in build/runs/KIT/CORNER/CELL/deck.log
+     - covered for the cells built. The run log of the full study waits for the study cells.
+
+3 Cases of the second review
+============================
+
+The second review worked from the plan and the specification without simulation. Its cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 30 22 15
+
+   * - case
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - 1
+     - The aged library takes the shift after the idle years of the mission, when much of it has relaxed, so the block is slower at the end of its powered years than the library says.
+     - Each shift file stores a peak and an end value per method, and libraries use the peak. For the power law the peak equals the end. The log law and CET must use the largest shift at any powered moment, the ends of on periods included.
+     - shift-1.12 (power law gives peak and end alike), ``lib::prepare`` reads the peak
+     - covered for powerlaw. The log law and CET wait for logmsa and cet.
+   * - 2
+     - A mission or probability changed after ``shift`` leaves the old shifts in use under the same name, and signoff passes because the netlist holds the same old shift.
+     - Each shift file stores a digest of the mission, the ageing file, the probabilities and the cell netlist. ``lib`` stops with an error naming a stale file.
+     - shift-3.4 (what the digest covers), shift-3.6 (other probabilities refused), shift-3.10 (a redefined mission fails naming the file)
+     - covered
+   * - 3
+     - An input tied for matching, such as a flip-flop reset, gets no timing arc, so reset-to-output, recovery and removal are never checked, and every gate still passes.
+     - Ties serve only comparisons between kits. A written library characterises every input of a cell, or leaves the cell out and lists it.
+     - a test that a written cell has an arc or check from every input
+     - waits for ``map`` and the sequential cells
+   * - 4
+     - The plan allowed a measured reason to double a bound for a class of arcs, so arcs with errors over the bound would be written into a library reported as meeting its gates.
+     - No bound is widened. An arc that misses is left out of the library and listed by name with its error.
+     - verify-3.1 and verify-3.3 (a missing arc is left out with its error), verify-4.3 and verify-4.4 (it must stand in signoff/pending)
+     - covered
+   * - 5
+     - The inversion sweep and its bisection share any error in the deck, such as swapped edges, and always agree within the allowed distance, so the check can never fail.
+     - For one cell and edge, a separate hand-written deck at supplies just below and above the reported crossing must show the cold-minus-hot delay difference change sign in the stated direction.
+     - a hand-written deck beside ``inversion``
+     - waits for ``inversion``

@@ -29,7 +29,7 @@ make check   # unit tests, characterisation, gates and signoff
 
 `make lib` builds the libraries of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2 at cabin_end_hot_powerlaw and the fresh corners fresh_typ and fresh_hot. The cabin mission is kept in missions/cabin.tcl, so no input is needed on a fresh machine.
 
-`make check` runs the unit tests (`tclsh tests/all.tcl`), the aged-point test that guards the aged netlist, the characterisation of the three cells at both corners, the unseen-point gate on every library written, the OpenSTA reading gate (`tclsh sta/read_all.tcl FILE ...`), a check that signoff/pending holds no accuracy gate, and `signoff run signoff/sky130.toml`. It prints the pending list, the time of each stage and a closing line 'N passed, N failed'. .ci/run calls `make check`.
+`make check` runs the unit tests (`tclsh tests/all.tcl`), the aged-point test that guards the aged netlist, the characterisation of the three cells at both corners, the unseen-point gate and the timed-path gate on every library written, the OpenSTA reading gate (`tclsh sta/read_all.tcl FILE ...`), a check that signoff/pending holds no accuracy gate, and `signoff run signoff/sky130.toml`. It prints the pending list, the time of each stage and a closing line 'N passed, N failed'. .ci/run calls `make check`.
 
 Both commands first install the apt packages they use (tcl-dev, tcllib, gnuplot-nox) where one is missing. ngspice, OpenSTA (`sta`), Yosys and the PDK under $PDK_ROOT come with the machine image, and a missing tool stops the build with its name. The project also needs `signoff`, which judges the written libraries against its own ngspice runs. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in signoff/pending, and `make check` accepts it as a passing stage without the libraries being signed off.
 
@@ -44,11 +44,12 @@ Each command can be typed in tclsh after `package require wearchar`, or in a she
 | shift          | `wearchar shift -method powerlaw -mission cabin -prob {A1 0.3 B1 0.8}`                           | cells, mission, kit ageing file      | work/shift/KIT/CELL.MISSION.tcl |
 | lib            | `wearchar lib -corner {fresh_typ cabin_end_hot_powerlaw}`                                        | cells, shift, kits/KIT/grids.tcl     | build/lib/KIT/CORNER/wearchar_KIT__CORNER.lib and CELL.sp, work/lib/KIT/CORNER/CELL.tcl |
 | verify         | `wearchar verify -corner fresh_hot`                                                              | work/lib/KIT/CORNER                  | report of the worst unseen-point error per table |
+| paths          | `wearchar paths -corner cabin_end_hot_powerlaw`                                                  | a written library and its CELL.sp    | report of OpenSTA against ngspice arrival times |
 | refine         | `wearchar refine -corners {fresh_typ cabin_end_hot_powerlaw}`                                    | cells, shift                         | kits/KIT/grids.tcl |
 
 Bad input gets a message that names the argument and the accepted form, exit status 1, and no state file is changed. Pins left out of `-prob` take 0.5, and the shift file lists them as defaulted.
 
-`verify` fails when a table in a library misses the ngspice value at an off-grid point (one third into every interval of both axes) by more than 5% or 2 ps, whichever is larger. `lib` leaves an arc that misses out of the library, and `verify` then fails unless the arc stands in signoff/pending by name. `refine` is a separate run that inserts index points where interpolation misses, at most 10 per axis, and writes them to kits/KIT/grids.tcl, which is committed. Library builds and CI read that file and never refine.
+`verify` fails when a table in a library misses the ngspice value at an off-grid point (one third into every interval of both axes) by more than 5% or 2 ps, whichever is larger. `lib` leaves an arc that misses out of the library, and `verify` then fails unless the arc stands in signoff/pending by name. `paths` times the cell chain of tests/cases/chain.v with OpenSTA (sta/paths.tcl) and simulates the same chain at transistor level in ngspice. It fails when an arrival time differs by more than 10%. `refine` is a separate run that inserts index points where interpolation misses, at most 10 per axis, and writes them to kits/KIT/grids.tcl, which is committed. Library builds and CI read that file and never refine.
 
 The commands `map`, `grid`, `inversion` and `report`, and the methods logmsa and cet, are not built yet. Each stops with a message saying so and stands in signoff/pending.
 
@@ -62,7 +63,7 @@ A corner name has the form MISSION_end_TEMP[_METHOD], or fresh_TEMP for unaged c
 | fresh_hot              | 125 C       | 1.80 V | none, written from the same decks as cabin_end_hot_powerlaw |
 | cabin_end_hot_powerlaw | 125 C       | 1.80 V | power law, largest shift over the powered time of the cabin mission |
 
-The cabin mission is three years of stress at 400 K with duty 0.5, then seven idle years at 300 K. Its stress phase lies above 125 C, so it is marked extrapolated in every output that uses it. Each aged library takes the largest shift at any powered moment of the mission, because that is when the cell is slowest in use. For the power law this equals the value at the mission's end.
+The cabin mission is three years of stress at 400 K with duty 0.5, then seven idle years at 300 K. Its stress phase lies above 125 C, so the mission and every shift file made from it are marked extrapolated. Each aged library takes the largest shift at any powered moment of the mission, because that is when the cell is slowest in use. For the power law this equals the value at the mission's end.
 
 The netlist written beside each library (CELL.sp) is the one that `signoff` simulates. For an aged corner it has the corner's shift fixed in, and for a fresh corner it is the kit's subcircuit unchanged.
 
@@ -79,12 +80,12 @@ The repository is laid out as follows.
 | path           | contents |
 |----------------|----------|
 | bin/wearchar   | shell entry |
-| lib/wearchar/  | Tcl package: commands, kit access, Liberty reader and writer, missions, shifts, decks, measurement, tables, refinement, unseen-point gate |
+| lib/wearchar/  | Tcl package: commands, kit access, Liberty reader and writer, missions, shifts, decks, measurement, tables, refinement, unseen-point and timed-path gates |
 | decks/         | SPICE templates of the operating-point and timing decks |
 | kits/          | kit files, assumed ageing parameters, committed index grids |
 | missions/      | embedded default missions |
 | signoff/       | signoff configuration and the pending list |
-| sta/           | OpenSTA scripts (read_all.tcl) |
+| sta/           | OpenSTA scripts: reading gate (read_all.tcl), chain arrival times (paths.tcl) |
 | tests/         | tcltest files, check stages, cases/ (written here), fixtures/ (taken from elsewhere), faults/ (fault patches) |
 | doc/           | design review table |
 | .ci/run        | CI entry |
