@@ -136,3 +136,67 @@ The second review worked from the plan and the specification without simulation.
      - For one cell and edge, a separate hand-written deck at supplies just below and above the reported crossing must show the cold-minus-hot delay difference change sign in the stated direction.
      - a hand-written deck beside ``inversion``
      - waits for ``inversion``
+
+4 Review of the plan changes
+============================
+
+The changes made to the plan while the first cells were built were reviewed by one reviewer who had no part in them and was given only the requirements (the specification of the first cells and the cases of the second review) and a description of the changes. The changes were: libraries take each PMOS's peak shift (C1), shift files carry a digest of their inputs (C2), no bound is widened and missing arcs are left out and listed (C3), leakage comes from operating points at the end of each timing deck (C4), the refinement run ``wearchar refine`` (C5), the settling window of each transient (C6), the timed-path chain (C7), and the rules for tied inputs and for the inversion check (C8). C3's deletion of the wider bound, C4 and the rule on ties held. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 28 28 18 14
+
+   * - change
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - C1
+     - medium
+     - Peak and end are equal for the power law, so a build that read the end value would pass every gate and go unnoticed until the log law or CET arrives.
+     - A test writes a shift file whose peak (50 mV) and end (30 mV) differ and requires the aged netlists to hold the peak. The power law takes stress fraction 1 by design: it is the static worst case that the study compares against, so the stress fractions reach the aged netlists only through logmsa and cet.
+     - lib-1.1
+     - covered
+   * - C2
+     - medium
+     - Only shift files carried a digest, so a study that read a grid made from an older shift would mix two stress conditions. The digest also left out the kit file and the tool version.
+     - The digest now covers the wearchar version and the kit file too. Every later state file (grid, inversion, report, map) must record the digests of the state files it read; the rule stands in their pending rows.
+     - lib-1.2, shift-3.10
+     - covered for shift files; waits for the later commands
+   * - C3
+     - medium
+     - Dropping one missing arc keeps a cell whose input has no arc, so OpenSTA sees no path through that input and reports no violation.
+     - A cell with any arc that misses is left out of that corner's library whole, and each missing arc stands in signoff/pending with its error.
+     - verify-4.4, ``lib::write_corner``
+     - covered
+   * - C3
+     - low
+     - A pending row for an arc that refinement has since fixed would stay on the list, and an arc key without its output pin cannot tell two outputs apart.
+     - ``verify`` fails on a row for an arc that is written, and the key is arc:KIT/CORNER/CELL/PIN/OUTPUT.
+     - verify-4.9, verify-4.3
+     - covered
+   * - C5
+     - low
+     - Refinement checks midpoints on grid lines while the gate checks points one third into both axes, so an S-shaped miss inside an interval can pass refinement and fail the gate.
+     - Not changed yet. An arc whose cell then fails the gate is left out and listed with its error, so no wrong table is written.
+     - the unseen-point stages of ``make check``
+     - open, listed in signoff/pending
+   * - C6
+     - low
+     - The first point of a row has no close neighbour, and the 20 kohm floor covers settling only for weak drives, so large loads may be run twice and a cell with a long intrinsic delay may run out of doublings.
+     - A point that runs out of doublings fails the cell and corner by name, which is safe. The cost of reruns shows in the stage times; the window is not seeded from kit tables, because no kit table value enters a run.
+     - measure-2.2
+     - accepted
+   * - C7
+     - low
+     - A cell left out of a library breaks the chain, and the plan did not say what the gate then does.
+     - OpenSTA finding no path fails the gate, so a chain cell can never be left out silently.
+     - paths-2.3
+     - covered
+   * - C8
+     - low
+     - The inversion check runs only where a crossing is reported, so swapped edges that hide every crossing pass, and an offset of a few millivolts is within simulator noise.
+     - The check must also judge the sign at both ends of a range reported without a crossing, at an offset of 20 mV, and require a difference above a stated noise floor. The rule stands in the pending row of ``inversion``.
+     - a hand-written deck beside ``inversion``
+     - waits for ``inversion``

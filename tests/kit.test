@@ -23,4 +23,26 @@ test kit-1.4 {continuation lines and ports of a subcircuit} -body {
     list [dict get $cell ports] [dict get [lindex [dict get $cell devices] 0] params]
 } -result {{A Y VDD VSS} {w=1u l=0.15u}}
 
+test kit-1.5 {a missing kit netlist fails naming the file} -body {
+    set kit [dict create name sky130_fd_sc_hd netlist [file join $::tests_dir cases no_such_netlist.spice]]
+    ::wearchar::kit::subckt $kit sky130_fd_sc_hd__inv_1
+} -returnCodes error -match glob -result {wearchar: */no_such_netlist.spice: file not found or not readable}
+
+test kit-1.6 {a garbled kit file fails naming the file} -setup {
+    set saved $::wearchar::root
+    set root [file join [::tcltest::temporaryDirectory] kitroot-[pid]]
+    file mkdir [file join $root kits]
+    set channel [open [file join $root kits sky130_fd_sc_hd.tcl] w]
+    puts $channel "set models \{unclosed"
+    close $channel
+    set ::wearchar::root $root
+    array unset ::wearchar::kit::cache sky130_fd_sc_hd
+} -body {
+    ::wearchar::kit::load sky130_fd_sc_hd
+} -cleanup {
+    set ::wearchar::root $saved
+    array unset ::wearchar::kit::cache sky130_fd_sc_hd
+    file delete -force $root
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd.tcl: garbled kit file*}
+
 cleanupTests

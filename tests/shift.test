@@ -173,9 +173,11 @@ test shift-3.3 {shift writes the file with stress, shift and digest} -constraint
         [regexp {^[0-9a-f]{64}$} [dict get $state digest]]
 } -result {1 sky130_fd_sc_hd sky130_fd_sc_hd__a21oi_2 cabin powerlaw {A1 {value 0.3 source given} A2 {value 0.5 source default} B1 {value 0.8 source given}} {X1 0.7000 X2 0.5000 X3 0.5000 X4 0.1700 X6 0.7000 X7 0.1700} 4.642383e-02 4.642383e-02 1 2 ageing.tcl 1}
 
-test shift-3.4 {the digest covers mission, ageing file, probabilities and cell} -constraints {ngspice pdk} -body {
+test shift-3.4 {the digest covers version, kit file, mission, ageing file, probabilities and cell} -constraints {ngspice pdk} -body {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
     set expected [::wearchar::digest \
+        $::wearchar::version \
+        [::wearchar::read_file [file join $::repo_root kits sky130_fd_sc_hd.tcl]] \
         [::wearchar::read_file [file join $work missions cabin.tcl]] \
         [::wearchar::read_file [file join $::repo_root kits sky130_fd_sc_hd ageing.tcl]] \
         {A1 0.3 A2 0.5 B1 0.8} \

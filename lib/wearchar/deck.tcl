@@ -153,7 +153,7 @@ proc ::wearchar::deck::control {plan} {
     set lines {}
     lappend lines "echo \"transients: [count $plan]\""
     lappend lines "echo \"@begin [dict get $plan cell] [dict get $plan corner name]\" > $results"
-    lappend lines "let prev_delay = 50p" "let prev_slew = 50p"
+    lappend lines "let prev_delay = 50p" "let prev_slew = 50p" "let prev_fast = 50p"
 
     set arc_number 0
     set arc_total [llength [dict get $plan arcs]]
@@ -183,16 +183,16 @@ proc ::wearchar::deck::control {plan} {
             # each row of loads starts from the first point of the row before
             foreach {method number} [dict get $plan variants] {
                 lappend lines "alterparam variant=$number"
-                lappend lines "let row_delay = 50p" "let row_slew = 50p"
+                lappend lines "let row_delay = 50p" "let row_slew = 50p" "let row_fast = 50p"
                 foreach point [dict get $arc points] {
                     lassign $point kind i j slew load
                     if {$j == 0} {
-                        lappend lines "let prev_delay = row_delay" "let prev_slew = row_slew"
+                        lappend lines "let prev_delay = row_delay" "let prev_slew = row_slew" "let prev_fast = row_fast"
                     }
                     lappend lines {*}[point_lines $plan $pin $edge $back $state_number \
                         $method $kind $i $j $slew $load $output $power]
                     if {$j == 0} {
-                        lappend lines "let row_delay = prev_delay" "let row_slew = prev_slew"
+                        lappend lines "let row_delay = prev_delay" "let row_slew = prev_slew" "let row_fast = prev_fast"
                     }
                 }
             }
@@ -245,7 +245,7 @@ proc ::wearchar::deck::point_lines {plan pin edge back state method kind i j sle
     lappend lines "if window lt floor" "let window = floor" "end"
     # Step from the previous point's output slew; a transient whose own
     # output edge turns out faster than 12 steps is run again finer.
-    lappend lines "let step = prev_slew/20"
+    lappend lines "let step = prev_fast/20"
     lappend lines "if step lt 0.1p" "let step = 0.1p" "end"
     lappend lines "let tries = 0" "let done = 0"
     lappend lines "while done lt 1"
@@ -310,6 +310,7 @@ proc ::wearchar::deck::point_lines {plan pin edge back state method kind i j sle
     lappend lines "echo \"@m $pin $state $method $kind $i $j ok [join $values { }]\" >> $results"
     lappend lines "let prev_delay = max(abs(delay1), abs(delay2))"
     lappend lines "let prev_slew = max(slew1, slew2)"
+    lappend lines "let prev_fast = min(slew1, slew2)"
     lappend lines "else"
     lappend lines "echo \"@m $pin $state $method $kind $i $j failed [join $values { }] settled=\$&settled\" >> $results"
     lappend lines "end"

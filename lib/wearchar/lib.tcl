@@ -288,8 +288,27 @@ proc ::wearchar::lib::build {kit cells corners out} {
             lappend written {*}[write_corner $kit $header $corner $library_corner $method $results \
                                     [file join $out [dict get $kit name]]]
         }
+        if {![dict get $corner fresh]} {
+            plot_shifts $kit $corner $results [file join $out [dict get $kit name] $name]
+        }
     }
     return $written
+}
+
+# delay shift plots of an aged corner, from the states just written
+proc ::wearchar::lib::plot_shifts {kit corner measured dir} {
+    set kitname [dict get $kit name]
+    set fresh_name fresh_[dict get $corner temp_name]
+    foreach {cell plan results signoff} $measured {
+        set fresh [::wearchar::read_state [file join [::wearchar::work] lib $kitname $fresh_name $cell.tcl]]
+        set aged [::wearchar::read_state [file join [::wearchar::work] lib $kitname [dict get $corner name] $cell.tcl]]
+        set load_unit [lindex [dict get [::wearchar::liberty::read_header [dict get $plan liberty]] complex capacitive_load_unit] 1]
+        set png [::wearchar::plot::shift $dir [dict get $corner name] $cell $fresh $aged \
+                     [dict get $aged time_unit] $load_unit]
+        if {$png ne ""} {
+            ::wearchar::progress "plotted $png"
+        }
+    }
 }
 
 # Netlists and decks of one corner. With overrides (cell -> pin -> points)

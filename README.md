@@ -6,11 +6,11 @@ wearchar characterises standard cells fresh and after NBTI ageing, and writes Li
 
 A cell is aged in two steps. An operating-point deck sets every input state of the cell and gives each PMOS its stress fraction, the weighted share of states in which its gate-source voltage is at most -0.9 VDD. A mission, an ordered list of stress and idle phases, then turns the stress fraction into a threshold shift. In the timing deck every shifted PMOS has a voltage source in series with its gate, and a parameter steps the deck through the fresh and the aged values, so the fresh and aged tables of a cell come from one ngspice session.
 
-Three ageing methods are compared, following the thesis "Abstraction of Aging Models for High Level Degradation Prediction". They are listed in the following table.
+The power law is the static worst case that automotive teams sign off with a flat margin: every PMOS takes stress fraction 1 at the hottest phase for the whole mission, so the stress fractions reach the tables only through the other two methods. Three ageing methods are compared, following the thesis "Abstraction of Aging Models for High Level Degradation Prediction". They are listed in the following table.
 
 | method   | model                                                             | thesis section | state     |
 |----------|-------------------------------------------------------------------|----------------|-----------|
-| powerlaw | a t^b at the hottest phase, constant stress over the whole mission | 3.1.4          | built     |
+| powerlaw | a t^b at the hottest phase, stress fraction 1 over the whole mission | 3.1.4          | built     |
 | logmsa   | log law with stress and relaxation per phase                       | 3.1.5          | not built |
 | cet      | capture-emission-time map of trap occupancy                        | 3.1.3          | not built |
 
@@ -49,7 +49,7 @@ Each command can be typed in tclsh after `package require wearchar`, or in a she
 
 Bad input gets a message that names the argument and the accepted form, exit status 1, and no state file is changed. Pins left out of `-prob` take 0.5, and the shift file lists them as defaulted.
 
-`verify` fails when a table in a library misses the ngspice value at an off-grid point (one third into every interval of both axes) by more than 5% or 2 ps, whichever is larger. `lib` leaves an arc that misses out of the library, and `verify` then fails unless the arc stands in signoff/pending by name. `paths` times the cell chain of tests/cases/chain.v with OpenSTA (sta/paths.tcl) and simulates the same chain at transistor level in ngspice. It fails when an arrival time differs by more than 10%. `refine` is a separate run that inserts index points where interpolation misses, at most 10 per axis, and writes them to kits/KIT/grids.tcl, which is committed. Library builds and CI read that file and never refine.
+`verify` fails when a table in a library misses the ngspice value at an off-grid point (one third into every interval of both axes) by more than 5% or 2 ps, whichever is larger. `lib` leaves a cell with an arc that misses out of the library whole, so no input of a written cell lacks its arcs, and `verify` then fails unless each missing arc stands in signoff/pending as arc:KIT/CORNER/CELL/PIN/OUTPUT with its error. A pending row for an arc that is written fails `verify` too. `paths` times the cell chain of tests/cases/chain.v with OpenSTA (sta/paths.tcl) and simulates the same chain at transistor level in ngspice. It fails when an arrival time differs by more than 10%. `refine` is a separate run that inserts index points where interpolation misses, at most 10 per axis, and writes them to kits/KIT/grids.tcl, which is committed. Library builds and CI read that file and never refine.
 
 The commands `map`, `grid`, `inversion` and `report`, and the methods logmsa and cet, are not built yet. Each stops with a message saying so and stands in signoff/pending.
 
@@ -65,11 +65,13 @@ A corner name has the form MISSION_end_TEMP[_METHOD], or fresh_TEMP for unaged c
 
 The cabin mission is three years of stress at 400 K with duty 0.5, then seven idle years at 300 K. Its stress phase lies above 125 C, so the mission and every shift file made from it are marked extrapolated. Each aged library takes the largest shift at any powered moment of the mission, because that is when the cell is slowest in use. For the power law this equals the value at the mission's end.
 
+For an aged corner `lib` also plots the aged minus fresh delay of every arc against load (CELL.shift.png beside the library), at the smallest, middle and largest input slew.
+
 The netlist written beside each library (CELL.sp) is the one that `signoff` simulates. For an aged corner it has the corner's shift fixed in, and for a fresh corner it is the kit's subcircuit unchanged.
 
 ## 5 Work area
 
-State files go to build/work, unless `-work DIR` or the environment variable WEARCHAR_WORK names another folder. Every state file is a Tcl dict in text form, written to a temporary name and renamed, so an interrupted command leaves the previous file intact. A shift file stores a digest of the mission, the ageing file, the probabilities and the cell netlist it was made from. `lib` stops with an error naming a shift file whose inputs have changed since.
+State files go to build/work, unless `-work DIR` or the environment variable WEARCHAR_WORK names another folder. Every state file is a Tcl dict in text form, written to a temporary name and renamed, so an interrupted command leaves the previous file intact. A shift file stores a digest of the wearchar version, the kit file, the mission, the ageing file, the probabilities and the cell netlist it was made from. `lib` stops with an error naming a shift file whose inputs have changed since.
 
 Each ngspice run works single threaded in its own folder under build/runs (deck.sp, cell.sp, results.txt and deck.log). A deck prints its transient count first and a progress line per arc, and appends every finished point to results.txt. The decks of one `lib` call run through `make -j` on a generated makefile. WEARCHAR_JOBS sets the number of parallel decks, which defaults to the number of cores.
 
