@@ -11,7 +11,7 @@ proc run_hand_deck {work} {
     ::wearchar::write_file $deck $text
     set log [exec ngspice -b $deck 2>@1]
     set values {}
-    foreach name {fall_delay rise_delay} {
+    foreach name {fall_delay rise_delay input_charge supply_charge} {
         if {![regexp "$name\\s*=\\s*(\\S+)" $log -> value]} {
             error "hand deck: $name not measured"
         }
@@ -37,8 +37,37 @@ proc run_product_point {work} {
     set arc [lindex [dict get $plan arcs] 0]
     set values {}
     foreach edge {rise fall} {
-        set worst [::wearchar::tables::worst $results $arc fresh grid 0 0 $edge 1.8 0]
+        set worst [::wearchar::tables::worst $results $arc fresh grid 0 0 $edge 1.8 9.5206e-15]
         dict set values ${edge}_delay [dict get $worst delay]
+        dict set values ${edge}_energy [dict get $worst energy]
+    }
+    set point [dict get $results points [list A 0 fresh grid 0 0]]
+    dict set values rise_capacitance [expr {-[dict get $point charge1] / 1.8}]
+    dict set values leakage [dict get $results leakage fresh]
+    return $values
+}
+
+# hand-computed leakage: one operating point per input level, gmin 1e-15
+proc run_hand_leakage {work} {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set values {}
+    foreach level {0 1} {
+        set deck [file join $work leak$level.sp]
+        ::wearchar::write_file $deck [join [list \
+            "* inv_1 leakage, input at $level" \
+            ".lib \"[dict get $kit models]\" tt" \
+            ".include \"[dict get $kit netlist]\"" \
+            ".temp 25" ".option gmin=1e-15" \
+            "vdd vpwr 0 1.8" "vpb vpb 0 1.8" "vss vgnd 0 0" "vnb vnb 0 0" \
+            "vin a 0 [expr {1.8 * $level}]" \
+            "x1 a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_1" \
+            ".control" "op" "let power = -(1.8*i(vdd) + 1.8*i(vpb) + v(a)*i(vin))" \
+            "echo \"power=\$&power\"" "quit" ".endc" ".end"] \n]\n
+        set log [exec ngspice -b $deck 2>@1]
+        if {![regexp {power=(\S+)} $log -> power]} {
+            error "hand leakage deck: no power printed"
+        }
+        dict set values A=$level $power
     }
     return $values
 }
@@ -60,11 +89,32 @@ test second-1.1 {inv_1 delays agree with an independent hand-written deck} -cons
     list [llength $lines] $lines
 } -result {0 {}}
 
-test second-1.2 {rise and fall differ enough for the comparison to see a swap} -constraints {ngspice pdk} -setup {
-    set work [scratch_work second2]
-} -body {
-    set hand [run_hand_deck $work]
+test second-1.2 {rise and fall differ enough for the comparison to see a swap} -constraints {ngspice pdk} -body {
     expr {abs([dict get $hand rise_delay] - [dict get $hand fall_delay]) > 0.2 * [dict get $hand fall_delay]}
 } -result 1
+
+test second-1.3 {input capacitance and output-rise energy agree with the hand-written deck} -constraints {ngspice pdk} -body {
+    # rise capacitance: charge into the pin over the swing; energy: supply
+    # charge times the supply, less the load's C V^2
+    set capacitance [expr {-[dict get $hand input_charge] / 1.8}]
+    set energy [expr {-[dict get $hand supply_charge] * 1.8 - 9.5206e-15 * 1.8 * 1.8}]
+    list [expr {abs([dict get $product rise_capacitance] - $capacitance) < 0.02 * $capacitance}] \
+         [expr {abs([dict get $product rise_energy] - $energy) < 0.05 * abs($energy)}]
+} -result {1 1}
+
+test second-1.4 {leakage per input state agrees with hand-written operating points} -constraints {ngspice pdk} -setup {
+    set work [scratch_work second4]
+} -body {
+    set leakage [run_hand_leakage $work]
+    set lines {}
+    foreach state {A=0 A=1} {
+        set reference [dict get $leakage $state]
+        set value [dict get $product leakage $state]
+        if {abs($value - $reference) > 0.01 * abs($reference)} {
+            lappend lines "$state: product $value W, hand $reference W"
+        }
+    }
+    set lines
+} -result {}
 
 cleanupTests

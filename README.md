@@ -35,7 +35,7 @@ Both commands first install the apt packages they use (tcl-dev, tcllib, gnuplot-
 
 ## 3 Commands
 
-Each command can be typed in tclsh after `package require wearchar`, or in a shell as `bin/wearchar CMD ...`, which runs one command and exits. The commands are listed in the following table.
+Each command can be typed in tclsh after `package require wearchar` (start tclsh from the repository's root with `TCLLIBPATH=lib`), or in a shell as `bin/wearchar CMD ...`, which runs one command and exits. The commands are listed in the following table.
 
 | command        | example                                                                                          | reads                                | writes |
 |----------------|--------------------------------------------------------------------------------------------------|--------------------------------------|--------|
