@@ -194,6 +194,7 @@ proc ::wearchar::deck::control {plan} {
                     if {$j == 0} {
                         lappend lines "let row_delay = prev_delay" "let row_slew = prev_slew" "let row_fast = prev_fast"
                     }
+                    lappend lines {*}[release_lines]
                 }
             }
             incr state_number
@@ -323,6 +324,21 @@ proc ::wearchar::deck::slew_lines {name output edge start lower_rise upper_rise 
         return [list "meas tran $name trig v($output) val=$lower_rise rise=1 $delay targ v($output) val=$upper_rise rise=1 $delay"]
     }
     return [list "meas tran $name trig v($output) val=$upper_fall fall=1 $delay targ v($output) val=$lower_fall fall=1 $delay"]
+}
+
+# ngspice keeps every analysis in memory and slows as they pile up, so the
+# plots of a finished point are dropped and the window state carried over.
+proc ::wearchar::deck::release_lines {} {
+    set names {prev_delay prev_slew prev_fast row_delay row_slew row_fast}
+    set lines {}
+    foreach name $names {
+        lappend lines "set keep_$name = \"\$&$name\""
+    }
+    lappend lines "destroy all"
+    foreach name $names {
+        lappend lines "let $name = \$keep_$name"
+    }
+    return $lines
 }
 
 # Leakage: one operating point per input state and variant, the power

@@ -230,6 +230,12 @@ proc ::wearchar::cmd_refine {args} {
                     dict set grids $cell $pin index_1 $new_1
                     dict set grids $cell $pin index_2 $new_2
                     set changed 1
+                    # both axes full: nothing more can be inserted
+                    if {[llength $new_1] >= $refine::cap && [llength $new_2] >= $refine::cap} {
+                        dict set grids $cell $pin done 1
+                        dict set grids $cell $pin worst [list "[lindex [dict get $grids $cell $pin worst] 0] before the last insertion" \
+                                                              "[lindex [dict get $grids $cell $pin worst] 1] before the last insertion"]
+                    }
                 }
                 progress "$cell $pin: [llength $new_1] by [llength $new_2] points, worst midpoint miss [dict get $grids $cell $pin worst] of half the bound"
             }
