@@ -89,5 +89,5 @@ The repository is laid out as follows.
 | signoff/       | signoff configuration and the pending list |
 | sta/           | OpenSTA scripts: reading gate (read_all.tcl), chain arrival times (paths.tcl) |
 | tests/         | tcltest files, check stages, cases/ (written here), fixtures/ (taken from elsewhere), faults/ (fault patches) |
-| doc/           | design review table |
+| doc/           | design review table; samples/ holds the aged corner's library as `make lib` writes it, which signoff compares with the one just built |
 | .ci/run        | CI entry |
