@@ -40,7 +40,7 @@ The findings of the first review are listed in the following table.
      - A file pattern misses the only ASAP7 typical file with flip-flops, and in sky130 and sg13g2 it matches several corners whose index values differ, in no defined order.
      - high
      - Each kit file names its Liberty files exactly. A cell found in no named file, or in more than one, is an error (``kit::liberty_of``).
-     - kits/sky130_fd_sc_hd.tcl, shift-2.2 and shift-2.3 (``cells`` looks up every cell through ``kit::liberty_of``)
+     - kits/sky130_fd_sc_hd.tcl, kit-1.7 (a cell in two named files fails), kit-1.8 (a cell in no named file fails), shift-2.2 and shift-2.3 (``cells`` looks up every cell through ``kit::liberty_of``)
      - covered for sky130_fd_sc_hd. The test that every study and support cell lies in exactly one file per kit waits for the sg13g2_stdcell and ASAP7 kit files.
    * - DR-4
      - Every sg13g2 flip-flop has a reset input, so matching by exact or complemented function finds no flip-flop in that kit.
@@ -64,8 +64,8 @@ The findings of the first review are listed in the following table.
      - A slow aged point crosses its threshold after a fixed window closes. ngspice then prints an empty value and exits 0, so a failed state could be dropped and a faster one written as the worst.
      - high
      - The window is set per point and doubled at most three times. The deck prints one line for every expected measurement, failed ones included. A missing value fails the cell and corner by name, and the worst is taken only over a complete set.
-     - deck-5.4 (an ok and a failed line for every point and variant), measure-1.8 (the missing-value sentinel fails), measure-2.2 (a missing point fails naming cell and corner), tables-1.5 (worst over states needs every state)
-     - covered. The doubling in ``deck::point_lines`` has no simulated test of a slow point yet.
+     - deck-5.4 (an ok and a failed line for every point and variant), measure-1.8 (the missing-value sentinel fails), measure-2.2 (a missing point fails naming cell and corner), tables-1.5 (worst over states needs every state), window-1.1 (a slow inv_1 point is run again wider and passes), window-1.2 (a point that never switches fails by cell and corner after three doublings)
+     - covered
    * - DR-8
      - In sky130 the inverter rise is slower cold than hot over most of the supply range, and a bisection started from the range ends misses a range with two crossings.
      - medium
@@ -180,8 +180,8 @@ The changes made to the plan while the first cells were built were reviewed by o
      - low
      - Refinement checks midpoints on grid lines while the gate checks points one third into both axes, so an S-shaped miss inside an interval can pass refinement and fail the gate.
      - Not changed yet. An arc whose cell then fails the gate is left out and listed with its error, so no wrong table is written.
-     - the unseen-point stages of ``make check``
-     - open, listed in signoff/pending
+     - the unseen-point stages of ``make check``, which pass at every corner built
+     - open; the refinement method is not changed yet
    * - C6
      - low
      - The first point of a row has no close neighbour, and the 20 kohm floor covers settling only for weak drives, so large loads may be run twice and a cell with a long intrinsic delay may run out of doublings.

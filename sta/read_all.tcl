@@ -73,20 +73,27 @@ proc read_one {path} {
     return 1
 }
 
+# reads each file with the given reader; returns the number that failed
+proc failures {files reader} {
+    set bad 0
+    foreach path $files {
+        if {![$reader $path]} {
+            incr bad
+        }
+    }
+    if {$bad} {
+        complain "$bad of [llength $files] Liberty files failed"
+    }
+    return $bad
+}
+
 proc read_in_sta {} {
     set files [liberty_files {}]
     if {![llength $files]} {
         complain "no Liberty files to read (WEARCHAR_LIBS empty, or nothing under build/lib)"
         exit 1
     }
-    set bad 0
-    foreach path $files {
-        if {![read_one $path]} {
-            incr bad
-        }
-    }
-    if {$bad} {
-        complain "$bad of [llength $files] Liberty files failed"
+    if {[failures $files read_one]} {
         exit 1
     }
     exit 0
@@ -159,14 +166,7 @@ proc read_in_tclsh {named} {
         complain "no Liberty files to read (none named, WEARCHAR_LIBS empty, or nothing under build/lib)"
         exit 1
     }
-    set bad 0
-    foreach path $files {
-        if {![read_with_sta $path]} {
-            incr bad
-        }
-    }
-    if {$bad} {
-        complain "$bad of [llength $files] Liberty files failed"
+    if {[failures $files read_with_sta]} {
         exit 1
     }
     puts "read_all: [llength $files] Liberty files read without warning or error"

@@ -23,6 +23,22 @@ test kit-1.4 {continuation lines and ports of a subcircuit} -body {
     list [dict get $cell ports] [dict get [lindex [dict get $cell devices] 0] params]
 } -result {{A Y VDD VSS} {w=1u l=0.15u}}
 
+test kit-1.7 {a cell found in two named Liberty files is an error} -constraints pdk -body {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set file [lindex [dict get $kit liberty_typical] 0]
+    set copy [file join [::tcltest::temporaryDirectory] kit-copy-[pid].lib]
+    file copy -force $file $copy
+    dict set kit liberty_typical [list $file $copy]
+    ::wearchar::kit::liberty_of $kit sky130_fd_sc_hd__inv_1
+} -cleanup {
+    file delete -force $copy
+} -returnCodes error -match glob -result {wearchar: sky130_fd_sc_hd__inv_1: found in more than one Liberty file:*}
+
+test kit-1.8 {a cell found in no named Liberty file is an error} -constraints pdk -body {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    ::wearchar::kit::liberty_of $kit sky130_fd_sc_hd__nocell_1
+} -returnCodes error -match glob -result {wearchar: cell: 'sky130_fd_sc_hd__nocell_1' is in no typical Liberty file*}
+
 test kit-1.5 {a missing kit netlist fails naming the file} -body {
     set kit [dict create name sky130_fd_sc_hd netlist [file join $::tests_dir cases no_such_netlist.spice]]
     ::wearchar::kit::subckt $kit sky130_fd_sc_hd__inv_1
