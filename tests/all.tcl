@@ -1,5 +1,9 @@
 # ---------------------------------------------------------------------------
 # all.tcl : runs every tcltest file under tests/
+#
+# The run fails when a test fails or could not run, when a test file
+# raises an error outside a test, and when the number of files that
+# reached their cleanupTests differs from the number of files matched.
 # ---------------------------------------------------------------------------
 package require tcltest 2
 set here [file dirname [file normalize [info script]]]
@@ -8,9 +12,11 @@ set auto_path [linsert $auto_path 0 [file join [file dirname $here] lib]]
 ::tcltest::configure -testdir $here -singleproc 1 -verbose e {*}$argv
 
 # Totals for the closing line. In one process tcltest keeps running
-# totals, so the last file's counts are the sums.
+# totals, so the last file's counts are the sums. Each file that
+# reaches its cleanupTests is recorded by name.
 namespace eval ::runner {
     variable counts {Passed 0 Failed 0 Skipped 0}
+    variable finished {}
 }
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
@@ -20,8 +26,13 @@ proc ::tcltest::cleanupTestsHook {} {
     foreach key {Passed Failed Skipped} {
         dict set ::runner::counts $key $numTests($key)
     }
+    set name [file tail [info script]]
+    if {$name ni $::runner::finished} {
+        lappend ::runner::finished $name
+    }
 }
-::tcltest::runAllTests
+set matched [lsort [lmap file [::tcltest::GetMatchingFiles] {file tail $file}]]
+set errors [::tcltest::runAllTests]
 set passed  [dict get $::runner::counts Passed]
 set failed  [dict get $::runner::counts Failed]
 set skipped [dict get $::runner::counts Skipped]
@@ -31,5 +42,16 @@ if {$skipped > 0} {
     puts "$skipped tests could not run (missing tool or kit), counted as failed"
     incr failed $skipped
 }
+
+# a file that stopped before its cleanupTests fails the run
+set unfinished [lmap name $matched {
+    if {$name in $::runner::finished} continue
+    set name
+}]
+set files_failed [expr {[llength $unfinished] > 0 || ($errors && $failed == 0)}]
+if {[llength $unfinished] > 0} {
+    puts "test files that did not finish: [join $unfinished {, }]"
+}
+puts "[llength $::runner::finished] of [llength $matched] test files finished"
 puts "$passed passed, $failed failed"
-exit [expr {$failed > 0 || $passed == 0}]
+exit [expr {$failed > 0 || $passed == 0 || $files_failed || [llength $matched] == 0}]

@@ -81,7 +81,21 @@ test measure-1.9 {a field left out of an ok line fails} -body {
 
 test measure-1.10 {a leakage value that is not a number fails} -body {
     ::wearchar::measure::parse [edited measure_leak_word.txt "A=1,B=1 leakage=3.300000e-11" "A=1,B=1 leakage=nan0"]
-} -returnCodes error -result "wearchar: [file join $work measure_leak_word.txt]: line 13 not understood: @leak fresh A=1,B=1 leakage=nan0"
+} -returnCodes error -result "wearchar: [file join $work measure_leak_word.txt]: line 13 not understood: @leak fresh A=1,B=1 leakage=nan0 supply=1.833333e-11"
+
+test measure-1.12 {a leakage line without its supply current fails} -body {
+    ::wearchar::measure::parse [edited measure_leak_supply.txt " supply=1.833333e-11" ""]
+} -returnCodes error -result "wearchar: [file join $work measure_leak_supply.txt]: line 13 not understood: @leak fresh A=1,B=1 leakage=3.300000e-11"
+
+test measure-1.13 {a supply current that is not a number fails} -body {
+    ::wearchar::measure::parse [edited measure_leak_amps.txt "supply=1.833333e-11" "supply=1.8e-11x"]
+} -returnCodes error -result "wearchar: [file join $work measure_leak_amps.txt]: line 13 not understood: @leak fresh A=1,B=1 leakage=3.300000e-11 supply=1.8e-11x"
+
+test measure-1.14 {supply current read by sorted input state} -body {
+    set results [::wearchar::measure::parse $complete_file]
+    list [dict get $results supply fresh {A=0 B=1}] \
+        [::wearchar::measure::state_key {B 1 A 0}] [::wearchar::measure::state_key {B=1 A=0}]
+} -result {1.333333e-11 {A=0 B=1} {A=0 B=1}}
 
 test measure-1.11 {a missing results file fails naming it} -body {
     ::wearchar::measure::parse [file join $work none results.txt]
@@ -100,7 +114,7 @@ test measure-2.2 {one point of one variant missing fails naming cell and corner}
 } -returnCodes error -result {wearchar: sky130_fd_sc_hd__nand2_1/cabin_end_hot_powerlaw: 1 measurements missing: B 0 powerlaw unseen 0 0}
 
 test measure-2.3 {one leakage state missing fails naming the variant} -body {
-    set path [edited measure_no_leak.txt "@leak powerlaw A=1,B=0 leakage=1.710000e-11\n" ""]
+    set path [edited measure_no_leak.txt "@leak powerlaw A=1,B=0 leakage=1.710000e-11 supply=9.500000e-12\n" ""]
     ::wearchar::measure::complete $plan [::wearchar::measure::parse $path]
 } -returnCodes error -result {wearchar: sky130_fd_sc_hd__nand2_1/cabin_end_hot_powerlaw: 1 measurements missing: leakage powerlaw}
 

@@ -72,6 +72,54 @@ proc run_hand_leakage {work} {
     return $values
 }
 
+# internal energy of an output rise from the hand-written deck, fully settled
+proc run_hand_energy {work slew load} {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set text [::wearchar::read_file [file join $::tests_dir cases second_sim_inv1_energy.sp]]
+    set text [string map [list @MODELS@ [dict get $kit models] @NETLIST@ [dict get $kit netlist] \
+        @PROCESS@ tt @TEMP@ 25 @SLEW@ $slew @LOAD@ $load @SUBCKT@ sky130_fd_sc_hd__inv_1] $text]
+    set deck [file join $work hand_energy.sp]
+    ::wearchar::write_file $deck $text
+    set log [exec ngspice -b $deck 2>@1]
+    if {![regexp {energy=(\S+)} $log -> energy] || ![string is double -strict $energy]} {
+        error "hand energy deck: no energy printed"
+    }
+    return $energy
+}
+
+# the product's output-rise and output-fall energy of inv_1 at large loads
+proc run_product_energy {work points} {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set cell sky130_fd_sc_hd__inv_1
+    set corner [::wearchar::lib::corner fresh_typ $kit]
+    set netlist [file join $work cell.sp]
+    ::wearchar::write_file $netlist [::wearchar::netlist::plain $kit $cell]
+    set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
+    set grid {}
+    set j 0
+    foreach {slew load} $points {
+        lappend grid [list grid 0 $j $slew $load]
+        incr j
+    }
+    set plan [::wearchar::lib::plan $kit $cell $corner {fresh 0} $header $netlist $work [dict create A $grid]]
+    dict set plan results [file join $work results.txt]
+    ::wearchar::deck::write $plan [file join $work deck.sp]
+    exec ngspice -b [file join $work deck.sp] > [file join $work deck.log] 2>@1
+    set results [::wearchar::measure::parse [dict get $plan results]]
+    ::wearchar::measure::complete $plan $results
+    set arc [lindex [dict get $plan arcs] 0]
+    set values {}
+    set j 0
+    foreach {slew load} $points {
+        foreach edge {rise fall} {
+            set worst [::wearchar::tables::worst $results $arc fresh grid 0 $j $edge 1.8 [expr {$load * 1e-12}]]
+            lappend values [dict get $worst energy]
+        }
+        incr j
+    }
+    return $values
+}
+
 test second-1.1 {inv_1 delays agree with an independent hand-written deck} -constraints {ngspice pdk} -setup {
     set work [scratch_work second]
 } -body {
@@ -112,6 +160,28 @@ test second-1.4 {leakage per input state agrees with hand-written operating poin
         set value [dict get $product leakage $state]
         if {abs($value - $reference) > 0.01 * abs($reference)} {
             lappend lines "$state: product $value W, hand $reference W"
+        }
+    }
+    set lines
+} -result {}
+
+# Two large loads, where the output still settles at the window's end.
+# 2 % of about 5 fJ catches a factor of 2, and the output-fall energy
+# (negative, about -1.4 fJ) is far from the output-rise one, so a swapped
+# edge is caught as well.
+test second-1.5 {inv_1 output-rise energy at large loads agrees with a fully settled hand-written deck} -constraints {ngspice pdk} -setup {
+    set work [scratch_work second5]
+} -body {
+    set points {0.2024 0.0679 0.6507 0.1813}
+    set product [run_product_energy $work $points]
+    set lines {}
+    foreach {slew load} $points {rise fall} $product {
+        set reference [run_hand_energy $work $slew $load]
+        if {abs($rise - $reference) > 0.02 * abs($reference)} {
+            lappend lines "slew $slew load $load: product [format %.4g $rise] J, hand [format %.4g $reference] J"
+        }
+        if {abs($fall - $reference) <= 0.02 * abs($reference)} {
+            lappend lines "slew $slew load $load: output-fall energy [format %.4g $fall] J cannot be told from the rise"
         }
     }
     set lines

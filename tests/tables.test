@@ -23,7 +23,7 @@ proc point {args} {
     dict merge {
         delay1 20e-12 slew1 30e-12 delay2 25e-12 slew2 35e-12
         supply1 1e-14 supply2 2e-13 charge1 -3e-15 charge2 3e-15
-        leak0 1e-9 leak1 1e-9 leak2 1e-9 span1 1e-9 span2 1e-9
+        level0 1.8 level1 0.0 level2 1.8 span1 1e-9 span2 1e-9
     } $args
 }
 
@@ -31,8 +31,24 @@ proc point {args} {
 set arc [dict create pin A1 output Y \
     states {{side {A2 1 B1 0} rise fall} {side {A2 0 B1 0} rise fall}}]
 
-proc results_of {points} {
-    dict create points $points leakage {} failed {}
+# results with the given points and a zero supply current in every input
+# state of the inverter (A) and of a21oi_2 (A1 A2 B1), fresh
+proc results_of {points {supply {}}} {
+    if {$supply eq ""} {
+        foreach pins {{A} {A1 A2 B1}} {
+            set count [llength $pins]
+            for {set code 0} {$code < (1 << $count)} {incr code} {
+                set levels {}
+                set bit [expr {$count - 1}]
+                foreach pin $pins {
+                    lappend levels $pin [expr {($code >> $bit) & 1}]
+                    incr bit -1
+                }
+                dict set supply fresh [::wearchar::measure::state_key $levels] 0.0
+            }
+        }
+    }
+    dict create points $points leakage {} supply $supply failed {}
 }
 
 # ---------------------------------------------------------------------------
@@ -64,8 +80,8 @@ test tables-1.3 {output rise reads the second edge of each transient} -body {
 } -result {55e-12 1 70e-12}
 
 test tables-1.4 {the energy goes with the slowest state, in both orders} -body {
-    set slow [point delay1 40e-12 supply1 3e-14 leak0 0 leak1 0]
-    set fast [point delay1 30e-12 supply1 1e-14 leak0 0 leak1 0]
+    set slow [point delay1 40e-12 supply1 3e-14]
+    set fast [point delay1 30e-12 supply1 1e-14]
     set one [::wearchar::tables::worst [results_of [dict create \
         {A1 0 fresh grid 0 0} $slow {A1 1 fresh grid 0 0} $fast]] $arc fresh grid 0 0 fall 1.8 0.0]
     set two [::wearchar::tables::worst [results_of [dict create \
@@ -82,30 +98,55 @@ test tables-1.5 {a missing state fails naming the point} -body {
 # Internal energy
 # ---------------------------------------------------------------------------
 
-# Output rise is the second edge of an inverting arc:
-#   leakage  0.5 x (1 nA + 3 nA) x 1 ns     = 2e-18 C
-#   supply   1.8 V x 2e-13 C                = 3.6e-13 J
-#   load     5 fF x 1.8 V x 1.8 V           = 1.62e-14 J
-#   energy   3.6e-13 - 1.8 x 2e-18 - 1.62e-14 = 3.437964e-13 J
-test tables-2.1 {output-rise energy subtracts C x V^2 and leakage} -body {
-    set values [point supply2 2e-13 leak1 1e-9 leak2 3e-9 span2 1e-9]
-    ::wearchar::tables::energy $values {side {} rise fall} rise 1.8 5e-15
-} -match near -result 3.437964e-13
+# Output rise is the second edge of an inverting arc; the output swings
+# from 0.001 V to 1.79 V, not the full rail:
+#   supply   1.8 V x 2e-13 C                    = 3.6e-13 J
+#   leakage  1.8 V x 1 nA x 1 ns                = 1.8e-18 J
+#   load     5 fF x 1.8 V x (1.79 - 0.001) V    = 1.61010e-14 J
+#   energy   3.6e-13 - 1.8e-18 - 1.6101e-14     = 3.438972e-13 J
+test tables-2.1 {output-rise energy subtracts the load's actual swing and the leakage} -body {
+    set values [point supply2 2e-13 level1 0.001 level2 1.79 span2 1e-9]
+    ::wearchar::tables::energy $values {side {} rise fall} rise 1.8 5e-15 1e-9
+} -match near -result 3.438972e-13
 
 # Output fall is the first edge:
-#   leakage  0.5 x (2 nA + 1 nA) x 1 ns     = 1.5e-18 C
-#   energy   1.8 x 5e-14 - 1.8 x 1.5e-18    = 8.99973e-14 J, load ignored
+#   energy   1.8 x 5e-14 - 1.8 x 2 nA x 1 ns = 8.99964e-14 J, load ignored
 test tables-2.2 {output-fall energy does not subtract the load} -body {
-    set values [point supply1 5e-14 leak0 2e-9 leak1 1e-9 span1 1e-9]
-    list [::wearchar::tables::energy $values {side {} rise fall} fall 1.8 5e-15] \
-         [::wearchar::tables::energy $values {side {} rise fall} fall 1.8 0.0]
-} -match near -result {8.99973e-14 8.99973e-14}
+    set values [point supply1 5e-14 span1 1e-9]
+    list [::wearchar::tables::energy $values {side {} rise fall} fall 1.8 5e-15 2e-9] \
+         [::wearchar::tables::energy $values {side {} rise fall} fall 1.8 0.0 2e-9]
+} -match near -result {8.99964e-14 8.99964e-14}
 
-test tables-2.3 {positive unate arc: output rise is the first edge} -body {
-    # 1.8 x 2e-13 - 1.8 x 1e-18 - 1.62e-14 = 3.437982e-13 J
-    set values [point supply1 2e-13 leak0 1e-9 leak1 1e-9 span1 1e-9]
-    ::wearchar::tables::energy $values {side {} rise rise} rise 1.8 5e-15
+test tables-2.3 {positive unate arc: output rise is the first edge, its swing level1 - level0} -body {
+    # 1.8 x 2e-13 - 1.8 x 1e-9 x 1e-9 - 5e-15 x 1.8 x (1.8 - 0.0) = 3.437982e-13 J
+    set values [point supply1 2e-13 level0 0.0 level1 1.8 span1 1e-9]
+    ::wearchar::tables::energy $values {side {} rise rise} rise 1.8 5e-15 1e-9
 } -match near -result 3.437982e-13
+
+# A results file of inv_1 output rise at 67.9 fF whose output is still
+# settling at the window's end (1.793 V, within 0.5 % of the rail) while
+# the supply current there is far above the settled state's 25 pA:
+#   supply   1.8 V x 1.247627e-13 C                  = 2.2457286e-13 J
+#   leakage  1.8 V x 25 pA x 9 ns (state A=0)        = 4.05e-19 J
+#   load     67.9 fF x 1.8 V x (1.793 - 0.0004) V    = 2.1909157e-13 J
+#   energy   2.2457286e-13 - 4.05e-19 - 2.1909157e-13 = 5.480883e-15 J
+test tables-2.4 {a settling tail: the energy from the settled state's leakage and the actual swing} -body {
+    set results [::wearchar::measure::parse [file join $::tests_dir cases energy_tail.txt]]
+    set inverter_arc [dict create pin A output Y states {{side {} rise fall}}]
+    dict get [::wearchar::tables::worst $results $inverter_arc fresh grid 0 0 rise 1.8 67.9e-15] energy
+} -match near -result 5.480883e-15
+
+test tables-2.5 {the settled state after each edge gives the leakage, in both edges} -body {
+    set results [results_of {} [dict create fresh [dict create {A=0} 1e-9 {A=1} 3e-9]]]
+    set state {side {} rise fall}
+    list [::wearchar::tables::after_leak $results fresh A $state fall] \
+         [::wearchar::tables::after_leak $results fresh A $state rise]
+} -result {3e-9 1e-9}
+
+test tables-2.6 {no supply current for the settled state fails naming it} -body {
+    set results [results_of {} [dict create fresh [dict create {A=0} 1e-9]]]
+    ::wearchar::tables::after_leak $results fresh A {side {} rise fall} fall
+} -returnCodes error -result {wearchar: A fresh A=1: no operating-point supply current for the settled state}
 
 # ---------------------------------------------------------------------------
 # Tables of one arc
@@ -123,11 +164,10 @@ foreach i {0 1} {
         dict set grid_points [list A 0 fresh grid $i $j] [point \
             delay1 $base delay2 [expr {$base + 100e-12}] \
             slew1 [expr {$base + 200e-12}] slew2 [expr {$base + 300e-12}] \
-            supply1 [expr {$base * 1e-3}] supply2 [expr {$base * 1e-2}] \
-            leak0 0 leak1 0 leak2 0]
+            supply1 [expr {$base * 1e-3}] supply2 [expr {$base * 1e-2}]]
     }
 }
-set table_plan [dict create units {time 1e-9 cap 1e-12 leakage 1e-9} \
+set table_plan [dict create cell sky130_fd_sc_hd__inv_1 units {time 1e-9 cap 1e-12 leakage 1e-9} \
     thresholds {derate 0.5} corner {vdd 1.8}]
 
 proc rounded {table} {
@@ -176,7 +216,7 @@ test tables-4.1 {unseen rows carry slew, load, kind and value} -body {
     lmap row [::wearchar::tables::unseen $table_plan $results $arc fresh] {
         lreplace $row 3 3 [format %.6g [lindex $row 3]]
     }
-} -result {{0.17 0.04 cell_rise 0.04} {0.17 0.04 rise_transition 0.12} {0.17 0.04 cell_fall 0.03} {0.17 0.04 fall_transition 0.1}}
+} -result {{0.17 0.04 cell_rise 0.04} {0.17 0.04 rise_transition 0.12} {0.17 0.04 rise_power 0.2304} {0.17 0.04 cell_fall 0.03} {0.17 0.04 fall_transition 0.1} {0.17 0.04 fall_power 0.018}}
 
 # ---------------------------------------------------------------------------
 # Pin capacitance
@@ -192,13 +232,25 @@ test tables-5.1 {negative charge1 gives a positive rise capacitance} -body {
     list [format %.6g [dict get $capacitance rise]] [format %.6g [dict get $capacitance fall]]
 } -result {0.002 0.0018}
 
-test tables-5.2 {a positive charge1 gives a negative rise capacitance} -body {
+test tables-5.2 {a positive charge1 gives a negative rise capacitance, which fails naming cell, pin and charge} -body {
     set points $grid_points
     dict set points {A 0 fresh grid 1 1} charge1 3.6e-15
-    dict set points {A 0 fresh grid 1 1} charge2 -3.6e-15
     set capacitance [::wearchar::tables::capacitance $table_plan [results_of $points] $inverter fresh]
-    list [format %.6g [dict get $capacitance rise]] [format %.6g [dict get $capacitance fall]]
-} -result {-0.002 -0.002}
+} -returnCodes error -result {wearchar: sky130_fd_sc_hd__inv_1 pin A: rise_capacitance -0.002 is not positive (charge1 = 3.6e-15 C into the pin)}
+
+test tables-5.4 {a negative charge2 gives a negative fall capacitance, which fails} -body {
+    set points $grid_points
+    dict set points {A 0 fresh grid 1 1} charge1 -3.6e-15
+    dict set points {A 0 fresh grid 1 1} charge2 -3.6e-15
+    ::wearchar::tables::capacitance $table_plan [results_of $points] $inverter fresh
+} -returnCodes error -result {wearchar: sky130_fd_sc_hd__inv_1 pin A: fall_capacitance -0.002 is not positive (charge2 = -3.6e-15 C into the pin)}
+
+test tables-5.5 {a zero charge fails: zero is not positive} -body {
+    set points $grid_points
+    dict set points {A 0 fresh grid 1 1} charge1 -3.6e-15
+    dict set points {A 0 fresh grid 1 1} charge2 0.0
+    ::wearchar::tables::capacitance $table_plan [results_of $points] $inverter fresh
+} -returnCodes error -match glob -result {wearchar: sky130_fd_sc_hd__inv_1 pin A: fall_capacitance 0 is not positive*}
 
 test tables-5.3 {capacitance without the middle point fails naming the pin} -body {
     ::wearchar::tables::capacitance $table_plan [results_of [dict remove $grid_points {A 0 fresh grid 1 1}]] $inverter fresh

@@ -12,20 +12,36 @@ set corner cabin_end_hot_powerlaw
 
 # 5 % of 1 ns is 50 ps, above the 2 ps floor
 test verify-1.1 {at 1 ns measured an error of 49.9 ps passes, 50.1 ps fails} -body {
-    set allowed [::wearchar::verify::allowed 1.0 1e-9]
+    set allowed [::wearchar::verify::allowed 1.0 cell_rise 1e-9]
     list [format %.6g $allowed] [expr {0.0499 <= $allowed}] [expr {0.0501 <= $allowed}]
 } -result {0.05 1 0}
 
 # 5 % of 10 ps is 0.5 ps, so the 2 ps floor applies
 test verify-1.2 {at 10 ps measured the 2 ps floor applies} -body {
-    set allowed [::wearchar::verify::allowed 0.010 1e-9]
+    set allowed [::wearchar::verify::allowed 0.010 cell_fall 1e-9]
     list [format %.6g $allowed] [expr {0.00199 <= $allowed}] [expr {0.00201 <= $allowed}]
 } -result {0.002 1 0}
 
 test verify-1.3 {the floor follows the time unit, a negative delay uses its size} -body {
-    list [format %.6g [::wearchar::verify::allowed 10.0 1e-12]] \
-         [format %.6g [::wearchar::verify::allowed -1.0 1e-9]]
+    list [format %.6g [::wearchar::verify::allowed 10.0 rise_transition 1e-12]] \
+         [format %.6g [::wearchar::verify::allowed -1.0 fall_transition 1e-9]]
 } -result {2 0.05}
+
+# internal energy: 10 % or 0.5 fJ, in the library's energy unit (pJ here)
+test verify-1.4 {at 10 fJ measured an error of 0.99 fJ passes, 1.01 fJ fails} -body {
+    set allowed [::wearchar::verify::allowed 0.010 rise_power 1e-9 1e-12]
+    list [format %.6g $allowed] [expr {0.00099 <= $allowed}] [expr {0.00101 <= $allowed}]
+} -result {0.001 1 0}
+
+test verify-1.5 {at 2 fJ measured the 0.5 fJ floor applies, also for a negative energy} -body {
+    set allowed [::wearchar::verify::allowed 0.002 fall_power 1e-9 1e-12]
+    list [format %.6g $allowed] [expr {0.000499 <= $allowed}] [expr {0.000501 <= $allowed}] \
+         [format %.6g [::wearchar::verify::allowed -0.002 fall_power 1e-9 1e-12]]
+} -result {0.0005 1 0 0.0005}
+
+test verify-1.6 {an energy bound without an energy unit fails} -body {
+    ::wearchar::verify::allowed 0.002 fall_power 1e-9
+} -returnCodes error -result {wearchar: fall_power: no energy unit to judge it by}
 
 # ---------------------------------------------------------------------------
 # Worst unseen point of one table
@@ -100,8 +116,8 @@ proc point_values {slew load scale} {
         slew1  [linear $slew $load 0.04] \
         delay2 [linear $slew $load 0.03] \
         slew2  [linear $slew $load 0.05] \
-        supply1 1e-14 supply2 2e-13 charge1 -3e-15 charge2 3e-15 \
-        leak0 1e-9 leak1 1e-9 leak2 1e-9 span1 1e-9 span2 1e-9
+        supply1 1e-14 supply2 [expr {2e-13 + 1e-14 * $load}] charge1 -3e-15 charge2 3e-15 \
+        level0 1.8 level1 0.0 level2 1.8 span1 1e-9 span2 1e-9
 }
 
 set index_1 {0.01 0.1 0.5}
@@ -120,7 +136,8 @@ foreach pin {A B} {
 }
 set cell_plan [dict create cell sky130_fd_sc_hd__nand2_1 arcs $arcs \
     units {time 1e-9 cap 1e-12 leakage 1e-9} thresholds {derate 1.0} corner {vdd 1.8}]
-set cell_results [dict create points $cell_points leakage {} failed {}]
+set cell_results [dict create points $cell_points leakage {} \
+    supply {powerlaw {{A=0} 0.0 {A=1} 0.0 {B=0} 0.0 {B=1} 0.0}} failed {}]
 
 test verify-3.1 {an arc that misses is moved into left_out} -body {
     set state [::wearchar::verify::cell_state $cell_plan $cell_results powerlaw $corner]
@@ -130,14 +147,14 @@ test verify-3.1 {an arc that misses is moved into left_out} -body {
         [dict get $state left_out B worst cell_rise pass]
 } -result {sky130_fd_sc_hd__nand2_1 cabin_end_hot_powerlaw powerlaw A B 0 1}
 
-test verify-3.2 {kept arc: exact lookup, four unseen rows per unseen point} -body {
+test verify-3.2 {kept arc: exact lookup, six unseen rows per unseen point} -body {
     set state [::wearchar::verify::cell_state $cell_plan $cell_results powerlaw $corner]
     set record [dict get $state arcs A]
     list [llength [dict get $record unseen]] \
-        [lmap kind {cell_rise cell_fall rise_transition fall_transition} {
+        [lmap kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
             expr {[dict get $record worst $kind ratio] < 1e-6}
-        }]
-} -result {8 {1 1 1 1}}
+        }] [dict get $state energy_unit]
+} -result {12 {1 1 1 1 1 1} 1e-12}
 
 test verify-3.3 {the left-out arc keeps its tables and the error found} -body {
     set state [::wearchar::verify::cell_state $cell_plan $cell_results powerlaw $corner]
@@ -166,13 +183,34 @@ test verify-4.1 {kept tables within the bound pass} -body {
     set report [wearchar verify -corner $corner -work $work \
                     -pending [file join $cases verify_pending_other.txt]]
     list [llength [lsearch -all [split $report \n] {ok *}]] [lindex [split $report \n] 0]
-} -result {4 {unseen-point gate, sky130_fd_sc_hd cabin_end_hot_powerlaw, bound 5.0 % or 2.0 ps}}
+} -result {6 {unseen-point gate, sky130_fd_sc_hd cabin_end_hot_powerlaw, bound 5.0 % or 2.0 ps (delay, transition), 10.0 % or 0.5 fJ (internal energy)}}
 
 test verify-4.2 {a kept table that misses fails} -body {
     set work [corner_area verify_inv_pass.tcl sky130_fd_sc_hd__inv_1 \
                           verify_inv_miss.tcl sky130_fd_sc_hd__inv_2]
     wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending_other.txt]
 } -returnCodes error -match glob -result {*MISS  sky130_fd_sc_hd__inv_2 * A->Y * cell_rise *  60.000 ps   15.00 %*wearchar: verify: 1 misses}
+
+# rise_power measured 13.5 fJ, table 12 fJ: 1.5 fJ off, allowed 1.35 fJ
+test verify-4.10 {a kept power table that misses fails} -body {
+    set work [corner_area verify_inv_pass.tcl sky130_fd_sc_hd__inv_1 \
+                          verify_inv_power_miss.tcl sky130_fd_sc_hd__inv_4]
+    wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending_other.txt]
+} -returnCodes error -match glob -result {*MISS  sky130_fd_sc_hd__inv_4 * A->Y * rise_power *   1.500 fJ   11.11 %*wearchar: verify: 1 misses}
+
+test verify-4.11 {a state without its energy unit fails naming the file} -body {
+    set work [corner_area verify_inv_no_energy.tcl sky130_fd_sc_hd__inv_1]
+    wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending_other.txt]
+} -returnCodes error -match glob -result {wearchar: */sky130_fd_sc_hd__inv_1.tcl: no energy_unit; *}
+
+test verify-4.12 {a kept arc without a power table fails naming it} -body {
+    set work [corner_area verify_inv_pass.tcl sky130_fd_sc_hd__inv_1]
+    set path [file join $work lib sky130_fd_sc_hd $corner sky130_fd_sc_hd__inv_1.tcl]
+    set state [::wearchar::read_state $path]
+    dict unset state arcs A tables fall_power
+    ::wearchar::write_state $path $state
+    wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending_other.txt]
+} -returnCodes error -match glob -result {wearchar: */sky130_fd_sc_hd__inv_1.tcl: sky130_fd_sc_hd__inv_1 A: no fall_power table}
 
 test verify-4.3 {a left-out arc without a pending row fails naming it} -body {
     set work [corner_area verify_nand2_left_out.tcl sky130_fd_sc_hd__nand2_1]
@@ -185,7 +223,7 @@ test verify-4.4 {a left-out arc with its pending row passes, and its cell's othe
     list [llength [lsearch -all [split $report \n] {ok *}]] \
         [llength [lsearch -all [split $report \n] {cell left out, arc passes: *A->Y*}]] \
         [llength [lsearch -all [split $report \n] {left out: *B->Y*cell_rise*}]]
-} -result {0 4 1}
+} -result {0 6 1}
 
 test verify-4.9 {a pending row for an arc that is written is stale and fails} -body {
     set work [corner_area verify_inv_pass.tcl sky130_fd_sc_hd__inv_1]

@@ -256,7 +256,7 @@ proc ::wearchar::deck::point_lines {plan pin edge back state method kind i j sle
     lappend lines "alterparam tedge2=\$&t2"
     lappend lines "reset"
     lappend lines "tran \$&step \$&tstop"
-    foreach name {delay1 slew1 delay2 slew2 level1 level2 supply1 supply2 charge1 charge2 leak0 leak1 leak2} {
+    foreach name {delay1 slew1 delay2 slew2 level0 level1 level2 supply1 supply2 charge1 charge2} {
         lappend lines "let $name = $missing"
     }
 
@@ -268,24 +268,23 @@ proc ::wearchar::deck::point_lines {plan pin edge back state method kind i j sle
     lappend lines {*}[slew_lines slew1 $output $edge 0 $lower_rise $upper_rise $lower_fall $upper_fall]
     lappend lines {*}[slew_lines slew2 $output $back t2 $lower_rise $upper_rise $lower_fall $upper_fall]
 
-    # settled levels, supply and input charge
+    # output levels before each edge and at the window's end (settling and
+    # the load's swing), supply and input charge
     lappend lines "let probe1 = t2 - 1p" "let probe2 = tstop - 1p"
+    lappend lines "meas tran level0 find v($output) at=\$&t1"
     lappend lines "meas tran level1 find v($output) at=\$&probe1"
     lappend lines "meas tran level2 find v($output) at=\$&probe2"
     set supply [join [lmap source $power {format "i(%s)" $source}] +]
     lappend lines "let supply_current = -($supply)"
     lappend lines "meas tran supply1 integ supply_current from=\$&t1 to=\$&t2"
     lappend lines "meas tran supply2 integ supply_current from=\$&t2 to=\$&tstop"
-    lappend lines "meas tran leak0 find supply_current at=\$&t1"
-    lappend lines "meas tran leak1 find supply_current at=\$&probe1"
-    lappend lines "meas tran leak2 find supply_current at=\$&probe2"
     lappend lines "meas tran charge1 integ i(vin_$pin) from=\$&t1 to=\$&t2"
     lappend lines "meas tran charge2 integ i(vin_$pin) from=\$&t2 to=\$&tstop"
 
     # complete and settled, or widen the window
     set settled1 [expr {$edge eq "rise" ? "level1 gt $settle_high" : "level1 lt $settle_low"}]
     set settled2 [expr {$back eq "rise" ? "level2 gt $settle_high" : "level2 lt $settle_low"}]
-    set checks [lmap name {delay1 delay2 slew1 slew2 supply1 supply2 charge1 charge2 leak0 leak1 leak2} {
+    set checks [lmap name {delay1 delay2 slew1 slew2 supply1 supply2 charge1 charge2 level0} {
         format "(%s lt 1e98)" $name
     }]
     lappend lines "let found = [join $checks { and }]"
@@ -302,7 +301,7 @@ proc ::wearchar::deck::point_lines {plan pin edge back state method kind i j sle
 
     # one line per point, failed values included
     lappend lines "let span1 = t2 - t1" "let span2 = tstop - t2"
-    set fields {delay1 slew1 delay2 slew2 supply1 supply2 charge1 charge2 leak0 leak1 leak2 span1 span2}
+    set fields {delay1 slew1 delay2 slew2 supply1 supply2 charge1 charge2 level0 level1 level2 span1 span2}
     set values {}
     foreach name $fields {
         lappend values "$name=\$&$name"
@@ -342,8 +341,9 @@ proc ::wearchar::deck::release_lines {} {
 }
 
 # Leakage: one operating point per input state and variant, the power
-# delivered by the supplies and the input sources. The deck runs with gmin
-# 1e-15, so the figure is not masked by the solver's shunts.
+# delivered by the supplies and the input sources, and the supplies' own
+# current, which the internal energy subtracts over its window. The deck
+# runs with gmin 1e-15, so the figure is not masked by the solver's shunts.
 proc ::wearchar::deck::leakage_lines {plan} {
     set results [dict get $plan results]
     set power [lmap rail [dict get $plan kit power] {string tolower "i(vsupply_$rail)"}]
@@ -368,7 +368,8 @@ proc ::wearchar::deck::leakage_lines {plan} {
                 lappend terms "v([node $input])*i(vin_$input)"
             }
             lappend lines "let leakage = -([join $terms +])"
-            lappend lines "echo \"@leak $method [join $state ,] leakage=\$&leakage\" >> $results"
+            lappend lines "let leak_supply = -([join $power +])"
+            lappend lines "echo \"@leak $method [join $state ,] leakage=\$&leakage supply=\$&leak_supply\" >> $results"
         }
     }
     return $lines

@@ -4,17 +4,20 @@
 
 namespace eval ::wearchar::measure {
     variable fields {delay1 slew1 delay2 slew2 supply1 supply2 charge1 charge2
-                     leak0 leak1 leak2 span1 span2}
+                     level0 level1 level2 span1 span2}
 }
 
 # Parse a results file. Returns dict {points {KEY VALUES ...} leakage
-# {METHOD {STATE WATTS ...}} failed {KEY ...}}, KEY = {pin state method kind
-# i j}. Any line that is not understood is an error.
+# {METHOD {STATE WATTS ...}} supply {METHOD {LEVELS AMPS ...}} failed {KEY
+# ...}}, KEY = {pin state method kind i j}, STATE as the deck prints it
+# (A=0,B=1) and LEVELS the same sorted as a list (state_key). Any line that
+# is not understood is an error.
 proc ::wearchar::measure::parse {path} {
     variable fields
     set text [::wearchar::read_file $path]
     set points [dict create]
     set leakage [dict create]
+    set supply [dict create]
     set failed {}
     set begun 0
     set ended 0
@@ -60,11 +63,15 @@ proc ::wearchar::measure::parse {path} {
                 }
             }
             @leak {
-                lassign $words tag method state value
-                if {![regexp {^leakage=(.*)$} $value -> watts] || ![::wearchar::is_number $watts]} {
+                lassign $words tag method state value current
+                if {[llength $words] != 5
+                    || ![regexp {^leakage=(.*)$} $value -> watts] || ![::wearchar::is_number $watts]
+                    || ![regexp {^supply=(.*)$} $current -> amps] || ![::wearchar::is_number $amps]
+                    || ![regexp {^\w+=[01](,\w+=[01])*$} $state]} {
                     ::wearchar::fail $path "line $number not understood: $line"
                 }
                 dict set leakage $method $state $watts
+                dict set supply $method [state_key [split $state ,]] $amps
             }
             default {
                 ::wearchar::fail $path "line $number not understood: $line"
@@ -74,7 +81,16 @@ proc ::wearchar::measure::parse {path} {
     if {!$begun || !$ended} {
         ::wearchar::fail $path "results incomplete (deck stopped before its end)"
     }
-    return [dict create points $points leakage $leakage failed $failed begin $header]
+    return [dict create points $points leakage $leakage supply $supply failed $failed begin $header]
+}
+
+# One input state as a sorted list of PIN=LEVEL, from a list of PIN=LEVEL
+# words or from a dict of pin levels.
+proc ::wearchar::measure::state_key {levels} {
+    if {[llength $levels] % 2 == 0 && ![string match *=* [lindex $levels 0]]} {
+        set levels [lmap {pin level} $levels {format %s=%s $pin $level}]
+    }
+    lsort $levels
 }
 
 # Every arc, state, variant and point of the plan must have a value.
@@ -104,7 +120,9 @@ proc ::wearchar::measure::complete {plan results} {
     set states [expr {1 << [llength [dict get $plan inputs]]}]
     foreach {method number} [dict get $plan variants] {
         if {![dict exists $results leakage $method]
-            || [dict size [dict get $results leakage $method]] != $states} {
+            || [dict size [dict get $results leakage $method]] != $states
+            || ![dict exists $results supply $method]
+            || [dict size [dict get $results supply $method]] != $states} {
             lappend missing [list leakage $method]
         }
     }

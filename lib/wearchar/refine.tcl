@@ -52,10 +52,11 @@ proc ::wearchar::refine::values {plan results arc method number {column 0}} {
     return $values
 }
 
-# Miss of linear interpolation at a midpoint, over half the gate's bound.
+# Miss of linear interpolation at a midpoint, over half the gate's delay and
+# transition bound (refinement places points by timing only).
 proc ::wearchar::refine::ratio {low high measured time_unit} {
     set predicted [expr {0.5 * ($low + $high)}]
-    set allowed [expr {0.5 * [::wearchar::verify::allowed $measured $time_unit]}]
+    set allowed [expr {0.5 * [::wearchar::verify::allowed $measured cell_rise $time_unit]}]
     expr {abs($predicted - $measured) / $allowed}
 }
 

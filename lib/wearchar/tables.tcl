@@ -16,22 +16,40 @@ proc ::wearchar::tables::state_value {values state output_edge quantity} {
     }
 }
 
-# Internal energy of one output edge: supply energy less the load's CV2
-# when the supply charges it, less leakage over the window.
-proc ::wearchar::tables::energy {values state output_edge vdd load} {
+# Internal energy of one output edge: the supply's energy over the edge's
+# window, less the leakage of the settled state after the edge over that
+# window, less, when the supply charges the load, the load's charge over
+# its actual swing times the supply voltage. leak is the supply current
+# of that settled state from its operating point (after_state gives it).
+proc ::wearchar::tables::energy {values state output_edge vdd load leak} {
     set first [expr {[dict get $state rise] eq $output_edge}]
     if {$first} {
         set charge [dict get $values supply1]
-        set static [expr {0.5 * ([dict get $values leak0] + [dict get $values leak1]) * [dict get $values span1]}]
+        set span [dict get $values span1]
+        set swing [expr {[dict get $values level1] - [dict get $values level0]}]
     } else {
         set charge [dict get $values supply2]
-        set static [expr {0.5 * ([dict get $values leak1] + [dict get $values leak2]) * [dict get $values span2]}]
+        set span [dict get $values span2]
+        set swing [expr {[dict get $values level2] - [dict get $values level1]}]
     }
-    set value [expr {$vdd * $charge - $vdd * $static}]
+    set value [expr {$vdd * $charge - $vdd * $leak * $span}]
     if {$output_edge eq "rise"} {
-        set value [expr {$value - $load * $vdd * $vdd}]
+        set value [expr {$value - $load * $vdd * $swing}]
     }
     return $value
+}
+
+# Supply current of the settled input state after one output edge. The
+# switching pin rises on the first edge of each transient and falls on the
+# second.
+proc ::wearchar::tables::after_leak {results method pin state output_edge} {
+    set first [expr {[dict get $state rise] eq $output_edge}]
+    set levels [dict merge [dict get $state side] [dict create $pin [expr {$first ? 1 : 0}]]]
+    set key [::wearchar::measure::state_key $levels]
+    if {![dict exists $results supply $method $key]} {
+        ::wearchar::fail "$pin $method [join $key ,]" "no operating-point supply current for the settled state"
+    }
+    return [dict get $results supply $method $key]
 }
 
 # Worst over the sensitising states at one point. Delay picks the slowest
@@ -49,14 +67,15 @@ proc ::wearchar::tables::worst {results arc method kind i j output_edge vdd load
         set values [dict get $results points $key]
         set delay [state_value $values $state $output_edge delay]
         set slew [state_value $values $state $output_edge slew]
+        set leak [after_leak $results $method $pin $state $output_edge]
         if {$best eq ""} {
             set best [dict create delay $delay slew $slew state $index \
-                          energy [energy $values $state $output_edge $vdd $load]]
+                          energy [energy $values $state $output_edge $vdd $load $leak]]
         } else {
             if {$delay > [dict get $best delay]} {
                 dict set best delay $delay
                 dict set best state $index
-                dict set best energy [energy $values $state $output_edge $vdd $load]
+                dict set best energy [energy $values $state $output_edge $vdd $load $leak]
             }
             if {$slew > [dict get $best slew]} {
                 dict set best slew $slew
@@ -110,6 +129,7 @@ proc ::wearchar::tables::arc {plan results arc method} {
 proc ::wearchar::tables::unseen {plan results arc method} {
     set time [dict get $plan units time]
     set cap [dict get $plan units cap]
+    set energy_unit [expr {$cap * 1.0}]
     set derate [dict get $plan thresholds derate]
     set vdd [dict get $plan corner vdd]
     set rows {}
@@ -120,6 +140,7 @@ proc ::wearchar::tables::unseen {plan results arc method} {
             set worst [worst $results $arc $method unseen $i $j $edge $vdd [expr {$load * $cap}]]
             lappend rows [list $slew $load cell_$edge [expr {[dict get $worst delay] / $time}]]
             lappend rows [list $slew $load ${edge}_transition [expr {[dict get $worst slew] / $derate / $time}]]
+            lappend rows [list $slew $load ${edge}_power [expr {[dict get $worst energy] / $energy_unit}]]
         }
     }
     return $rows
@@ -127,6 +148,8 @@ proc ::wearchar::tables::unseen {plan results arc method} {
 
 # Input pin capacitance (rise and fall) from the first sensitising state at
 # the middle grid point: charge into the pin over the ramp over the swing.
+# A capacitance that is not positive fails, naming the cell, the pin and
+# the charge measured.
 proc ::wearchar::tables::capacitance {plan results arc method} {
     set cap [dict get $plan units cap]
     set vdd [dict get $plan corner vdd]
@@ -139,5 +162,11 @@ proc ::wearchar::tables::capacitance {plan results arc method} {
     set values [dict get $results points $key]
     set rise [expr {-[dict get $values charge1] / $vdd / $cap}]
     set fall [expr {[dict get $values charge2] / $vdd / $cap}]
+    foreach {edge value charge} [list rise $rise charge1 fall $fall charge2] {
+        if {!($value > 0)} {
+            ::wearchar::fail "[dict get $plan cell] pin [dict get $arc pin]" \
+                "${edge}_capacitance [format %.6g $value] is not positive ($charge = [dict get $values $charge] C into the pin)"
+        }
+    }
     return [dict create rise $rise fall $fall]
 }

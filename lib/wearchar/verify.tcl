@@ -3,31 +3,47 @@
 # ---------------------------------------------------------------------------
 
 namespace eval ::wearchar::verify {
+    # delays and transitions: 5 % or 2 ps, whichever is larger
     variable bound_pct 5.0
     variable bound_ps  2.0
-    variable judged    {cell_rise cell_fall rise_transition fall_transition}
+    # internal energy: 10 % or 0.5 fJ, whichever is larger
+    variable power_pct 10.0
+    variable power_fj  0.5
+    variable timing    {cell_rise cell_fall rise_transition fall_transition}
+    variable judged    {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
 }
 
-# Allowed error at one measured value, in library time units.
-proc ::wearchar::verify::allowed {measured time_unit} {
+# Allowed error at one measured value of one table kind. time_unit is the
+# library's time unit in s; energy_unit its energy unit in J.
+proc ::wearchar::verify::allowed {measured kind time_unit {energy_unit ""}} {
     variable bound_pct
     variable bound_ps
-    set absolute [expr {$bound_ps * 1e-12 / $time_unit}]
-    set relative [expr {$bound_pct / 100.0 * abs($measured)}]
+    variable power_pct
+    variable power_fj
+    if {[string match *_power $kind]} {
+        if {![string is double -strict $energy_unit] || $energy_unit <= 0} {
+            ::wearchar::fail $kind "no energy unit to judge it by"
+        }
+        set absolute [expr {$power_fj * 1e-15 / $energy_unit}]
+        set relative [expr {$power_pct / 100.0 * abs($measured)}]
+    } else {
+        set absolute [expr {$bound_ps * 1e-12 / $time_unit}]
+        set relative [expr {$bound_pct / 100.0 * abs($measured)}]
+    }
     expr {max($absolute, $relative)}
 }
 
 # Worst point of one table against its unseen measurements. Returns dict
 # {ratio R error E measured M table T x1 X x2 Y pass 0/1}, where ratio is
 # the error over its allowance (above 1 misses).
-proc ::wearchar::verify::worst {index_1 index_2 values rows kind time_unit} {
+proc ::wearchar::verify::worst {index_1 index_2 values rows kind time_unit {energy_unit ""}} {
     set worst ""
     foreach row $rows {
         lassign $row x1 x2 table_kind measured
         if {$table_kind ne $kind} continue
         set predicted [::wearchar::interp::bilinear $index_1 $index_2 $values $x1 $x2]
         set error [expr {abs($predicted - $measured)}]
-        set ratio [expr {$error / [allowed $measured $time_unit]}]
+        set ratio [expr {$error / [allowed $measured $kind $time_unit $energy_unit]}]
         if {$worst eq "" || $ratio > [dict get $worst ratio]} {
             set worst [dict create ratio $ratio error $error measured $measured \
                            table $predicted x1 $x1 x2 $x2]
@@ -45,6 +61,7 @@ proc ::wearchar::verify::worst {index_1 index_2 values rows kind time_unit} {
 proc ::wearchar::verify::cell_state {plan results method library_corner} {
     variable judged
     set time [dict get $plan units time]
+    set energy_unit [expr {[dict get $plan units cap] * 1.0}]
     set arcs [dict create]
     set left_out [dict create]
     foreach arc [dict get $plan arcs] {
@@ -56,7 +73,7 @@ proc ::wearchar::verify::cell_state {plan results method library_corner} {
         set worst [dict create]
         set pass 1
         foreach kind $judged {
-            set entry [worst $index_1 $index_2 [dict get $tables $kind] $rows $kind $time]
+            set entry [worst $index_1 $index_2 [dict get $tables $kind] $rows $kind $time $energy_unit]
             dict set worst $kind $entry
             if {![dict get $entry pass]} {
                 set pass 0
@@ -71,19 +88,23 @@ proc ::wearchar::verify::cell_state {plan results method library_corner} {
         }
     }
     return [dict create cell [dict get $plan cell] corner $library_corner method $method \
-                time_unit $time arcs $arcs left_out $left_out]
+                time_unit $time energy_unit $energy_unit arcs $arcs left_out $left_out]
 }
 
 # ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
 
-proc ::wearchar::verify::describe {cell pin output kind entry time_unit} {
-    set ps [expr {[dict get $entry error] * $time_unit / 1e-12}]
+proc ::wearchar::verify::describe {cell pin output kind entry time_unit {energy_unit ""}} {
+    if {[string match *_power $kind]} {
+        set size [format "%8.3f fJ" [expr {[dict get $entry error] * $energy_unit / 1e-15}]]
+    } else {
+        set size [format "%8.3f ps" [expr {[dict get $entry error] * $time_unit / 1e-12}]]
+    }
     set pct [expr {[dict get $entry measured] == 0 ? 0.0
                    : 100.0 * [dict get $entry error] / abs([dict get $entry measured])}]
-    format "%-28s %-8s %-16s %8.3f ps %7.2f %%  at slew %.5g load %.5g" \
-        $cell "$pin->$output" $kind $ps $pct [dict get $entry x1] [dict get $entry x2]
+    format "%-28s %-8s %-16s %s %7.2f %%  at slew %.5g load %.5g" \
+        $cell "$pin->$output" $kind $size $pct [dict get $entry x1] [dict get $entry x2]
 }
 
 # A cell with any arc that misses is left out of the library whole, so no
@@ -124,21 +145,29 @@ proc ::wearchar::cmd_verify {args} {
     }
     set pending [verify::pending_rows [dict get $settings -pending]]
 
-    set lines [list "unseen-point gate, $kitname $corner, bound $verify::bound_pct % or $verify::bound_ps ps"]
+    set lines [list "unseen-point gate, $kitname $corner, bound $verify::bound_pct % or $verify::bound_ps ps\
+        (delay, transition), $verify::power_pct % or $verify::power_fj fJ (internal energy)"]
     set misses 0
-    set worst_ratio -1.0
-    set worst_line ""
+    set worst_ratio [dict create]
+    set worst_line [dict create]
     set expected {}
     foreach path $files {
         set state [read_state $path]
         set cell [dict get $state cell]
         set time [dict get $state time_unit]
+        if {![dict exists $state energy_unit]} {
+            fail $path "no energy_unit; the state was written before the power gate, run 'wearchar lib' again"
+        }
+        set energy_unit [dict get $state energy_unit]
         set written [verify::written $state]
         dict for {pin record} [dict get $state arcs] {
             foreach kind $verify::judged {
+                if {![dict exists $record tables $kind]} {
+                    fail $path "$cell $pin: no $kind table"
+                }
                 set entry [verify::worst [dict get $record index_1] [dict get $record index_2] \
-                    [dict get $record tables $kind] [dict get $record unseen] $kind $time]
-                set line [verify::describe $cell $pin [dict get $record output] $kind $entry $time]
+                    [dict get $record tables $kind] [dict get $record unseen] $kind $time $energy_unit]
+                set line [verify::describe $cell $pin [dict get $record output] $kind $entry $time $energy_unit]
                 if {!$written} {
                     lappend lines "cell left out, arc passes: $line"
                     continue
@@ -149,9 +178,9 @@ proc ::wearchar::cmd_verify {args} {
                 } else {
                     lappend lines "ok    $line"
                 }
-                if {[dict get $entry ratio] > $worst_ratio} {
-                    set worst_ratio [dict get $entry ratio]
-                    set worst_line $line
+                if {![dict exists $worst_ratio $kind] || [dict get $entry ratio] > [dict get $worst_ratio $kind]} {
+                    dict set worst_ratio $kind [dict get $entry ratio]
+                    dict set worst_line $kind $line
                 }
             }
         }
@@ -161,7 +190,7 @@ proc ::wearchar::cmd_verify {args} {
             foreach kind $verify::judged {
                 set entry [dict get $record worst $kind]
                 if {![dict get $entry pass]} {
-                    lappend lines "left out: [verify::describe $cell $pin [dict get $record output] $kind $entry $time]"
+                    lappend lines "left out: [verify::describe $cell $pin [dict get $record output] $kind $entry $time $energy_unit]"
                 }
             }
             if {$key ni $pending} {
@@ -178,8 +207,10 @@ proc ::wearchar::cmd_verify {args} {
             incr misses
         }
     }
-    if {$worst_line ne ""} {
-        lappend lines "worst: $worst_line"
+    foreach kind $verify::judged {
+        if {[dict exists $worst_line $kind]} {
+            lappend lines "worst: [dict get $worst_line $kind]"
+        }
     }
     set report [join $lines \n]
     if {$misses} {
