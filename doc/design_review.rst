@@ -33,7 +33,7 @@ The findings of the first review are listed in the following table.
    * - DR-2
      - A PMOS-only shift moves the inv_1 fall delay a long way at a slow input edge and a small load. The thesis statement then fails on a correct design, and a fault test on that delay passes without the fault.
      - high
-     - The NMOS fault is judged at the smallest slew and largest load, where a PMOS-only shift moves the fall delay by less than 0.1 ps against a limit of 1 ps, together with the netlist check. The PMOS-only statement is judged at the kit's middle slew and load, with the move over the whole table reported. Shifts are given in ps.
+     - The NMOS fault is judged at the smallest slew and largest load, where a PMOS-only shift of 46.4 mV moves the fall delay by -0.104 ps (678.610 ps fresh, 678.506 ps aged; run of ``tclsh tests/aged_point.tcl`` on main at 196e468, 2026-12-20) against a limit of 1 ps, together with the netlist check. The PMOS-only statement is judged at the kit's middle slew and load, with the move over the whole table reported. Shifts are given in ps.
      - tests/aged_point.tcl with the faults shift_on_nmos and shift_sign_reversed in signoff/sky130.toml, netlist-2.3 (a source on an NMOS gate fails)
      - covered for both faults. The PMOS-only statement waits for ``report``.
    * - DR-3

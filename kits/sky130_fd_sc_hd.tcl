@@ -27,5 +27,9 @@ set liberty_scaling {
 }
 set library_name   wearchar_sky130_fd_sc_hd
 
+# version of the installed PDK, named in every library written
+set pdk_info       {${PDK_ROOT}/sky130A/.config/nodeinfo.json}
+set pdk_parts      {sky130_fd_sc_hd sky130_fd_pr}
+
 # signoff
 set signoff_kit    sky130hd

@@ -61,4 +61,34 @@ test kit-1.6 {a garbled kit file fails naming the file} -setup {
     file delete -force $root
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd.tcl: garbled kit file*}
 
+# ---------------------------------------------------------------------------
+# Kit and tool versions named in every library
+# ---------------------------------------------------------------------------
+
+test kit-9.1 {the PDK version: node, open_pdks build and a short commit per part} -body {
+    ::wearchar::kit::provenance [file join $::tests_dir cases nodeinfo_good.json] {sky130_fd_sc_hd sky130_fd_pr}
+} -result {sky130A open_pdks 1.0.493 (sky130_fd_sc_hd 2a8fc299668d, sky130_fd_pr afc63d29f811)}
+
+test kit-9.2 {a part the version file does not name fails naming it} -body {
+    ::wearchar::kit::provenance [file join $::tests_dir cases nodeinfo_no_part.json] {sky130_fd_sc_hd sky130_fd_pr}
+} -returnCodes error -match glob -result {wearchar: *nodeinfo_no_part.json: PDK version file gives no commit for sky130_fd_pr}
+
+test kit-9.3 {a garbled version file fails} -body {
+    ::wearchar::kit::provenance [file join $::tests_dir cases nodeinfo_garbled.json] {sky130_fd_sc_hd}
+} -returnCodes error -match glob -result {wearchar: *nodeinfo_garbled.json: PDK version file not readable as JSON*}
+
+test kit-9.4 {a missing version file fails} -body {
+    ::wearchar::kit::provenance [file join $::tests_dir cases nokit_nodeinfo.json] {sky130_fd_sc_hd}
+} -returnCodes error -match glob -result {wearchar: *nokit_nodeinfo.json: file not found or not readable}
+
+test kit-9.5 {the ngspice version from its banner; a banner without one fails} -body {
+    list [::wearchar::lib::ngspice_version "******\n** ngspice-45 : Circuit level simulation program\n"] \
+         [catch {::wearchar::lib::ngspice_version "** some other simulator 45\n"} message] $message
+} -result {ngspice-45 1 {wearchar: ngspice: 'ngspice -v' names no version}}
+
+test kit-9.6 {the installed kit names its version} -constraints pdk -body {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    ::wearchar::kit::provenance [dict get $kit pdk_info] [dict get $kit pdk_parts]
+} -match glob -result {sky130A open_pdks * (sky130_fd_sc_hd *, sky130_fd_pr *)}
+
 cleanupTests

@@ -46,7 +46,7 @@ proc ::wearchar::kit::load {name} {
     set kit [dict create name $name dir [file join $::wearchar::root kits $name]]
     foreach key {models process netlist netlist_fixes pmos_models nmos_models
                  spiceinit power ground vdd liberty_typical liberty_scaling
-                 library_name signoff_kit} {
+                 library_name signoff_kit pdk_info pdk_parts} {
         if {![$interp eval [list info exists $key]]} {
             interp delete $interp
             ::wearchar::fail $path "kit file lacks '$key'"
@@ -54,7 +54,7 @@ proc ::wearchar::kit::load {name} {
         dict set kit $key [$interp eval [list set $key]]
     }
     interp delete $interp
-    foreach key {models netlist} {
+    foreach key {models netlist pdk_info} {
         dict set kit $key [expand [dict get $kit $key]]
     }
     foreach key {liberty_typical liberty_scaling} {
@@ -62,6 +62,38 @@ proc ::wearchar::kit::load {name} {
     }
     set cache($name) $kit
     return $kit
+}
+
+# The kit's version as the PDK's install states it: node, open_pdks build
+# and the commit of each part named, from its nodeinfo.json. A missing or
+# garbled file, or a part it does not name, fails.
+proc ::wearchar::kit::provenance {path parts} {
+    package require json
+    if {[catch {::json::json2dict [::wearchar::read_file $path]} info]} {
+        ::wearchar::fail $path "PDK version file not readable as JSON: $info"
+    }
+    foreach key {node build} {
+        if {![dict exists $info $key]} {
+            ::wearchar::fail $path "PDK version file lacks '$key'"
+        }
+    }
+    if {![dict exists $info build open_pdks]} {
+        ::wearchar::fail $path "PDK version file lacks build open_pdks"
+    }
+    set commits {}
+    foreach part $parts {
+        set commit ""
+        foreach group {stdcells primitive iocells memory other} {
+            if {[dict exists $info $group $part]} {
+                set commit [dict get $info $group $part]
+            }
+        }
+        if {![regexp {^[0-9a-f]{12,40}$} $commit]} {
+            ::wearchar::fail $path "PDK version file gives no commit for $part"
+        }
+        lappend commits "$part [string range $commit 0 11]"
+    }
+    return "[dict get $info node] open_pdks [dict get $info build open_pdks] ([join $commits {, }])"
 }
 
 # ---------------------------------------------------------------------------
