@@ -7,7 +7,10 @@ CELLS    := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a2
 CORNERS  := fresh_typ cabin_end_hot_powerlaw
 PACKAGES := tcl-dev tcllib gnuplot-nox
 
-.PHONY: all install lib check refine clean
+EXT      := build/ext/wearchar_cet.so
+TCLINC   ?= /usr/include/tcl8.6
+
+.PHONY: all install ext lib check refine clean
 
 all: lib
 
@@ -20,9 +23,17 @@ install:
 	    echo "installing$$missing"; \
 	    apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; \
 	fi
-	@for tool in ngspice sta yosys signoff; do \
+	@for tool in ngspice sta yosys signoff gcc; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
+	@$(MAKE) --no-print-directory ext
+
+# C extension of the CET map, against Tcl's stubs
+ext: $(EXT)
+
+$(EXT): src/cet.c
+	@mkdir -p $(dir $@)
+	gcc -O2 -fPIC -shared -Wall -Wextra -I$(TCLINC) -o $@ $< -ltclstub8.6 -lm
 
 lib: install
 	$(WEARCHAR) cells $(CELLS)

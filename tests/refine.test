@@ -3,11 +3,12 @@
 # ---------------------------------------------------------------------------
 source [file join [file dirname [info script]] common.tcl]
 
-set kinds {cell_rise cell_fall rise_transition fall_transition}
+set kinds $::wearchar::refine::kinds
 set axis_7 {0.01 0.02 0.05 0.1 0.2 0.5 1.5}
 
 # Lookup of one variant built from a function of slew and load, at every
-# point a refinement pass needs. The same value stands for every kind.
+# point a refinement pass needs. The same value stands for every kind; in
+# pJ its energy bound is looser than the delay bound in ns.
 proc lookup_of {index_1 index_2 function} {
     set values [dict create]
     foreach point [::wearchar::refine::needed $index_1 $index_2] {
@@ -19,7 +20,7 @@ proc lookup_of {index_1 index_2 function} {
         }
         dict set values [::wearchar::refine::key $slew $load] $kinds
     }
-    list fresh_typ/fresh [dict create time 1e-9 values $values]
+    list fresh_typ/fresh [dict create time 1e-9 energy 1e-12 values $values]
 }
 
 # delays in ns: linear in load, quadratic in slew
@@ -69,17 +70,26 @@ test refine-1.5 {a full axis takes no more points} -body {
 
 # Half the bound at 1 ns measured is 25 ps, at 10 ps measured 1 ps.
 test refine-2.1 {a miss of exactly half the bound has ratio 1} -body {
-    list [format %.9f [::wearchar::refine::ratio 1.0 1.05 1.0 1e-9]] \
-         [format %.9f [::wearchar::refine::ratio 0.010 0.014 0.011 1e-9]]
+    list [format %.9f [::wearchar::refine::ratio 1.0 1.05 1.0 cell_rise 1e-9 1e-12]] \
+         [format %.9f [::wearchar::refine::ratio 0.010 0.014 0.011 cell_rise 1e-9 1e-12]]
 } -result {1.000000000 1.000000000}
 
 test refine-2.2 {just inside and just past half the bound} -body {
     # 24.9 ps and 25.1 ps off at 1 ns, then 0.99 ps and 1.01 ps off at 10 ps
-    list [expr {[::wearchar::refine::ratio 1.0 1.0498 1.0 1e-9] <= 1.0}] \
-         [expr {[::wearchar::refine::ratio 1.0 1.0502 1.0 1e-9] <= 1.0}] \
-         [expr {[::wearchar::refine::ratio 0.01 0.01198 0.01 1e-9] <= 1.0}] \
-         [expr {[::wearchar::refine::ratio 0.01 0.01202 0.01 1e-9] <= 1.0}]
+    list [expr {[::wearchar::refine::ratio 1.0 1.0498 1.0 cell_rise 1e-9 1e-12] <= 1.0}] \
+         [expr {[::wearchar::refine::ratio 1.0 1.0502 1.0 cell_rise 1e-9 1e-12] <= 1.0}] \
+         [expr {[::wearchar::refine::ratio 0.01 0.01198 0.01 cell_rise 1e-9 1e-12] <= 1.0}] \
+         [expr {[::wearchar::refine::ratio 0.01 0.01202 0.01 cell_rise 1e-9 1e-12] <= 1.0}]
 } -result {1 0 1 0}
+
+# Internal energy: half the bound at 10 fJ measured is 0.5 fJ, and the
+# 0.5 fJ floor halves to 0.25 fJ at 2 fJ measured.
+test refine-2.3 {energy: 0.5 fJ off at 10 fJ has ratio 1, the floor applies at 2 fJ} -body {
+    list [format %.9f [::wearchar::refine::ratio 0.010 0.011 0.010 rise_power 1e-9 1e-12]] \
+         [format %.9f [::wearchar::refine::ratio 0.002 0.0025 0.002 fall_power 1e-9 1e-12]] \
+         [expr {[::wearchar::refine::ratio 0.002 0.00249 0.002 fall_power 1e-9 1e-12] <= 1.0}] \
+         [expr {[::wearchar::refine::ratio 0.002 0.00251 0.002 fall_power 1e-9 1e-12] <= 1.0}]
+} -result {1.000000000 1.000000000 1 0}
 
 # ---------------------------------------------------------------------------
 # Interval ratios

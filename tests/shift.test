@@ -10,7 +10,7 @@ proc mission_of {args} {
     ::wearchar::mission::create test [lmap phase $args {set phase}] 86400
 }
 
-set ageing {status assumed powerlaw_a 1.0e-3 powerlaw_b 0.2 powerlaw_ea 0.1 powerlaw_tref 350}
+set ageing [::wearchar::methods::read_ageing [file join $::repo_root kits sky130_fd_sc_hd ageing.tcl]]
 
 # ---------------------------------------------------------------------------
 # Methods
@@ -19,37 +19,26 @@ set ageing {status assumed powerlaw_a 1.0e-3 powerlaw_b 0.2 powerlaw_ea 0.1 powe
 test shift-1.1 {power law against a hand calculation} -body {
     # t      = 1 x 365.25 x 86400             = 31557600 s
     # t^b    = exp(0.2 x ln 31557600)         = exp(0.2 x 17.267325) = 31.609731
-    # Ea/kB  = 0.1 / 8.617333262e-5           = 1160.4518 K
-    # a(T)   = 1e-3 x exp(1160.4518 x (1/350 - 1/400))
-    #        = 1e-3 x exp(0.414447)           = 1.513534e-3 V
-    # shift  = 1.513534e-3 x 31.609731        = 0.0478424 V
-    format %.6e [::wearchar::methods::powerlaw $ageing [mission_of {stress 400K duty 0.5 years 1}]]
-} -result 4.784239e-02
-
-test shift-1.2 {power law takes the hottest phase in either order} -body {
-    # two years at 400 K: 1.513534e-3 x (63115200)^0.2 = 1.513534e-3 x 36.310045
-    set first [::wearchar::methods::powerlaw $ageing \
-        [mission_of {stress 350K duty 1 years 1} {idle 400K years 1}]]
-    set second [::wearchar::methods::powerlaw $ageing \
-        [mission_of {idle 400K years 1} {stress 350K duty 1 years 1}]]
-    list [format %.6e $first] [format %.6e $second]
-} -result {5.495648e-02 5.495648e-02}
-
-test shift-1.3 {power law at the reference temperature needs no Arrhenius factor} -body {
-    # 1e-3 x 31.609731
-    format %.6e [::wearchar::methods::powerlaw $ageing [mission_of {stress 350K duty 1 years 1}]]
+    # shift  = 1e-3 x 31.609731               = 0.0316097 V
+    format %.6e [::wearchar::methods::powerlaw {a 1e-3 b 0.2 seconds 31557600.0}]
 } -result 3.160973e-02
 
-test shift-1.4 {cabin with the kit's assumed values, idle years included} -body {
-    # t      = 10 x 365.25 x 86400            = 315576000 s
-    # t^b    = exp(0.16 x 19.569910)          = 22.901115
-    # a(T)   = 2.0e-3 x exp(1160.4518 x (1/398.15 - 1/400))
-    #        = 2.0e-3 x 1.0135713             = 2.027143e-3 V
-    # shift  = 2.027143e-3 x 22.901115        = 0.0464238 V
+test shift-1.2 {the power law takes the hottest phase in either order} -body {
+    list [::wearchar::methods::hottest [mission_of {stress 350K duty 1 years 1} {idle 400K years 1}] 1.8] \
+         [::wearchar::methods::hottest [mission_of {idle 400K years 1} {stress 350K duty 1 years 1}] 1.8]
+} -result {{400.0 1.8} {400.0 1.8}}
+
+test shift-1.3 {the hottest phase's own supply is taken when it states one} -body {
+    ::wearchar::methods::hottest [mission_of {stress 350K duty 1 years 1} {stress 390K duty 1 years 1 vdd 1.95}] 1.8
+} -result {390.0 1.95}
+
+test shift-1.4 {cabin with the kit's assumed values: the fitted law over the whole mission} -body {
     set mission [mission_of {stress 400K duty 0.5 years 3} {idle 300K years 7}]
-    set volts [::wearchar::methods::powerlaw [::wearchar::methods::ageing sky130_fd_sc_hd] $mission]
-    list [format %.6e $volts] [expr {$volts > 0.030 && $volts < 0.060}]
-} -result {4.642383e-02 1}
+    set fit [::wearchar::methods::powerlaw_fit $ageing $mission 1.8]
+    set volts [dict get [::wearchar::methods::shift powerlaw $ageing $mission 1.8 1.0 $fit] peak]
+    list [expr {$volts == [dict get $fit a] * 315576000.0 ** [dict get $fit b]}] \
+         [expr {$volts > 0.030 && $volts < 0.120}]
+} -result {1 1}
 
 test shift-1.5 {the kit's ageing file says its values are assumed} -body {
     dict get [::wearchar::methods::ageing sky130_fd_sc_hd] status
@@ -64,30 +53,41 @@ test shift-1.7 {a garbled ageing file fails naming it} -body {
 } -returnCodes error -match glob -result "wearchar: [file join $cases ageing_garbled.tcl]: garbled ageing file*"
 
 test shift-1.8 {an ageing file without a key fails naming the file and key} -body {
-    ::wearchar::methods::read_ageing [file join $cases ageing_no_exponent.tcl]
-} -returnCodes error -result "wearchar: [file join $cases ageing_no_exponent.tcl]: ageing file lacks 'powerlaw_b'"
+    ::wearchar::methods::read_ageing [file join $cases ageing_no_count.tcl]
+} -returnCodes error -result "wearchar: [file join $cases ageing_no_count.tcl]: ageing file lacks 'cet_traps'"
 
 test shift-1.9 {a word for a number and a status other than assumed fail} -body {
     list [catch {::wearchar::methods::read_ageing [file join $cases ageing_not_number.tcl]} one] $one \
         [catch {::wearchar::methods::read_ageing [file join $cases ageing_fitted.tcl]} two] $two
-} -result [list 1 "wearchar: [file join $cases ageing_not_number.tcl]: powerlaw_b 'sixth' is not a number" \
+} -result [list 1 "wearchar: [file join $cases ageing_not_number.tcl]: cet_gamma 'sixth' is not a number" \
                1 "wearchar: [file join $cases ageing_fitted.tcl]: status 'fitted' is not 'assumed'"]
 
 test shift-1.10 {ageing of an unknown kit fails naming the argument} -body {
     ::wearchar::methods::ageing nokit
 } -returnCodes error -match glob -result {wearchar: kit: unknown kit 'nokit'*}
 
-test shift-1.11 {logmsa and cet are not built, an unknown method is a usage error} -body {
+test shift-1.11 {logmsa is not built, an unknown method is a usage error} -body {
     list [catch {::wearchar::methods::check {powerlaw logmsa}} one] $one \
-        [catch {::wearchar::methods::check cet} two] $two \
+        [::wearchar::methods::check {cet powerlaw}] \
         [catch {::wearchar::methods::check {powerlaw fast}} three] $three \
         [catch {::wearchar::methods::check {}} four] $four
-} -result {1 {wearchar: logmsa: not built yet (listed in signoff/pending)} 1 {wearchar: cet: not built yet (listed in signoff/pending)} 1 {wearchar: -method: unknown method 'fast'; accepted: powerlaw, logmsa, cet} 1 {wearchar: -method: '' names no method; accepted: powerlaw, logmsa, cet}}
+} -result {1 {wearchar: logmsa: not built yet (listed in signoff/pending)} {cet powerlaw} 1 {wearchar: -method: unknown method 'fast'; accepted: powerlaw, logmsa, cet} 1 {wearchar: -method: '' names no method; accepted: powerlaw, logmsa, cet}}
 
-test shift-1.12 {power law reports peak and end alike} -body {
-    set shift [::wearchar::methods::shift powerlaw $ageing [mission_of {stress 350K duty 1 years 1}]]
-    list [dict keys $shift] [expr {[dict get $shift peak] == [dict get $shift end]}]
-} -result {{peak end} 1}
+test shift-1.12 {power law reports peak and end alike, CET its peak above its end} -body {
+    set mission [mission_of {stress 400K duty 0.5 years 3} {idle 300K years 7}]
+    set power [::wearchar::methods::shift powerlaw $ageing $mission 1.8 0.5]
+    set cet [::wearchar::methods::shift cet $ageing $mission 1.8 0.5]
+    list [dict keys $power] [expr {[dict get $power peak] == [dict get $power end]}] \
+         [dict keys $cet] [expr {[dict get $cet peak] > [dict get $cet end]}]
+} -result {{peak end} 1 {peak end} 1}
+
+test shift-1.13 {a larger stress fraction gives a larger CET shift, in either order of asking} -body {
+    set mission [mission_of {stress 400K duty 0.5 years 3} {idle 300K years 7}]
+    set low [dict get [::wearchar::methods::shift cet $ageing $mission 1.8 0.17] peak]
+    set high [dict get [::wearchar::methods::shift cet $ageing $mission 1.8 0.7] peak]
+    set low_again [dict get [::wearchar::methods::shift cet $ageing $mission 1.8 0.17] peak]
+    list [expr {$high > $low}] [expr {$low == $low_again}]
+} -result {1 1}
 
 # ---------------------------------------------------------------------------
 # Cell set
@@ -134,7 +134,7 @@ test shift-3.1 {arguments are checked before any run} -constraints pdk -body {
     set messages {}
     foreach arguments {
         {-method logmsa}
-        {-method {powerlaw cet}}
+        {-method {powerlaw logmsa}}
         {-method slow}
         {-prob {A1 0.3 Z9 0.5}}
         {-prob {A1 1.2}}
@@ -147,7 +147,7 @@ test shift-3.1 {arguments are checked before any run} -constraints pdk -body {
         lappend messages $message
     }
     list [file exists [file join $work shift]] {*}$messages
-} -match glob -result {0 {wearchar: logmsa: not built yet (listed in signoff/pending)} {wearchar: cet: not built yet (listed in signoff/pending)} {wearchar: -method: unknown method 'slow'*} {wearchar: -prob: 'Z9' is not an input of any study cell; accepted: A, A1, A2, B1} {wearchar: -prob: A1 1.2 lies outside 0 to 1} {wearchar: kit: unknown kit 'nokit'*} {wearchar: kit sg13g2_stdcell: not built yet*} {wearchar: mission: no mission 'nosuchmission'*} {wearchar: -speed: unknown option of 'shift'*}}
+} -match glob -result {0 {wearchar: logmsa: not built yet (listed in signoff/pending)} {wearchar: logmsa: not built yet (listed in signoff/pending)} {wearchar: -method: unknown method 'slow'*} {wearchar: -prob: 'Z9' is not an input of any study cell; accepted: A, A1, A2, B1} {wearchar: -prob: A1 1.2 lies outside 0 to 1} {wearchar: kit: unknown kit 'nokit'*} {wearchar: kit sg13g2_stdcell: not built yet*} {wearchar: mission: no mission 'nosuchmission'*} {wearchar: -speed: unknown option of 'shift'*}}
 
 test shift-3.2 {shift without a cell set fails naming the file} -constraints pdk -body {
     set empty [scratch_work shift-empty]
@@ -157,9 +157,9 @@ test shift-3.2 {shift without a cell set fails naming the file} -constraints pdk
     file delete -force $empty
 } -returnCodes error -match glob -result {wearchar: */cells.tcl: no cell set; run 'wearchar cells CELL ...' first}
 
-test shift-3.3 {shift writes the file with stress, shift and digest} -constraints {ngspice pdk} -body {
+test shift-3.3 {shift writes the file with stress, shift, fits and digest} -constraints {ngspice pdk} -body {
     wearchar cells $a21oi
-    set written [wearchar shift -method powerlaw -mission cabin -prob {A1 0.3 B1 0.8}]
+    set written [wearchar shift -method {powerlaw cet} -mission cabin -prob {A1 0.3 B1 0.8}]
     set state [::wearchar::read_state $shift_file]
     list [expr {$written eq [list $shift_file]}] \
         [dict get $state kit] [dict get $state cell] [dict get $state mission] \
@@ -167,11 +167,15 @@ test shift-3.3 {shift writes the file with stress, shift and digest} -constraint
         [dict map {name device} [dict get $state devices] {format %.4f [dict get $device stress]}] \
         [format %.6e [dict get $state devices X4 shift powerlaw peak]] \
         [format %.6e [dict get $state devices X4 shift powerlaw end]] \
+        [format %.6e [dict get $state devices X4 shift cet peak]] \
+        [format %.6e [dict get $state devices X4 shift cet end]] \
+        [lmap key {a b rms} {format %.5g [dict get $state fits powerlaw $key]}] \
+        [dict get $state fits cet traps] [dict get $state statistics] \
         [dict get $state extrapolated] \
         [llength [dict get $state mission_phases]] \
         [file tail [dict get $state ageing]] \
         [regexp {^[0-9a-f]{64}$} [dict get $state digest]]
-} -result {1 sky130_fd_sc_hd sky130_fd_sc_hd__a21oi_2 cabin powerlaw {A1 {value 0.3 source given} A2 {value 0.5 source default} B1 {value 0.8 source given}} {X1 0.7000 X2 0.5000 X3 0.5000 X4 0.1700 X6 0.7000 X7 0.1700} 4.642383e-02 4.642383e-02 1 2 ageing.tcl 1}
+} -result {1 sky130_fd_sc_hd sky130_fd_sc_hd__a21oi_2 cabin {cet powerlaw} {A1 {value 0.3 source given} A2 {value 0.5 source default} B1 {value 0.8 source given}} {X1 0.7000 X2 0.5000 X3 0.5000 X4 0.1700 X6 0.7000 X7 0.1700} 7.936667e-02 7.936667e-02 4.270714e-02 2.475395e-02 {0.0071625 0.1229 0.06985} 20000 {trap statistics assumed, not fitted to silicon} 1 2 ageing.tcl 1}
 
 test shift-3.4 {the digest covers version, kit file, mission, ageing file, probabilities and cell} -constraints {ngspice pdk} -body {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]

@@ -1,13 +1,28 @@
 # ---------------------------------------------------------------------------
-# ageing.tcl : assumed NBTI parameters for sky130_fd_sc_hd
+# ageing.tcl : assumed NBTI trap statistics for sky130_fd_sc_hd
 # ---------------------------------------------------------------------------
 
 # These values are assumed, not fitted to silicon. They are chosen so that
-# the power law gives about 46 mV after ten years at 400 K.
+# ten years of constant stress at 125 C and 1.80 V give a shift of the same
+# order as published NBTI data for 130 nm PMOS (tens of mV).
 set status          assumed
 
-# power law, shift = a(T) t^b with t in seconds
-set powerlaw_a      2.0e-3    ;# V, at tref
-set powerlaw_b      0.16
-set powerlaw_ea     0.10      ;# eV, Arrhenius scaling of a
-set powerlaw_tref   398.15    ;# K
+# trap list
+set cet_seed        20171130
+set cet_traps       20000
+
+# log10 of tau_C and tau_E in s at the reference condition, correlated
+set cet_log_tau_c   {mean 6.0 sigma 3.5}
+set cet_log_tau_e   {mean 7.5 sigma 3.5}
+set cet_correlation 0.6
+
+# threshold impact per trap, exponential, mean in V
+set cet_impact      5.0e-6
+
+# Arrhenius activation energies (eV) and voltage acceleration of capture
+# (per V of stress supply), at the reference condition
+set cet_ea_capture  0.50
+set cet_ea_emission 0.40
+set cet_gamma       3.0
+set cet_tref        398.15    ;# K
+set cet_vref        1.80      ;# V

@@ -4,7 +4,7 @@
 
 namespace eval ::wearchar::lib {
     variable temperatures {cold -40 typ 25 hot 125}
-    variable built_methods {powerlaw}
+    variable built_methods {powerlaw cet}
     # first input edge, after the operating point
     variable tedge1 10e-12
     variable options "reltol=1e-4 gmin=1e-15"
@@ -277,7 +277,7 @@ proc ::wearchar::lib::run {prepared_list} {
         set now [clock seconds]
         set status [run_status $prepared_list $started $now]
         set started [dict get $status started]
-        if {[dict get $status ended] != $ended || $now - $printed >= 60 || $make_done} {
+        if {[dict get $status ended] != $ended || $now - $printed >= 55 || $make_done} {
             set ended [dict get $status ended]
             set printed $now
             foreach line [dict get $status lines] {

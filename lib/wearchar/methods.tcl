@@ -4,9 +4,11 @@
 
 namespace eval ::wearchar::methods {
     variable known     {powerlaw logmsa cet}
-    variable built     {powerlaw}
+    variable built     {powerlaw cet}
     variable boltzmann 8.617333262e-5
-    variable numbers   {powerlaw_a powerlaw_b powerlaw_ea powerlaw_tref}
+    variable numbers   {cet_seed cet_traps cet_correlation cet_impact cet_ea_capture
+                        cet_ea_emission cet_gamma cet_tref cet_vref}
+    variable spreads   {cet_log_tau_c cet_log_tau_e}
 }
 
 # the -method list of a command: known names, each built
@@ -46,6 +48,7 @@ proc ::wearchar::methods::ageing {kit} {
 # present and numeric, and the file must say its values are assumed.
 proc ::wearchar::methods::read_ageing {path} {
     variable numbers
+    variable spreads
     set text [::wearchar::read_file $path]
     set interp [interp create -safe]
     if {[catch {$interp eval $text} message]} {
@@ -53,7 +56,7 @@ proc ::wearchar::methods::read_ageing {path} {
         ::wearchar::fail $path "garbled ageing file: $message"
     }
     set ageing [dict create]
-    foreach key [list status {*}$numbers] {
+    foreach key [list status {*}$numbers {*}$spreads] {
         if {![$interp eval [list info exists $key]]} {
             interp delete $interp
             ::wearchar::fail $path "ageing file lacks '$key'"
@@ -71,13 +74,34 @@ proc ::wearchar::methods::read_ageing {path} {
             ::wearchar::fail $path "$key '$value' is not a number"
         }
     }
-    foreach key {powerlaw_a powerlaw_b powerlaw_tref} {
+    foreach key $spreads {
+        set value [dict get $ageing $key]
+        if {[catch {dict size $value}] || [lsort [dict keys $value]] ne {mean sigma}
+            || ![::wearchar::is_number [dict get $value mean]]
+            || ![::wearchar::is_number [dict get $value sigma]]} {
+            ::wearchar::fail $path "$key '$value' is not {mean M sigma S} in log10 s"
+        }
+        if {[dict get $value sigma] < 0} {
+            ::wearchar::fail $path "$key sigma must not be negative"
+        }
+    }
+    foreach key {cet_seed cet_traps} {
+        if {![string is wideinteger -strict [dict get $ageing $key]] || [dict get $ageing $key] < 0} {
+            ::wearchar::fail $path "$key '[dict get $ageing $key]' is not a whole number"
+        }
+    }
+    foreach key {cet_traps cet_impact cet_tref cet_vref} {
         if {[dict get $ageing $key] <= 0} {
             ::wearchar::fail $path "$key must be greater than 0"
         }
     }
-    if {[dict get $ageing powerlaw_ea] < 0} {
-        ::wearchar::fail $path "powerlaw_ea must not be negative"
+    foreach key {cet_ea_capture cet_ea_emission cet_gamma} {
+        if {[dict get $ageing $key] < 0} {
+            ::wearchar::fail $path "$key must not be negative"
+        }
+    }
+    if {abs([dict get $ageing cet_correlation]) > 1} {
+        ::wearchar::fail $path "cet_correlation must lie within -1 to 1"
     }
     return $ageing
 }
@@ -86,34 +110,50 @@ proc ::wearchar::methods::read_ageing {path} {
 # Power law
 # ---------------------------------------------------------------------------
 
+# Hottest phase of a mission and its supply
+proc ::wearchar::methods::hottest {mission vdd} {
+    set hottest ""
+    foreach phase [dict get $mission phases] {
+        if {$hottest eq "" || [dict get $phase kelvin] > [dict get $hottest kelvin]} {
+            set hottest $phase
+        }
+    }
+    set supply [expr {[dict exists $hottest vdd] ? [dict get $hottest vdd] : $vdd}]
+    list [dict get $hottest kelvin] $supply
+}
+
+# a and b of the power law, fitted by least squares in log time to CET
+# runs of constant stress at the mission's hottest phase, from 1 s to the
+# mission's length. Returns the fit with its temperature and supply.
+proc ::wearchar::methods::powerlaw_fit {ageing mission vdd} {
+    lassign [hottest $mission $vdd] kelvin supply
+    set times [::wearchar::fit::log_times [dict get $mission seconds]]
+    set shifts [::wearchar::cet::constant $ageing $kelvin $supply $times]
+    dict merge [::wearchar::fit::powerlaw $times $shifts] \
+        [dict create kelvin $kelvin vdd $supply seconds [dict get $mission seconds]]
+}
+
 # Shift in volts after the whole mission, taken as constant stress (s = 1,
 # duty = 1) at the hottest phase, idle phases included. This is the
 # worst-case reading of the power law, not a mission-aware model.
-proc ::wearchar::methods::powerlaw {ageing mission} {
-    variable boltzmann
-    set hottest 0.0
-    set years 0.0
-    foreach phase [dict get $mission phases] {
-        set hottest [expr {max($hottest, [dict get $phase kelvin])}]
-        set years [expr {$years + [dict get $phase years]}]
-    }
-    set seconds [expr {$years * $::wearchar::mission::year}]
-
-    set a [dict get $ageing powerlaw_a]
-    set b [dict get $ageing powerlaw_b]
-    set energy [dict get $ageing powerlaw_ea]
-    set reference [dict get $ageing powerlaw_tref]
-    set scaled [expr {$a * exp(-$energy / $boltzmann * (1.0 / $hottest - 1.0 / $reference))}]
-    expr {$scaled * pow($seconds, $b)}
+proc ::wearchar::methods::powerlaw {fit} {
+    expr {[dict get $fit a] * pow([dict get $fit seconds], [dict get $fit b])}
 }
 
-# Shift of one method as {peak V end V}. The power law only grows, so its
-# peak over the powered time is its end value.
-proc ::wearchar::methods::shift {method ageing mission} {
+# Shift of one method for one PMOS as {peak V end V}. The power law only
+# grows, so its peak over the powered time is its end value. CET takes
+# the largest shift at any powered moment as its peak.
+proc ::wearchar::methods::shift {method ageing mission vdd stress {fit ""}} {
     switch -- $method {
         powerlaw {
-            set volts [powerlaw $ageing $mission]
+            if {$fit eq ""} {
+                set fit [powerlaw_fit $ageing $mission $vdd]
+            }
+            set volts [powerlaw $fit]
             return [dict create peak $volts end $volts]
+        }
+        cet {
+            return [::wearchar::cet::shift $ageing $mission $stress $vdd]
         }
         default {
             check [list $method]

@@ -4,7 +4,7 @@
 
 namespace eval ::wearchar::refine {
     variable cap 10
-    variable kinds {cell_rise cell_fall rise_transition fall_transition}
+    variable kinds {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
 }
 
 proc ::wearchar::refine::midpoints {axis} {
@@ -38,25 +38,27 @@ proc ::wearchar::refine::key {slew load} {
 }
 
 # Worst value over the sensitising states at one cached point, per table
-# kind, in library units.
-proc ::wearchar::refine::values {plan results arc method number {column 0}} {
+# kind, in library units. load is in library units.
+proc ::wearchar::refine::values {plan results arc method number column load} {
     set time [dict get $plan units time]
+    set cap [dict get $plan units cap]
     set derate [dict get $plan thresholds derate]
     set vdd [dict get $plan corner vdd]
     set values [dict create]
     foreach edge {rise fall} {
-        set worst [::wearchar::tables::worst $results $arc $method check $number $column $edge $vdd 0.0]
+        set worst [::wearchar::tables::worst $results $arc $method check $number $column $edge $vdd [expr {$load * $cap}]]
         dict set values cell_$edge [expr {[dict get $worst delay] / $time}]
         dict set values ${edge}_transition [expr {[dict get $worst slew] / $derate / $time}]
+        dict set values ${edge}_power [expr {[dict get $worst energy] / $cap}]
     }
     return $values
 }
 
-# Miss of linear interpolation at a midpoint, over half the gate's delay and
-# transition bound (refinement places points by timing only).
-proc ::wearchar::refine::ratio {low high measured time_unit} {
+# Miss of linear interpolation at a midpoint, over half the gate's bound
+# of the table kind.
+proc ::wearchar::refine::ratio {low high measured kind time_unit energy_unit} {
     set predicted [expr {0.5 * ($low + $high)}]
-    set allowed [expr {0.5 * [::wearchar::verify::allowed $measured cell_rise $time_unit]}]
+    set allowed [expr {0.5 * [::wearchar::verify::allowed $measured $kind $time_unit $energy_unit]}]
     expr {abs($predicted - $measured) / $allowed}
 }
 
@@ -85,9 +87,10 @@ proc ::wearchar::refine::interval_ratios {index_1 index_2 lookup axis} {
             }
             foreach {variant entry} $lookup {
                 set time [dict get $entry time]
+                set energy [dict get $entry energy]
                 lassign [lmap name $keys {dict get $entry values $name}] a b m
                 foreach kind $kinds {
-                    set r [ratio [dict get $a $kind] [dict get $b $kind] [dict get $m $kind] $time]
+                    set r [ratio [dict get $a $kind] [dict get $b $kind] [dict get $m $kind] $kind $time $energy]
                     set worst [expr {max($worst, $r)}]
                 }
             }
@@ -194,10 +197,11 @@ proc ::wearchar::cmd_refine {args} {
                     if {![dict exists $numbers $corner_name $cell $pin]} continue
                     foreach {method number} [dict get $plan variants] {
                         dict set cache $corner_name $cell $pin $method time [dict get $plan units time]
+                        dict set cache $corner_name $cell $pin $method energy [dict get $plan units cap]
                         dict for {index entry} [dict get $numbers $corner_name $cell $pin] {
                             lassign $entry name column
                             dict set cache $corner_name $cell $pin $method values $name \
-                                [refine::values $plan $results $arc $method $index $column]
+                                [refine::values $plan $results $arc $method $index $column [lindex $name 1]]
                         }
                     }
                 }

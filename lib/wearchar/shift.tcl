@@ -45,14 +45,36 @@ proc ::wearchar::shift::cell {kit cell mission methods ageing given} {
         [::wearchar::stress::subckt_text $kit $cell] $temperature [dict get $kit vdd] $states]
     set fractions [::wearchar::stress::fractions $kit $cell $points $values]
 
-    # every method here treats all PMOS alike, so one value serves each
-    set shifts [dict create]
-    foreach method $methods {
-        dict set shifts $method [::wearchar::methods::shift $method $ageing $mission]
+    # the power law treats every PMOS alike; CET takes each one's stress
+    # fraction, and PMOS of equal fraction share one run
+    set vdd [dict get $kit vdd]
+    set fit ""
+    if {"powerlaw" in $methods} {
+        set fit [::wearchar::methods::powerlaw_fit $ageing $mission $vdd]
     }
-    set devices [dict map {name device} $fractions {
-        dict set device shift $shifts
-    }]
+    set runs [dict create]
+    set devices [dict create]
+    dict for {name device} $fractions {
+        set stress [dict get $device stress]
+        set shifts [dict create]
+        foreach method $methods {
+            set key [list $method $stress]
+            if {![dict exists $runs $key]} {
+                dict set runs $key [::wearchar::methods::shift $method $ageing $mission $vdd $stress $fit]
+            }
+            dict set shifts $method [dict get $runs $key]
+        }
+        dict set devices $name [dict set device shift $shifts]
+    }
+    set fits [dict create]
+    if {$fit ne ""} {
+        dict set fits powerlaw $fit
+    }
+    if {"cet" in $methods || $fit ne ""} {
+        set map [::wearchar::cet::map $ageing]
+        dict set fits cet [dict create traps [dict get $map traps] total [dict get $map total] \
+                               seed [dict get $ageing cet_seed]]
+    }
 
     set name [dict get $mission name]
     dict create \
@@ -65,6 +87,8 @@ proc ::wearchar::shift::cell {kit cell mission methods ageing given} {
         devices        $devices \
         mission_phases [dict get $mission phases] \
         extrapolated   [dict get $mission extrapolated] \
+        fits           $fits \
+        statistics     "trap statistics assumed, not fitted to silicon" \
         ageing         [::wearchar::methods::ageing_file [dict get $kit name]] \
         digest         [digest $kit $cell $name $prob]
 }
@@ -97,6 +121,28 @@ proc ::wearchar::shift::load {kit cell mission {given ""}} {
 # Command
 # ---------------------------------------------------------------------------
 
+# Progress lines: the power-law fit with its residual, the map, and the
+# phases above 125 C
+proc ::wearchar::shift::report {state mission} {
+    set fits [dict get $state fits]
+    if {[dict exists $fits cet]} {
+        set cet [dict get $fits cet]
+        ::wearchar::progress [format "CET map of %d traps (seed %s), %.4g V if every trap were charged; %s" \
+            [dict get $cet traps] [dict get $cet seed] [dict get $cet total] [dict get $state statistics]]
+    }
+    if {[dict exists $fits powerlaw]} {
+        set fit [dict get $fits powerlaw]
+        ::wearchar::progress [format "power law fitted to CET at %.2f K, %.2f V, 1 s to %.4g s (%d points): a = %.5g V, b = %.5g, rms residual %.4f and worst %.4f in log10 shift" \
+            [dict get $fit kelvin] [dict get $fit vdd] [dict get $fit seconds] [dict get $fit points] \
+            [dict get $fit a] [dict get $fit b] [dict get $fit rms] [dict get $fit worst]]
+    }
+    foreach phase [dict get $mission phases] {
+        if {[dict get $phase extrapolated]} {
+            ::wearchar::progress "extrapolated: mission [dict get $mission name] has a [dict get $phase kind] phase at [dict get $phase temperature], above 125 C"
+        }
+    }
+}
+
 proc ::wearchar::cmd_shift {args} {
     set settings [options shift $args \
         {-method powerlaw -mission cabin -prob {} -kit sky130_fd_sc_hd -work ""}]
@@ -125,6 +171,7 @@ proc ::wearchar::cmd_shift {args} {
         lappend results $cell [shift::cell $kit $cell $mission $methods $ageing $given]
     }
 
+    shift::report [lindex $results 1] $mission
     set written {}
     foreach {cell state} $results {
         lappend written [write_state \

@@ -152,13 +152,14 @@ proc ::wearchar::not_built {name} {
 }
 
 foreach file {
-    kit liberty func mission methods stress shift cells netlist deck
+    kit liberty func mission fit cet methods stress shift cells netlist deck
     measure interp tables lib refine verify paths plot
 } {
     set path [file join $::wearchar::libdir $file.tcl]
-    if {[file exists $path]} {
-        source $path
+    if {![file exists $path]} {
+        error "wearchar: $path: package file missing"
     }
+    source $path
 }
 unset file path
 

@@ -2,7 +2,14 @@
 # ageing_garbled.tcl : ageing file with an unclosed brace
 # ---------------------------------------------------------------------------
 set status          assumed
-set powerlaw_a      {2.0e-3
-set powerlaw_b      0.16
-set powerlaw_ea     0.10
-set powerlaw_tref   398.15
+set cet_seed        1
+set cet_traps       100
+set cet_log_tau_c   {mean 4.0 sigma 3.0
+set cet_log_tau_e   {mean 6.0 sigma 3.0}
+set cet_correlation 0.6
+set cet_impact      1.0e-5
+set cet_ea_capture  0.50
+set cet_ea_emission 0.40
+set cet_gamma       3.0
+set cet_tref        398.15
+set cet_vref        1.80
