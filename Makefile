@@ -4,7 +4,7 @@
 TCLSH    ?= tclsh
 WEARCHAR := $(TCLSH) bin/wearchar
 CELLS    := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2
-CORNERS  := fresh_typ cabin_end_hot_powerlaw
+CORNERS  := fresh_typ cabin_end_hot cabin_end_hot_powerlaw
 PACKAGES := tcl-dev tcllib gnuplot-nox
 
 EXT      := build/ext/wearchar_cet.so
@@ -37,7 +37,7 @@ $(EXT): src/cet.c
 
 lib: install
 	$(WEARCHAR) cells $(CELLS)
-	$(WEARCHAR) shift -method powerlaw -mission cabin
+	$(WEARCHAR) shift -method "powerlaw cet" -mission cabin
 	$(WEARCHAR) lib -corner "$(CORNERS)"
 
 check: install
@@ -46,7 +46,7 @@ check: install
 # refinement run: rewrites kits/sky130_fd_sc_hd/grids.tcl
 refine: install
 	$(WEARCHAR) cells $(CELLS)
-	$(WEARCHAR) shift -method powerlaw -mission cabin
+	$(WEARCHAR) shift -method "powerlaw cet" -mission cabin
 	$(WEARCHAR) refine -corners "$(CORNERS)"
 
 clean:

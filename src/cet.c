@@ -463,11 +463,32 @@ static int EvolveCmd(void *data, Tcl_Interp *interp, int objc, Tcl_Obj *const ob
             loss[bin] = rate * segment->on + segment->off / tau_e;
         }
 
+        /* When every bin starts on the same side of its fixed point, each
+         * moves monotonically towards it, and so does the weighted sum:
+         * only the first and last powered intervals can hold the peak. */
+        int below = 0, above = 0;
+        for (int bin = 0; bin < count && segment->on > 0; bin++) {
+            if (bins[3 * bin + 2] == 0.0 || loss[bin] == 0.0) {
+                continue;
+            }
+            double fixed = decay_off[bin] * rise_on[bin] / -expm1(-loss[bin]);
+            if (occupancy[bin] < fixed) below = 1;
+            if (occupancy[bin] > fixed) above = 1;
+        }
+
         /* weighted occupancy at the start and end of powered interval n;
          * when every interval is judged, the period's map is applied in
-         * turn, otherwise its closed form at the sampled n */
-        int total = segment->on > 0 ? peak_moments(segment->count, moments) : 0;
-        if (total == (int)segment->count) {
+         * turn, otherwise its closed form at the chosen n */
+        int total = 0;
+        if (segment->on > 0 && below && above) {
+            total = peak_moments(segment->count, moments);
+        } else if (segment->on > 0) {
+            moments[total++] = 1.0;
+            if (segment->count > 1) {
+                moments[total++] = segment->count;
+            }
+        }
+        if (total == (int)segment->count && (below && above)) {
             memcpy(before, occupancy, sizeof(double) * count);
             for (int sample = 0; sample < total; sample++) {
                 double sum_start[4] = {0, 0, 0, 0}, sum_end[4] = {0, 0, 0, 0};

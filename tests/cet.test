@@ -270,6 +270,26 @@ test cet-3.7 {a long segment: sampled peak and closed-form end agree with the st
          [expr {[dict get $long peak] >= [dict get $short peak]}]
 } -result {1 1}
 
+# One bin that fills (tau_C 20 s) and one that empties (tau_E 30 s) give
+# a weighted sum that rises, then falls, so its peak lies inside the
+# segment; the same periods stepped one by one give the same peak.
+test cet-3.9 {a peak inside a segment whose bins move apart is found} -body {
+    set bins {20.0 1e6 1.0 1e6 30.0 1.0}
+    set result [::wearchar::cet::evolve $bins {{40 5.0 5.0 1.0 1.0 1.0}} {0.0 1.0}]
+    set occupancy {0.0 1.0}
+    set peak 0.0
+    set moments {}
+    for {set n 0} {$n < 40} {incr n} {
+        set start [expr {[lindex $occupancy 0] + [lindex $occupancy 1]}]
+        set on [::wearchar::cet::evolve $bins {{1 5.0 0.0 1.0 1.0 1.0}} $occupancy]
+        set peak [expr {max($peak, $start, [dict get $on end])}]
+        lappend moments [dict get $on end]
+        set occupancy [dict get [::wearchar::cet::evolve $bins {{1 5.0 5.0 1.0 1.0 1.0}} $occupancy] occupancy]
+    }
+    list [near $peak [dict get $result peak] 1e-12] \
+         [expr {$peak > [lindex $moments 0] && $peak > [lindex $moments end]}]
+} -result {1 1}
+
 test cet-3.8 {garbled segments and bins fail naming them} -body {
     list [catch {::wearchar::cet::evolve {1.0 1.0 1.0} {{1 1 1 1.5 1 1}}} one] $one \
          [catch {::wearchar::cet::evolve {1.0 1.0 1.0} {{1 1 1}}} two] $two \

@@ -6,16 +6,17 @@ set root [file dirname $here]
 cd $root
 
 set cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2}
-set corners {fresh_typ cabin_end_hot_powerlaw}
-set libraries {fresh_typ fresh_hot cabin_end_hot_powerlaw}
+set corners {fresh_typ cabin_end_hot cabin_end_hot_powerlaw}
+set libraries {fresh_typ fresh_hot cabin_end_hot cabin_end_hot_powerlaw}
 set wearchar [list tclsh [file join $root bin wearchar]]
 
 # stage name, command
 set stages [list \
     "unit tests"        [list tclsh tests/all.tcl] \
     "aged point"        [list tclsh tests/aged_point.tcl] \
+    "CET point"         [list tclsh tests/cet_point.tcl] \
     "cells"             [list {*}$wearchar cells {*}$cells] \
-    "shift"             [list {*}$wearchar shift -method powerlaw -mission cabin] \
+    "shift"             [list {*}$wearchar shift -method {powerlaw cet} -mission cabin] \
     "characterisation"  [list {*}$wearchar lib -corner $corners] \
 ]
 foreach library $libraries {

@@ -32,9 +32,20 @@ test corner-1.4 {cabin_end_hot_powerlaw: 125 C, power law, mission cabin} -body 
     corner_of cabin_end_hot_powerlaw
 } -result {cabin_end_hot_powerlaw 0 125 hot 1.80 cabin powerlaw}
 
-test corner-1.5 {cabin_end_hot means cet, which is not built} -body {
-    list [catch {corner_of cabin_end_hot} message options] $message [dict get $options -errorcode]
-} -result {1 {wearchar: cet: not built yet (listed in signoff/pending)} {WEARCHAR NOTBUILT cet}}
+test corner-1.5 {cabin_end_hot means cet} -body {
+    corner_of cabin_end_hot
+} -result {cabin_end_hot 0 125 hot 1.80 cabin cet}
+
+test corner-1.7 {aged corners of one mission and temperature share one group, in the order asked} -body {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set groups [::wearchar::lib::group [lmap name {fresh_typ cabin_end_hot_powerlaw cabin_end_hot cabin_end_typ} {
+        ::wearchar::lib::corner $name $kit
+    }]]
+    lmap group $groups {
+        list [dict get $group name] [expr {[dict exists $group methods] ? [dict get $group methods] : {}}] \
+             [expr {[dict exists $group names] ? [dict get $group names] : {}}]
+    }
+} -result {{fresh_typ {} {}} {cabin_end_hot {powerlaw cet} {powerlaw cabin_end_hot_powerlaw cet cabin_end_hot}} {cabin_end_typ cet {cet cabin_end_typ}}}
 
 test corner-1.6 {logmsa is not built either} -body {
     corner_of cabin_end_typ_logmsa

@@ -379,9 +379,45 @@ proc ::wearchar::cmd_lib {args} {
     lib::build $kit [dict get $study cells] $corners [dict get $settings -out]
 }
 
+# Methods of an aged corner or corner group, and the library corner each
+# one writes
+proc ::wearchar::lib::methods_of {corner} {
+    if {[dict exists $corner methods]} {
+        return [list [dict get $corner methods] [dict get $corner names]]
+    }
+    set method [dict get $corner method]
+    list [list $method] [dict create $method [dict get $corner name]]
+}
+
+# Aged corners of one mission and temperature share their decks, which
+# step the fresh and every aged variant in one ngspice session.
+proc ::wearchar::lib::group {corners} {
+    set groups {}
+    set order {}
+    foreach corner $corners {
+        if {[dict get $corner fresh]} {
+            lappend order [dict get $corner name]
+            dict set groups [dict get $corner name] $corner
+            continue
+        }
+        set key [dict get $corner mission]_end_[dict get $corner temp_name]
+        if {![dict exists $groups $key]} {
+            lappend order $key
+            dict set groups $key [dict replace $corner name $key methods {} names {}]
+        }
+        set method [dict get $corner method]
+        if {$method ni [dict get $groups $key methods]} {
+            dict set groups $key methods [linsert [dict get $groups $key methods] end $method]
+            dict set groups $key names $method [dict get $corner name]
+        }
+    }
+    lmap key $order {dict get $groups $key}
+}
+
 # Every corner's decks run in one make, so the cores stay busy.
 proc ::wearchar::lib::build {kit cells corners out} {
-    set prepared [lmap corner $corners {prepare $kit $cells $corner}]
+    set groups [group $corners]
+    set prepared [lmap corner $groups {prepare $kit $cells $corner}]
     run $prepared
 
     # read all before writing any, so nothing is half-written
@@ -390,15 +426,23 @@ proc ::wearchar::lib::build {kit cells corners out} {
     # one library per variant
     set written {}
     set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
-    foreach corner $corners item $prepared results $measured {
-        set name [dict get $corner name]
+    foreach corner $groups item $prepared results $measured {
+        set names [dict create]
+        if {![dict get $corner fresh]} {
+            set names [lindex [methods_of $corner] 1]
+        }
         foreach {method number} [dict get $item variants] {
-            set library_corner [expr {$method eq "fresh" ? "fresh_[dict get $corner temp_name]" : $name}]
+            if {$method eq "fresh"} {
+                set library_corner fresh_[dict get $corner temp_name]
+            } else {
+                set library_corner [dict get $names $method]
+            }
             lappend written {*}[write_corner $kit $header $corner $library_corner $method $results \
                                     [file join $out [dict get $kit name]]]
         }
-        if {![dict get $corner fresh]} {
-            plot_shifts $kit $corner $results [file join $out [dict get $kit name] $name]
+        dict for {method name} $names {
+            plot_shifts $kit [dict replace $corner name $name] $results \
+                [file join $out [dict get $kit name] $name]
         }
     }
     return $written
@@ -431,12 +475,16 @@ proc ::wearchar::lib::prepare {kit cells corner {overrides ""} {rundir ""}} {
         set rundir [file join build runs $kitname $name]
     }
 
-    # variants and shifts
+    # variants and shifts; a group of aged corners steps every method
     if {[dict get $corner fresh]} {
         set variants {fresh 0}
+        set methods {}
     } else {
-        set method [dict get $corner method]
-        set variants [list fresh 0 $method [::wearchar::netlist::variant_number $method]]
+        lassign [methods_of $corner] methods names
+        set variants {fresh 0}
+        foreach method $methods {
+            lappend variants $method [::wearchar::netlist::variant_number $method]
+        }
     }
 
     set plans {}
@@ -451,12 +499,21 @@ proc ::wearchar::lib::prepare {kit cells corner {overrides ""} {rundir ""}} {
             set shift [::wearchar::shift::load $kitname $cell [dict get $corner mission]]
             set shifts [dict create]
             dict for {device entry} [dict get $shift devices] {
-                dict set shifts $device $method [dict get $entry shift $method peak]
+                foreach method $methods {
+                    if {![dict exists $entry shift $method peak]} {
+                        ::wearchar::fail [::wearchar::shift::file_of $kitname $cell [dict get $corner mission]] \
+                            "no $method shift for $device; run 'wearchar shift -method {[join $methods]}' again"
+                    }
+                    dict set shifts $device $method [dict get $entry shift $method peak]
+                }
             }
             set text [::wearchar::netlist::aged $kit $cell $shifts]
-            set fixed [::wearchar::netlist::aged $kit $cell $shifts -fixed $method]
-            ::wearchar::netlist::check $kit $fixed
-            set signoff [list $name $fixed $fresh_name [::wearchar::netlist::plain $kit $cell]]
+            set signoff [list $fresh_name [::wearchar::netlist::plain $kit $cell]]
+            foreach method $methods {
+                set fixed [::wearchar::netlist::aged $kit $cell $shifts -fixed $method]
+                ::wearchar::netlist::check $kit $fixed
+                lappend signoff [dict get $names $method] $fixed
+            }
         }
         ::wearchar::netlist::check $kit $text
         set netlist [file normalize [file join $celldir cell.sp]]
@@ -517,7 +574,7 @@ proc ::wearchar::lib::write_corner {kit header corner library_corner method meas
 
     set library [dict create \
         name    [dict get $kit library_name]__$library_corner \
-        comment "Generated by wearchar lib -corner [dict get $corner name] from [ngspice_version] runs of the kit netlists, [::wearchar::kit::provenance [dict get $kit pdk_info] [dict get $kit pdk_parts]]. Do not edit." \
+        comment "Generated by wearchar lib -corner $library_corner from [ngspice_version] runs of the kit netlists, [::wearchar::kit::provenance [dict get $kit pdk_info] [dict get $kit pdk_parts]].[extrapolation $corner $method] Do not edit." \
         header  $header \
         corner  [dict create name $library_corner process 1.0 \
                      temperature [dict get $corner temp] voltage [dict get $corner vdd]] \
@@ -534,6 +591,18 @@ proc ::wearchar::lib::write_corner {kit header corner library_corner method meas
     }
     ::wearchar::progress "wrote $path"
     return [list $path]
+}
+
+# Note on an aged library whose mission has a phase above 125 C
+proc ::wearchar::lib::extrapolation {corner method} {
+    if {$method eq "fresh"} {
+        return ""
+    }
+    set mission [::wearchar::mission::load [dict get $corner mission]]
+    if {![dict get $mission extrapolated]} {
+        return ""
+    }
+    return " Extrapolated: the mission [dict get $mission name] has a phase above 125 C."
 }
 
 # Writer input of one cell, from the arcs kept in the verify state.
