@@ -10,7 +10,7 @@ PACKAGES := tcl-dev tcllib gnuplot-nox
 EXT      := build/ext/wearchar_cet.so
 TCLINC   ?= /usr/include/tcl8.6
 
-.PHONY: all install ext lib check refine clean
+.PHONY: all install ext lib check bench refine clean
 
 all: lib
 
@@ -42,6 +42,12 @@ lib: install
 
 check: install
 	$(TCLSH) tests/check.tcl
+
+# CET cabin mission over every built PMOS, timed
+bench: install
+	$(WEARCHAR) cells $(CELLS)
+	$(WEARCHAR) shift -method "powerlaw cet" -mission cabin
+	$(TCLSH) tests/bench_cet.tcl
 
 # refinement run: rewrites kits/sky130_fd_sc_hd/grids.tcl
 refine: install

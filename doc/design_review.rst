@@ -33,7 +33,7 @@ The findings of the first review are listed in the following table.
    * - DR-2
      - A PMOS-only shift moves the inv_1 fall delay a long way at a slow input edge and a small load. The thesis statement then fails on a correct design, and a fault test on that delay passes without the fault.
      - high
-     - The NMOS fault is judged at the smallest slew and largest load, where a PMOS-only shift of 46.4 mV moves the fall delay by -0.104 ps (678.610 ps fresh, 678.506 ps aged; run of ``tclsh tests/aged_point.tcl`` on main at 196e468, 2026-12-20) against a limit of 1 ps, together with the netlist check. The PMOS-only statement is judged at the kit's middle slew and load, with the move over the whole table reported. Shifts are given in ps.
+     - The NMOS fault is judged at the smallest slew and largest load, where a PMOS-only shift moves the fall delay by far less than the limit of 1 ps: -0.104 ps at 46.4 mV (678.610 ps fresh, 678.506 ps aged; ``tclsh tests/aged_point.tcl`` on main at 196e468, 2026-12-20, with the power law's assumed parameters) and -0.178 ps at 79.5 mV (678.432 ps aged; the same script on 2026-12-20 with the power law fitted to CET), together with the netlist check. The PMOS-only statement is judged at the kit's middle slew and load, with the move over the whole table reported. Shifts are given in ps.
      - tests/aged_point.tcl with the faults shift_on_nmos and shift_sign_reversed in signoff/sky130.toml, netlist-2.3 (a source on an NMOS gate fails)
      - covered for both faults. The PMOS-only statement waits for ``report``.
    * - DR-3
@@ -200,3 +200,67 @@ The changes made to the plan while the first cells were built were reviewed by o
      - The check must also judge the sign at both ends of a range reported without a crossing, at an offset of 20 mV, and require a difference above a stated noise floor. The rule stands in the pending row of ``inversion``.
      - a hand-written deck beside ``inversion``
      - waits for ``inversion``
+
+5 Review of the CET map and energy changes
+==========================================
+
+The changes made with the CET map and the repairs of the internal energy were reviewed by one reviewer who had no part in them and was given only the requirements (the specification's gates, index grids, CET method and power law, and the repair of the internal energy) and a description of the changes. The changes were: the internal energy from the settled state's leakage and the output's actual swing, judged by the unseen-point gate at 10% or 0.5 fJ (E1), refinement that judges the energy tables too (E2), aged corners of one mission and temperature sharing their decks (E3), the details of the CET map and its peak search (E4), the power-law fit (E5), and the test runner and progress lines (E6). E5 held, and so did the test runner of E6. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 28 28 18 14
+
+   * - change
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - E1
+     - high
+     - In a cell with two outputs that switch in one window (fa_1, a flip-flop with Q and Q_N), the energy that charges the other output's load is counted as internal energy of the arc, because only the swept output's load is subtracted.
+     - For every output that rises in the window, its load times the supply times its swing must be subtracted, and the deck must state the load of each output that is not swept. No cell with two outputs is built yet.
+     - the study-cell row of signoff/pending
+     - waits for fa_1
+   * - E1
+     - medium
+     - An output that is still 0.5% from its rail when the next edge starts leaves the supply charge that completes it in the next window. For an output rise on the first edge (a positive-unate arc) that charge lands in the output fall's window, where nothing is subtracted.
+     - Every arc built now is negative unate, so its output rise is the second edge and its tail falls outside both windows. Before a positive-unate cell (buf_1) is built, the first edge's settling must be tightened or the tail charge taken off the second window.
+     - second-1.5 (output rise at two large loads against a fully settled hand-written deck, within 2%)
+     - waits for buf_1
+   * - E2
+     - high
+     - clkinv_8's axes were full with points chosen for timing, so its fall_power miss at 125 C (2.67 fJ, 27.5%, slew 1.217 ns, load 0.706 pF) could not be fixed by refinement.
+     - The refinement run was made again from the kit's points, judging all six tables at every corner, and picks the worst intervals across them. The result of that run is in the closing rows of this section.
+     - refine-2.3, the unseen-point stages of ``make check``
+     - see below
+   * - E3
+     - low
+     - Two missions at one temperature form two groups, and both step and write the fresh library of that temperature.
+     - The second group no longer writes the fresh library. Its decks still step the fresh variant, which costs time but no wrong file.
+     - ``lib::build``
+     - covered
+   * - E4
+     - medium
+     - The occupancy weights were taken at the reference condition, not at the stress condition the specification names, so a stress phase at another supply or temperature kept the wrong weights.
+     - The map is now made at the mission's stress condition (its hottest stress phase), with each trap's times scaled there before its weight is taken. Other phases scale the bins from that condition.
+     - cet_point.tcl (the plain computation makes the map at the stress phase's condition), cet-3.3, cet-3.4
+     - covered
+   * - E4
+     - low
+     - In a segment whose bins move apart, with s below 1, the sum can peak inside an on period, where only the starts and ends of on periods are evaluated.
+     - Not changed. Every built mission starts fresh with stress, where the sum is monotone and the peak lies at the last on period. The peak is documented as taken at the starts and ends of on periods.
+     - cet-3.9 (a peak between on periods is found)
+     - open
+   * - E4
+     - medium
+     - The extrapolated mark was missing from the printed fit and the map line and from the aged libraries.
+     - The map and fit lines say extrapolated when their temperature is above 125 C, and every aged library's header comment does when its mission has such a phase.
+     - shift-3.3 (the shift file's mark), the header comment of doc/samples
+     - covered
+   * - E6
+     - low
+     - A deck still loading its models has no results file, so it was not counted as running.
+     - A deck whose log was written since the run began counts as running.
+     - progress-1.5
+     - covered

@@ -24,7 +24,7 @@ set kit     [::wearchar::kit::load sky130_fd_sc_hd]
 set corner  [::wearchar::lib::corner $name $kit]
 set mission [::wearchar::mission::load [dict get $corner mission]]
 set ageing  [::wearchar::methods::ageing sky130_fd_sc_hd]
-set shift   [dict get [::wearchar::methods::shift powerlaw $ageing $mission] peak]
+set shift   [dict get [::wearchar::methods::shift powerlaw $ageing $mission [dict get $kit vdd] 1.0] peak]
 
 # aged netlist, every PMOS at the power-law shift
 set shifts [dict create]

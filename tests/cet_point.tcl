@@ -17,7 +17,6 @@ set tolerance 1e-6
 
 set ageing  [::wearchar::methods::ageing sky130_fd_sc_hd]
 set mission [::wearchar::mission::load cabin]
-set map     [::wearchar::cet::map $ageing]
 set product [::wearchar::cet::shift $ageing $mission $stress $vdd]
 
 # 1 - exp(-x) without cancellation for small x
@@ -53,8 +52,15 @@ set rest [expr {$seconds - $periods * $period}]
 set rest_on [expr {min($rest, $on)}]
 set rest_off [expr {$rest - $rest_on}]
 set idle_seconds [expr {[dict get $idle years] * $year}]
+
+# the map is made at the stress phase's condition, so the idle phase's
+# emission times scale by the ratio of the two Arrhenius factors
+set map [::wearchar::cet::map $ageing [dict get $hot kelvin] $vdd]
 lassign [factors $ageing [dict get $hot kelvin] $vdd] hot_c hot_e
 lassign [factors $ageing [dict get $idle kelvin] $vdd] idle_c idle_e
+set idle_e [expr {$idle_e / $hot_e}]
+set hot_c 1.0
+set hot_e 1.0
 
 set peak 0.0
 set end 0.0

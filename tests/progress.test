@@ -74,6 +74,17 @@ test progress-1.4 {a results file with @end counts as ended, one without does no
          [::wearchar::lib::deck_status [file join $work none.txt]]
 } -result {{exists 1 points 2 ended 1} {exists 1 points 2 ended 0} {exists 0 points 0 ended 0}}
 
+test progress-1.5 {a deck whose log was written since the run began counts as running} -setup {
+    set work [scratch_work progress6]
+} -body {
+    file mkdir [file join $work new] [file join $work old]
+    ::wearchar::write_file [file join $work new deck.log] "loading models\n"
+    ::wearchar::write_file [file join $work old deck.log] "an earlier run\n"
+    file mtime [file join $work old deck.log] 1000
+    list [::wearchar::lib::deck_status [file join $work new results.txt] 2000] \
+         [::wearchar::lib::deck_status [file join $work old results.txt] 2000]
+} -result {{exists 1 points 0 ended 0} {exists 0 points 0 ended 0}}
+
 # A run through make with a stand-in for ngspice that writes a results
 # file: the progress lines name both decks ended when make is done.
 test progress-2.1 {run prints the corner's progress when its decks end} -setup {

@@ -175,7 +175,7 @@ test shift-3.3 {shift writes the file with stress, shift, fits and digest} -cons
         [llength [dict get $state mission_phases]] \
         [file tail [dict get $state ageing]] \
         [regexp {^[0-9a-f]{64}$} [dict get $state digest]]
-} -result {1 sky130_fd_sc_hd sky130_fd_sc_hd__a21oi_2 cabin {cet powerlaw} {A1 {value 0.3 source given} A2 {value 0.5 source default} B1 {value 0.8 source given}} {X1 0.7000 X2 0.5000 X3 0.5000 X4 0.1700 X6 0.7000 X7 0.1700} 7.936667e-02 7.936667e-02 4.270714e-02 2.475395e-02 {0.0071625 0.1229 0.06985} 20000 {trap statistics assumed, not fitted to silicon} 1 2 ageing.tcl 1}
+} -result {1 sky130_fd_sc_hd sky130_fd_sc_hd__a21oi_2 cabin {cet powerlaw} {A1 {value 0.3 source given} A2 {value 0.5 source default} B1 {value 0.8 source given}} {X1 0.7000 X2 0.5000 X3 0.5000 X4 0.1700 X6 0.7000 X7 0.1700} 7.947030e-02 7.947030e-02 4.270151e-02 2.474518e-02 {0.0071582 0.123 0.07004} 20000 {trap statistics assumed, not fitted to silicon} 1 2 ageing.tcl 1}
 
 test shift-3.4 {the digest covers version, kit file, mission, ageing file, probabilities and cell} -constraints {ngspice pdk} -body {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]

@@ -52,20 +52,31 @@ proc ::wearchar::cet::traps {ageing} {
         [dict get $ageing cet_correlation] [dict get $ageing cet_impact]
 }
 
-# The map of a kit: binned impact times equilibrium occupancy difference,
-# smoothed, as a flat list {tau_C tau_E weight} of the bins with weight.
-# Returns dict {bins {...} total V traps N}.
-proc ::wearchar::cet::map {ageing} {
+# The map of a kit at one stress condition (temperature and supply): each
+# trap's times scaled to that condition, its impact weighted by its
+# equilibrium occupancy difference there, binned and smoothed. Returns
+# dict {bins {tau_C tau_E weight ...} total V traps N kelvin K vdd V},
+# the bins with weight only.
+proc ::wearchar::cet::map {ageing {kelvin ""} {vdd ""}} {
     variable bins
     variable low
     variable high
     variable maps
-    set key [::wearchar::digest {*}$ageing]
+    if {$kelvin eq ""} {
+        set kelvin [dict get $ageing cet_tref]
+        set vdd [dict get $ageing cet_vref]
+    }
+    set key [::wearchar::digest {*}$ageing $kelvin $vdd]
     if {[info exists maps($key)]} {
         return $maps($key)
     }
-    set traps [traps $ageing]
-    set grid [::wearchar::cet::smooth [::wearchar::cet::bin $traps $bins $low $high] $bins]
+    lassign [scales $ageing $kelvin $vdd] scale_c scale_e
+    set shift_c [expr {log10($scale_c)}]
+    set shift_e [expr {log10($scale_e)}]
+    set traps [lmap {log_c log_e impact} [traps $ageing] {
+        list [expr {$log_c + $shift_c}] [expr {$log_e + $shift_e}] $impact
+    }]
+    set grid [::wearchar::cet::smooth [::wearchar::cet::bin [concat {*}$traps] $bins $low $high] $bins]
     set centres [centres]
     set flat {}
     set total 0.0
@@ -80,8 +91,26 @@ proc ::wearchar::cet::map {ageing} {
             set total [expr {$total + $weight}]
         }
     }
-    set maps($key) [dict create bins $flat total $total traps [expr {[llength $traps] / 3}]]
+    set maps($key) [dict create bins $flat total $total traps [llength $traps] \
+                        kelvin [expr {double($kelvin)}] vdd [expr {double($vdd)}]]
     return $maps($key)
+}
+
+# Stress condition of a mission's map: its hottest stress phase, at that
+# phase's supply or the kit's. A mission without a stress phase takes the
+# reference condition.
+proc ::wearchar::cet::condition {ageing mission vdd} {
+    set hottest ""
+    foreach phase [dict get $mission phases] {
+        if {[dict get $phase kind] ne "stress"} continue
+        if {$hottest eq "" || [dict get $phase kelvin] > [dict get $hottest kelvin]} {
+            set hottest $phase
+        }
+    }
+    if {$hottest eq ""} {
+        return [list [dict get $ageing cet_tref] [dict get $ageing cet_vref]]
+    }
+    list [dict get $hottest kelvin] [expr {[dict exists $hottest vdd] ? [dict get $hottest vdd] : $vdd}]
 }
 
 # ---------------------------------------------------------------------------
@@ -100,16 +129,23 @@ proc ::wearchar::cet::scales {ageing kelvin vdd} {
 }
 
 # Segments {count on off stress scale_c scale_e} of a mission for one PMOS
-# of stress fraction s. A stress phase is whole periods of on then off
-# time in the ratio duty to 1 - duty, then the part period left over. An
-# idle phase is one unpowered stretch.
-proc ::wearchar::cet::segments {ageing mission stress vdd} {
+# of stress fraction s, with the tau factors of each phase against the
+# map's condition (kelvin, supply; the reference when not given). A stress
+# phase is whole periods of on then off time in the ratio duty to 1 - duty,
+# then the part period left over. An idle phase is one unpowered stretch.
+proc ::wearchar::cet::segments {ageing mission stress vdd {condition ""}} {
+    if {$condition eq ""} {
+        set condition [list [dict get $ageing cet_tref] [dict get $ageing cet_vref]]
+    }
+    lassign [scales $ageing {*}$condition] base_c base_e
     set period [dict get $mission period]
     set segments {}
     foreach phase [dict get $mission phases] {
         set seconds [expr {[dict get $phase years] * $::wearchar::mission::year}]
         set supply [expr {[dict exists $phase vdd] ? [dict get $phase vdd] : $vdd}]
         lassign [scales $ageing [dict get $phase kelvin] $supply] scale_c scale_e
+        set scale_c [expr {$scale_c / $base_c}]
+        set scale_e [expr {$scale_e / $base_e}]
         if {[dict get $phase kind] eq "idle"} {
             lappend segments [list 1 0.0 $seconds 0.0 $scale_c $scale_e]
             continue
@@ -129,11 +165,14 @@ proc ::wearchar::cet::segments {ageing mission stress vdd} {
     return $segments
 }
 
-# Shift of one PMOS over a mission: {peak V end V}
+# Shift of one PMOS over a mission, on the map at the mission's stress
+# condition: {peak V end V}
 proc ::wearchar::cet::shift {ageing mission stress vdd} {
     require
-    set map [map $ageing]
-    set result [::wearchar::cet::evolve [dict get $map bins] [segments $ageing $mission $stress $vdd]]
+    set condition [condition $ageing $mission $vdd]
+    set map [map $ageing {*}$condition]
+    set result [::wearchar::cet::evolve [dict get $map bins] \
+                    [segments $ageing $mission $stress $vdd $condition]]
     dict create peak [dict get $result peak] end [dict get $result end]
 }
 
@@ -141,10 +180,9 @@ proc ::wearchar::cet::shift {ageing mission stress vdd} {
 # given, at one temperature and supply
 proc ::wearchar::cet::constant {ageing kelvin vdd times} {
     require
-    set map [map $ageing]
-    lassign [scales $ageing $kelvin $vdd] scale_c scale_e
+    set map [map $ageing $kelvin $vdd]
     lmap seconds $times {
         dict get [::wearchar::cet::evolve [dict get $map bins] \
-            [list [list 1 $seconds 0.0 1.0 $scale_c $scale_e]]] end
+            [list [list 1 $seconds 0.0 1.0 1.0 1.0]]] end
     }
 }

@@ -270,12 +270,13 @@ proc ::wearchar::lib::run {prepared_list} {
     set started [dict create]
     set ended -1
     set printed [clock seconds]
+    set since $printed
     while {!$make_done} {
         set timer [after 5000 {set ::wearchar::lib::make_done $::wearchar::lib::make_done}]
         vwait ::wearchar::lib::make_done
         after cancel $timer
         set now [clock seconds]
-        set status [run_status $prepared_list $started $now]
+        set status [run_status $prepared_list $started $now $since]
         set started [dict get $status started]
         if {[dict get $status ended] != $ended || $now - $printed >= 55 || $make_done} {
             set ended [dict get $status ended]
@@ -301,9 +302,10 @@ proc ::wearchar::lib::drain {pipe} {
 
 # Points finished of the total per corner, decks ended, and the deck that
 # has run longest, read from the run folders' results files. started maps
-# each results file to the time it was first seen without its @end.
-# Returns dict {lines {...} ended N started {...}}.
-proc ::wearchar::lib::run_status {prepared_list started now} {
+# each results file to the time its deck was first seen running (a deck
+# log written since the run began, or results without @end). Returns dict
+# {lines {...} ended N started {...}}.
+proc ::wearchar::lib::run_status {prepared_list started now {since ""}} {
     set lines {}
     set ended_all 0
     set longest ""
@@ -317,7 +319,7 @@ proc ::wearchar::lib::run_status {prepared_list started now} {
             set count [::wearchar::deck::count $plan]
             incr total $count
             set path [dict get $plan results]
-            set status [deck_status $path]
+            set status [deck_status $path $since]
             incr done [expr {min([dict get $status points], $count)}]
             if {[dict get $status ended]} {
                 incr ended
@@ -345,8 +347,14 @@ proc ::wearchar::lib::run_status {prepared_list started now} {
     return [dict create lines $lines ended $ended_all started $started]
 }
 
-# Points finished in one results file, and whether its deck has ended.
-proc ::wearchar::lib::deck_status {path} {
+# Points finished in one results file, and whether its deck has ended. A
+# deck whose log beside it was written at or after since counts as
+# running before its first result.
+proc ::wearchar::lib::deck_status {path {since ""}} {
+    set log [file join [file dirname $path] deck.log]
+    if {![file exists $path] && $since ne "" && [file exists $log] && [file mtime $log] >= $since} {
+        return [dict create exists 1 points 0 ended 0]
+    }
     if {![file exists $path] || [catch {
         set channel [open $path]
         set text [read $channel]
@@ -425,6 +433,7 @@ proc ::wearchar::lib::build {kit cells corners out} {
 
     # one library per variant
     set written {}
+    set fresh_written {}
     set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
     foreach corner $groups item $prepared results $measured {
         set names [dict create]
@@ -434,6 +443,9 @@ proc ::wearchar::lib::build {kit cells corners out} {
         foreach {method number} [dict get $item variants] {
             if {$method eq "fresh"} {
                 set library_corner fresh_[dict get $corner temp_name]
+                # two groups at one temperature both step the fresh variant
+                if {$library_corner in $fresh_written} continue
+                lappend fresh_written $library_corner
             } else {
                 set library_corner [dict get $names $method]
             }

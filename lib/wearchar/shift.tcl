@@ -71,9 +71,10 @@ proc ::wearchar::shift::cell {kit cell mission methods ageing given} {
         dict set fits powerlaw $fit
     }
     if {"cet" in $methods || $fit ne ""} {
-        set map [::wearchar::cet::map $ageing]
+        set map [::wearchar::cet::map $ageing {*}[::wearchar::cet::condition $ageing $mission $vdd]]
         dict set fits cet [dict create traps [dict get $map traps] total [dict get $map total] \
-                               seed [dict get $ageing cet_seed]]
+                               seed [dict get $ageing cet_seed] kelvin [dict get $map kelvin] \
+                               vdd [dict get $map vdd]]
     }
 
     set name [dict get $mission name]
@@ -121,19 +122,25 @@ proc ::wearchar::shift::load {kit cell mission {given ""}} {
 # Command
 # ---------------------------------------------------------------------------
 
+proc ::wearchar::shift::extrapolated {kelvin} {
+    expr {$kelvin > $::wearchar::mission::qualified + 1e-9 ? " (extrapolated, above 125 C)" : ""}
+}
+
 # Progress lines: the power-law fit with its residual, the map, and the
 # phases above 125 C
 proc ::wearchar::shift::report {state mission} {
     set fits [dict get $state fits]
     if {[dict exists $fits cet]} {
         set cet [dict get $fits cet]
-        ::wearchar::progress [format "CET map of %d traps (seed %s), %.4g V if every trap were charged; %s" \
-            [dict get $cet traps] [dict get $cet seed] [dict get $cet total] [dict get $state statistics]]
+        ::wearchar::progress [format "CET map of %d traps (seed %s) at %.2f K, %.2f V%s: %.4g V if every trap were charged; %s" \
+            [dict get $cet traps] [dict get $cet seed] [dict get $cet kelvin] [dict get $cet vdd] \
+            [extrapolated [dict get $cet kelvin]] [dict get $cet total] [dict get $state statistics]]
     }
     if {[dict exists $fits powerlaw]} {
         set fit [dict get $fits powerlaw]
-        ::wearchar::progress [format "power law fitted to CET at %.2f K, %.2f V, 1 s to %.4g s (%d points): a = %.5g V, b = %.5g, rms residual %.4f and worst %.4f in log10 shift" \
-            [dict get $fit kelvin] [dict get $fit vdd] [dict get $fit seconds] [dict get $fit points] \
+        ::wearchar::progress [format "power law fitted to CET at %.2f K%s, %.2f V, 1 s to %.4g s (%d points): a = %.5g V, b = %.5g, rms residual %.4f and worst %.4f in log10 shift" \
+            [dict get $fit kelvin] [extrapolated [dict get $fit kelvin]] [dict get $fit vdd] \
+            [dict get $fit seconds] [dict get $fit points] \
             [dict get $fit a] [dict get $fit b] [dict get $fit rms] [dict get $fit worst]]
     }
     foreach phase [dict get $mission phases] {

@@ -2,21 +2,25 @@
 
 ## 1 Design
 
-wearchar characterises standard cells fresh and after NBTI ageing, and writes Liberty that OpenSTA and Yosys read. It is a Tcl package (tclsh 8.6 with tcllib) that drives ngspice 45 in batch mode. Every table value in a written library comes from the project's own ngspice runs. The kit's Liberty files are read only for their header, their index values and their pin functions.
+wearchar characterises standard cells fresh and after NBTI ageing, and writes Liberty that OpenSTA and Yosys read. It is a Tcl package (tclsh 8.6 with tcllib) with a small C extension for the CET map, and it drives ngspice 45 in batch mode. Every table value in a written library comes from the project's own ngspice runs. The kit's Liberty files are read only for their header, their index values and their pin functions.
 
 A cell is aged in two steps. An operating-point deck sets every input state of the cell and gives each PMOS its stress fraction, the weighted share of states in which its gate-source voltage is at most -0.9 VDD. A mission, an ordered list of stress and idle phases, then turns the stress fraction into a threshold shift. In the timing deck every shifted PMOS has a voltage source in series with its gate, and a parameter steps the deck through the fresh and the aged values, so the fresh and aged tables of a cell come from one ngspice session.
 
 The power law is the static worst case that automotive teams sign off with a flat margin: every PMOS takes stress fraction 1 at the hottest phase for the whole mission, so the stress fractions reach the tables only through the other two methods. Three ageing methods are compared, following the thesis "Abstraction of Aging Models for High Level Degradation Prediction". They are listed in the following table.
 
-| method   | model                                                             | thesis section | state     |
-|----------|-------------------------------------------------------------------|----------------|-----------|
-| powerlaw | a t^b at the hottest phase, stress fraction 1 over the whole mission | 3.1.4          | built     |
-| logmsa   | log law with stress and relaxation per phase                       | 3.1.5          | not built |
-| cet      | capture-emission-time map of trap occupancy                        | 3.1.3          | not built |
+| method   | model                                                                                  | thesis section | state     |
+|----------|----------------------------------------------------------------------------------------|----------------|-----------|
+| powerlaw | a t^b at the hottest phase, stress fraction 1 over the whole mission, a and b fitted to CET | 3.1.4          | built     |
+| logmsa   | log law with stress and relaxation per phase                                            | 3.1.5          | not built |
+| cet      | capture-emission-time map of trap occupancy, per PMOS stress fraction                  | 3.1.3          | built     |
 
 The kits are sky130_fd_sc_hd, sg13g2_stdcell and ASAP7 (RVT, 7.5 track). Only sky130_fd_sc_hd has a kit file so far. A kit file in kits/ holds every fact that differs between kits and names its Liberty files exactly, because the kits ship several corners whose index values differ. A cell found in no named file, or in more than one, is an error.
 
-The ageing parameters in kits/sky130_fd_sc_hd/ageing.tcl are assumed, not fitted to silicon. The file must say so (`status assumed`), or it is refused.
+The trap statistics in kits/sky130_fd_sc_hd/ageing.tcl are assumed, not fitted to silicon. The file must say so (`status assumed`), or it is refused, and every shift file and shift report repeats it.
+
+The CET map is built from a trap list that splitmix64 generates with the seed of the ageing file: log10 tau_C and log10 tau_E normal and correlated, the threshold impact exponential. Each trap's times are scaled to the mission's stress condition (its hottest stress phase) by Arrhenius factors with their own activation energies for capture and emission, and tau_C also by the voltage acceleration of capture. The impact, weighted by tau_E/(tau_C+tau_E), is binned on 128 by 128 bins of log10 tau from 1e-9 s to 1e11 s (traps outside fall into the edge bins) and smoothed by a Gaussian of one bin width in both axes, cut at four bins and renormalised at the edges so that the total is kept. While powered, a PMOS of stress fraction s moves each bin by P(t+dt) = Pinf + (P - Pinf) exp(-k dt), k = s/tau_C + (1-s)/tau_E, Pinf = s/(tau_C k), and unpowered it decays with tau_E (Equations 3.1 and 3.2 of the thesis). The on and off periods of a stress phase compose into one affine map per bin, and the shift is the weighted sum of the occupancies (Equation 3.3). The generator, the binning, the convolution and the occupancy steps are in src/cet.c, which `make ext` builds against Tcl's stubs into build/ext.
+
+The power law's a and b are fitted by least squares of log10 shift on log10 time to CET runs of constant stress at the mission's hottest phase, at four times a decade from 1 s to the mission's length. `shift` prints the fit and its rms and worst residual, and writes them to every shift file.
 
 ## 2 Set-up
 
@@ -27,11 +31,11 @@ make lib     # characterise the study cells on the embedded default mission
 make check   # unit tests, characterisation, gates and signoff
 ```
 
-`make lib` builds the libraries of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2 at cabin_end_hot_powerlaw and the fresh corners fresh_typ and fresh_hot. The cabin mission is kept in missions/cabin.tcl, so no input is needed on a fresh machine.
+`make lib` builds the libraries of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2 at cabin_end_hot, cabin_end_hot_powerlaw and the fresh corners fresh_typ and fresh_hot. The cabin mission is kept in missions/cabin.tcl, so no input is needed on a fresh machine.
 
-`make check` runs the unit tests (`tclsh tests/all.tcl`), the aged-point test that guards the aged netlist, the characterisation of the three cells at both corners, the unseen-point gate and the timed-path gate on every library written, the OpenSTA reading gate (`tclsh sta/read_all.tcl FILE ...`), a check that signoff/pending holds no accuracy gate, and `signoff run signoff/sky130.toml`. It prints the pending list, the time of each stage and a closing line 'N passed, N failed'. .ci/run calls `make check`.
+`make check` runs the unit tests (`tclsh tests/all.tcl`), the aged-point test that guards the aged netlist, the CET point that compares one cabin shift with a plain Tcl computation (`tclsh tests/cet_point.tcl`), the characterisation of the three cells at every corner, the unseen-point gate and the timed-path gate on every library written, the OpenSTA reading gate (`tclsh sta/read_all.tcl FILE ...`), a check that signoff/pending holds no accuracy gate, and `signoff run signoff/sky130.toml`. It prints the pending list, the time of each stage and a closing line 'N passed, N failed'. .ci/run calls `make check`.
 
-Both commands first install the apt packages they use (tcl-dev, tcllib, gnuplot-nox) where one is missing. ngspice, OpenSTA (`sta`), Yosys and the PDK under $PDK_ROOT come with the machine image, and a missing tool stops the build with its name. The project also needs `signoff`, which judges the written libraries against its own ngspice runs. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in signoff/pending, and `make check` accepts it as a passing stage without the libraries being signed off.
+Both commands first install the apt packages they use (tcl-dev, tcllib, gnuplot-nox) where one is missing, and build the C extension. `make bench` times the CET cabin mission over every PMOS of the built cells. ngspice, OpenSTA (`sta`), Yosys and the PDK under $PDK_ROOT come with the machine image, and a missing tool stops the build with its name. The project also needs `signoff`, which judges the written libraries against its own ngspice runs. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in signoff/pending, and `make check` accepts it as a passing stage without the libraries being signed off.
 
 ## 3 Commands
 
@@ -41,17 +45,19 @@ Each command can be typed in tclsh after `package require wearchar` (start tclsh
 |----------------|--------------------------------------------------------------------------------------------------|--------------------------------------|--------|
 | cells          | `wearchar cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a21oi_2`                                 | kit netlist and Liberty              | work/cells.tcl |
 | mission define | `wearchar mission define cabin -phase {stress 400K duty 0.5 years 3} -phase {idle 300K years 7}` | nothing                              | work/missions/cabin.tcl |
-| shift          | `wearchar shift -method powerlaw -mission cabin -prob {A1 0.3 B1 0.8}`                           | cells, mission, kit ageing file      | work/shift/KIT/CELL.MISSION.tcl |
-| lib            | `wearchar lib -corner {fresh_typ cabin_end_hot_powerlaw}`                                        | cells, shift, kits/KIT/grids.tcl     | build/lib/KIT/CORNER/wearchar_KIT__CORNER.lib and CELL.sp, work/lib/KIT/CORNER/CELL.tcl |
+| shift          | `wearchar shift -method {powerlaw cet} -mission cabin -prob {A1 0.3 B1 0.8}`                     | cells, mission, kit ageing file      | work/shift/KIT/CELL.MISSION.tcl |
+| lib            | `wearchar lib -corner {fresh_typ cabin_end_hot}`                                                 | cells, shift, kits/KIT/grids.tcl     | build/lib/KIT/CORNER/wearchar_KIT__CORNER.lib and CELL.sp, work/lib/KIT/CORNER/CELL.tcl |
 | verify         | `wearchar verify -corner fresh_hot`                                                              | work/lib/KIT/CORNER                  | report of the worst unseen-point error per table |
 | paths          | `wearchar paths -corner cabin_end_hot_powerlaw`                                                  | a written library and its CELL.sp    | report of OpenSTA against ngspice arrival times |
-| refine         | `wearchar refine -corners {fresh_typ cabin_end_hot_powerlaw}`                                    | cells, shift                         | kits/KIT/grids.tcl |
+| refine         | `wearchar refine -corners {fresh_typ cabin_end_hot cabin_end_hot_powerlaw}`                      | cells, shift                         | kits/KIT/grids.tcl |
 
 Bad input gets a message that names the argument and the accepted form, exit status 1, and no state file is changed. Pins left out of `-prob` take 0.5, and the shift file lists them as defaulted.
 
-`verify` fails when a table in a library misses the ngspice value at an off-grid point (one third into every interval of both axes) by more than its bound: 5% or 2 ps, whichever is larger, for cell_rise, cell_fall, rise_transition and fall_transition, and 10% or 0.5 fJ, whichever is larger, for rise_power and fall_power. The internal energy of an edge is the supply's energy over the edge's window, less the leakage of the settled input state after the edge (from its operating point) over that window, less, on an output rise, the load's capacitance times the supply times the output's actual swing in that window. `lib` leaves a cell with an arc that misses out of the library whole, so no input of a written cell lacks its arcs, and `verify` then fails unless each missing arc stands in signoff/pending as arc:KIT/CORNER/CELL/PIN/OUTPUT with its error. A pending row for an arc that is written fails `verify` too. `paths` times the cell chain of tests/cases/chain.v with OpenSTA (sta/paths.tcl) and simulates the same chain at transistor level in ngspice. It fails when an arrival time differs by more than 10%. `refine` is a separate run that inserts index points where interpolation misses, at most 10 per axis, and writes them to kits/KIT/grids.tcl, which is committed. Library builds and CI read that file and never refine.
+`verify` fails when a table in a library misses the ngspice value at an off-grid point (one third into every interval of both axes) by more than its bound: 5% or 2 ps, whichever is larger, for cell_rise, cell_fall, rise_transition and fall_transition, and 10% or 0.5 fJ, whichever is larger, for rise_power and fall_power. The internal energy of an edge is the supply's energy over the edge's window, less the leakage of the settled input state after the edge (from its operating point) over that window, less, on an output rise, the load's capacitance times the supply times the output's actual swing in that window. `lib` leaves a cell with an arc that misses out of the library whole, so no input of a written cell lacks its arcs, and `verify` then fails unless each missing arc stands in signoff/pending as arc:KIT/CORNER/CELL/PIN/OUTPUT with its error. A pending row for an arc that is written fails `verify` too. `paths` times the cell chain of tests/cases/chain.v with OpenSTA (sta/paths.tcl) and simulates the same chain at transistor level in ngspice. It fails when an arrival time differs by more than 10%. `refine` is a separate run that inserts index points where interpolation of any of the six tables misses half its bound, at most 10 per axis, and writes them to kits/KIT/grids.tcl, which is committed. Library builds and CI read that file and never refine.
 
-The commands `map`, `grid`, `inversion` and `report`, and the methods logmsa and cet, are not built yet. Each stops with a message saying so and stands in signoff/pending.
+While its decks run, `lib` prints for each corner the points finished of the total and the decks ended, and the deck that has run longest, at least once a minute and whenever a deck ends.
+
+The commands `map`, `grid`, `inversion` and `report`, and the method logmsa, are not built yet. Each stops with a message saying so and stands in signoff/pending.
 
 ## 4 Corners
 
@@ -60,10 +66,13 @@ A corner name has the form MISSION_end_TEMP[_METHOD], or fresh_TEMP for unaged c
 | corner                 | temperature | supply | threshold shift |
 |------------------------|-------------|--------|-----------------|
 | fresh_typ              | 25 C        | 1.80 V | none |
-| fresh_hot              | 125 C       | 1.80 V | none, written from the same decks as cabin_end_hot_powerlaw |
-| cabin_end_hot_powerlaw | 125 C       | 1.80 V | power law, largest shift over the powered time of the cabin mission |
+| fresh_hot              | 125 C       | 1.80 V | none, written from the same decks as the aged hot corners |
+| cabin_end_hot          | 125 C       | 1.80 V | CET, each PMOS at its largest shift over the powered moments of the cabin mission |
+| cabin_end_hot_powerlaw | 125 C       | 1.80 V | power law at the end of the cabin mission |
 
-The cabin mission is three years of stress at 400 K with duty 0.5, then seven idle years at 300 K. Its stress phase lies above 125 C, so the mission and every shift file made from it are marked extrapolated. Each aged library takes the largest shift at any powered moment of the mission, because that is when the cell is slowest in use. For the power law this equals the value at the mission's end.
+Aged corners of one mission and temperature share their decks, which step the fresh variant and every aged method in one ngspice session.
+
+The cabin mission is three years of stress at 400 K with duty 0.5, then seven idle years at 300 K. Its stress phase lies above 125 C, so the mission, every shift file and shift report made from it and the header comment of every aged library are marked extrapolated. Each aged library takes the largest shift at any powered moment of the mission (the start and end of every on period), because that is when the cell is slowest in use. For the power law this equals the value at the mission's end. A CET segment whose bins all start on one side of their fixed points moves monotonically, so only its first and last on periods are evaluated; otherwise every on period is, up to 4096, and beyond that 4096 spread evenly in log.
 
 For an aged corner `lib` also plots the aged minus fresh delay of every arc against load (CELL.shift.png beside the library), at the smallest, middle and largest input slew.
 
@@ -82,12 +91,13 @@ The repository is laid out as follows.
 | path           | contents |
 |----------------|----------|
 | bin/wearchar   | shell entry |
-| lib/wearchar/  | Tcl package: commands, kit access, Liberty reader and writer, missions, shifts, decks, measurement, tables, refinement, unseen-point and timed-path gates |
+| lib/wearchar/  | Tcl package: commands, kit access, Liberty reader and writer, missions, CET map and fits, shifts, decks, measurement, tables, refinement, unseen-point and timed-path gates |
+| src/           | C extension: trap generator, binning, convolution and occupancy steps of the CET map |
 | decks/         | SPICE templates of the operating-point and timing decks |
 | kits/          | kit files, assumed ageing parameters, committed index grids |
 | missions/      | embedded default missions |
 | signoff/       | signoff configuration and the pending list |
 | sta/           | OpenSTA scripts: reading gate (read_all.tcl), chain arrival times (paths.tcl) |
 | tests/         | tcltest files, check stages, cases/ (written here), fixtures/ (taken from elsewhere), faults/ (fault patches) |
-| doc/           | design review table; samples/ holds the aged corner's library as `make lib` writes it, which signoff compares with the one just built |
+| doc/           | design review table; samples/ holds the aged corners' libraries as `make lib` writes them, which signoff compares with the ones just built |
 | .ci/run        | CI entry |
