@@ -63,10 +63,11 @@ test cet-1.4 {the generated statistics match the stated ones} -body {
     set traps [::wearchar::cet::generate 11 40000 2.0 3.0 5.0 1.5 0.6 2e-5]
     set sums {0 0 0 0 0 0}
     set count 0
-    foreach {c e v} $traps {
+    foreach {capture emission impact} $traps {
         lassign $sums sc se scc see sce sv
-        set sums [list [expr {$sc + $c}] [expr {$se + $e}] [expr {$scc + $c * $c}] \
-                       [expr {$see + $e * $e}] [expr {$sce + $c * $e}] [expr {$sv + $v}]]
+        set sums [list [expr {$sc + $capture}] [expr {$se + $emission}] \
+                       [expr {$scc + $capture * $capture}] [expr {$see + $emission * $emission}] \
+                       [expr {$sce + $capture * $emission}] [expr {$sv + $impact}]]
         incr count
     }
     lassign [lmap value $sums {expr {$value / $count}}] mc me mcc mee mce mv

@@ -143,5 +143,22 @@ test corner-4.3 {a garbled grid file fails naming it} -body {
     ::wearchar::lib::grids $kit
 } -returnCodes error -result "wearchar: [file join $work kit-corner_grids_garbled grids.tcl]: garbled grid file"
 
+test corner-4.4 {energy axes of their own are read beside the timing axes} -body {
+    set grids [::wearchar::lib::grids [kit_with_grids corner_grids_power.tcl]]
+    list [dict get $grids sky130_fd_sc_hd__inv_1 A power_1] [dict get $grids sky130_fd_sc_hd__inv_1 A power_2]
+} -result {{0.01 0.3 0.9 1.5} {0.0005 0.05 0.1}}
+
+test corner-4.5 {energy axes for one axis only, and an axis that does not rise, fail} -body {
+    list [catch {::wearchar::lib::grids [kit_with_grids corner_grids_half_power.tcl]} one] $one \
+         [catch {::wearchar::lib::grids [kit_with_grids corner_grids_falling.tcl]} two] $two
+} -match glob -result {1 {*grids.tcl: sky130_fd_sc_hd__inv_1 A needs index_1 and index_2, and power_1 with power_2*} 1 {*grids.tcl: sky130_fd_sc_hd__inv_1 A index_1 is not a rising list of two values or more}}
+
+# the energy tables get points of their own, kinds pgrid and punseen
+test corner-4.6 {energy axes of their own add their grid and unseen points} -body {
+    set points [::wearchar::lib::points {0.01 0.3 0.9 1.5} {0.0005 0.05 0.1} pgrid punseen]
+    list [llength [lsearch -all -index 0 $points pgrid]] [llength [lsearch -all -index 0 $points punseen]] \
+         [lindex $points end]
+} -result {12 6 {pgrid 3 2 1.5 0.1}}
+
 file delete -force $work
 cleanupTests

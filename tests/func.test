@@ -37,6 +37,7 @@ set mux2  "(A0&!S) | (A1&S)"
 
 test func-1.1 {parsed inverter evaluates over an array v} -body {
     set expression [::wearchar::func::parse "(!A)"]
+    unset -nocomplain v
     set v(A) 0
     set low [expr $expression]
     set v(A) 1

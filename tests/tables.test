@@ -202,6 +202,27 @@ test tables-3.5 {six tables per arc} -body {
     lsort [dict keys [::wearchar::tables::arc $table_plan [results_of $grid_points] $inverter fresh]]
 } -result {cell_fall cell_rise fall_power fall_transition rise_power rise_transition}
 
+# energy axes of their own: 2 by 2 pgrid points whose supply2 is
+# (i + 1) (j + 1) x 1e-13 C; rise_power (1, 1) = 1.8 x 4e-13 - 0.2 pF x 3.24
+# = 0.72 - 0.648 = 0.072 pJ, and the timing tables keep their 2 by 3 grid
+test tables-3.7 {energy tables on axes of their own read the pgrid points} -body {
+    set arc [dict replace $inverter power_1 {0.01 0.5} power_2 {0.0005 0.2}]
+    set points $grid_points
+    foreach i {0 1} {
+        foreach j {0 1} {
+            dict set points [list A 0 fresh pgrid $i $j] [point supply2 [expr {($i + 1) * ($j + 1) * 1e-13}]]
+        }
+    }
+    set tables [::wearchar::tables::arc $table_plan [results_of $points] $arc fresh]
+    list [llength [dict get $tables rise_power]] [llength [lindex [dict get $tables rise_power] 0]] \
+         [format %.6g [lindex [dict get $tables rise_power] 1 1]] \
+         [llength [lindex [dict get $tables cell_rise] 0]] [::wearchar::tables::power_axes $arc]
+} -result {2 2 0.072 3 {{0.01 0.5} {0.0005 0.2} pgrid punseen}}
+
+test tables-3.8 {energy axes equal to the timing axes share the grid points} -body {
+    ::wearchar::tables::power_axes [dict replace $inverter power_1 {0.01 0.5} power_2 {0.0005 0.01 0.1}]
+} -result {{0.01 0.5} {0.0005 0.01 0.1} grid unseen}
+
 test tables-3.6 {a grid point missing fails naming it} -body {
     ::wearchar::tables::arc $table_plan [results_of [dict remove $grid_points {A 0 fresh grid 1 1}]] $inverter fresh
 } -returnCodes error -result {wearchar: A state 0 fresh grid 1 1: no measured value}

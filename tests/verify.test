@@ -198,6 +198,19 @@ test verify-4.10 {a kept power table that misses fails} -body {
     wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending_other.txt]
 } -returnCodes error -match glob -result {*MISS  sky130_fd_sc_hd__inv_4 * A->Y * rise_power *   1.500 fJ   11.11 %*wearchar: verify: 1 misses}
 
+# rise_power 0.5 fJ off at 12.5 fJ (ratio 0.4, cell inv_2) against none
+# (cell inv_1): the report's worst rise_power line names inv_2 whether its
+# state file is read first or second
+test verify-4.13 {the worst line of each table kind names the larger error, in both orders} -body {
+    set lines {}
+    foreach {first second} {verify_inv_power_near.tcl verify_inv_pass.tcl verify_inv_pass.tcl verify_inv_power_near.tcl} {
+        set work [corner_area $first sky130_fd_sc_hd__inv_1 $second sky130_fd_sc_hd__inv_2]
+        set report [wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending_other.txt]]
+        lappend lines [lindex [regexp -inline -line {^worst: (\S+) .* rise_power .*$} $report] 1]
+    }
+    set lines
+} -result {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_2}
+
 test verify-4.11 {a state without its energy unit fails naming the file} -body {
     set work [corner_area verify_inv_no_energy.tcl sky130_fd_sc_hd__inv_1]
     wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending_other.txt]

@@ -111,6 +111,23 @@ proc ::wearchar::lib::grids {kit} {
     if {[catch {dict size $text}]} {
         ::wearchar::fail $path "garbled grid file"
     }
+    dict for {cell pins} $text {
+        if {[catch {dict size $pins}]} {
+            ::wearchar::fail $path "garbled grid file at $cell"
+        }
+        dict for {pin axes} $pins {
+            if {[catch {dict keys $axes} keys]
+                || [lsort $keys] ni {{index_1 index_2} {index_1 index_2 power_1 power_2}}} {
+                ::wearchar::fail $path "$cell $pin needs index_1 and index_2, and power_1 with power_2 where the energy tables have axes of their own"
+            }
+            dict for {name values} $axes {
+                if {[llength $values] < 2 || [lsort -real $values] ne $values
+                    || [llength [lsort -unique -real $values]] != [llength $values]} {
+                    ::wearchar::fail $path "$cell $pin $name is not a rising list of two values or more"
+                }
+            }
+        }
+    }
     return $text
 }
 
@@ -128,7 +145,7 @@ proc ::wearchar::lib::kit_index {entry output pin} {
 
 # Grid rows and unseen rows interleaved by slew, so each transient's step
 # and window start from a close neighbour.
-proc ::wearchar::lib::points {index_1 index_2} {
+proc ::wearchar::lib::points {index_1 index_2 {grid grid} {unseen unseen}} {
     set thirds_1 [::wearchar::interp::one_third $index_1]
     set thirds_2 [::wearchar::interp::one_third $index_2]
     set points {}
@@ -136,13 +153,13 @@ proc ::wearchar::lib::points {index_1 index_2} {
     foreach slew $index_1 {
         set j 0
         foreach load $index_2 {
-            lappend points [list grid $i $j $slew $load]
+            lappend points [list $grid $i $j $slew $load]
             incr j
         }
         if {$i < [llength $thirds_1]} {
             set j 0
             foreach load $thirds_2 {
-                lappend points [list unseen $i $j [lindex $thirds_1 $i] $load]
+                lappend points [list $unseen $i $j [lindex $thirds_1 $i] $load]
                 incr j
             }
         }
@@ -186,14 +203,25 @@ proc ::wearchar::lib::plan {kit cell corner variants header netlist rundir {over
             set index_1 [dict get $grids $cell $pin index_1]
             set index_2 [dict get $grids $cell $pin index_2]
         }
+
+        # energy tables on their own axes where refinement chose them
+        set power_1 $index_1
+        set power_2 $index_2
+        if {[dict exists $grids $cell $pin power_1]} {
+            set power_1 [dict get $grids $cell $pin power_1]
+            set power_2 [dict get $grids $cell $pin power_2]
+        }
         set points [points $index_1 $index_2]
+        if {$power_1 ne $index_1 || $power_2 ne $index_2} {
+            lappend points {*}[points $power_1 $power_2 pgrid punseen]
+        }
         if {$override ne ""} {
             if {![dict exists $override $pin]} continue
             set points [dict get $override $pin]
         }
         lappend arcs [dict create pin $pin output $output sense [dict get $arc sense] \
             states [dict get $arc states] index_1 $index_1 index_2 $index_2 \
-            template $template points $points]
+            power_1 $power_1 power_2 $power_2 template $template points $points]
     }
 
     set waveform [dict get $header driver_waveform]
@@ -658,10 +686,11 @@ proc ::wearchar::lib::cell_entry {plan results method state} {
         lappend timing [dict create related_pin $pin timing_sense [dict get $arc sense] \
             timing_type combinational tables $timing_tables]
         set power_template [power_template [dict get $plan header_templates]]
+        lassign [::wearchar::tables::power_axes $arc] power_1 power_2
         set power_tables [dict create]
         foreach kind {rise_power fall_power} {
             dict set power_tables $kind [dict create template $power_template \
-                index_1 $index_1 index_2 $index_2 values [dict get $tables $kind]]
+                index_1 $power_1 index_2 $power_2 values [dict get $tables $kind]]
         }
         lappend power [dict create related_pin $pin tables $power_tables]
     }

@@ -5,6 +5,8 @@
 namespace eval ::wearchar::refine {
     variable cap 10
     variable kinds {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
+    variable timing {cell_rise cell_fall rise_transition fall_transition}
+    variable power {rise_power fall_power}
 }
 
 proc ::wearchar::refine::midpoints {axis} {
@@ -63,9 +65,12 @@ proc ::wearchar::refine::ratio {low high measured kind time_unit energy_unit} {
 }
 
 # Worst ratio of each interval of one axis, over corners, variants and
-# table kinds. cache: corner -> list of {method time values-by-key}.
-proc ::wearchar::refine::interval_ratios {index_1 index_2 lookup axis} {
-    variable kinds
+# the table kinds given (all six by default). lookup: list of variant and
+# {time T energy E values {key -> kind values}}.
+proc ::wearchar::refine::interval_ratios {index_1 index_2 lookup axis {kinds ""}} {
+    if {$kinds eq ""} {
+        set kinds $::wearchar::refine::kinds
+    }
     set ratios {}
     if {$axis == 1} {
         set along $index_1
@@ -143,7 +148,8 @@ proc ::wearchar::cmd_refine {args} {
         foreach arc [dict get $plan arcs] {
             set pin [dict get $arc pin]
             lassign [lib::kit_index $entry [dict get $arc output] $pin] index_1 index_2
-            dict set grids $cell $pin [dict create index_1 $index_1 index_2 $index_2 done 0]
+            dict set grids $cell $pin [dict create index_1 $index_1 index_2 $index_2 \
+                power_1 $index_1 power_2 $index_2 done 0 power_done 0]
         }
     }
 
@@ -158,12 +164,14 @@ proc ::wearchar::cmd_refine {args} {
             set overrides [dict create]
             dict for {cell pins} $grids {
                 dict for {pin grid} $pins {
-                    if {[dict get $grid done]} continue
+                    if {[dict get $grid done] && [dict get $grid power_done]} continue
                     set points {}
                     set number 0
                     # by slew, then load, so each transient starts from a close neighbour
-                    set wanted [lsort -real -index 0 [lsort -real -index 1 \
-                        [refine::needed [dict get $grid index_1] [dict get $grid index_2]]]]
+                    set wanted [lsort -unique [concat \
+                        [refine::needed [dict get $grid index_1] [dict get $grid index_2]] \
+                        [refine::needed [dict get $grid power_1] [dict get $grid power_2]]]]
+                    set wanted [lsort -real -index 0 [lsort -real -index 1 $wanted]]
                     set row ""
                     foreach point $wanted {
                         lassign $point slew load
@@ -209,11 +217,11 @@ proc ::wearchar::cmd_refine {args} {
         }
         if {!$active && $pass > 1} break
 
-        # insert where interpolation misses
+        # insert where interpolation misses: timing tables on their axes,
+        # energy tables on theirs
         set changed 0
         dict for {cell pins} $grids {
             dict for {pin grid} $pins {
-                if {[dict get $grid done]} continue
                 set lookup {}
                 foreach corner $corners {
                     set name [dict get $corner name]
@@ -221,28 +229,37 @@ proc ::wearchar::cmd_refine {args} {
                         lappend lookup $name/$method $entry
                     }
                 }
-                set index_1 [dict get $grid index_1]
-                set index_2 [dict get $grid index_2]
-                set ratios_1 [refine::interval_ratios $index_1 $index_2 $lookup 1]
-                set ratios_2 [refine::interval_ratios $index_1 $index_2 $lookup 2]
-                set new_1 [refine::insert $index_1 $ratios_1]
-                set new_2 [refine::insert $index_2 $ratios_2]
-                dict set grids $cell $pin worst [list [format %.2f [tcl::mathfunc::max {*}$ratios_1]] \
-                                                      [format %.2f [tcl::mathfunc::max {*}$ratios_2]]]
-                if {$new_1 eq $index_1 && $new_2 eq $index_2} {
-                    dict set grids $cell $pin done 1
-                } else {
-                    dict set grids $cell $pin index_1 $new_1
-                    dict set grids $cell $pin index_2 $new_2
-                    set changed 1
-                    # both axes full: nothing more can be inserted
-                    if {[llength $new_1] >= $refine::cap && [llength $new_2] >= $refine::cap} {
-                        dict set grids $cell $pin done 1
-                        dict set grids $cell $pin worst [list "[lindex [dict get $grids $cell $pin worst] 0] before the last insertion" \
-                                                              "[lindex [dict get $grids $cell $pin worst] 1] before the last insertion"]
+                foreach {axes done kinds label} {
+                    {index_1 index_2} done timing timing
+                    {power_1 power_2} power_done power energy
+                } {
+                    if {[dict get $grid $done]} continue
+                    lassign $axes first second
+                    set kind_list [set refine::$kinds]
+                    set index_1 [dict get $grid $first]
+                    set index_2 [dict get $grid $second]
+                    set ratios_1 [refine::interval_ratios $index_1 $index_2 $lookup 1 $kind_list]
+                    set ratios_2 [refine::interval_ratios $index_1 $index_2 $lookup 2 $kind_list]
+                    set new_1 [refine::insert $index_1 $ratios_1]
+                    set new_2 [refine::insert $index_2 $ratios_2]
+                    set worst [list [format %.2f [tcl::mathfunc::max {*}$ratios_1]] \
+                                    [format %.2f [tcl::mathfunc::max {*}$ratios_2]]]
+                    if {$new_1 eq $index_1 && $new_2 eq $index_2} {
+                        dict set grid $done 1
+                    } else {
+                        dict set grid $first $new_1
+                        dict set grid $second $new_2
+                        set changed 1
+                        # both axes full: nothing more can be inserted
+                        if {[llength $new_1] >= $refine::cap && [llength $new_2] >= $refine::cap} {
+                            dict set grid $done 1
+                            set worst [lmap value $worst {format "%s before the last insertion" $value}]
+                        }
                     }
+                    dict set grid worst_$label $worst
+                    progress "$cell $pin $label: [llength $new_1] by [llength $new_2] points, worst midpoint miss [join $worst {, }] of half the bound"
                 }
-                progress "$cell $pin: [llength $new_1] by [llength $new_2] points, worst midpoint miss [dict get $grids $cell $pin worst] of half the bound"
+                dict set grids $cell $pin $grid
             }
         }
         if {!$changed} break
@@ -258,15 +275,24 @@ proc ::wearchar::cmd_refine {args} {
         "# Worst midpoint miss per arc, as a share of half the unseen-point bound:"]
     dict for {cell pins} $grids {
         dict for {pin grid} $pins {
-            lappend lines "#   $cell $pin axis 1 [lindex [dict get $grid worst] 0], axis 2 [lindex [dict get $grid worst] 1]"
+            foreach label {timing energy} {
+                lassign [dict get $grid worst_$label] first second
+                lappend lines "#   $cell $pin $label axis 1 $first, axis 2 $second"
+            }
         }
     }
     set body [dict create]
     dict for {cell pins} $grids {
         dict for {pin grid} $pins {
-            dict set body $cell $pin [dict create \
+            set entry [dict create \
                 index_1 [lmap value [dict get $grid index_1] {format %.7g $value}] \
                 index_2 [lmap value [dict get $grid index_2] {format %.7g $value}]]
+            if {[dict get $grid power_1] ne [dict get $grid index_1]
+                || [dict get $grid power_2] ne [dict get $grid index_2]} {
+                dict set entry power_1 [lmap value [dict get $grid power_1] {format %.7g $value}]
+                dict set entry power_2 [lmap value [dict get $grid power_2] {format %.7g $value}]
+            }
+            dict set body $cell $pin $entry
         }
     }
     foreach {cell pins} $body {

@@ -86,6 +86,18 @@ proc ::wearchar::tables::worst {results arc method kind i j output_edge vdd load
     return $best
 }
 
+# Axes of an arc's energy tables and the point kinds measured on them:
+# {index_1 index_2 grid_kind unseen_kind}. Without axes of their own they
+# share the timing grid.
+proc ::wearchar::tables::power_axes {arc} {
+    if {[dict exists $arc power_1]
+        && ([dict get $arc power_1] ne [dict get $arc index_1]
+            || [dict get $arc power_2] ne [dict get $arc index_2])} {
+        return [list [dict get $arc power_1] [dict get $arc power_2] pgrid punseen]
+    }
+    list [dict get $arc index_1] [dict get $arc index_2] grid unseen
+}
+
 # Liberty tables of one arc and variant, in library units.
 # plan units: time (s per unit), cap (F per unit); derate divides slews.
 proc ::wearchar::tables::arc {plan results arc method} {
@@ -94,31 +106,38 @@ proc ::wearchar::tables::arc {plan results arc method} {
     set energy_unit [expr {$cap * 1.0}]
     set derate [dict get $plan thresholds derate]
     set vdd [dict get $plan corner vdd]
-    set index_1 [dict get $arc index_1]
-    set index_2 [dict get $arc index_2]
 
     set tables [dict create]
     foreach edge {rise fall} {
         set delays {}
         set slews {}
-        set energies {}
-        for {set i 0} {$i < [llength $index_1]} {incr i} {
+        set index_2 [dict get $arc index_2]
+        for {set i 0} {$i < [llength [dict get $arc index_1]]} {incr i} {
             set delay_row {}
             set slew_row {}
-            set energy_row {}
             for {set j 0} {$j < [llength $index_2]} {incr j} {
                 set load [expr {[lindex $index_2 $j] * $cap}]
                 set worst [worst $results $arc $method grid $i $j $edge $vdd $load]
                 lappend delay_row [expr {[dict get $worst delay] / $time}]
                 lappend slew_row [expr {[dict get $worst slew] / $derate / $time}]
-                lappend energy_row [expr {[dict get $worst energy] / $energy_unit}]
             }
             lappend delays $delay_row
             lappend slews $slew_row
-            lappend energies $energy_row
         }
         dict set tables cell_$edge $delays
         dict set tables ${edge}_transition $slews
+
+        lassign [power_axes $arc] power_1 power_2 kind
+        set energies {}
+        for {set i 0} {$i < [llength $power_1]} {incr i} {
+            set energy_row {}
+            for {set j 0} {$j < [llength $power_2]} {incr j} {
+                set load [expr {[lindex $power_2 $j] * $cap}]
+                set worst [worst $results $arc $method $kind $i $j $edge $vdd $load]
+                lappend energy_row [expr {[dict get $worst energy] / $energy_unit}]
+            }
+            lappend energies $energy_row
+        }
         dict set tables ${edge}_power $energies
     }
     return $tables
@@ -132,15 +151,20 @@ proc ::wearchar::tables::unseen {plan results arc method} {
     set energy_unit [expr {$cap * 1.0}]
     set derate [dict get $plan thresholds derate]
     set vdd [dict get $plan corner vdd]
+    lassign [power_axes $arc] power_1 power_2 power_grid power_unseen
     set rows {}
     foreach point [dict get $arc points] {
         lassign $point kind i j slew load
-        if {$kind ne "unseen"} continue
         foreach edge {rise fall} {
-            set worst [worst $results $arc $method unseen $i $j $edge $vdd [expr {$load * $cap}]]
-            lappend rows [list $slew $load cell_$edge [expr {[dict get $worst delay] / $time}]]
-            lappend rows [list $slew $load ${edge}_transition [expr {[dict get $worst slew] / $derate / $time}]]
-            lappend rows [list $slew $load ${edge}_power [expr {[dict get $worst energy] / $energy_unit}]]
+            if {$kind eq "unseen"} {
+                set worst [worst $results $arc $method unseen $i $j $edge $vdd [expr {$load * $cap}]]
+                lappend rows [list $slew $load cell_$edge [expr {[dict get $worst delay] / $time}]]
+                lappend rows [list $slew $load ${edge}_transition [expr {[dict get $worst slew] / $derate / $time}]]
+            }
+            if {$kind eq $power_unseen} {
+                set worst [worst $results $arc $method $kind $i $j $edge $vdd [expr {$load * $cap}]]
+                lappend rows [list $slew $load ${edge}_power [expr {[dict get $worst energy] / $energy_unit}]]
+            }
         }
     }
     return $rows

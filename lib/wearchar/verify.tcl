@@ -56,6 +56,14 @@ proc ::wearchar::verify::worst {index_1 index_2 values rows kind time_unit {ener
     return $worst
 }
 
+# Axes of one table kind: the energy tables may have their own
+proc ::wearchar::verify::axes_of {kind index_1 index_2 power_1 power_2} {
+    if {[string match *_power $kind]} {
+        return [list $power_1 $power_2]
+    }
+    list $index_1 $index_2
+}
+
 # Verify state of one cell and variant: kept arcs with their tables and
 # worst unseen errors, and arcs left out with theirs.
 proc ::wearchar::verify::cell_state {plan results method library_corner} {
@@ -70,17 +78,20 @@ proc ::wearchar::verify::cell_state {plan results method library_corner} {
         set rows [::wearchar::tables::unseen $plan $results $arc $method]
         set index_1 [dict get $arc index_1]
         set index_2 [dict get $arc index_2]
+        lassign [::wearchar::tables::power_axes $arc] power_1 power_2
         set worst [dict create]
         set pass 1
         foreach kind $judged {
-            set entry [worst $index_1 $index_2 [dict get $tables $kind] $rows $kind $time $energy_unit]
+            lassign [axes_of $kind $index_1 $index_2 $power_1 $power_2] axis_1 axis_2
+            set entry [worst $axis_1 $axis_2 [dict get $tables $kind] $rows $kind $time $energy_unit]
             dict set worst $kind $entry
             if {![dict get $entry pass]} {
                 set pass 0
             }
         }
         set record [dict create output [dict get $arc output] index_1 $index_1 \
-                        index_2 $index_2 tables $tables unseen $rows worst $worst]
+                        index_2 $index_2 power_1 $power_1 power_2 $power_2 \
+                        tables $tables unseen $rows worst $worst]
         if {$pass} {
             dict set arcs $pin $record
         } else {
@@ -165,7 +176,11 @@ proc ::wearchar::cmd_verify {args} {
                 if {![dict exists $record tables $kind]} {
                     fail $path "$cell $pin: no $kind table"
                 }
-                set entry [verify::worst [dict get $record index_1] [dict get $record index_2] \
+                set power_1 [expr {[dict exists $record power_1] ? [dict get $record power_1] : [dict get $record index_1]}]
+                set power_2 [expr {[dict exists $record power_2] ? [dict get $record power_2] : [dict get $record index_2]}]
+                lassign [verify::axes_of $kind [dict get $record index_1] [dict get $record index_2] \
+                             $power_1 $power_2] axis_1 axis_2
+                set entry [verify::worst $axis_1 $axis_2 \
                     [dict get $record tables $kind] [dict get $record unseen] $kind $time $energy_unit]
                 set line [verify::describe $cell $pin [dict get $record output] $kind $entry $time $energy_unit]
                 if {!$written} {
