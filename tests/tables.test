@@ -223,6 +223,26 @@ test tables-3.8 {energy axes equal to the timing axes share the grid points} -bo
     ::wearchar::tables::power_axes [dict replace $inverter power_1 {0.01 0.5} power_2 {0.0005 0.01 0.1}]
 } -result {{0.01 0.5} {0.0005 0.01 0.1} grid unseen}
 
+# timing grid 2 by 3 and energy axes {0.01 0.5} x {0.0005 0.05 0.1}: four
+# energy grid points lie on timing grid points and are aliased, two (load
+# 0.05) are run; the energy table reads both kinds. Row 1:
+#   (1, 0) grid 1 0   1.8 x 2.1e-13 - 0.5 fF x 3.24 = 0.37638 pJ
+#   (1, 1) pgrid 1 1  1.8 x 7e-13 - 50 fF x 3.24    = 1.098 pJ
+#   (1, 2) grid 1 2   1.8 x 2.3e-13 - 0.1 pF x 3.24 = 0.09 pJ
+test tables-3.9 {energy points on timing points are not run again, and the tables read them through the alias} -body {
+    lassign [::wearchar::lib::energy_points [::wearchar::lib::points {0.01 0.5} {0.0005 0.01 0.1}] \
+                 {0.01 0.5} {0.0005 0.05 0.1}] extra alias
+    set arc [dict replace $inverter power_1 {0.01 0.5} power_2 {0.0005 0.05 0.1} alias $alias]
+    set points $grid_points
+    foreach point $extra {
+        lassign $point kind i j
+        dict set points [list A 0 fresh $kind $i $j] [point supply2 7e-13]
+    }
+    set tables [::wearchar::tables::arc $table_plan [results_of $points] $arc fresh]
+    list [lmap point $extra {lrange $point 0 2}] [dict get $alias {pgrid 1 2}] \
+         [lmap value [lindex [dict get $tables rise_power] 1] {format %.6g $value}]
+} -result {{{pgrid 0 1} {punseen 0 0} {punseen 0 1} {pgrid 1 1}} {grid 1 2} {0.37638 1.098 0.09}}
+
 test tables-3.6 {a grid point missing fails naming it} -body {
     ::wearchar::tables::arc $table_plan [results_of [dict remove $grid_points {A 0 fresh grid 1 1}]] $inverter fresh
 } -returnCodes error -result {wearchar: A state 0 fresh grid 1 1: no measured value}
@@ -237,7 +257,7 @@ test tables-4.1 {unseen rows carry slew, load, kind and value} -body {
     lmap row [::wearchar::tables::unseen $table_plan $results $arc fresh] {
         lreplace $row 3 3 [format %.6g [lindex $row 3]]
     }
-} -result {{0.17 0.04 cell_rise 0.04} {0.17 0.04 rise_transition 0.12} {0.17 0.04 rise_power 0.2304} {0.17 0.04 cell_fall 0.03} {0.17 0.04 fall_transition 0.1} {0.17 0.04 fall_power 0.018}}
+} -result {{0.17 0.04 cell_rise 0.04} {0.17 0.04 rise_transition 0.12} {0.17 0.04 cell_fall 0.03} {0.17 0.04 fall_transition 0.1} {0.17 0.04 rise_power 0.2304} {0.17 0.04 fall_power 0.018}}
 
 # ---------------------------------------------------------------------------
 # Pin capacitance

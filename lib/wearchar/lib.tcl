@@ -168,6 +168,29 @@ proc ::wearchar::lib::points {index_1 index_2 {grid grid} {unseen unseen}} {
     return $points
 }
 
+# Points of energy axes of their own (kinds pgrid and punseen). One that
+# lies on a timing point is not run again: the alias maps its kind and
+# indices to that point's. Returns {points alias}.
+proc ::wearchar::lib::energy_points {timing power_1 power_2} {
+    set at [dict create]
+    foreach point $timing {
+        lassign $point kind i j slew load
+        dict set at [format "%.9g %.9g" $slew $load] [list $kind $i $j]
+    }
+    set points {}
+    set alias [dict create]
+    foreach point [points $power_1 $power_2 pgrid punseen] {
+        lassign $point kind i j slew load
+        set where [format "%.9g %.9g" $slew $load]
+        if {[dict exists $at $where]} {
+            dict set alias [list $kind $i $j] [dict get $at $where]
+        } else {
+            lappend points $point
+        }
+    }
+    list $points $alias
+}
+
 # ---------------------------------------------------------------------------
 # Plans
 # ---------------------------------------------------------------------------
@@ -212,8 +235,10 @@ proc ::wearchar::lib::plan {kit cell corner variants header netlist rundir {over
             set power_2 [dict get $grids $cell $pin power_2]
         }
         set points [points $index_1 $index_2]
+        set alias [dict create]
         if {$power_1 ne $index_1 || $power_2 ne $index_2} {
-            lappend points {*}[points $power_1 $power_2 pgrid punseen]
+            lassign [energy_points $points $power_1 $power_2] extra alias
+            lappend points {*}$extra
         }
         if {$override ne ""} {
             if {![dict exists $override $pin]} continue
@@ -221,7 +246,7 @@ proc ::wearchar::lib::plan {kit cell corner variants header netlist rundir {over
         }
         lappend arcs [dict create pin $pin output $output sense [dict get $arc sense] \
             states [dict get $arc states] index_1 $index_1 index_2 $index_2 \
-            power_1 $power_1 power_2 $power_2 template $template points $points]
+            power_1 $power_1 power_2 $power_2 template $template points $points alias $alias]
     }
 
     set waveform [dict get $header driver_waveform]

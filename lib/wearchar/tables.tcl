@@ -57,6 +57,9 @@ proc ::wearchar::tables::after_leak {results method pin state output_edge} {
 # Returns dict delay slew energy state.
 proc ::wearchar::tables::worst {results arc method kind i j output_edge vdd load} {
     set pin [dict get $arc pin]
+    if {[dict exists $arc alias [list $kind $i $j]]} {
+        lassign [dict get $arc alias [list $kind $i $j]] kind i j
+    }
     set best ""
     set index 0
     foreach state [dict get $arc states] {
@@ -152,19 +155,29 @@ proc ::wearchar::tables::unseen {plan results arc method} {
     set derate [dict get $plan thresholds derate]
     set vdd [dict get $plan corner vdd]
     lassign [power_axes $arc] power_1 power_2 power_grid power_unseen
+
+    # energy points of their own come from the axes, since a point that
+    # lies on a timing point is not in the plan's list
+    set energy_points [dict get $arc points]
+    if {$power_unseen ne "unseen"} {
+        set energy_points [::wearchar::lib::points $power_1 $power_2 pgrid punseen]
+    }
     set rows {}
     foreach point [dict get $arc points] {
         lassign $point kind i j slew load
+        if {$kind ne "unseen"} continue
         foreach edge {rise fall} {
-            if {$kind eq "unseen"} {
-                set worst [worst $results $arc $method unseen $i $j $edge $vdd [expr {$load * $cap}]]
-                lappend rows [list $slew $load cell_$edge [expr {[dict get $worst delay] / $time}]]
-                lappend rows [list $slew $load ${edge}_transition [expr {[dict get $worst slew] / $derate / $time}]]
-            }
-            if {$kind eq $power_unseen} {
-                set worst [worst $results $arc $method $kind $i $j $edge $vdd [expr {$load * $cap}]]
-                lappend rows [list $slew $load ${edge}_power [expr {[dict get $worst energy] / $energy_unit}]]
-            }
+            set worst [worst $results $arc $method unseen $i $j $edge $vdd [expr {$load * $cap}]]
+            lappend rows [list $slew $load cell_$edge [expr {[dict get $worst delay] / $time}]]
+            lappend rows [list $slew $load ${edge}_transition [expr {[dict get $worst slew] / $derate / $time}]]
+        }
+    }
+    foreach point $energy_points {
+        lassign $point kind i j slew load
+        if {$kind ne $power_unseen} continue
+        foreach edge {rise fall} {
+            set worst [worst $results $arc $method $kind $i $j $edge $vdd [expr {$load * $cap}]]
+            lappend rows [list $slew $load ${edge}_power [expr {[dict get $worst energy] / $energy_unit}]]
         }
     }
     return $rows
