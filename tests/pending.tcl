@@ -3,8 +3,9 @@
 # ---------------------------------------------------------------------------
 # Accuracy gates (signoff's arcs and reference, the project's unseen
 # points, timed paths and kit median) may never be waived by a row. A
-# left-out arc (arc:KIT/CORNER/CELL/PIN) is listed with its error and is
-# not a gate row. Exit status 1 on a gate row or an unreadable list.
+# left-out arc (arc:KIT/CORNER/CELL/PIN/OUTPUT) or left-out energy tables
+# (power:KIT/CORNER/CELL/PIN/OUTPUT) are listed with their error and are
+# not gate rows. Exit status 1 on a gate row or an unreadable list.
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh tests/pending.tcl PENDING_FILE"

@@ -191,12 +191,46 @@ test verify-4.2 {a kept table that misses fails} -body {
     wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending_other.txt]
 } -returnCodes error -match glob -result {*MISS  sky130_fd_sc_hd__inv_2 * A->Y * cell_rise *  60.000 ps   15.00 %*wearchar: verify: 1 misses}
 
-# rise_power measured 13.5 fJ, table 12 fJ: 1.5 fJ off, allowed 1.35 fJ
-test verify-4.10 {a kept power table that misses fails} -body {
+# rise_power measured 13.5 fJ, table 12 fJ: 1.5 fJ off, allowed 1.35 fJ.
+# The cell keeps its timing arcs; its energy tables are left out and must
+# stand in the pending list.
+test verify-4.10 {a power table that misses leaves out the energy tables, which must be listed} -body {
     set work [corner_area verify_inv_pass.tcl sky130_fd_sc_hd__inv_1 \
                           verify_inv_power_miss.tcl sky130_fd_sc_hd__inv_4]
     wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending_other.txt]
-} -returnCodes error -match glob -result {*MISS  sky130_fd_sc_hd__inv_4 * A->Y * rise_power *   1.500 fJ   11.11 %*wearchar: verify: 1 misses}
+} -returnCodes error -match glob -result "*left out: sky130_fd_sc_hd__inv_4 * A->Y * rise_power *   1.500 fJ   11.11 %*MISS  power:sky130_fd_sc_hd/$corner/sky130_fd_sc_hd__inv_4/A/Y: its energy tables are left out of the library but it is not listed in*wearchar: verify: 1 misses"
+
+test verify-4.14 {listed, the left-out energy tables pass, and the timing tables are judged as written} -body {
+    set work [corner_area verify_inv_power_miss.tcl sky130_fd_sc_hd__inv_4]
+    set pending [file join [::tcltest::temporaryDirectory] pending-power-[pid].txt]
+    ::wearchar::write_file $pending "power:sky130_fd_sc_hd/$corner/sky130_fd_sc_hd__inv_4/A/Y  rise_power 1.5 fJ, 11.1 %\n"
+    set report [wearchar verify -corner $corner -work $work -pending $pending]
+    list [llength [lsearch -all [split $report \n] {ok *}]] [llength [lsearch -all [split $report \n] {left out: *rise_power*}]]
+} -result {4 1}
+
+test verify-4.16 {a written power table that misses fails} -body {
+    set work [corner_area verify_inv_power_written_miss.tcl sky130_fd_sc_hd__inv_6]
+    wearchar verify -corner $corner -work $work -pending [file join $cases verify_pending_other.txt]
+} -returnCodes error -match glob -result {*MISS  sky130_fd_sc_hd__inv_6 * A->Y * rise_power *   1.500 fJ   11.11 %*wearchar: verify: 1 misses}
+
+test verify-4.15 {a power row for energy tables that are written is stale and fails} -body {
+    set work [corner_area verify_inv_pass.tcl sky130_fd_sc_hd__inv_1]
+    set pending [file join [::tcltest::temporaryDirectory] pending-stale-[pid].txt]
+    ::wearchar::write_file $pending "power:sky130_fd_sc_hd/$corner/sky130_fd_sc_hd__inv_1/A/Y  misses\n"
+    wearchar verify -corner $corner -work $work -pending $pending
+} -returnCodes error -match glob -result "*MISS  power:sky130_fd_sc_hd/$corner/sky130_fd_sc_hd__inv_1/A/Y stands in*but the arc is written or gone*"
+
+test verify-3.4 {an energy miss keeps the arc, a timing miss does not} -body {
+    set points $cell_points
+    dict for {key values} $points {
+        if {[lindex $key 0] eq "A" && [lindex $key 3] eq "unseen"} {
+            dict set points $key supply1 2e-14
+        }
+    }
+    set state [::wearchar::verify::cell_state $cell_plan [dict replace $cell_results points $points] powerlaw $corner]
+    list [dict keys [dict get $state arcs]] [dict get $state arcs A power_pass] \
+         [dict get $state arcs A worst fall_power pass] [dict keys [dict get $state left_out]]
+} -result {A 0 0 B}
 
 # rise_power 0.5 fJ off at 12.5 fJ (ratio 0.4, cell inv_2) against none
 # (cell inv_1): the report's worst rise_power line names inv_2 whether its

@@ -632,6 +632,11 @@ proc ::wearchar::lib::write_corner {kit header corner library_corner method meas
         } else {
             ::wearchar::progress "$cell left out of $library_corner: arcs [join [dict keys [dict get $state left_out]] {, }] miss the unseen-point bound"
         }
+        dict for {pin record} [dict get $state arcs] {
+            if {![::wearchar::verify::power_written $record]} {
+                ::wearchar::progress "$cell $pin: energy tables left out of $library_corner, they miss the unseen-point bound"
+            }
+        }
         if {[dict exists $signoff $library_corner]} {
             ::wearchar::write_file [file join $dir $cell.sp] [dict get $signoff $library_corner]
         }
@@ -710,6 +715,8 @@ proc ::wearchar::lib::cell_entry {plan results method state} {
         }
         lappend timing [dict create related_pin $pin timing_sense [dict get $arc sense] \
             timing_type combinational tables $timing_tables]
+        # an arc whose energy tables miss the gate keeps its timing only
+        if {![::wearchar::verify::power_written [dict get $state arcs $pin]]} continue
         set power_template [power_template [dict get $plan header_templates]]
         lassign [::wearchar::tables::power_axes $arc] power_1 power_2
         set power_tables [dict create]

@@ -81,17 +81,22 @@ proc ::wearchar::verify::cell_state {plan results method library_corner} {
         lassign [::wearchar::tables::power_axes $arc] power_1 power_2
         set worst [dict create]
         set pass 1
+        set power_pass 1
         foreach kind $judged {
             lassign [axes_of $kind $index_1 $index_2 $power_1 $power_2] axis_1 axis_2
             set entry [worst $axis_1 $axis_2 [dict get $tables $kind] $rows $kind $time $energy_unit]
             dict set worst $kind $entry
             if {![dict get $entry pass]} {
-                set pass 0
+                if {[string match *_power $kind]} {
+                    set power_pass 0
+                } else {
+                    set pass 0
+                }
             }
         }
         set record [dict create output [dict get $arc output] index_1 $index_1 \
                         index_2 $index_2 power_1 $power_1 power_2 $power_2 \
-                        tables $tables unseen $rows worst $worst]
+                        tables $tables unseen $rows worst $worst power_pass $power_pass]
         if {$pass} {
             dict set arcs $pin $record
         } else {
@@ -118,11 +123,17 @@ proc ::wearchar::verify::describe {cell pin output kind entry time_unit {energy_
         $cell "$pin->$output" $kind $size $pct [dict get $entry x1] [dict get $entry x2]
 }
 
-# A cell with any arc that misses is left out of the library whole, so no
-# input of a written cell is without its arcs. Each missing arc stands in
-# the pending list as arc:KIT/CORNER/CELL/PIN/OUTPUT.
-proc ::wearchar::verify::arc_key {kit corner cell pin output} {
-    return arc:$kit/$corner/$cell/$pin/$output
+# A cell with any timing arc that misses is left out of the library whole,
+# so no input of a written cell is without its arcs. Each missing arc
+# stands in the pending list as arc:KIT/CORNER/CELL/PIN/OUTPUT. An energy
+# table that misses leaves out only that arc's internal_power group, which
+# stands there as power:KIT/CORNER/CELL/PIN/OUTPUT.
+proc ::wearchar::verify::arc_key {kit corner cell pin output {prefix arc}} {
+    return $prefix:$kit/$corner/$cell/$pin/$output
+}
+
+proc ::wearchar::verify::power_written {record} {
+    expr {![dict exists $record power_pass] || [dict get $record power_pass]}
 }
 
 proc ::wearchar::verify::written {state} {
@@ -187,6 +198,12 @@ proc ::wearchar::cmd_verify {args} {
                     lappend lines "cell left out, arc passes: $line"
                     continue
                 }
+                if {[string match *_power $kind] && ![verify::power_written $record]} {
+                    if {![dict get $entry pass]} {
+                        lappend lines "left out: $line"
+                    }
+                    continue
+                }
                 if {![dict get $entry pass]} {
                     lappend lines "MISS  $line"
                     incr misses
@@ -197,6 +214,15 @@ proc ::wearchar::cmd_verify {args} {
                     dict set worst_ratio $kind [dict get $entry ratio]
                     dict set worst_line $kind $line
                 }
+            }
+        }
+        dict for {pin record} [dict get $state arcs] {
+            if {!$written || [verify::power_written $record]} continue
+            set key [verify::arc_key $kitname $corner $cell $pin [dict get $record output] power]
+            lappend expected $key
+            if {$key ni $pending} {
+                lappend lines "MISS  $key: its energy tables are left out of the library but it is not listed in [dict get $settings -pending]"
+                incr misses
             }
         }
         dict for {pin record} [dict get $state left_out] {
@@ -217,7 +243,8 @@ proc ::wearchar::cmd_verify {args} {
 
     # a row for an arc that is now written is stale
     foreach key $pending {
-        if {[string match "arc:$kitname/$corner/*" $key] && $key ni $expected} {
+        if {([string match "arc:$kitname/$corner/*" $key] || [string match "power:$kitname/$corner/*" $key])
+            && $key ni $expected} {
             lappend lines "MISS  $key stands in [dict get $settings -pending] but the arc is written or gone"
             incr misses
         }

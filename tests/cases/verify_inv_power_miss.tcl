@@ -22,5 +22,6 @@ arcs {A {
         {0.2 0.02 fall_power 0.005}
     }
     worst {}
+    power_pass 0
 }}
 left_out {}
