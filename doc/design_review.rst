@@ -231,9 +231,9 @@ The changes made with the CET map and the repairs of the internal energy were re
    * - E2
      - high
      - clkinv_8's axes were full with points chosen for timing, so its fall_power miss at 125 C (2.67 fJ, 27.5%, slew 1.217 ns, load 0.706 pF) could not be fixed by refinement.
-     - The refinement run was made again from the kit's points, judging all six tables at every corner, and picks the worst intervals across them. The result of that run is in the closing rows of this section.
-     - refine-2.3, the unseen-point stages of ``make check``
-     - see below
+     - Judging all six tables on one grid moved a load point from timing to energy and left clkinv_8's timing missing at every corner (``wearchar verify`` on the libraries of that grid, 2026-12-20). The energy tables now start from the kit's points and are refined on axes of their own, written as power_1 and power_2 in kits/sky130_fd_sc_hd/grids.tcl. With both energy axes full, clkinv_8's fall_power still misses at the three 125 C corners (1.631 fJ, 1.323 fJ and 1.146 fJ at slew 1.2169 ns, load 0.14351 pF; ``wearchar verify`` on the libraries built from those grids, 2026-12-20). An energy miss now leaves out only that arc's internal_power group, which stands in signoff/pending as power:KIT/CORNER/CELL/PIN/OUTPUT with its error; the cell keeps its timing arcs, so the timed-path chain still runs through it.
+     - refine-2.3, corner-4.4 to corner-4.6, tables-3.7 to tables-3.9, verify-3.4, verify-4.10, verify-4.14 to verify-4.16
+     - open for clkinv_8 at 125 C, listed
    * - E3
      - low
      - Two missions at one temperature form two groups, and both step and write the fresh library of that temperature.
