@@ -291,6 +291,23 @@ test cet-3.9 {a peak inside a segment whose bins move apart is found} -body {
          [expr {$peak > [lindex $moments 0] && $peak > [lindex $moments end]}]
 } -result {1 1}
 
+# More periods than judged moments, bins moving apart: one bin fills in
+# the first on periods, the other empties over thousands of off periods,
+# so the peak lies in the first periods, which the log-spaced moments all
+# hold; the periods stepped one by one give the same peak.
+test cet-3.10 {sampled moments of a long segment whose bins move apart find the peak} -body {
+    set bins {20.0 1e6 1.0 1e6 3000.0 1.0}
+    set result [::wearchar::cet::evolve $bins {{5000 5.0 5.0 1.0 1.0 1.0}} {0.0 1.0}]
+    set occupancy {0.0 1.0}
+    set peak 0.0
+    for {set n 0} {$n < 5000} {incr n} {
+        set on [::wearchar::cet::evolve $bins {{1 5.0 0.0 1.0 1.0 1.0}} $occupancy]
+        set peak [expr {max($peak, [dict get $on end])}]
+        set occupancy [dict get [::wearchar::cet::evolve $bins {{1 0.0 5.0 1.0 1.0 1.0}} [dict get $on occupancy]] occupancy]
+    }
+    list [near $peak [dict get $result peak] 1e-12] [near [dict get $result end] [expr {[lindex $occupancy 0] + [lindex $occupancy 1]}] 1e-9]
+} -result {1 1}
+
 test cet-3.8 {garbled segments and bins fail naming them} -body {
     list [catch {::wearchar::cet::evolve {1.0 1.0 1.0} {{1 1 1 1.5 1 1}}} one] $one \
          [catch {::wearchar::cet::evolve {1.0 1.0 1.0} {{1 1 1}}} two] $two \
