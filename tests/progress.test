@@ -114,4 +114,32 @@ test progress-2.1 {run prints the corner's progress when its decks end} -setup {
     array set ::env $saved_env
 } -result {{fresh_typ: 4 of 4 points, 2 of 2 decks ended}}
 
+test progress-2.2 {the makefile starts the deck of most transients first} -setup {
+    set work [scratch_work progress7]
+    set fake [file join $work fake_ngspice.sh]
+    ::wearchar::write_file $fake "#!/bin/sh\nprintf '@begin c k\\n@end\\n' > results.txt\n"
+    file attributes $fake -permissions 0755
+    set saved_env [array get ::env NGSPICE]
+    set ::env(NGSPICE) $fake
+    rename ::wearchar::progress ::progress_saved
+    proc ::wearchar::progress {message} {}
+} -body {
+    set plans {}
+    foreach {cell count} {cell_a 2 cell_b 5 cell_c 3} {
+        file mkdir [file join $work run $cell]
+        ::wearchar::write_file [file join $work run $cell deck.sp] "* deck\n"
+        ::wearchar::write_file [file join $work run $cell cell.sp] "* cell\n"
+        lappend plans $cell [fake_plan [file join $work run $cell results.txt] $count] {}
+    }
+    ::wearchar::lib::run [list [dict create name fresh_typ rundir [file join $work run] plans $plans]]
+    set makefile [::wearchar::read_file [file join $work run Makefile]]
+    regexp -line {^all: (.*)$} $makefile -> targets
+    lmap target $targets {file tail [file dirname $target]}
+} -cleanup {
+    rename ::wearchar::progress {}
+    rename ::progress_saved ::wearchar::progress
+    unset ::env(NGSPICE)
+    array set ::env $saved_env
+} -result {cell_b cell_c cell_a}
+
 cleanupTests

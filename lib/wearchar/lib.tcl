@@ -303,13 +303,16 @@ proc ::wearchar::lib::run {prepared_list} {
         set rundir [file normalize [dict get $prepared rundir]]
         foreach {cell plan signoff} [dict get $prepared plans] {
             set dir [file join $rundir $cell]
-            lappend targets $dir/results.txt
+            lappend targets [list $dir/results.txt [::wearchar::deck::count $plan]]
             lappend rules "$dir/results.txt: $dir/deck.sp $dir/cell.sp"
             lappend rules "\trm -f $dir/results.txt"
             lappend rules "\tcd $dir && \$(NGSPICE) -b deck.sp > deck.log 2>&1"
             lappend rules ""
         }
     }
+
+    # longest decks first, so that the last deck started is a short one
+    set targets [lmap target [lsort -integer -decreasing -index 1 $targets] {lindex $target 0}]
     lappend lines "all: [join $targets { }]" "" {*}$rules
     set makefile [file join [dict get [lindex $prepared_list 0] rundir] Makefile]
     ::wearchar::write_file $makefile [join $lines \n]
