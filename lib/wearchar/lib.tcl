@@ -546,7 +546,6 @@ proc ::wearchar::lib::prepare {kit cells corner {overrides ""} {rundir ""}} {
     # variants and shifts; a group of aged corners steps every method
     if {[dict get $corner fresh]} {
         set variants {fresh 0}
-        set methods {}
     } else {
         lassign [methods_of $corner] methods names
         set variants {fresh 0}

@@ -34,7 +34,8 @@ proc ::wearchar::shift::digest {kit cell mission prob} {
 # One cell
 # ---------------------------------------------------------------------------
 
-proc ::wearchar::shift::cell {kit cell mission methods ageing given} {
+# fit: the power-law fit of the mission, or "" when powerlaw is not asked
+proc ::wearchar::shift::cell {kit cell mission methods ageing given {fit ""}} {
     variable temperature
     set inputs [::wearchar::stress::inputs $kit $cell]
     set states [::wearchar::stress::states $inputs]
@@ -48,8 +49,7 @@ proc ::wearchar::shift::cell {kit cell mission methods ageing given} {
     # the power law treats every PMOS alike; CET takes each one's stress
     # fraction, and PMOS of equal fraction share one run
     set vdd [dict get $kit vdd]
-    set fit ""
-    if {"powerlaw" in $methods} {
+    if {"powerlaw" in $methods && $fit eq ""} {
         set fit [::wearchar::methods::powerlaw_fit $ageing $mission $vdd]
     }
     set runs [dict create]
@@ -173,9 +173,14 @@ proc ::wearchar::cmd_shift {args} {
     set mission [mission::load [dict get $settings -mission]]
     set ageing [methods::ageing [dict get $kit name]]
 
+    # one power-law fit serves every cell
+    set fit ""
+    if {"powerlaw" in $methods} {
+        set fit [methods::powerlaw_fit $ageing $mission [dict get $kit vdd]]
+    }
     set results {}
     foreach cell [dict get $study cells] {
-        lappend results $cell [shift::cell $kit $cell $mission $methods $ageing $given]
+        lappend results $cell [shift::cell $kit $cell $mission $methods $ageing $given $fit]
     }
 
     shift::report [lindex $results 1] $mission
