@@ -4,13 +4,14 @@
 TCLSH    ?= tclsh
 WEARCHAR := $(TCLSH) bin/wearchar
 CELLS    := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2
-CORNERS  := fresh_typ cabin_end_hot cabin_end_hot_powerlaw
+CORNERS  := fresh_typ cabin_end_hot
+GRIDS    := fresh_typ cabin_end_hot cabin_end_hot_powerlaw
 PACKAGES := tcl-dev tcllib gnuplot-nox
 
 EXT      := build/ext/wearchar_cet.so
 TCLINC   ?= /usr/include/tcl8.6
 
-.PHONY: all install ext lib check bench refine clean
+.PHONY: all install ext lib check study bench refine clean
 
 all: lib
 
@@ -37,23 +38,27 @@ $(EXT): src/cet.c
 
 lib: install
 	$(WEARCHAR) cells $(CELLS)
-	$(WEARCHAR) shift -method "powerlaw cet" -mission cabin
+	$(WEARCHAR) shift -method cet -mission cabin
 	$(WEARCHAR) lib -corner "$(CORNERS)"
 
 check: install
 	$(TCLSH) tests/check.tcl
 
+# power-law and logmsa libraries with their gates and signoff; not in CI
+study: install
+	$(TCLSH) tests/check.tcl study
+
 # CET cabin mission over every built PMOS, timed
 bench: install
 	$(WEARCHAR) cells $(CELLS)
-	$(WEARCHAR) shift -method "powerlaw cet" -mission cabin
+	$(WEARCHAR) shift -method cet -mission cabin
 	$(TCLSH) tests/bench_cet.tcl
 
 # refinement run: rewrites kits/sky130_fd_sc_hd/grids.tcl
 refine: install
 	$(WEARCHAR) cells $(CELLS)
 	$(WEARCHAR) shift -method "powerlaw cet" -mission cabin
-	$(WEARCHAR) refine -corners "$(CORNERS)"
+	$(WEARCHAR) refine -corners "$(GRIDS)"
 
 clean:
 	rm -rf build

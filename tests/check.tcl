@@ -5,31 +5,62 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
 
+# The CI sample runs on every landing. The study set adds the power-law
+# and logmsa corners, whose decks step fresh, powerlaw, logmsa and cet in
+# one ngspice session.
+set set [expr {$argc ? [lindex $argv 0] : "ci"}]
+switch -- $set {
+    ci {
+        set corners   {fresh_typ cabin_end_hot}
+        set libraries {fresh_typ fresh_hot cabin_end_hot}
+        set methods   {cet}
+        set config    signoff/sky130.toml
+    }
+    study {
+        set corners   {fresh_typ cabin_end_hot cabin_end_hot_powerlaw cabin_end_hot_logmsa}
+        set libraries {fresh_typ fresh_hot cabin_end_hot cabin_end_hot_powerlaw cabin_end_hot_logmsa}
+        set methods   {powerlaw logmsa cet}
+        set config    signoff/sky130_study.toml
+    }
+    default {
+        puts stderr "check.tcl: unknown set '$set'; accepted: ci, study"
+        exit 2
+    }
+}
 set cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2}
-set corners {fresh_typ cabin_end_hot cabin_end_hot_powerlaw}
-set libraries {fresh_typ fresh_hot cabin_end_hot cabin_end_hot_powerlaw}
 set wearchar [list tclsh [file join $root bin wearchar]]
 
 # stage name, command
-set stages [list \
-    "unit tests"        [list tclsh tests/all.tcl] \
-    "aged point"        [list tclsh tests/aged_point.tcl] \
-    "CET point"         [list tclsh tests/cet_point.tcl] \
+set stages {}
+if {$set eq "ci"} {
+    lappend stages \
+        "unit tests"        [list tclsh tests/all.tcl] \
+        "aged point"        [list tclsh tests/aged_point.tcl] \
+        "CET point"         [list tclsh tests/cet_point.tcl]
+}
+lappend stages \
     "cells"             [list {*}$wearchar cells {*}$cells] \
-    "shift"             [list {*}$wearchar shift -method {powerlaw cet} -mission cabin] \
-    "characterisation"  [list {*}$wearchar lib -corner $corners] \
-]
+    "shift"             [list {*}$wearchar shift -method $methods -mission cabin] \
+    "characterisation"  [list {*}$wearchar lib -corner $corners]
 foreach library $libraries {
     lappend stages "unseen points $library" [list {*}$wearchar verify -corner $library]
 }
 foreach library $libraries {
     lappend stages "timed paths $library" [list {*}$wearchar paths -corner $library]
 }
+set paths [lmap library $libraries {
+    format build/lib/sky130_fd_sc_hd/%s/wearchar_sky130_fd_sc_hd__%s.lib $library $library
+}]
 lappend stages \
-    "OpenSTA reads"     [list tclsh sta/read_all.tcl {*}[lmap library $libraries {
-                            format build/lib/sky130_fd_sc_hd/%s/wearchar_sky130_fd_sc_hd__%s.lib $library $library}]] \
+    "OpenSTA reads"     [list tclsh sta/read_all.tcl {*}$paths]
+if {$set eq "study"} {
+    foreach library [lrange $corners 1 end] {
+        lappend stages "delay shifts $library" [list {*}$wearchar delays -corner $library]
+    }
+}
+lappend stages \
     "pending list"      [list tclsh tests/pending.tcl signoff/pending] \
-    "signoff"           [list signoff run signoff/sky130.toml]
+    "signoff"           [list signoff run $config]
 
 set passed 0
 set failed 0

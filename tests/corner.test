@@ -47,9 +47,9 @@ test corner-1.7 {aged corners of one mission and temperature share one group, in
     }
 } -result {{fresh_typ {} {}} {cabin_end_hot {powerlaw cet} {powerlaw cabin_end_hot_powerlaw cet cabin_end_hot}} {cabin_end_typ cet {cet cabin_end_typ}}}
 
-test corner-1.6 {logmsa is not built either} -body {
+test corner-1.6 {a logmsa corner names its method} -body {
     corner_of cabin_end_typ_logmsa
-} -returnCodes error -result {wearchar: logmsa: not built yet (listed in signoff/pending)}
+} -result {cabin_end_typ_logmsa 0 25 typ 1.80 cabin logmsa}
 
 test corner-1.7 {an unknown temperature is a usage error naming -corner} -body {
     list [catch {corner_of cabin_end_warm} message options] $message [dict get $options -errorcode]

@@ -63,4 +63,44 @@ test fit-4.1 {the kit's power law is fitted to CET runs at the hottest phase} -b
          [expr {[dict get $fit b] > 0.05 && [dict get $fit b] < 0.3}] [expr {[dict get $fit rms] < 0.2}]
 } -result {400.0 35 3.1558e+08 1 1}
 
+# ---------------------------------------------------------------------------
+# Scale factor and one-dimensional search
+# ---------------------------------------------------------------------------
+
+# measured {2 4 7} on model {1 2 3}: k = (2 + 8 + 21) / 14 = 2.214286,
+# residuals -0.214286 -0.428571 0.357143, squares 0.0459184 + 0.1836735
+# + 0.1275510 = 0.3571429
+test fit-3.1 {a least-squares factor and its squares by hand} -body {
+    lmap value [::wearchar::fit::scale {1 2 3} {2 4 7}] {format %.6g $value}
+} -result {2.21429 0.357143}
+
+test fit-3.2 {a factor of all-zero models, unequal or empty lists fail} -body {
+    list [catch {::wearchar::fit::scale {0 0} {1 2}} one] $one \
+         [catch {::wearchar::fit::scale {1 2} {1}} two] $two \
+         [catch {::wearchar::fit::scale {} {}} three] $three
+} -result {1 {wearchar: fit: every model value is 0, so no factor is defined} 1 {wearchar: fit: 2 model values for 1 measured ones} 1 {wearchar: fit: 0 model values for 0 measured ones}}
+
+test fit-3.3 {the least value of a parabola inside the range} -body {
+    format %.9f [::wearchar::fit::minimum {apply {{x} {expr {($x - 0.3) ** 2}}}} 0.0 1.0 10]
+} -result 0.300000000
+
+test fit-3.4 {a least value at either end of the range} -body {
+    list [format %.9f [::wearchar::fit::minimum {apply {{x} {expr {$x}}}} 0.0 1.0 10]] \
+         [format %.9f [::wearchar::fit::minimum {apply {{x} {expr {-$x}}}} 0.0 1.0 0]]
+} -result {0.000000000 1.000000000}
+
+# two dips of unequal depth: the scan must bracket the deeper one,
+# whichever side it lies on
+test fit-3.5 {the deeper of two dips is found on either side} -body {
+    set left {apply {{x} {expr {min(($x - 0.2) ** 2 - 1.0, ($x - 0.8) ** 2 - 0.5)}}}}
+    set right {apply {{x} {expr {min(($x - 0.2) ** 2 - 0.5, ($x - 0.8) ** 2 - 1.0)}}}}
+    list [format %.6f [::wearchar::fit::minimum $left 0.0 1.0 20]] \
+         [format %.6f [::wearchar::fit::minimum $right 0.0 1.0 20]]
+} -result {0.200000 0.800000}
+
+test fit-3.6 {a reversed or garbled range fails} -body {
+    list [catch {::wearchar::fit::minimum {apply {{x} {expr {$x}}}} 1.0 0.0 10} one] $one \
+         [catch {::wearchar::fit::minimum {apply {{x} {expr {$x}}}} low 1.0 10} two] $two
+} -result {1 {wearchar: fit: search range '1.0' to '0.0' is not a range} 1 {wearchar: fit: search range 'low' to '1.0' is not a range}}
+
 cleanupTests

@@ -3,12 +3,16 @@
 # ---------------------------------------------------------------------------
 source [file join [file dirname [info script]] common.tcl]
 
-proc write_shift_file {kit cell peak end} {
+proc write_shift_file {kit cell peak end {others ""}} {
     set prob {A {value 0.5 source default}}
-    set state [dict create kit [dict get $kit name] cell $cell mission cabin methods powerlaw \
-        inputs A prob $prob \
+    set shifts [dict create powerlaw [dict create peak $peak end $end]]
+    dict for {method volts} $others {
+        dict set shifts $method [dict create peak $volts end [expr {$volts / 2.0}]]
+    }
+    set state [dict create kit [dict get $kit name] cell $cell mission cabin \
+        methods [lsort [dict keys $shifts]] inputs A prob $prob \
         devices [dict create X1 [dict create model sky130_fd_pr__pfet_01v8_hvt stress 1.0 \
-                     states {0} shift [dict create powerlaw [dict create peak $peak end $end]]]] \
+                     states {0} shift $shifts]] \
         digest [::wearchar::shift::digest $kit $cell cabin $prob]]
     ::wearchar::write_state [::wearchar::shift::file_of [dict get $kit name] $cell cabin] $state
 }
@@ -49,5 +53,33 @@ test lib-1.3 {a fresh corner writes the unchanged kit subcircuit for signoff} -c
     lassign [dict get $prepared plans] cell plan signoff
     list [dict keys $signoff] [regexp {Vage} [dict get $signoff fresh_typ]] [dict get $prepared variants]
 } -result {fresh_typ 0 {fresh 0}}
+
+# The aged corners of one mission and temperature share one deck, which
+# steps the four variants in one ngspice session. Output-rise delays at one
+# point must differ and follow the size of the shift.
+test lib-1.4 {one deck steps fresh, powerlaw, logmsa and cet, four rise delays of inv_1} -constraints {ngspice pdk} -setup {
+    set work [scratch_work lib4]
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    ::wearchar::mission::load cabin
+    write_shift_file $kit sky130_fd_sc_hd__inv_1 0.0795 0.0795 {logmsa 0.0313 cet 0.0524}
+} -body {
+    set corners [lmap name {cabin_end_hot cabin_end_hot_powerlaw cabin_end_hot_logmsa} {
+        ::wearchar::lib::corner $name $kit
+    }]
+    set groups [::wearchar::lib::group $corners]
+    set override [dict create sky130_fd_sc_hd__inv_1 [dict create A [list [list grid 0 0 0.1 0.01]]]]
+    set prepared [::wearchar::lib::prepare $kit sky130_fd_sc_hd__inv_1 [lindex $groups 0] $override \
+                      [file join $work runs]]
+    lassign [dict get $prepared plans] cell plan signoff
+    set deck [file join [file dirname [dict get $plan results]] deck.sp]
+    exec ngspice -b $deck > [file join $work deck.log] 2>@1
+    set results [::wearchar::measure::parse [dict get $plan results]]
+    ::wearchar::measure::complete $plan $results
+    set delays [lmap method {fresh logmsa cet powerlaw} {
+        dict get $results points [list A 0 $method grid 0 0] delay2
+    }]
+    list [llength $groups] [dict get $prepared variants] [llength [lsort -unique -real $delays]] \
+         [expr {$delays eq [lsort -real $delays]}] [lsort [dict keys $signoff]]
+} -result {1 {fresh 0 cet 3 powerlaw 1 logmsa 2} 4 1 {cabin_end_hot cabin_end_hot_logmsa cabin_end_hot_powerlaw fresh_hot}}
 
 cleanupTests

@@ -66,12 +66,12 @@ test shift-1.10 {ageing of an unknown kit fails naming the argument} -body {
     ::wearchar::methods::ageing nokit
 } -returnCodes error -match glob -result {wearchar: kit: unknown kit 'nokit'*}
 
-test shift-1.11 {logmsa is not built, an unknown method is a usage error} -body {
-    list [catch {::wearchar::methods::check {powerlaw logmsa}} one] $one \
+test shift-1.11 {every method is built, an unknown method is a usage error} -body {
+    list [::wearchar::methods::check {powerlaw logmsa cet}] \
         [::wearchar::methods::check {cet powerlaw}] \
         [catch {::wearchar::methods::check {powerlaw fast}} three] $three \
         [catch {::wearchar::methods::check {}} four] $four
-} -result {1 {wearchar: logmsa: not built yet (listed in signoff/pending)} {cet powerlaw} 1 {wearchar: -method: unknown method 'fast'; accepted: powerlaw, logmsa, cet} 1 {wearchar: -method: '' names no method; accepted: powerlaw, logmsa, cet}}
+} -result {{cet logmsa powerlaw} {cet powerlaw} 1 {wearchar: -method: unknown method 'fast'; accepted: powerlaw, logmsa, cet} 1 {wearchar: -method: '' names no method; accepted: powerlaw, logmsa, cet}}
 
 test shift-1.12 {power law reports peak and end alike, CET its peak above its end} -body {
     set mission [mission_of {stress 400K duty 0.5 years 3} {idle 300K years 7}]
@@ -133,8 +133,8 @@ set shift_file [file join $work shift sky130_fd_sc_hd $a21oi.cabin.tcl]
 test shift-3.1 {arguments are checked before any run} -constraints pdk -body {
     set messages {}
     foreach arguments {
-        {-method logmsa}
-        {-method {powerlaw logmsa}}
+        {-method {}}
+        {-method {logmsa fast}}
         {-method slow}
         {-prob {A1 0.3 Z9 0.5}}
         {-prob {A1 1.2}}
@@ -147,7 +147,7 @@ test shift-3.1 {arguments are checked before any run} -constraints pdk -body {
         lappend messages $message
     }
     list [file exists [file join $work shift]] {*}$messages
-} -match glob -result {0 {wearchar: logmsa: not built yet (listed in signoff/pending)} {wearchar: logmsa: not built yet (listed in signoff/pending)} {wearchar: -method: unknown method 'slow'*} {wearchar: -prob: 'Z9' is not an input of any study cell; accepted: A, A1, A2, B1} {wearchar: -prob: A1 1.2 lies outside 0 to 1} {wearchar: kit: unknown kit 'nokit'*} {wearchar: kit sg13g2_stdcell: not built yet*} {wearchar: mission: no mission 'nosuchmission'*} {wearchar: -speed: unknown option of 'shift'*}}
+} -match glob -result {0 {wearchar: -method: '' names no method*} {wearchar: -method: unknown method 'fast'*} {wearchar: -method: unknown method 'slow'*} {wearchar: -prob: 'Z9' is not an input of any study cell; accepted: A, A1, A2, B1} {wearchar: -prob: A1 1.2 lies outside 0 to 1} {wearchar: kit: unknown kit 'nokit'*} {wearchar: kit sg13g2_stdcell: not built yet*} {wearchar: mission: no mission 'nosuchmission'*} {wearchar: -speed: unknown option of 'shift'*}}
 
 test shift-3.2 {shift without a cell set fails naming the file} -constraints pdk -body {
     set empty [scratch_work shift-empty]
@@ -159,7 +159,7 @@ test shift-3.2 {shift without a cell set fails naming the file} -constraints pdk
 
 test shift-3.3 {shift writes the file with stress, shift, fits and digest} -constraints {ngspice pdk} -body {
     wearchar cells $a21oi
-    set written [wearchar shift -method {powerlaw cet} -mission cabin -prob {A1 0.3 B1 0.8}]
+    set written [wearchar shift -method {powerlaw logmsa cet} -mission cabin -prob {A1 0.3 B1 0.8}]
     set state [::wearchar::read_state $shift_file]
     list [expr {$written eq [list $shift_file]}] \
         [dict get $state kit] [dict get $state cell] [dict get $state mission] \
@@ -169,13 +169,16 @@ test shift-3.3 {shift writes the file with stress, shift, fits and digest} -cons
         [format %.6e [dict get $state devices X4 shift powerlaw end]] \
         [format %.6e [dict get $state devices X4 shift cet peak]] \
         [format %.6e [dict get $state devices X4 shift cet end]] \
+        [format %.6e [dict get $state devices X4 shift logmsa peak]] \
+        [format %.6e [dict get $state devices X4 shift logmsa end]] \
         [lmap key {a b rms} {format %.5g [dict get $state fits powerlaw $key]}] \
+        [lmap key {K B beta rms worst points} {format %.5g [dict get $state fits logmsa $key]}] \
         [dict get $state fits cet traps] [dict get $state statistics] \
         [dict get $state extrapolated] \
         [llength [dict get $state mission_phases]] \
         [file tail [dict get $state ageing]] \
         [regexp {^[0-9a-f]{64}$} [dict get $state digest]]
-} -result {1 sky130_fd_sc_hd sky130_fd_sc_hd__a21oi_2 cabin {cet powerlaw} {A1 {value 0.3 source given} A2 {value 0.5 source default} B1 {value 0.8 source given}} {X1 0.7000 X2 0.5000 X3 0.5000 X4 0.1700 X6 0.7000 X7 0.1700} 7.947030e-02 7.947030e-02 4.270151e-02 2.474518e-02 {0.0071582 0.123 0.07004} 20000 {trap statistics assumed, not fitted to silicon} 1 2 ageing.tcl 1}
+} -result {1 sky130_fd_sc_hd sky130_fd_sc_hd__a21oi_2 cabin {cet logmsa powerlaw} {A1 {value 0.3 source given} A2 {value 0.5 source default} B1 {value 0.8 source given}} {X1 0.7000 X2 0.5000 X3 0.5000 X4 0.1700 X6 0.7000 X7 0.1700} 7.947030e-02 7.947030e-02 4.270151e-02 2.474518e-02 1.216930e-02 5.972477e-03 {0.0071582 0.123 0.07004} {5417.9 0.10802 1 0.020421 0.038025 140} 20000 {trap statistics assumed, not fitted to silicon} 1 2 ageing.tcl 1}
 
 test shift-3.4 {the digest covers version, kit file, mission, ageing file, probabilities and cell} -constraints {ngspice pdk} -body {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
@@ -202,7 +205,7 @@ test shift-3.7 {bad input to shift leaves the shift file unchanged} -constraints
     set before [::wearchar::read_file $shift_file]
     catch {wearchar shift -prob {A1 1.2}}
     catch {wearchar shift -prob {Z9 0.5}}
-    catch {wearchar shift -method logmsa}
+    catch {wearchar shift -method slow}
     expr {[::wearchar::read_file $shift_file] eq $before}
 } -result 1
 

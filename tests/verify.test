@@ -297,4 +297,51 @@ test verify-4.8 {a pending file that does not exist fails naming it} -body {
 } -returnCodes error -match glob -result "wearchar: [file join $cases verify_no_pending.txt]: *"
 
 file delete -force [file join [::tcltest::temporaryDirectory] work-verify-[pid]]
+# ---------------------------------------------------------------------------
+# Delay shift
+# ---------------------------------------------------------------------------
+
+proc shift_state {rise_a fall_a rise_b fall_b {time 1e-9}} {
+    set axes {index_1 {0.1 0.2 0.4} index_2 {0.01 0.02 0.05}}
+    dict create cell sky130_fd_sc_hd__nand2_1 time_unit $time arcs [dict create \
+        A [dict merge $axes [dict create output Y tables [dict create cell_rise $rise_a cell_fall $fall_a]]] \
+        B [dict merge $axes [dict create output Y tables [dict create cell_rise $rise_b cell_fall $fall_b]]]]
+}
+set flat2 {{2 2 2} {2 2 2} {2 2 2}}
+set flat3 {{3 3 3} {3 3 3} {3 3 3}}
+set flat4 {{4 4 4} {4 4 4} {4 4 4}}
+set shift_fresh [shift_state {{1 2 4} {3 5 8} {6 9 13}} {{2 3 5} {4 6 9} {7 10 15}} $flat2 $flat4]
+set shift_aged  [shift_state {{1 2 4} {3 6 10} {6 11 17}} {{2 3 5} {4 6 9} {7 10 15}} $flat3 $flat4]
+
+# A at slew 0.3, load 0.035: halfway into the last interval of both axes.
+# Fresh rise (5 + 8 + 9 + 13) / 4 = 8.75 ns, fall (6 + 9 + 10 + 15) / 4 =
+# 10 ns; aged rise (6 + 10 + 11 + 17) / 4 = 11 ns. B at a grid point: 2
+# and 4 ns fresh, 3 and 4 ns aged. Means 6.1875 ns and 7 ns, change
+# 812.5 ps, 13.13 %.
+test verify-5.1 {mean delay shift by hand, off the grid in the last interval of both axes} -body {
+    set shift [::wearchar::verify::delay_shift $shift_fresh $shift_aged {A {0.3 0.035} B {0.1 0.01}}]
+    dict map {key value} $shift {format %.4f $value}
+} -result {fresh 6187.5000 aged 7000.0000 change 812.5000 percent 13.1313}
+
+test verify-5.2 {fresh and aged given the other way round give the opposite change} -body {
+    set shift [::wearchar::verify::delay_shift $shift_aged $shift_fresh {A {0.3 0.035} B {0.1 0.01}}]
+    format %.4f [dict get $shift change]
+} -result -812.5000
+
+test verify-5.3 {an arc missing fresh, a missing point or unequal time units fail} -body {
+    set lone [dict replace $shift_fresh arcs [dict remove [dict get $shift_fresh arcs] B]]
+    list [catch {::wearchar::verify::delay_shift $lone $shift_aged {A {0.3 0.035} B {0.1 0.01}}} one] $one \
+         [catch {::wearchar::verify::delay_shift $shift_fresh $shift_aged {A {0.3 0.035}}} two] $two \
+         [catch {::wearchar::verify::delay_shift [dict replace $shift_fresh time_unit 1e-12] $shift_aged \
+                     {A {0.3 0.035} B {0.1 0.01}}} three] $three
+} -result {1 {wearchar: sky130_fd_sc_hd__nand2_1: arc B is in the aged state but not in the fresh one} 1 {wearchar: sky130_fd_sc_hd__nand2_1: no point given for arc B} 1 {wearchar: sky130_fd_sc_hd__nand2_1: fresh and aged states differ in time unit}}
+
+test verify-5.4 {delays of a fresh corner or of no corner are usage errors} -body {
+    list [catch {wearchar delays -corner fresh_hot} one] $one [catch {wearchar delays} two] $two
+} -result {1 {wearchar: -corner: 'fresh_hot' is a fresh corner; name an aged one} 1 {wearchar: -corner: needs an aged corner name}}
+
+test verify-5.5 {the kit's middle slew and load of a21oi_2's arcs} -constraints pdk -body {
+    ::wearchar::verify::kit_middles [::wearchar::kit::load sky130_fd_sc_hd] sky130_fd_sc_hd__a21oi_2 {A1 Y B1 Y}
+} -result {A1 {0.1224740000 0.0080057400} B1 {0.1224740000 0.0080057400}}
+
 cleanupTests

@@ -26,3 +26,9 @@ set cet_ea_emission 0.40
 set cet_gamma       3.0
 set cet_tref        398.15    ;# K
 set cet_vref        1.80      ;# V
+
+# mission-aware log law: PMOS oxide thickness in nm (toxe of the kit's
+# sky130_fd_pr__pfet_01v8 tt model card) and the supplies of the CET runs
+# its K, B and beta are fitted to, at the reference temperature. K and B
+# separate only over more than one supply.
+set logmsa {tox 4.23 supplies {1.62 1.80 1.98}}

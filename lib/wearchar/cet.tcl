@@ -186,3 +186,14 @@ proc ::wearchar::cet::constant {ageing kelvin vdd times} {
             [list [list 1 $seconds 0.0 1.0 1.0 1.0]]] end
     }
 }
+
+# Shift after constant stress for span seconds then relaxation for each
+# time given, at one temperature and supply
+proc ::wearchar::cet::relaxed {ageing kelvin vdd span times} {
+    require
+    set map [map $ageing $kelvin $vdd]
+    lmap seconds $times {
+        dict get [::wearchar::cet::evolve [dict get $map bins] \
+            [list [list 1 $span $seconds 1.0 1.0 1.0]]] end
+    }
+}

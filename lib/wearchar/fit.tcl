@@ -72,3 +72,79 @@ proc ::wearchar::fit::log_times {end} {
     }
     lappend times [expr {double($end)}]
 }
+
+# Least-squares factor k of measured = k model, with the sum of squares
+# left. Returns {k squares}.
+proc ::wearchar::fit::scale {models measured} {
+    if {[llength $models] != [llength $measured] || ![llength $models]} {
+        ::wearchar::fail fit "[llength $models] model values for [llength $measured] measured ones"
+    }
+    set product 0.0
+    set norm 0.0
+    foreach model $models value $measured {
+        set product [expr {$product + $model * $value}]
+        set norm [expr {$norm + $model * $model}]
+    }
+    if {$norm == 0.0} {
+        ::wearchar::fail fit "every model value is 0, so no factor is defined"
+    }
+    set factor [expr {$product / $norm}]
+    set squares 0.0
+    foreach model $models value $measured {
+        set squares [expr {$squares + ($value - $factor * $model) ** 2}]
+    }
+    list $factor $squares
+}
+
+# Abscissa of the least value of a one-argument command within low to
+# high: a scan of steps intervals brackets it (none with steps 0), then a
+# golden-section search of 60 steps narrows the bracket.
+proc ::wearchar::fit::minimum {command low high steps} {
+    if {![::wearchar::is_number $low] || ![::wearchar::is_number $high] || $high < $low} {
+        ::wearchar::fail fit "search range '$low' to '$high' is not a range"
+    }
+    if {$steps > 0} {
+        set width [expr {($high - $low) / double($steps)}]
+        set best_x $low
+        set best_y ""
+        for {set step 0} {$step <= $steps} {incr step} {
+            set x [expr {$low + $step * $width}]
+            set y [{*}$command $x]
+            if {$best_y eq "" || $y < $best_y} {
+                set best_x $x
+                set best_y $y
+            }
+        }
+        set low [expr {max($low, $best_x - $width)}]
+        set high [expr {min($high, $best_x + $width)}]
+    }
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set a [expr {$high - $ratio * ($high - $low)}]
+    set b [expr {$low + $ratio * ($high - $low)}]
+    set fa [{*}$command $a]
+    set fb [{*}$command $b]
+    for {set step 0} {$step < 60} {incr step} {
+        if {$fa <= $fb} {
+            set high $b
+            set b $a
+            set fb $fa
+            set a [expr {$high - $ratio * ($high - $low)}]
+            set fa [{*}$command $a]
+        } else {
+            set low $a
+            set a $b
+            set fa $fb
+            set b [expr {$low + $ratio * ($high - $low)}]
+            set fb [{*}$command $b]
+        }
+    }
+    set x [expr {($low + $high) / 2.0}]
+    set ends [list $x [{*}$command $x]]
+    foreach edge [list $low $high] {
+        set y [{*}$command $edge]
+        if {$y < [lindex $ends 1]} {
+            set ends [list $edge $y]
+        }
+    }
+    lindex $ends 0
+}

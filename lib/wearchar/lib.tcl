@@ -4,7 +4,7 @@
 
 namespace eval ::wearchar::lib {
     variable temperatures {cold -40 typ 25 hot 125}
-    variable built_methods {powerlaw cet}
+    variable built_methods {powerlaw logmsa cet}
     # first input edge, after the operating point
     variable tedge1 10e-12
     variable options "reltol=1e-4 gmin=1e-15"

@@ -4,7 +4,7 @@
 
 namespace eval ::wearchar::methods {
     variable known     {powerlaw logmsa cet}
-    variable built     {powerlaw cet}
+    variable built     {powerlaw logmsa cet}
     variable boltzmann 8.617333262e-5
     variable numbers   {cet_seed cet_traps cet_correlation cet_impact cet_ea_capture
                         cet_ea_emission cet_gamma cet_tref cet_vref}
@@ -63,6 +63,11 @@ proc ::wearchar::methods::read_ageing {path} {
         }
         dict set ageing $key [$interp eval [list set $key]]
     }
+    if {![$interp eval {info exists logmsa}]} {
+        interp delete $interp
+        ::wearchar::fail $path "ageing file lacks the logmsa block (logmsa {tox NM supplies {V ...}})"
+    }
+    dict set ageing logmsa [$interp eval {set logmsa}]
     interp delete $interp
 
     if {[dict get $ageing status] ne "assumed"} {
@@ -103,6 +108,27 @@ proc ::wearchar::methods::read_ageing {path} {
     if {abs([dict get $ageing cet_correlation]) > 1} {
         ::wearchar::fail $path "cet_correlation must lie within -1 to 1"
     }
+
+    # logmsa block: oxide thickness and the supplies of the fit
+    set block [dict get $ageing logmsa]
+    if {[catch {dict size $block}] || [lsort [dict keys $block]] ne {supplies tox}} {
+        ::wearchar::fail $path "logmsa block '$block' is not {tox NM supplies {V ...}}"
+    }
+    if {![::wearchar::is_number [dict get $block tox]] || [dict get $block tox] <= 0} {
+        ::wearchar::fail $path "logmsa tox '[dict get $block tox]' is not a positive thickness in nm"
+    }
+    set supplies [dict get $block supplies]
+    if {[catch {llength $supplies} count] || $count < 2} {
+        ::wearchar::fail $path "logmsa supplies '$supplies' must name two supplies at least, so that K and B separate"
+    }
+    foreach supply $supplies {
+        if {![::wearchar::is_number $supply] || $supply <= 0} {
+            ::wearchar::fail $path "logmsa supply '$supply' is not a positive voltage"
+        }
+    }
+    if {[llength [lsort -unique -real $supplies]] != $count} {
+        ::wearchar::fail $path "logmsa supplies '$supplies' repeat a value"
+    }
     return $ageing
 }
 
@@ -140,17 +166,34 @@ proc ::wearchar::methods::powerlaw {fit} {
     expr {[dict get $fit a] * pow([dict get $fit seconds], [dict get $fit b])}
 }
 
-# Shift of one method for one PMOS as {peak V end V}. The power law only
-# grows, so its peak over the powered time is its end value. CET takes
-# the largest shift at any powered moment as its peak.
-proc ::wearchar::methods::shift {method ageing mission vdd stress {fit ""}} {
+# Fits of the reduced methods among those asked, once per command:
+# dict {powerlaw FIT logmsa PARAMETERS}
+proc ::wearchar::methods::fits {methods ageing mission vdd} {
+    set fits [dict create]
+    if {"powerlaw" in $methods} {
+        dict set fits powerlaw [powerlaw_fit $ageing $mission $vdd]
+    }
+    if {"logmsa" in $methods} {
+        dict set fits logmsa [::wearchar::logmsa::parameters $ageing $mission]
+    }
+    return $fits
+}
+
+# Shift of one method for one PMOS as {peak V end V}, with the fits of
+# 'fits' where given. The power law only grows, so its peak over the
+# powered time is its end value. logmsa and CET take the largest shift at
+# any powered moment as the peak.
+proc ::wearchar::methods::shift {method ageing mission vdd stress {fits ""}} {
+    if {$method in {powerlaw logmsa} && ![dict exists $fits $method]} {
+        set fits [dict merge $fits [fits [list $method] $ageing $mission $vdd]]
+    }
     switch -- $method {
         powerlaw {
-            if {$fit eq ""} {
-                set fit [powerlaw_fit $ageing $mission $vdd]
-            }
-            set volts [powerlaw $fit]
+            set volts [powerlaw [dict get $fits powerlaw]]
             return [dict create peak $volts end $volts]
+        }
+        logmsa {
+            return [::wearchar::logmsa::mission [dict get $fits logmsa] $mission $stress $vdd]
         }
         cet {
             return [::wearchar::cet::shift $ageing $mission $stress $vdd]

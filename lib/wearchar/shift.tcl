@@ -34,8 +34,8 @@ proc ::wearchar::shift::digest {kit cell mission prob} {
 # One cell
 # ---------------------------------------------------------------------------
 
-# fit: the power-law fit of the mission, or "" when powerlaw is not asked
-proc ::wearchar::shift::cell {kit cell mission methods ageing given {fit ""}} {
+# fits: those of methods::fits, made here when not given
+proc ::wearchar::shift::cell {kit cell mission methods ageing given {fits ""}} {
     variable temperature
     set inputs [::wearchar::stress::inputs $kit $cell]
     set states [::wearchar::stress::states $inputs]
@@ -46,11 +46,11 @@ proc ::wearchar::shift::cell {kit cell mission methods ageing given {fit ""}} {
         [::wearchar::stress::subckt_text $kit $cell] $temperature [dict get $kit vdd] $states]
     set fractions [::wearchar::stress::fractions $kit $cell $points $values]
 
-    # the power law treats every PMOS alike; CET takes each one's stress
-    # fraction, and PMOS of equal fraction share one run
+    # the power law treats every PMOS alike; logmsa and CET take each
+    # one's stress fraction, and PMOS of equal fraction share one run
     set vdd [dict get $kit vdd]
-    if {"powerlaw" in $methods && $fit eq ""} {
-        set fit [::wearchar::methods::powerlaw_fit $ageing $mission $vdd]
+    if {$fits eq ""} {
+        set fits [::wearchar::methods::fits $methods $ageing $mission $vdd]
     }
     set runs [dict create]
     set devices [dict create]
@@ -60,17 +60,13 @@ proc ::wearchar::shift::cell {kit cell mission methods ageing given {fit ""}} {
         foreach method $methods {
             set key [list $method $stress]
             if {![dict exists $runs $key]} {
-                dict set runs $key [::wearchar::methods::shift $method $ageing $mission $vdd $stress $fit]
+                dict set runs $key [::wearchar::methods::shift $method $ageing $mission $vdd $stress $fits]
             }
             dict set shifts $method [dict get $runs $key]
         }
         dict set devices $name [dict set device shift $shifts]
     }
-    set fits [dict create]
-    if {$fit ne ""} {
-        dict set fits powerlaw $fit
-    }
-    if {"cet" in $methods || $fit ne ""} {
+    if {[llength $methods]} {
         set map [::wearchar::cet::map $ageing {*}[::wearchar::cet::condition $ageing $mission $vdd]]
         dict set fits cet [dict create traps [dict get $map traps] total [dict get $map total] \
                                seed [dict get $ageing cet_seed] kelvin [dict get $map kelvin] \
@@ -136,6 +132,15 @@ proc ::wearchar::shift::report {state mission} {
             [dict get $cet traps] [dict get $cet seed] [dict get $cet kelvin] [dict get $cet vdd] \
             [extrapolated [dict get $cet kelvin]] [dict get $cet total] [dict get $state statistics]]
     }
+    if {[dict exists $fits logmsa]} {
+        set fit [dict get $fits logmsa]
+        ::wearchar::progress [format "logmsa: tau_C %.4g s and tau_E %.4g s (geometric means of the trap list), E0 %.3g eV, tox %.4g nm; K = %.5g V, B = %.5g eV nm/V, beta = %.5g fitted to CET at %.2f K%s and %s V, 1 s to %.4g s (%d points): rms residual %.3f mV and worst %.3f mV" \
+            [dict get $fit tau_c] [dict get $fit tau_e] [dict get $fit e0] [dict get $fit tox] \
+            [dict get $fit K] [dict get $fit B] [dict get $fit beta] \
+            [dict get $fit kelvin] [extrapolated [dict get $fit kelvin]] [join [dict get $fit supplies] {, }] \
+            [dict get $fit seconds] [dict get $fit points] \
+            [expr {1e3 * [dict get $fit rms]}] [expr {1e3 * [dict get $fit worst]}]]
+    }
     if {[dict exists $fits powerlaw]} {
         set fit [dict get $fits powerlaw]
         ::wearchar::progress [format "power law fitted to CET at %.2f K%s, %.2f V, 1 s to %.4g s (%d points): a = %.5g V, b = %.5g, rms residual %.4f and worst %.4f in log10 shift" \
@@ -173,14 +178,11 @@ proc ::wearchar::cmd_shift {args} {
     set mission [mission::load [dict get $settings -mission]]
     set ageing [methods::ageing [dict get $kit name]]
 
-    # one power-law fit serves every cell
-    set fit ""
-    if {"powerlaw" in $methods} {
-        set fit [methods::powerlaw_fit $ageing $mission [dict get $kit vdd]]
-    }
+    # one fit of each reduced method serves every cell
+    set fits [methods::fits $methods $ageing $mission [dict get $kit vdd]]
     set results {}
     foreach cell [dict get $study cells] {
-        lappend results $cell [shift::cell $kit $cell $mission $methods $ageing $given $fit]
+        lappend results $cell [shift::cell $kit $cell $mission $methods $ageing $given $fits]
     }
 
     shift::report [lindex $results 1] $mission

@@ -153,6 +153,61 @@ proc ::wearchar::verify::pending_rows {path} {
     return $rows
 }
 
+# ---------------------------------------------------------------------------
+# Delay shift of an aged corner
+# ---------------------------------------------------------------------------
+
+# Mean of the rise and fall delay over a cell's arcs at one point per arc
+# (pin -> {slew load}), fresh and aged, in ps, with the change. Every arc
+# of the aged state must be in the fresh one and have a point.
+proc ::wearchar::verify::delay_shift {fresh aged points} {
+    set time [dict get $aged time_unit]
+    if {[dict get $fresh time_unit] != $time} {
+        ::wearchar::fail [dict get $aged cell] "fresh and aged states differ in time unit"
+    }
+    set sums {0.0 0.0}
+    set count 0
+    dict for {pin record} [dict get $aged arcs] {
+        if {![dict exists $fresh arcs $pin]} {
+            ::wearchar::fail [dict get $aged cell] "arc $pin is in the aged state but not in the fresh one"
+        }
+        if {![dict exists $points $pin]} {
+            ::wearchar::fail [dict get $aged cell] "no point given for arc $pin"
+        }
+        lassign [dict get $points $pin] slew load
+        set index 0
+        foreach state [list $fresh $aged] {
+            set entry [dict get $state arcs $pin]
+            foreach kind {cell_rise cell_fall} {
+                set value [::wearchar::interp::bilinear [dict get $entry index_1] [dict get $entry index_2] \
+                               [dict get $entry tables $kind] $slew $load]
+                lset sums $index [expr {[lindex $sums $index] + $value * $time / 1e-12}]
+            }
+            incr index
+        }
+        incr count 2
+    }
+    if {!$count} {
+        ::wearchar::fail [dict get $aged cell] "no arc written, so no delay shift"
+    }
+    lassign [lmap sum $sums {expr {$sum / $count}}] before after
+    dict create fresh $before aged $after change [expr {$after - $before}] \
+        percent [expr {$before != 0.0 ? 100.0 * ($after - $before) / abs($before) : 0.0}]
+}
+
+# The kit's middle slew and load of every arc of a cell: the middle entry
+# of the kit's own index values
+proc ::wearchar::verify::kit_middles {kit cell pins} {
+    set entry [::wearchar::liberty::read_cell [::wearchar::kit::liberty_of $kit $cell] $cell]
+    set points [dict create]
+    dict for {pin output} $pins {
+        lassign [::wearchar::lib::kit_index $entry $output $pin] index_1 index_2
+        dict set points $pin [list [lindex $index_1 [expr {[llength $index_1] / 2}]] \
+                                   [lindex $index_2 [expr {[llength $index_2] / 2}]]]
+    }
+    return $points
+}
+
 proc ::wearchar::cmd_verify {args} {
     set settings [options verify $args {-corner "" -kit sky130_fd_sc_hd -work "" -pending signoff/pending}]
     set corner [dict get $settings -corner]
@@ -254,9 +309,47 @@ proc ::wearchar::cmd_verify {args} {
             lappend lines "worst: [dict get $worst_line $kind]"
         }
     }
+
     set report [join $lines \n]
     if {$misses} {
         return -code error -errorcode {WEARCHAR FAIL verify} "$report\nwearchar: verify: $misses misses"
     }
     return $report
+}
+
+# Mean delay change of every written cell of an aged corner against the
+# fresh corner at its temperature, at the kit's middle slew and load
+proc ::wearchar::cmd_delays {args} {
+    set settings [options delays $args {-corner "" -kit sky130_fd_sc_hd -work ""}]
+    set corner [dict get $settings -corner]
+    set kitname [dict get $settings -kit]
+    if {$corner eq ""} {
+        usage -corner "needs an aged corner name"
+    }
+    set kit [kit::load $kitname]
+    set parsed [lib::corner $corner $kit]
+    if {[dict get $parsed fresh]} {
+        usage -corner "'$corner' is a fresh corner; name an aged one"
+    }
+    set fresh_corner fresh_[dict get $parsed temp_name]
+    set dir [file join [work] lib $kitname $corner]
+    set files [lsort [glob -nocomplain -directory $dir *.tcl]]
+    if {![llength $files]} {
+        fail $dir "no library state for corner $corner; run 'wearchar lib -corner ...' first"
+    }
+    set lines [list "delay shift, $kitname $corner against $fresh_corner: mean of rise and fall delay over each cell's arcs at the kit's middle slew and load"]
+    foreach path $files {
+        set aged [read_state $path]
+        set cell [dict get $aged cell]
+        if {![verify::written $aged]} {
+            lappend lines "$cell: left out of the library, no shift"
+            continue
+        }
+        set fresh [read_state [file join [work] lib $kitname $fresh_corner $cell.tcl]]
+        set pins [dict map {pin record} [dict get $aged arcs] {dict get $record output}]
+        set shift [verify::delay_shift $fresh $aged [verify::kit_middles $kit $cell $pins]]
+        lappend lines [format "%-28s %9.3f ps fresh %9.3f ps aged %+8.3f ps %+7.2f %%" \
+            $cell [dict get $shift fresh] [dict get $shift aged] [dict get $shift change] [dict get $shift percent]]
+    }
+    join $lines \n
 }

@@ -152,7 +152,7 @@ proc ::wearchar::not_built {name} {
 }
 
 foreach file {
-    kit liberty func mission fit cet methods stress shift cells netlist deck
+    kit liberty func mission fit cet logmsa methods stress shift cells netlist deck
     measure interp tables lib refine verify paths plot
 } {
     set path [file join $::wearchar::libdir $file.tcl]
@@ -173,6 +173,7 @@ namespace eval ::wearchar {
         inversion ::wearchar::cmd_inversion
         lib       ::wearchar::cmd_lib
         verify    ::wearchar::cmd_verify
+        delays    ::wearchar::cmd_delays
         paths     ::wearchar::cmd_paths
         refine    ::wearchar::cmd_refine
         report    ::wearchar::cmd_report

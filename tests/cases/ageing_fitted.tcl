@@ -13,3 +13,4 @@ set cet_ea_emission 0.40
 set cet_gamma       3.0
 set cet_tref        398.15
 set cet_vref        1.80
+set logmsa          {tox 4.23 supplies {1.62 1.80 1.98}}

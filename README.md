@@ -11,7 +11,7 @@ The power law is the static worst case that automotive teams sign off with a fla
 | method   | model                                                                                  | thesis section | state     |
 |----------|----------------------------------------------------------------------------------------|----------------|-----------|
 | powerlaw | a t^b at the hottest phase, stress fraction 1 over the whole mission, a and b fitted to CET | 3.1.4          | built     |
-| logmsa   | log law with stress and relaxation per phase                                            | 3.1.5          | not built |
+| logmsa   | Equation 3.4 per phase scenario, transitions between degradation and relaxation curves, K, B and beta fitted to CET | 3.1.5 | built |
 | cet      | capture-emission-time map of trap occupancy, per PMOS stress fraction                  | 3.1.3          | built     |
 
 The kits are sky130_fd_sc_hd, sg13g2_stdcell and ASAP7 (RVT, 7.5 track). Only sky130_fd_sc_hd has a kit file so far. A kit file in kits/ holds every fact that differs between kits and names its Liberty files exactly, because the kits ship several corners whose index values differ. A cell found in no named file, or in more than one, is an error.
@@ -22,6 +22,10 @@ The CET map is built from a trap list that splitmix64 generates with the seed of
 
 The power law's a and b are fitted by least squares of log10 shift on log10 time to CET runs of constant stress at the mission's hottest phase, at four times a decade from 1 s to the mission's length. `shift` prints the fit and its rms and worst residual, and writes them to every shift file.
 
+The mission-aware log law (logmsa) reads Equation 3.4 of the thesis as dVth = A(V,T) ln(1 + ts/tau_C (1/(1 + tr/tau_E))^beta), with the natural logarithm and the exponent beta on the relaxation factor only, so that with tr = 0 it is A(V,T) ln(1 + ts/tau_C) and a longer tr never raises the shift. A(V,T) = K exp(-E0/kB T) exp(B V/(tox kB T)) is Equation 3.5. tau_C and tau_E are the geometric means (the mean of log10 tau) over the kit's trap list of the CET method, and E0 is the capture activation energy that every trap of the list shares. tox is the oxide thickness of the kit's PMOS model card, given with the supplies of the fit in the logmsa block of the ageing file (`set logmsa {tox 4.23 supplies {1.62 1.80 1.98}}`). K, B and beta are fitted by least squares in volts to CET runs at the reference temperature, four times a decade from 1 s to the mission's length: constant stress at each supply of the block, and stress for the whole span then relaxation at the reference supply. K and B separate only over more than one supply. beta is held within 0 to 1, because above 1 the degradation curve of a scenario with relaxation in it falls at long times and the transitions below need a curve that can be inverted. `shift` prints the parameters and the rms and worst residual in mV, and writes them to every shift file.
+
+A phase of stress fraction s and duty d is a scenario with ts = s d t and tr = (1 - s d) t, t being the degradation time, with A(V,T) at the phase's temperature and supply. Idle phases have s d = 0. The transitions follow Figure 3.9 of the thesis. When a phase starts below the present shift, the device relaxes on Equation 3.4 with the stress time of the curve it followed held and the relaxation time growing, scaled to the shift at the change, until that relaxation curve meets the new phase's degradation curve at the same degradation time, and then follows the degradation curve. When a phase starts at or above the shift, degradation continues on the new curve from the time at which it reaches the shift. Temperature and supply act through A(V,T) only, so relaxation runs at one rate in every phase. The peak is the largest shift at the start and end of every stress phase, where relaxation only falls and degradation only rises, and the shift file also holds the shift at the mission's end and at every phase's end.
+
 ## 2 Set-up
 
 Two commands are needed, both run from the repository's root:
@@ -31,9 +35,13 @@ make lib     # characterise the study cells on the embedded default mission
 make check   # unit tests, characterisation, gates and signoff
 ```
 
-`make lib` builds the libraries of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2 at cabin_end_hot, cabin_end_hot_powerlaw and the fresh corners fresh_typ and fresh_hot. The cabin mission is kept in missions/cabin.tcl, so no input is needed on a fresh machine.
+A third target, `make study`, builds the power-law and logmsa libraries with the rest and judges them. It is not run in CI.
 
-`make check` runs the unit tests (`tclsh tests/all.tcl`), the aged-point test that guards the aged netlist, the CET point that compares one cabin shift with a plain Tcl computation (`tclsh tests/cet_point.tcl`), the characterisation of the three cells at every corner, the unseen-point gate and the timed-path gate on every library written, the OpenSTA reading gate (`tclsh sta/read_all.tcl FILE ...`), a check that signoff/pending holds no accuracy gate, and `signoff run signoff/sky130.toml`. It prints the pending list, the time of each stage and a closing line 'N passed, N failed'. .ci/run calls `make check`.
+`make lib` builds the libraries of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2 at cabin_end_hot and the fresh corners fresh_typ and fresh_hot. The cabin mission is kept in missions/cabin.tcl, so no input is needed on a fresh machine.
+
+`make check` runs the unit tests (`tclsh tests/all.tcl`), the aged-point test that guards the aged netlist, the CET point that compares one cabin shift with a plain Tcl computation (`tclsh tests/cet_point.tcl`), the characterisation of the three cells at fresh_typ and cabin_end_hot (with fresh_hot from the same decks), the unseen-point gate and the timed-path gate on every library written, the OpenSTA reading gate (`tclsh sta/read_all.tcl FILE ...`), a check that signoff/pending holds no accuracy gate, and `signoff run signoff/sky130.toml`. It prints the pending list, the time of each stage and a closing line 'N passed, N failed'. .ci/run calls `make check`.
+
+`make study` (`tclsh tests/check.tcl study`) runs `shift` with all three methods and builds fresh_typ, cabin_end_hot, cabin_end_hot_powerlaw and cabin_end_hot_logmsa in one `lib` call, so each hot deck steps fresh, powerlaw, logmsa and cet in one ngspice session. It then runs the unseen-point and timed-path gates on the five libraries, the OpenSTA reading gate, `wearchar delays` on the three aged corners, the pending-list check and `signoff run signoff/sky130_study.toml`, which also compares the committed samples of the three aged corners. Its summary is kept in doc/study_runs.rst.
 
 Both commands first install the apt packages they use (tcl-dev, tcllib, gnuplot-nox) where one is missing, and build the C extension. `make bench` times the CET cabin mission over every PMOS of the built cells. ngspice, OpenSTA (`sta`), Yosys and the PDK under $PDK_ROOT come with the machine image, and a missing tool stops the build with its name. The project also needs `signoff`, which judges the written libraries against its own ngspice runs. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in signoff/pending, and `make check` accepts it as a passing stage without the libraries being signed off.
 
@@ -45,10 +53,11 @@ Each command can be typed in tclsh after `package require wearchar` (start tclsh
 |----------------|--------------------------------------------------------------------------------------------------|--------------------------------------|--------|
 | cells          | `wearchar cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a21oi_2`                                 | kit netlist and Liberty              | work/cells.tcl |
 | mission define | `wearchar mission define cabin -phase {stress 400K duty 0.5 years 3} -phase {idle 300K years 7}` | nothing                              | work/missions/cabin.tcl |
-| shift          | `wearchar shift -method {powerlaw cet} -mission cabin -prob {A1 0.3 B1 0.8}`                     | cells, mission, kit ageing file      | work/shift/KIT/CELL.MISSION.tcl |
+| shift          | `wearchar shift -method {powerlaw logmsa cet} -mission cabin -prob {A1 0.3 B1 0.8}`              | cells, mission, kit ageing file      | work/shift/KIT/CELL.MISSION.tcl |
 | lib            | `wearchar lib -corner {fresh_typ cabin_end_hot}`                                                 | cells, shift, kits/KIT/grids.tcl     | build/lib/KIT/CORNER/wearchar_KIT__CORNER.lib and CELL.sp, work/lib/KIT/CORNER/CELL.tcl |
 | verify         | `wearchar verify -corner fresh_hot`                                                              | work/lib/KIT/CORNER                  | report of the worst unseen-point error per table |
 | paths          | `wearchar paths -corner cabin_end_hot_powerlaw`                                                  | a written library and its CELL.sp    | report of OpenSTA against ngspice arrival times |
+| delays         | `wearchar delays -corner cabin_end_hot_logmsa`                                                   | work/lib/KIT/CORNER and the fresh corner | report of each cell's mean rise and fall delay change at the kit's middle slew and load |
 | refine         | `wearchar refine -corners {fresh_typ cabin_end_hot cabin_end_hot_powerlaw}`                      | cells, shift                         | kits/KIT/grids.tcl |
 
 Bad input gets a message that names the argument and the accepted form, exit status 1, and no state file is changed. Pins left out of `-prob` take 0.5, and the shift file lists them as defaulted.
@@ -57,7 +66,7 @@ Bad input gets a message that names the argument and the accepted form, exit sta
 
 While its decks run, `lib` prints for each corner the points finished of the total and the decks ended, and the deck that has run longest, at least once a minute and whenever a deck ends.
 
-The commands `map`, `grid`, `inversion` and `report`, and the method logmsa, are not built yet. Each stops with a message saying so and stands in signoff/pending.
+The commands `map`, `grid`, `inversion` and `report` are not built yet. Each stops with a message saying so and stands in signoff/pending.
 
 ## 4 Corners
 
@@ -68,11 +77,12 @@ A corner name has the form MISSION_end_TEMP[_METHOD], or fresh_TEMP for unaged c
 | fresh_typ              | 25 C        | 1.80 V | none |
 | fresh_hot              | 125 C       | 1.80 V | none, written from the same decks as the aged hot corners |
 | cabin_end_hot          | 125 C       | 1.80 V | CET, each PMOS at its largest shift over the powered moments of the cabin mission |
-| cabin_end_hot_powerlaw | 125 C       | 1.80 V | power law at the end of the cabin mission |
+| cabin_end_hot_powerlaw | 125 C       | 1.80 V | power law at the end of the cabin mission, built by `make study` |
+| cabin_end_hot_logmsa   | 125 C       | 1.80 V | logmsa, each PMOS at its largest shift over the powered moments of the cabin mission, built by `make study` |
 
 Aged corners of one mission and temperature share their decks, which step the fresh variant and every aged method in one ngspice session.
 
-The cabin mission is three years of stress at 400 K with duty 0.5, then seven idle years at 300 K. Its stress phase lies above 125 C, so the mission, every shift file and shift report made from it and the header comment of every aged library are marked extrapolated. Each aged library takes the largest shift at any powered moment of the mission (the start and end of every on period), because that is when the cell is slowest in use. For the power law this equals the value at the mission's end. A CET segment whose bins all start on one side of their fixed points moves monotonically, so only its first and last on periods are evaluated; otherwise every on period is, up to 4096, and beyond that 4096 spread evenly in log.
+The cabin mission is three years of stress at 400 K with duty 0.5, then seven idle years at 300 K. Its stress phase lies above 125 C, so the mission, every shift file and shift report made from it and the header comment of every aged library are marked extrapolated. Each aged library takes the largest shift at any powered moment of the mission (the start and end of every on period), because that is when the cell is slowest in use. For the power law this equals the value at the mission's end, and for logmsa it is the larger of the shifts at the start and end of each stress phase. A CET segment whose bins all start on one side of their fixed points moves monotonically, so only its first and last on periods are evaluated; otherwise every on period is, up to 4096, and beyond that 4096 spread evenly in log.
 
 For an aged corner `lib` also plots the aged minus fresh delay of every arc against load (CELL.shift.png beside the library), at the smallest, middle and largest input slew.
 
