@@ -264,3 +264,63 @@ The changes made with the CET map and the repairs of the internal energy were re
      - A deck whose log was written since the run began counts as running.
      - progress-1.5
      - covered
+
+6 Review of the mission-aware log law
+=====================================
+
+The logmsa method and the split of the library builds between CI and `make study` were reviewed by one reviewer who had no part in them and was given only the requirements (the logmsa specification, with the thesis Section 3.1.5 and the plan's Sections 6, 7, 9 and 13) and a description of the change. The change was: the reading of Equation 3.4 (L1), the parameters taken from the trap list and the logmsa block of the ageing file (L2), the fit of K, B and beta (L3), the transitions of Figure 3.9 and the peak (L4), the logmsa corner from the shared hot deck (L5), the CI sample and `make study` (L6), and the command `wearchar delays` (L7). L1, L3, L5 and L7 held. The reviewer reproduced the cabin peak and end of 31.3 mV and 18.8 mV from the stated parameters. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 28 28 18 14
+
+   * - change
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - L6
+     - medium
+     - `make study` writes fresh_hot, but the signoff configuration held only four corners, so fresh_hot was never signed off. CI's configuration lacked it too.
+     - fresh_hot is a corner of signoff/sky130.toml and signoff/sky130_study.toml.
+     - the signoff stages of `make check` and `make study`
+     - covered
+   * - L6
+     - medium
+     - The mapping gate is not run on the libraries of `make study`, so a logmsa library that left out its buffer would still end green.
+     - The mapping gate is run on every library written, in `make check` and `make study`, once the support cells and the gate are built.
+     - the mapping row of signoff/pending
+     - waits for the support cells
+   * - L2
+     - medium
+     - Only sky130_fd_sc_hd has a logmsa block, so the method cannot reach sg13g2_stdcell or ASAP7 cells.
+     - Neither kit has a kit file yet, so no cell of theirs is built. Each kit's ageing file must bring its own block (oxide thickness of its PMOS model and supplies around its nominal) when the kit is added.
+     - the kit rows of signoff/pending
+     - waits for the kits
+   * - none
+     - low
+     - The pending row on the peak shift, the README's method table and reading of Equation 3.4, and the committed study summary had no item.
+     - The peak-shift row is replaced by a row on CET's search inside on periods only. The README states the reading and the method, and doc/study_runs.rst holds the study summary.
+     - signoff/pending, README Section 1, doc/study_runs.rst
+     - covered
+   * - L4
+     - low
+     - "A relaxation that lasts through a phase continues on the same curve" can be read as unconditional, which would keep a device relaxing into a phase whose degradation curve lies above the shift.
+     - The comparison with the new curve comes first at every phase start; the held relaxation curve continues only while the shift is still above it.
+     - logmsa-3.2 (the third phase degrades), logmsa-3.3
+     - covered
+   * - L5
+     - low
+     - The test of four distinct delays had no home in CI, and four fall delays could tie, because a PMOS-only shift barely moves the fall delay.
+     - The test runs in the unit tests of `make check` on one inv_1 point and compares output-rise delays, which must differ and rise with the shift.
+     - lib-1.4
+     - covered
+   * - L2, L3
+     - low
+     - The fit cannot give a negative K or B, so the parameter check matters where parameters are read, and the plain computation of a cabin shift would pass a swap of tau_C and tau_E made upstream if it took both from the fit.
+     - Every logmsa mission checks its parameters first. The fit recovery test uses beta 0.7 with a tolerance of 1e-4, and the plain computation takes tau_C and tau_E from the trap list itself.
+     - logmsa-2.1 to logmsa-2.3, logmsa-4.1, logmsa-4.4, logmsa-5.1
+     - covered
+
+The reviewer also noted three consequences of the thesis model that are results of the study, not faults: with beta at its bound a duty-cycled scenario saturates (36.4 mV for s d = 0.5 at 400 K), full stress at a lower temperature after a hot phase lowers the shift, and the law with tau_C near 1e6 s gives 0.1 mV at 1e4 s where CET gives about 25 mV, which is most of the 20.4 mV rms residual. doc/study_runs.rst states them.

@@ -289,6 +289,18 @@ test logmsa-5.1 {one cabin shift against a plain Tcl computation} -body {
 
     lassign [dict get $mission phases] hot idle
     dict with fit {}
+
+    # tau_C and tau_E again from the trap list, not from the fit
+    set sum_c 0.0
+    set sum_e 0.0
+    set count 0
+    foreach {log_c log_e impact} [::wearchar::cet::traps $ageing] {
+        set sum_c [expr {$sum_c + $log_c}]
+        set sum_e [expr {$sum_e + $log_e}]
+        incr count
+    }
+    set tau_c [expr {10.0 ** ($sum_c / $count)}]
+    set tau_e [expr {10.0 ** ($sum_e / $count)}]
     set thermal [expr {8.617333262e-5 * [dict get $hot kelvin]}]
     set a [expr {$K * exp(-$e0 / $thermal) * exp($B * 1.8 / ($tox * $thermal))}]
     set year [expr {365.25 * 86400}]

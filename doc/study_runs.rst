@@ -1,0 +1,149 @@
+==========================
+wearchar study run record
+==========================
+
+1 Design
+========
+
+`make study` builds the libraries that CI does not: the power-law corner cabin_end_hot_powerlaw and the logmsa corner cabin_end_hot_logmsa, together with fresh_typ, fresh_hot and cabin_end_hot. All hot corners come from one deck per cell, which steps the fresh, powerlaw, logmsa and cet variants in one ngspice session. The target then runs the unseen-point gate (`wearchar verify`) and the timed-path gate (`wearchar paths`) on every library written, the OpenSTA reading gate, `wearchar delays` on the three aged corners, the pending-list check and `signoff run signoff/sky130_study.toml`. The shifts use the cabin mission with every input probability at its default of 0.5.
+
+Each run below is named by its start time and the commit it ran at. The machine has 8 cores, and the decks ran with WEARCHAR_JOBS=3 while other runs shared the cores, so the times are not those of an idle machine.
+
+2 Run of 2026-12-21, 00:09 UTC
+==============================
+
+The run started at commit 278a3a0 with cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2. Two of its stages failed, and both causes were mended before the stages were run again on the same libraries at 00:31 UTC. The unseen-point gate of cabin_end_hot_logmsa found clkinv_8's energy tables left out without a pending row, and the row was added. Signoff found no committed sample of the logmsa corner, which was then copied from this run into doc/samples. The signoff configuration also gained fresh_hot before signoff ran again. The rerun of signoff ended in SIGNOFF PASS (rebuilt 3 of 3, liberty 65 of 65, reference 1 of 1, logic 15 of 15, arcs 285 of 285).
+
+The cost of the run is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - transients
+     - time
+   * - characterisation, fresh_typ
+     - 1529
+     - 915.9 s for both, 3 decks at a time
+   * - characterisation, hot group (fresh, powerlaw, logmsa, cet)
+     - 6116
+     -
+   * - shift, three methods
+     - none
+     - 17.8 s
+   * - timed paths, five libraries
+     - chain decks
+     - 20.8 s to 27.0 s each
+
+The worst unseen-point error of each timing table is below 5 % at every corner. The largest ratios are listed in the following table, from the `wearchar verify` stages of this run (bound 5 % or 2 ps for timing, 10 % or 0.5 fJ for energy).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst timing error
+     - at
+     - worst energy error
+   * - cabin_end_hot
+     - 4.80 % rise_transition
+     - clkinv_8, slew 0.79229 ns, load 0.70638 pF
+     - 0.297 fJ fall_power (a21oi_2 A1)
+   * - cabin_end_hot_powerlaw
+     - 4.76 % rise_transition
+     - clkinv_8, same point
+     - 0.302 fJ fall_power (a21oi_2 A1)
+   * - cabin_end_hot_logmsa
+     - 4.77 % rise_transition
+     - clkinv_8, same point
+     - 0.296 fJ fall_power (a21oi_2 A1)
+
+clkinv_8's fall_power misses at every 125 C corner and its energy tables are left out there. The logmsa corner adds the row power:sky130_fd_sc_hd/cabin_end_hot_logmsa/sky130_fd_sc_hd__clkinv_8/A/Y (1.483 fJ, 53.0 %, at slew 1.2169 ns, load 0.14351 pF) to signoff/pending.
+
+The timed-path errors of the chain were 2.61 % to 7.03 % at every corner, against a bound of 10 %.
+
+3 Delay shifts by method
+========================
+
+The change of each cell's mean rise and fall delay at the kit's middle slew and load, against fresh_hot, is given in the following table, from the `wearchar delays` stages of the run of Section 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fresh_hot
+     - powerlaw
+     - logmsa
+     - cet
+   * - sky130_fd_sc_hd__inv_1
+     - 102.784 ps
+     - +5.346 ps (+5.20 %)
+     - +1.423 ps (+1.38 %)
+     - +3.166 ps (+3.08 %)
+   * - sky130_fd_sc_hd__clkinv_8
+     - 63.218 ps
+     - +4.038 ps (+6.39 %)
+     - +1.109 ps (+1.75 %)
+     - +2.434 ps (+3.85 %)
+   * - sky130_fd_sc_hd__a21oi_2
+     - 105.175 ps
+     - +7.217 ps (+6.86 %)
+     - +1.780 ps (+1.69 %)
+     - +4.190 ps (+3.98 %)
+
+The power law takes every PMOS at stress fraction 1 for the whole mission (79.5 mV), so it moves the delays most. logmsa moves them least, because its fit to CET misses by 20.4 mV rms (Section 4).
+
+4 The logmsa fit
+================
+
+The logmsa parameters of the kit, from `wearchar shift -method {powerlaw logmsa cet} -mission cabin`, are listed in the following table. The trap statistics behind them are assumed, not fitted to silicon.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - source
+   * - tau_C
+     - 9.459e5 s
+     - geometric mean of the trap list
+   * - tau_E
+     - 3.125e7 s
+     - geometric mean of the trap list
+   * - E0
+     - 0.50 eV
+     - capture activation energy of the ageing file
+   * - tox
+     - 4.23 nm
+     - toxe of the pfet_01v8 tt model card
+   * - K
+     - 5417.9 V
+     - fitted
+   * - B
+     - 0.10802 eV nm/V
+     - fitted
+   * - beta
+     - 1, at its bound
+     - fitted
+   * - rms and worst residual
+     - 20.4 mV and 38.0 mV
+     - 140 points, CET values up to about 61 mV
+
+The fit is poor at short times. With tau_C near 1e6 s the law is nearly linear below 1e6 s and gives about 0.1 mV at 1e4 s, where CET gives about 25 mV, and that accounts for most of the residual. With beta at 1 a duty-cycled scenario saturates: s d = 0.5 at 400 K cannot exceed 36.4 mV however long it runs. A phase of full stress at a lower temperature after a hot one lowers the shift, because its degradation curve lies below the shift and Figure 3.9's rule then relaxes the device, where CET would keep the occupancy rising. These are results of the thesis model with trap-averaged times, and the study reports them rather than correcting them.
+
+The shifts of the run of Section 2 (cabin mission, every probability at 0.5) are given in the following table, as peak over the powered moments and value at the mission's end. Every PMOS of inv_1 and clkinv_8 and four of a21oi_2 have stress fraction 0.5, and a21oi_2's X4 and X7 have 0.375.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stress fraction
+     - powerlaw
+     - logmsa
+     - cet
+   * - 0.5
+     - 79.47 mV
+     - 22.24 mV peak, 12.68 mV end
+     - 48.38 mV peak, 28.00 mV end
+   * - 0.375
+     - 79.47 mV
+     - 19.17 mV peak, 10.55 mV end
+     - 46.86 mV peak, 27.14 mV end
