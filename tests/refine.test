@@ -181,4 +181,136 @@ test refine-4.2 {a linear table stops after one pass with nothing inserted} -bod
     refine_loop $axis_7 {0.0005 0.002 0.005 0.01 0.02 0.05 0.1} linear_load
 } -result {1 7 7 0}
 
+# ---------------------------------------------------------------------------
+# Grid file
+# ---------------------------------------------------------------------------
+
+set cases [file join $::tests_dir cases]
+set single [::wearchar::read_file [file join $cases refine_grids_single.tcl]]
+set runs [::wearchar::read_file [file join $cases refine_grids_runs.tcl]]
+
+# one refined cell with timing and energy axes of its own
+proc nor2_entry {} {
+    set grid [dict create index_1 {0.01 0.2 1.5} index_2 {0.0005 0.05} \
+                  power_1 {0.01 1.5} power_2 {0.0005 0.05} \
+                  worst_timing {0.80 0.70} worst_energy {0.60 0.50}]
+    ::wearchar::refine::entry sky130_fd_sc_hd__nor2_1 [dict create A $grid B $grid]
+}
+
+# lines of one cell: its comment lines and its entry
+proc cell_lines {text cell} {
+    lmap line [split $text \n] {
+        if {![regexp "^(#   )?$cell " $line]} continue
+        set line
+    }
+}
+
+test refine-5.1 {an entry keeps power axes only where they differ from the timing axes} -body {
+    set same [dict create index_1 {0.01 0.1} index_2 {0.0005 0.01} power_1 {0.01 0.1} \
+                  power_2 {0.0005 0.01} worst_timing {0.50 0.40} worst_energy {0.30 0.20}]
+    list [dict get [::wearchar::refine::entry sky130_fd_sc_hd__buf_1 [dict create A $same]] body] \
+         [dict get [nor2_entry] misses]
+} -result {{sky130_fd_sc_hd__buf_1 {A {index_1 {0.01 0.1} index_2 {0.0005 0.01}}}} {{#   sky130_fd_sc_hd__nor2_1 A timing axis 1 0.80, axis 2 0.70} {#   sky130_fd_sc_hd__nor2_1 A energy axis 1 0.60, axis 2 0.50} {#   sky130_fd_sc_hd__nor2_1 B timing axis 1 0.80, axis 2 0.70} {#   sky130_fd_sc_hd__nor2_1 B energy axis 1 0.60, axis 2 0.50}}}
+
+test refine-5.2 {a new cell joins a file of the older header; the other entries and comment lines stay as written} -body {
+    set text [::wearchar::refine::merge grids.tcl $single "wearchar refine -corners fresh_typ -cells sky130_fd_sc_hd__nor2_1" 4 \
+                  [dict create sky130_fd_sc_hd__nor2_1 [nor2_entry]]]
+    list [expr {[cell_lines $text sky130_fd_sc_hd__inv_1] eq [cell_lines $single sky130_fd_sc_hd__inv_1]}] \
+         [expr {[cell_lines $text sky130_fd_sc_hd__a21oi_2] eq [cell_lines $single sky130_fd_sc_hd__a21oi_2]}] \
+         [llength [cell_lines $text sky130_fd_sc_hd__nor2_1]] \
+         [lmap line [split $text \n] {if {![string match "*' in *" $line]} continue; set line}] \
+         [lindex [split [string trim $text] \n] end]
+} -result {1 1 5 {{#   'wearchar refine -corners {fresh_typ cabin_end_hot}' in 3 passes: sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a21oi_2} {#   'wearchar refine -corners fresh_typ -cells sky130_fd_sc_hd__nor2_1' in 4 passes: sky130_fd_sc_hd__nor2_1}} {sky130_fd_sc_hd__nor2_1 {A {index_1 {0.01 0.2 1.5} index_2 {0.0005 0.05} power_1 {0.01 1.5} power_2 {0.0005 0.05}} B {index_1 {0.01 0.2 1.5} index_2 {0.0005 0.05} power_1 {0.01 1.5} power_2 {0.0005 0.05}}}}}
+
+test refine-5.3 {the merged file reads as grids, and merging nothing only rewrites the older header} -body {
+    set text [::wearchar::refine::merge grids.tcl $single "wearchar refine -corners fresh_typ -cells sky130_fd_sc_hd__nor2_1" 4 \
+                  [dict create sky130_fd_sc_hd__nor2_1 [nor2_entry]]]
+    set body [join [lmap line [split $text \n] {if {[string match #* $line]} continue; set line}] \n]
+    set same [::wearchar::refine::merge grids.tcl $single "wearchar refine -corners x" 1 {}]
+    list [dict keys [::wearchar::lib::check_grids grids.tcl $body]] \
+         [expr {[lrange [split $same \n] 6 end] eq [lrange [split $single \n] 5 end]}]
+} -result {{sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__nor2_1} 1}
+
+test refine-5.4 {a cell refined again is replaced in place, and a run left without cells is dropped} -body {
+    set entry [dict create misses {{#   sky130_fd_sc_hd__nand2_1 A timing axis 1 0.10, axis 2 0.10}} \
+                   body {sky130_fd_sc_hd__nand2_1 {A {index_1 {0.01 1.5} index_2 {0.0005 0.1}}}}]
+    set text [::wearchar::refine::merge grids.tcl $runs "wearchar refine -corners fresh_hot -cells sky130_fd_sc_hd__nand2_1" 5 \
+                  [dict create sky130_fd_sc_hd__nand2_1 $entry]]
+    list [expr {[cell_lines $text sky130_fd_sc_hd__inv_1] eq [cell_lines $runs sky130_fd_sc_hd__inv_1]}] \
+         [expr {[cell_lines $text sky130_fd_sc_hd__a21oi_2] eq [cell_lines $runs sky130_fd_sc_hd__a21oi_2]}] \
+         [cell_lines $text sky130_fd_sc_hd__nand2_1] \
+         [llength [lsearch -all [split $text \n] "*' in *"]] [string match "*fresh_hot*in 5 passes*" $text]
+} -result {1 1 {{#   sky130_fd_sc_hd__nand2_1 A timing axis 1 0.10, axis 2 0.10} {sky130_fd_sc_hd__nand2_1 {A {index_1 {0.01 1.5} index_2 {0.0005 0.1}}}}} 2 1}
+
+test refine-5.5 {refining one cell of a run of two keeps the other under its own run} -body {
+    set entry [dict create misses {} body {sky130_fd_sc_hd__inv_1 {A {index_1 {0.01 1.5} index_2 {0.0005 0.1}}}}]
+    set text [::wearchar::refine::merge grids.tcl $runs "wearchar refine -corners fresh_typ -cells sky130_fd_sc_hd__inv_1" 2 \
+                  [dict create sky130_fd_sc_hd__inv_1 $entry]]
+    list [lmap line [split $text \n] {if {![string match "*' in *" $line]} continue; lindex [split $line :] end}] \
+         [lindex [split [string trim $text] \n] end-2]
+} -result {{{ sky130_fd_sc_hd__a21oi_2} { sky130_fd_sc_hd__nand2_1} { sky130_fd_sc_hd__inv_1}} {sky130_fd_sc_hd__inv_1 {A {index_1 {0.01 1.5} index_2 {0.0005 0.1}}}}}
+
+test refine-5.6 {no grid file yet: only the new entries} -body {
+    set text [::wearchar::refine::merge grids.tcl "" "wearchar refine -corners fresh_typ" 1 \
+                  [dict create sky130_fd_sc_hd__nor2_1 [nor2_entry]]]
+    dict get [::wearchar::refine::parse_file grids.tcl $text] order
+} -result sky130_fd_sc_hd__nor2_1
+
+# garbled files: each fails naming the file and the fault
+test refine-5.7 {a line that is neither comment nor entry fails naming its number} -body {
+    ::wearchar::refine::merge grids.tcl [string map [list "sky130_fd_sc_hd__nand2_1 \{A" "sky130_fd_sc_hd__nand2_1 extra \{A"] $runs] x 1 {}
+} -returnCodes error -match glob -result {wearchar: grids.tcl: line 17 is not a cell and its grid: sky130_fd_sc_hd__nand2_1 extra *}
+
+test refine-5.8 {an unknown comment line fails naming its number} -body {
+    ::wearchar::refine::parse_file grids.tcl [string map {"# Worst midpoint" "# Best midpoint"} $runs]
+} -returnCodes error -result {wearchar: grids.tcl: line 8 not understood: # Best midpoint miss per arc, as a share of half the unseen-point bound:}
+
+test refine-5.9 {a second entry of one cell fails} -body {
+    ::wearchar::refine::parse_file grids.tcl "$runs[lindex [split $runs \n] end-1]\n"
+} -returnCodes error -result {wearchar: grids.tcl: line 18: sky130_fd_sc_hd__nand2_1 has a second entry}
+
+test refine-5.10 {a run naming a cell without an entry, or two runs naming one cell, fail} -body {
+    list [catch {::wearchar::refine::parse_file grids.tcl [string map {"passes: sky130_fd_sc_hd__nand2_1" "passes: sky130_fd_sc_hd__nor2_1"} $runs]} one] $one \
+         [catch {::wearchar::refine::parse_file grids.tcl [string map {"passes: sky130_fd_sc_hd__nand2_1" "passes: sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__inv_1"} $runs]} two] $two
+} -result {1 {wearchar: grids.tcl: a run names sky130_fd_sc_hd__nor2_1, which has no entry} 1 {wearchar: grids.tcl: sky130_fd_sc_hd__inv_1 is named by two runs}}
+
+test refine-5.11 {an entry that no run names, and comment lines of a cell without an entry, fail} -body {
+    list [catch {::wearchar::refine::parse_file grids.tcl [string map {" sky130_fd_sc_hd__a21oi_2\n" "\n"} $runs]} one] $one \
+         [catch {::wearchar::refine::parse_file grids.tcl [string map {"#   sky130_fd_sc_hd__inv_1 A energy" "#   sky130_fd_sc_hd__buf_1 A energy"} $runs]} two] $two
+} -result {1 {wearchar: grids.tcl: no run names the entry of sky130_fd_sc_hd__a21oi_2} 1 {wearchar: grids.tcl: comment lines of sky130_fd_sc_hd__buf_1, which has no entry}}
+
+test refine-5.12 {the older header without its passes line fails} -body {
+    ::wearchar::refine::parse_file grids.tcl [string map {"# in 3 passes. Do not edit; run the refinement again instead.\n" ""} $single]
+} -returnCodes error -result {wearchar: grids.tcl: the header names a run without its passes}
+
+test refine-5.13 {an entry with a falling axis fails as in the library build} -body {
+    ::wearchar::refine::parse_file grids.tcl [string map {"index_1 {0.01 0.5 1.5}" "index_1 {0.01 1.5 0.5}"} $runs]
+} -returnCodes error -result {wearchar: grids.tcl: sky130_fd_sc_hd__nand2_1 A index_1 is not a rising list of two values or more}
+
+# ---------------------------------------------------------------------------
+# Cells to refine
+# ---------------------------------------------------------------------------
+
+set study {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nor2_1}
+
+test refine-6.1 {no -cells: the whole cell set; named cells once each, in the order given} -body {
+    list [::wearchar::refine::chosen $study ""] \
+         [::wearchar::refine::chosen $study {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nor2_1}]
+} -result {{sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nor2_1} {sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__buf_1}}
+
+test refine-6.2 {a cell outside the cell set fails naming it} -body {
+    ::wearchar::refine::chosen $study {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1}
+} -returnCodes error -result {wearchar: -cells: 'sky130_fd_sc_hd__nand2_1' is not in the cell set; accepted: sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__nor2_1}
+
+test refine-6.3 {a garbled list fails} -body {
+    ::wearchar::refine::chosen $study "\{sky130_fd_sc_hd__buf_1"
+} -returnCodes error -match glob -result {wearchar: -cells: '?sky130_fd_sc_hd__buf_1' is not a list of cell names}
+
+test refine-6.4 {the command refuses a cell outside the cell set before any run} -setup {
+    set work [scratch_work refine6]
+    ::wearchar::write_state [file join $work cells.tcl] [dict create kit sky130_fd_sc_hd cells $study]
+} -body {
+    wearchar refine -corners fresh_typ -cells sky130_fd_sc_hd__a21oi_2
+} -returnCodes error -match glob -result {wearchar: -cells: 'sky130_fd_sc_hd__a21oi_2' is not in the cell set*}
+
 cleanupTests

@@ -108,6 +108,12 @@ proc ::wearchar::lib::grids {kit} {
             append text $line \n
         }
     }
+    check_grids $path $text
+}
+
+# Entries of a grid file without its comment lines; path names the file
+# in errors.
+proc ::wearchar::lib::check_grids {path text} {
     if {[catch {dict size $text}]} {
         ::wearchar::fail $path "garbled grid file"
     }
