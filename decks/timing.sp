@@ -24,7 +24,7 @@
 
 * device under test
 xdut @PORTS@ @CELL@
-cload @LOADNODE@ 0 {cload}
+@LOAD@
 
 .control
 set num_threads = 1

@@ -186,7 +186,7 @@ test deck-5.8 {supplies, input source and load on the cell's nodes} -body {
 test deck-5.9 {side input B is held high for the A arc} -body {
     set end [lsearch -glob $deck_lines {echo "progress: leakage*}]
     lsearch -all -inline -glob [lrange $deck_lines 0 $end] {alterparam *_B=*}
-} -result {{alterparam low_B=1} {alterparam high_B=1}}
+} -result {{alterparam before_B=1} {alterparam after_B=1}}
 
 test deck-5.10 {leakage: one operating point per input state and variant} -body {
     lsearch -all -inline -regexp $deck_lines {^echo "@leak}
@@ -199,6 +199,96 @@ test deck-5.11 {a deck without its template fails naming the file} -body {
 } -cleanup {
     set ::wearchar::root $saved
 } -returnCodes error -result "wearchar: [file join $work noroot decks timing.sp]: file not found or not readable"
+
+# ---------------------------------------------------------------------------
+# Edge order
+# ---------------------------------------------------------------------------
+
+# The first edge of every transient makes the output fall: a negative
+# arc starts with the input low and rising, a positive one with it high
+# and falling, and a binate pin chooses per state.
+proc edge_plan {results function states} {
+    set plan [small_plan $results]
+    dict set plan cell sky130_fd_sc_hd__buf_1
+    dict set plan function $function
+    dict set plan inputs {A B}
+    dict set plan arcs [list [dict create pin A output Y sense positive_unate states $states \
+        index_1 {0.01 0.5} index_2 {0.0005 0.05} template del_1_7_7 \
+        points {{grid 0 0 0.01 0.0005}}]]
+    dict set plan variants {fresh 0}
+    return $plan
+}
+
+# per state: the switching pin's levels and the two delay measurements
+proc edge_lines {plan} {
+    set path [file join $::work edges deck.sp]
+    ::wearchar::deck::write $plan $path
+    set lines [split [::wearchar::read_file $path] \n]
+    set end [lsearch -glob $lines {echo "progress: leakage*}]
+    set found {}
+    foreach line [lrange $lines 0 $end] {
+        if {[regexp {^alterparam (before|after)_A=} $line]
+            || [regexp {^meas tran delay[12] } $line]} {
+            lappend found [regsub -all { td=\$&t2} $line {}]
+        }
+    }
+    return $found
+}
+
+test deck-6.1 {positive unate: the input falls first and the output falls with it} -body {
+    edge_lines [edge_plan [file join $work edges results.txt] A&B [list [dict create side {B 1} rise rise]]]
+} -result {{alterparam before_A=1} {alterparam after_A=0} {meas tran delay1 trig v(a) val=0.9 fall=1 targ v(y) val=0.9 fall=1} {meas tran delay2 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 rise=1}}
+
+test deck-6.2 {negative unate: the input rises first, the output falls} -body {
+    edge_lines [edge_plan [file join $work edges results.txt] !(A&B) [list [dict create side {B 1} rise fall]]]
+} -result {{alterparam before_A=0} {alterparam after_A=1} {meas tran delay1 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1} {meas tran delay2 trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1}}
+
+test deck-6.3 {binate, in both orders of its states: each state starts where its output falls first} -body {
+    set rising [dict create side {B 0} rise rise]
+    set falling [dict create side {B 1} rise fall]
+    list [lmap line [edge_lines [edge_plan [file join $work edges results.txt] A^B [list $rising $falling]]] {
+             if {![string match alterparam* $line]} continue; set line}] \
+         [lmap line [edge_lines [edge_plan [file join $work edges results.txt] A^B [list $falling $rising]]] {
+             if {![string match *delay1* $line]} continue; set line}]
+} -result {{{alterparam before_A=1} {alterparam after_A=0} {alterparam before_A=0} {alterparam after_A=1}} {{meas tran delay1 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1} {meas tran delay1 trig v(a) val=0.9 fall=1 targ v(y) val=0.9 fall=1}}}
+
+# Thresholds of 40 % on input rise and 60 % on input fall show which edge
+# each trigger takes.
+test deck-6.4 {each trigger takes the threshold of its own input edge} -body {
+    set plan [edge_plan [file join $work edges results.txt] A&B [list [dict create side {B 1} rise rise]]]
+    dict set plan thresholds in_rise 40.0
+    dict set plan thresholds in_fall 60.0
+    lmap line [edge_lines $plan] {
+        if {![string match meas* $line]} continue
+        format %.6g [string range [lindex $line 5] 4 end]
+    }
+} -result {1.08 0.72}
+
+# ---------------------------------------------------------------------------
+# Cell without inputs
+# ---------------------------------------------------------------------------
+
+proc tie_plan {results} {
+    set plan [small_plan $results]
+    dict set plan cell sky130_fd_sc_hd__conb_1
+    dict set plan ports {VGND VNB VPB VPWR HI LO}
+    dict set plan inputs {}
+    dict set plan output ""
+    dict set plan function ""
+    dict set plan arcs {}
+    return $plan
+}
+
+test deck-7.1 {a tie cell's deck: no input source, no load, no transient, one operating point per variant} -body {
+    set path [file join $work tie deck.sp]
+    ::wearchar::deck::write [tie_plan [file join $work tie results.txt]] $path
+    set lines [split [::wearchar::read_file $path] \n]
+    list [llength [lsearch -all -glob $lines {vin_*}]] [llength [lsearch -all -glob $lines {cload *}]] \
+         [lsearch -inline -glob $lines {echo "transients*}] [llength [lsearch -all -exact $lines tran*]] \
+         [llength [lsearch -all -exact $lines op]] \
+         [lsearch -all -inline -regexp $lines {^echo "@leak}] \
+         [regexp {@[A-Z_0-9]+@} [join $lines \n]]
+} -match glob -result {0 0 {echo "transients: 0"} 0 2 {{echo "@leak fresh none leakage=*} {echo "@leak powerlaw none leakage=*}} 0}
 
 file delete -force $work
 cleanupTests

@@ -50,4 +50,77 @@ test lib-1.3 {a fresh corner writes the unchanged kit subcircuit for signoff} -c
     list [dict keys $signoff] [regexp {Vage} [dict get $signoff fresh_typ]] [dict get $prepared variants]
 } -result {fresh_typ 0 {fresh 0}}
 
+# ---------------------------------------------------------------------------
+# Tie cell
+# ---------------------------------------------------------------------------
+
+test lib-2.1 {tie outputs: the constants 0 and 1 pass, in parentheses too} -body {
+    ::wearchar::lib::tie_functions tie {HI 1 LO (0)}
+} -result {HI 1 LO (0)}
+
+test lib-2.2 {a tie output naming a pin, or an expression of constants, fails naming cell and pin} -body {
+    list [catch {::wearchar::lib::tie_functions tie {HI 1 LO A}} one] $one \
+         [catch {::wearchar::lib::tie_functions tie {HI 1&1 LO 0}} two] $two \
+         [catch {::wearchar::lib::tie_functions tie {HI 1 LO 0&}} three] $three
+} -match glob -result {1 {wearchar: tie pin LO: function 'A' names pins, but the cell has no inputs} 1 {wearchar: tie pin HI: function '1&1' is not the constant 0 or 1} 1 {*'0&'*operator '&' at column 2 has no operand after it}}
+
+test lib-2.3 {a cell without inputs or outputs is not built} -body {
+    ::wearchar::lib::tie_functions tie {}
+} -returnCodes error -result {wearchar: cell tie without inputs or outputs: not built yet (listed in signoff/pending)}
+
+# writer input of a tie cell from its one leakage state per variant
+proc tie_entry {leakage} {
+    set entry [dict create area 3.7536 pg_pins {VPWR {pg_type primary_power}} pins [dict create \
+        HI {direction output function 1 related_power_pin VPWR related_ground_pin VGND max_capacitance 1.9} \
+        LO {direction output function 0 related_power_pin VPWR related_ground_pin VGND max_capacitance 2.0}]]
+    set plan [dict create cell sky130_fd_sc_hd__conb_1 entry $entry units {leakage 1e-9} \
+        output "" function "" functions {HI 1 LO 0} arcs {} kit {}]
+    ::wearchar::lib::cell_entry $plan [dict create leakage $leakage] cet \
+        {arcs {} left_out {}}
+}
+
+test lib-2.4 {tie cell entry: constant outputs without any kit figure, and the cell leakage alone} -body {
+    set cell [tie_entry {cet {none 2.5e-13}}]
+    list [dict get $cell pins] [dict get $cell leakage] [format %.6g [dict get $cell cell_leakage_power]]
+} -result {{HI {direction output function 1 related_power_pin VPWR related_ground_pin VGND} LO {direction output function 0 related_power_pin VPWR related_ground_pin VGND}} {} 0.00025}
+
+test lib-2.5 {tie cell entry without a leakage state for its variant fails naming the cell} -body {
+    tie_entry {cet {}}
+} -returnCodes error -result {wearchar: sky130_fd_sc_hd__conb_1: no leakage measured for cet}
+
+test lib-2.6 {conb_1's plan: no inputs, no arcs, HI and LO with the kit's constants} -constraints pdk -setup {
+    set work [scratch_work lib4]
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+} -body {
+    set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
+    set plan [::wearchar::lib::plan $kit sky130_fd_sc_hd__conb_1 [::wearchar::lib::corner fresh_typ $kit] \
+                  {fresh 0} $header "" $work]
+    list [dict get $plan inputs] [dict get $plan arcs] [dict get $plan output] [dict get $plan functions]
+} -result {{} {} {} {HI 1 LO 0}}
+
+# conb_1 through the library build at fresh_typ: one operating point, a
+# cell with its leakage and constant outputs, read by OpenSTA and Yosys
+test lib-2.7 {conb_1 library: leakage only, read by OpenSTA and Yosys} -constraints {ngspice pdk} -setup {
+    set work [scratch_work lib5]
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+} -body {
+    set out [file join $work lib]
+    set saved [pwd]
+    cd $work
+    try {
+        set written [::wearchar::lib::build $kit sky130_fd_sc_hd__conb_1 \
+                         [list [::wearchar::lib::corner fresh_typ $kit]] $out]
+    } finally {
+        cd $saved
+    }
+    set path [lindex $written 0]
+    set text [::wearchar::read_file $path]
+    set sta [exec tclsh [file join $::repo_root sta read_all.tcl] $path 2>@1]
+    set yosys [exec yosys -p "read_liberty -lib $path" 2>@1]
+    list [regexp -all {function : "1";} $text] [regexp -all {function : "0";} $text] \
+         [regexp {cell_leakage_power : [-0-9.e]+;} $text] \
+         [regexp {capacitance :|timing \(|internal_power \(|max_capacitance} $text] \
+         [regexp {without warning or error} $sta] [regexp -nocase {warning|error} $yosys]
+} -result {1 1 1 0 1 0}
+
 cleanupTests

@@ -700,5 +700,45 @@ test liberty-write-16 {OpenSTA and Yosys read the sequential library} -constrain
     list [run_sta $file wearchar_test_small] [run_yosys $file]
 } -result {{1 2} small_dff}
 
+# ---------------------------------------------------------------------------
+# Tie cell
+# ---------------------------------------------------------------------------
+
+# conb_1 as lib writes it: constant outputs and the cell's leakage, and
+# nothing that was not measured
+proc tie_library {} {
+    set header [::wearchar::liberty::read_header [case liberty_small.lib]]
+    set pins [dict create \
+        HI {direction output function 1 related_power_pin VPWR related_ground_pin VGND} \
+        LO {direction output function 0 related_power_pin VPWR related_ground_pin VGND}]
+    set tie [dict create name small_tie area 3.7536 pins $pins leakage {} \
+        cell_leakage_power 0.00025]
+    dict create name wearchar_test_tie comment "liberty.test" header $header \
+        corner {name slow process 1 temperature 125 voltage 1.6} cells [list $tie]
+}
+
+test liberty-quote-1 {an expression is quoted even where it reads as a number, a value is not} -body {
+    list [::wearchar::liberty::quote 1 function] [::wearchar::liberty::quote 0 when] \
+         [::wearchar::liberty::quote 1 value] [::wearchar::liberty::quote 0.0017 capacitance] \
+         [::wearchar::liberty::quote !A function] [::wearchar::liberty::quote input direction]
+} -result {{"1"} {"0"} 1 0.0017 {"!A"} {"input"}}
+
+test liberty-write-17 {a tie cell: its constant functions quoted, its leakage, and no table or capacitance} -body {
+    set file [file join $work wearchar_test_tie.lib]
+    ::wearchar::liberty::write $file [tie_library]
+    set text [::wearchar::read_file $file]
+    set back [::wearchar::liberty::read_cell $file small_tie]
+    list [regexp -all {function : "1";} $text] [regexp -all {function : "0";} $text] \
+         [regexp -all {cell_leakage_power : 0.00025;} $text] \
+         [regexp {capacitance|timing|internal_power|leakage_power \(} $text] \
+         [dict get $back pins HI function] [dict get $back pins LO function]
+} -result {1 1 1 0 1 0}
+
+test liberty-write-18 {OpenSTA and Yosys read the tie library} -constraints {sta yosys} -body {
+    set file [file join $work wearchar_test_tie.lib]
+    ::wearchar::liberty::write $file [tie_library]
+    list [run_sta $file wearchar_test_tie] [run_yosys $file]
+} -result {{1 0} small_tie}
+
 file delete -force $work
 cleanupTests

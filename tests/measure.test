@@ -128,5 +128,38 @@ test measure-2.5 {more than five missing are counted, five shown} -body {
     ::wearchar::measure::complete $wider [::wearchar::measure::parse $complete_file]
 } -returnCodes error -result {wearchar: sky130_fd_sc_hd__nand2_1/cabin_end_hot_powerlaw: 10 measurements missing: A 0 logmsa grid 0 0; A 0 logmsa unseen 0 0; A 0 cet grid 0 0; A 0 cet unseen 0 0; B 0 logmsa grid 0 0 and 5 more}
 
+# ---------------------------------------------------------------------------
+# Cell without inputs
+# ---------------------------------------------------------------------------
+
+set tie_file [file join $cases measure_tie.txt]
+set tie_plan [dict create cell sky130_fd_sc_hd__conb_1 corner {name cabin_end_hot} \
+    variants {fresh 0 cet 3} inputs {} arcs {}]
+
+test measure-3.1 {a cell without inputs has the one leakage state none, its supply under the empty state} -body {
+    set results [::wearchar::measure::parse $tie_file]
+    list [dict get $results leakage] [dict get $results supply] [dict size [dict get $results points]]
+} -result {{fresh {none -0.000000e+00} cet {none 2.500000e-13}} {fresh {{} -0.000000e+00} cet {{} 1.400000e-13}} 0}
+
+test measure-3.2 {no arcs and one state per variant is complete} -body {
+    ::wearchar::measure::complete $tie_plan [::wearchar::measure::parse $tie_file]
+} -result 1
+
+test measure-3.3 {a variant without its one state fails naming it} -body {
+    set tie_variants [dict replace $tie_plan variants {fresh 0 powerlaw 1 cet 3}]
+    ::wearchar::measure::complete $tie_variants [::wearchar::measure::parse $tie_file]
+} -returnCodes error -result {wearchar: sky130_fd_sc_hd__conb_1/cabin_end_hot: 1 measurements missing: leakage powerlaw}
+
+test measure-3.4 {a state word other than none or PIN=LEVEL pairs fails naming the line} -body {
+    set text [::wearchar::read_file $tie_file]
+    set lines {}
+    foreach word {nothing none,A=1 A=1,none {}} {
+        set path [file join $work tie_[string length $word].txt]
+        ::wearchar::write_file $path [string map [list "fresh none" "fresh $word"] $text]
+        lappend lines [catch {::wearchar::measure::parse $path} message] [lindex [split $message :] end]
+    }
+    set lines
+} -result {1 { @leak fresh nothing leakage=-0.000000e+00 supply=-0.000000e+00} 1 { @leak fresh none,A=1 leakage=-0.000000e+00 supply=-0.000000e+00} 1 { @leak fresh A=1,none leakage=-0.000000e+00 supply=-0.000000e+00} 1 { @leak fresh  leakage=-0.000000e+00 supply=-0.000000e+00}}
+
 file delete -force $work
 cleanupTests

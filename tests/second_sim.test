@@ -187,4 +187,76 @@ test second-1.5 {inv_1 output-rise energy at large loads agrees with a fully set
     set lines
 } -result {}
 
+# ---------------------------------------------------------------------------
+# Positive-unate arc: buf_1
+# ---------------------------------------------------------------------------
+
+# energies and delays of buf_1 from the hand-written deck, input rise first
+proc run_hand_buffer {work slew load} {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set text [::wearchar::read_file [file join $::tests_dir cases second_sim_buf1_energy.sp]]
+    set text [string map [list @MODELS@ [dict get $kit models] @NETLIST@ [dict get $kit netlist] \
+        @PROCESS@ tt @TEMP@ 25 @SLEW@ $slew @LOAD@ $load @SUBCKT@ sky130_fd_sc_hd__buf_1] $text]
+    set deck [file join $work hand_buffer.sp]
+    ::wearchar::write_file $deck $text
+    set log [exec ngspice -b $deck 2>@1]
+    set values {}
+    foreach name {rise_energy fall_energy rise_delay fall_delay} {
+        if {![regexp "$name=(\\S+)" $log -> value] || ![string is double -strict $value]} {
+            error "hand buffer deck: $name not measured"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# the same quantities from the product's deck at one grid point
+proc run_product_buffer {work slew load} {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set cell sky130_fd_sc_hd__buf_1
+    set corner [::wearchar::lib::corner fresh_typ $kit]
+    set netlist [file join $work cell.sp]
+    ::wearchar::write_file $netlist [::wearchar::netlist::plain $kit $cell]
+    set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
+    set plan [::wearchar::lib::plan $kit $cell $corner {fresh 0} $header $netlist $work \
+                  [dict create A [list [list grid 0 0 $slew $load]]]]
+    dict set plan results [file join $work results.txt]
+    ::wearchar::deck::write $plan [file join $work deck.sp]
+    exec ngspice -b [file join $work deck.sp] > [file join $work deck.log] 2>@1
+    set results [::wearchar::measure::parse [dict get $plan results]]
+    ::wearchar::measure::complete $plan $results
+    set arc [lindex [dict get $plan arcs] 0]
+    set values [dict create sense [dict get $arc sense]]
+    foreach edge {rise fall} {
+        set worst [::wearchar::tables::worst $results $arc fresh grid 0 0 $edge 1.8 [expr {$load * 1e-12}]]
+        dict set values ${edge}_energy [dict get $worst energy]
+        dict set values ${edge}_delay [dict get $worst delay]
+    }
+    return $values
+}
+
+# At the kit's middle slew and largest load of buf_1. The fall energy is
+# about three times the rise energy, so 1 % catches a factor of 2 and a
+# swapped edge. The order that put the output rise first left 0.07 % of
+# the rise's swing to settle in the fall's window, and gave a fall energy
+# 1.9 % above this deck's (8.111 fJ against 7.962 fJ).
+test second-2.1 {buf_1 energies and delays agree with a hand-written deck in the reverse edge order} -constraints {ngspice pdk} -setup {
+    set work [scratch_work second_buffer]
+} -body {
+    set slew 0.1224745
+    set load 0.130015
+    set hand [run_hand_buffer $work $slew $load]
+    set product [run_product_buffer $work $slew $load]
+    set lines {}
+    foreach name {rise_energy fall_energy rise_delay fall_delay} {
+        set reference [dict get $hand $name]
+        set value [dict get $product $name]
+        if {abs($value - $reference) > 0.01 * abs($reference)} {
+            lappend lines "$name: product [format %.5g $value], hand [format %.5g $reference]"
+        }
+    }
+    set ratio [expr {[dict get $hand fall_energy] / [dict get $hand rise_energy]}]
+    list [dict get $product sense] [expr {$ratio > 2.2 || $ratio < 0.45}] $lines
+} -result {positive_unate 1 {}}
+
 cleanupTests

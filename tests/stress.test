@@ -44,6 +44,16 @@ test stress-1.4 {a21oi_2 inputs are the gate-only ports} -constraints pdk -body 
     ::wearchar::stress::inputs sky130_fd_sc_hd $a21oi
 } -result {A1 A2 B1}
 
+test stress-1.5 {a port on either end of a resistor is no input, the inverter's gate is} -constraints pdk -body {
+    set kit [dict replace [::wearchar::kit::load sky130_fd_sc_hd] \
+        netlist [file join $::tests_dir cases netlist_tie.sp]]
+    ::wearchar::stress::inputs $kit tie_inverter
+} -result A
+
+test stress-1.6 {conb_1 of the kit has no inputs} -constraints pdk -body {
+    ::wearchar::stress::inputs sky130_fd_sc_hd sky130_fd_sc_hd__conb_1
+} -result {}
+
 # ---------------------------------------------------------------------------
 # Pin probabilities
 # ---------------------------------------------------------------------------

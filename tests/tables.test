@@ -117,11 +117,39 @@ test tables-2.2 {output-fall energy does not subtract the load} -body {
          [::wearchar::tables::energy $values {side {} rise fall} fall 1.8 0.0 2e-9]
 } -match near -result {8.99964e-14 8.99964e-14}
 
-test tables-2.3 {positive unate arc: output rise is the first edge, its swing level1 - level0} -body {
-    # 1.8 x 2e-13 - 1.8 x 1e-9 x 1e-9 - 5e-15 x 1.8 x (1.8 - 0.0) = 3.437982e-13 J
-    set values [point supply1 2e-13 level0 0.0 level1 1.8 span1 1e-9]
-    ::wearchar::tables::energy $values {side {} rise rise} rise 1.8 5e-15 1e-9
-} -match near -result 3.437982e-13
+# A positive-unate arc starts with its input high, so its output falls
+# on the first edge and rises on the second, as in an inverting arc:
+#   rise  1.8 x 2e-13 - 1.8 x 1 nA x 1 ns - 5 fF x 1.8 x (1.8 - 0.0) = 3.437982e-13 J
+#   fall  1.8 x 5e-14 - 1.8 x 2 nA x 1 ns                            = 8.99964e-14 J
+test tables-2.3 {positive unate arc: output rise is the second edge, its swing level2 - level1} -body {
+    set values [point supply1 5e-14 supply2 2e-13 level0 1.8 level1 0.0 level2 1.8 span1 1e-9 span2 1e-9]
+    list [::wearchar::tables::energy $values {side {} rise rise} rise 1.8 5e-15 1e-9] \
+         [::wearchar::tables::energy $values {side {} rise rise} fall 1.8 5e-15 2e-9]
+} -match near -result {3.437982e-13 8.99964e-14}
+
+test tables-2.7 {positive unate arc: the output fall reads the first edge, the rise the second} -body {
+    set buffer_arc [dict create pin A output X states {{side {} rise rise}}]
+    set results [results_of [dict create {A 0 fresh grid 0 0} \
+        [point delay1 21e-12 slew1 31e-12 delay2 42e-12 slew2 52e-12]]]
+    set fall [::wearchar::tables::worst $results $buffer_arc fresh grid 0 0 fall 1.8 0.0]
+    set rise [::wearchar::tables::worst $results $buffer_arc fresh grid 0 0 rise 1.8 0.0]
+    list [dict get $fall delay] [dict get $fall slew] [dict get $rise delay] [dict get $rise slew]
+} -result {21e-12 31e-12 42e-12 52e-12}
+
+test tables-2.8 {edge order: the first edge makes the output fall, in every sense} -body {
+    lmap state {{side {} rise fall} {side {} rise rise} {side {B 0} rise rise} {side {B 1} rise fall}} {
+        list [::wearchar::tables::input_first $state] \
+             [::wearchar::tables::first_edge $state fall] [::wearchar::tables::first_edge $state rise]
+    }
+} -result {{rise 1 0} {fall 1 0} {fall 1 0} {rise 1 0}}
+
+# After a positive arc's output rise the input is high, after its fall low.
+test tables-2.9 {positive unate arc: the settled state after each edge gives the leakage} -body {
+    set results [results_of {} [dict create fresh [dict create {A=0} 1e-9 {A=1} 3e-9]]]
+    set state {side {} rise rise}
+    list [::wearchar::tables::after_leak $results fresh A $state rise] \
+         [::wearchar::tables::after_leak $results fresh A $state fall]
+} -result {3e-9 1e-9}
 
 # A results file of inv_1 output rise at 67.9 fF whose output is still
 # settling at the window's end (1.793 V, within 0.5 % of the rail) while
@@ -292,6 +320,25 @@ test tables-5.5 {a zero charge fails: zero is not positive} -body {
     dict set points {A 0 fresh grid 1 1} charge2 0.0
     ::wearchar::tables::capacitance $table_plan [results_of $points] $inverter fresh
 } -returnCodes error -match glob -result {wearchar: sky130_fd_sc_hd__inv_1 pin A: fall_capacitance 0 is not positive*}
+
+# A positive-unate arc's input falls on the first edge and rises on the
+# second: 3.6 fC into the pin on the rise and 3.24 fC out on the fall.
+test tables-5.6 {positive unate arc: rise capacitance from the second edge, fall from the first} -body {
+    set buffer [dict replace $inverter states {{side {} rise rise}}]
+    set points $grid_points
+    dict set points {A 0 fresh grid 1 1} charge1 3.24e-15
+    dict set points {A 0 fresh grid 1 1} charge2 -3.6e-15
+    set capacitance [::wearchar::tables::capacitance $table_plan [results_of $points] $buffer fresh]
+    list [format %.6g [dict get $capacitance rise]] [format %.6g [dict get $capacitance fall]]
+} -result {0.002 0.0018}
+
+test tables-5.7 {positive unate arc read as a negative one would give negative capacitances, which fail} -body {
+    set buffer [dict replace $inverter states {{side {} rise rise}}]
+    set points $grid_points
+    dict set points {A 0 fresh grid 1 1} charge1 -3.6e-15
+    dict set points {A 0 fresh grid 1 1} charge2 3.24e-15
+    ::wearchar::tables::capacitance $table_plan [results_of $points] $buffer fresh
+} -returnCodes error -result {wearchar: sky130_fd_sc_hd__inv_1 pin A: rise_capacitance -0.0018 is not positive (charge2 = 3.24e-15 C into the pin)}
 
 test tables-5.3 {capacitance without the middle point fails naming the pin} -body {
     ::wearchar::tables::capacitance $table_plan [results_of [dict remove $grid_points {A 0 fresh grid 1 1}]] $inverter fresh

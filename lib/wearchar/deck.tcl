@@ -74,22 +74,22 @@ proc ::wearchar::deck::write {plan path} {
         lappend wave ".param wave$k = 0"
     }
 
-    # input levels and sources
+    # input levels before and after the first edge, and sources
     set levels {}
     set inputs {}
     set voltages [dict get [dict get $plan waveform_points] voltages]
     foreach pin [dict get $plan inputs] {
-        set low low_$pin
-        set high high_$pin
-        lappend levels ".param $low = 0 $high = 0"
-        set points [list 0 "{$low*vdd}"]
+        set before before_$pin
+        set after after_$pin
+        lappend levels ".param $before = 0 $after = 0"
+        set points [list 0 "{$before*vdd}"]
         for {set k 0} {$k < $count} {incr k} {
             set v [lindex $voltages $k]
-            lappend points "{tedge1+wave$k}" "{($low+($high-$low)*$v)*vdd}"
+            lappend points "{tedge1+wave$k}" "{($before+($after-$before)*$v)*vdd}"
         }
         for {set k 0} {$k < $count} {incr k} {
             set v [lindex $voltages $k]
-            lappend points "{tedge2+wave$k}" "{($high+($low-$high)*$v)*vdd}"
+            lappend points "{tedge2+wave$k}" "{($after+($before-$after)*$v)*vdd}"
         }
         lappend inputs "vin_$pin [node $pin] 0 pwl([join $points { }])"
     }
@@ -120,11 +120,19 @@ proc ::wearchar::deck::write {plan path} {
         @SUPPLIES@     [join $supplies \n] \
         @INPUTS@       [join $inputs \n] \
         @PORTS@        [join $ports { }] \
-        @LOADNODE@     [node [dict get $plan output]] \
+        @LOAD@         [load_line $plan] \
         @CONTROL@      [control $plan] \
     ]
     ::wearchar::write_file $path [string map $map $template]
     return $path
+}
+
+# a tie cell has no swept output, so no load
+proc ::wearchar::deck::load_line {plan} {
+    if {[dict get $plan output] eq ""} {
+        return "* no swept output, no load"
+    }
+    return "cload [node [dict get $plan output]] 0 {cload}"
 }
 
 # ---------------------------------------------------------------------------
@@ -162,18 +170,24 @@ proc ::wearchar::deck::control {plan} {
         set pin [dict get $arc pin]
         set state_number 0
         foreach state [dict get $arc states] {
+            set input_edge [::wearchar::tables::input_first $state]
             set edge [dict get $state rise]
+            if {$input_edge eq "fall"} {
+                set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
+            }
             set back [expr {$edge eq "rise" ? "fall" : "rise"}]
             lappend lines "echo \"progress: arc $arc_number of $arc_total, $pin to [dict get $plan output], state $state_number ([::wearchar::func::when [dict get $state side]])\""
 
-            # side levels for this state, switching pin low then high
+            # side levels for this state; the switching pin starts on the
+            # level from which its first edge makes the output fall
             set params {}
+            set start [expr {$input_edge eq "rise" ? 0 : 1}]
             foreach input [dict get $plan inputs] {
                 if {$input eq $pin} {
-                    lappend params low_$input=0 high_$input=1
+                    lappend params before_$input=$start after_$input=[expr {1 - $start}]
                 } else {
                     set level [dict get $state side $input]
-                    lappend params low_$input=$level high_$input=$level
+                    lappend params before_$input=$level after_$input=$level
                 }
             }
             foreach param $params {
@@ -189,7 +203,7 @@ proc ::wearchar::deck::control {plan} {
                     if {$j == 0} {
                         lappend lines "let prev_delay = row_delay" "let prev_slew = row_slew" "let prev_fast = row_fast"
                     }
-                    lappend lines {*}[point_lines $plan $pin $edge $back $state_number \
+                    lappend lines {*}[point_lines $plan $pin $input_edge $edge $back $state_number \
                         $method $kind $i $j $slew $load $output $power]
                     if {$j == 0} {
                         lappend lines "let row_delay = prev_delay" "let row_slew = prev_slew" "let row_fast = prev_fast"
@@ -205,10 +219,11 @@ proc ::wearchar::deck::control {plan} {
     return [join $lines \n]
 }
 
-# One point: both input edges in one transient. The window after each edge
-# starts from the previous point's delay and slew, and doubles on a missed
-# crossing or an output that has not settled, at most three times.
-proc ::wearchar::deck::point_lines {plan pin edge back state method kind i j slew load output power} {
+# One point: both input edges in one transient, the input's first edge
+# being input_edge and the output's edge and back. The window after each
+# edge starts from the previous point's delay and slew, and doubles on a
+# missed crossing or an output that has not settled, at most three times.
+proc ::wearchar::deck::point_lines {plan pin input_edge edge back state method kind i j slew load output power} {
     variable retries
     variable missing
     set vdd [dict get $plan corner vdd]
@@ -229,6 +244,9 @@ proc ::wearchar::deck::point_lines {plan pin edge back state method kind i j sle
     set upper_fall [expr {[dict get $threshold upper_fall] / 100.0 * $vdd}]
     set out1 [expr {$edge eq "rise" ? $out_rise : $out_fall}]
     set out2 [expr {$back eq "rise" ? $out_rise : $out_fall}]
+    set input_back [expr {$input_edge eq "rise" ? "fall" : "rise"}]
+    set in1 [expr {$input_edge eq "rise" ? $in_rise : $in_fall}]
+    set in2 [expr {$input_edge eq "rise" ? $in_fall : $in_rise}]
     set settle_low [expr {0.005 * $vdd}]
     set settle_high [expr {0.995 * $vdd}]
 
@@ -261,8 +279,8 @@ proc ::wearchar::deck::point_lines {plan pin edge back state method kind i j sle
     }
 
     # delays: input threshold to output threshold
-    lappend lines "meas tran delay1 trig v($input) val=$in_rise rise=1 targ v($output) val=$out1 $edge=1"
-    lappend lines "meas tran delay2 trig v($input) val=$in_fall fall=1 td=\$&t2 targ v($output) val=$out2 $back=1 td=\$&t2"
+    lappend lines "meas tran delay1 trig v($input) val=$in1 $input_edge=1 targ v($output) val=$out1 $edge=1"
+    lappend lines "meas tran delay2 trig v($input) val=$in2 $input_back=1 td=\$&t2 targ v($output) val=$out2 $back=1 td=\$&t2"
 
     # transitions between the slew thresholds
     lappend lines {*}[slew_lines slew1 $output $edge 0 $lower_rise $upper_rise $lower_fall $upper_fall]
@@ -358,9 +376,13 @@ proc ::wearchar::deck::leakage_lines {plan} {
             set bit [expr {$count - 1}]
             foreach input $inputs {
                 set level [expr {($code >> $bit) & 1}]
-                lappend lines "alterparam low_$input=$level" "alterparam high_$input=$level"
+                lappend lines "alterparam before_$input=$level" "alterparam after_$input=$level"
                 lappend state $input=$level
                 incr bit -1
+            }
+            # a cell without inputs has the one state "none"
+            if {![llength $state]} {
+                lappend state none
             }
             lappend lines "reset" "op"
             set terms [lmap current $power {format "%s*%s" [dict get $plan corner vdd] $current}]

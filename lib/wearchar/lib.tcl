@@ -219,14 +219,30 @@ proc ::wearchar::lib::plan {kit cell corner variants header netlist rundir {over
             default { ::wearchar::not_built "[dict get $attributes direction] pin $pin of $cell" }
         }
     }
-    if {[llength $outputs] != 1} {
-        ::wearchar::not_built "cell $cell with [llength $outputs] outputs"
+    set functions [dict create]
+    foreach pin $outputs {
+        if {![dict exists $entry pins $pin function]} {
+            ::wearchar::fail "$cell pin $pin" "output without a function in [file tail $liberty]"
+        }
+        dict set functions $pin [dict get $entry pins $pin function]
     }
-    set output [lindex $outputs 0]
-    set function [dict get $entry pins $output function]
+
+    # A tie cell has no inputs and only constant outputs, so it has no arc
+    # and its deck runs the leakage alone.
+    if {![llength $inputs]} {
+        tie_functions $cell $functions
+        set output ""
+        set function ""
+    } elseif {[llength $outputs] != 1} {
+        ::wearchar::not_built "cell $cell with [llength $outputs] outputs"
+    } else {
+        set output [lindex $outputs 0]
+        set function [dict get $functions $output]
+    }
 
     set arcs {}
-    dict for {pin arc} [::wearchar::func::arcs $function $inputs] {
+    set found [expr {$output eq "" ? {} : [::wearchar::func::arcs $function $inputs]}]
+    dict for {pin arc} $found {
         lassign [kit_index $entry $output $pin] index_1 index_2 template
         if {[dict exists $grids $cell $pin]} {
             set index_1 [dict get $grids $cell $pin index_1]
@@ -266,8 +282,24 @@ proc ::wearchar::lib::plan {kit cell corner variants header netlist rundir {over
         waveform_points [dict create voltages $voltages] tedge1 $tedge1 \
         options $options results [file join $rundir results.txt] \
         ports [dict get $subckt ports] inputs [lsort $inputs] output $output \
-        function $function arcs $arcs entry $entry liberty $liberty \
+        function $function functions $functions arcs $arcs entry $entry liberty $liberty \
         header_templates [dict get $header templates]]
+}
+
+# Outputs of a cell without inputs: at least one, each the constant 0 or 1
+proc ::wearchar::lib::tie_functions {cell functions} {
+    if {![dict size $functions]} {
+        ::wearchar::not_built "cell $cell without inputs or outputs"
+    }
+    dict for {pin function} $functions {
+        if {[llength [::wearchar::func::inputs $function]]} {
+            ::wearchar::fail "$cell pin $pin" "function '$function' names pins, but the cell has no inputs"
+        }
+        if {[string trim $function "() "] ni {0 1}} {
+            ::wearchar::fail "$cell pin $pin" "function '$function' is not the constant 0 or 1"
+        }
+    }
+    return $functions
 }
 
 # ---------------------------------------------------------------------------
@@ -735,30 +767,45 @@ proc ::wearchar::lib::cell_entry {plan results method state} {
         lappend power [dict create related_pin $pin tables $power_tables]
     }
 
-    set attributes [dict get $entry pins $output]
-    set output_entry [dict create direction output function [dict get $plan function] \
-        related_power_pin [dict get $attributes related_power_pin] \
-        related_ground_pin [dict get $attributes related_ground_pin] \
-        timing $timing internal_power $power]
-    if {$max_load > 0} {
-        dict set output_entry max_capacitance $max_load
+    # A tie cell's outputs carry their constants only: nothing was
+    # measured on them, so they get no capacitance, load limit or table.
+    if {$output eq ""} {
+        dict for {pin function} [dict get $plan functions] {
+            set attributes [dict get $entry pins $pin]
+            dict set pins $pin [dict create direction output function $function \
+                related_power_pin [dict get $attributes related_power_pin] \
+                related_ground_pin [dict get $attributes related_ground_pin]]
+        }
+    } else {
+        set attributes [dict get $entry pins $output]
+        set output_entry [dict create direction output function [dict get $plan function] \
+            related_power_pin [dict get $attributes related_power_pin] \
+            related_ground_pin [dict get $attributes related_ground_pin] \
+            timing $timing internal_power $power]
+        if {$max_load > 0} {
+            dict set output_entry max_capacitance $max_load
+        }
+        dict set pins $output $output_entry
     }
-    dict set pins $output $output_entry
 
-    # leakage per input state
+    # leakage per input state; a cell without inputs has its total only
     set leakage {}
     set total 0.0
     set count 0
     dict for {code watts} [dict get $results leakage $method] {
+        set value [expr {$watts / [dict get $units leakage]}]
+        set total [expr {$total + $value}]
+        incr count
+        if {$code eq "none"} continue
         set side {}
         foreach pair [split $code ,] {
             lassign [split $pair =] pin level
             lappend side $pin $level
         }
-        set value [expr {$watts / [dict get $units leakage]}]
         lappend leakage [dict create when [::wearchar::func::when $side] value $value]
-        set total [expr {$total + $value}]
-        incr count
+    }
+    if {!$count} {
+        ::wearchar::fail [dict get $plan cell] "no leakage measured for $method"
     }
 
     return [dict create name [dict get $plan cell] area [dict get $entry area] \

@@ -24,6 +24,10 @@ namespace eval ::wearchar::liberty {
     # groups whose values(...) are read; every other values(...) is skipped
     variable keep_values {normalized_driver_waveform}
 
+    # attributes that hold a Boolean expression, written quoted
+    variable expressions {function when three_state next_state clocked_on
+                          clear preset enable data_in}
+
     # strings, comments, words, line continuations, punctuation; the last
     # alternative catches an unclosed string or comment and stray characters
     variable token_re {"(?:[^"\\]|\\.)*"|/\*(?:[^*]|\*+[^*/])*\*+/|(?:[^\s:;(){},"\\/]|/(?!\*))+|\\[ \t]*\r?\n|[:;(){},]|\S}
@@ -693,8 +697,11 @@ proc ::wearchar::liberty::fill_indices {file cell} {
 # Writer
 # ---------------------------------------------------------------------------
 
-proc ::wearchar::liberty::quote {value} {
-    if {[string is double -strict $value]} {
+# Boolean expressions are strings even where they read as a number, as
+# the constant functions "0" and "1" of a tie cell do.
+proc ::wearchar::liberty::quote {value {name ""}} {
+    variable expressions
+    if {[string is double -strict $value] && $name ni $expressions} {
         return $value
     }
     return "\"$value\""
@@ -713,7 +720,7 @@ proc ::wearchar::liberty::number_list {values context} {
 }
 
 proc ::wearchar::liberty::attribute {indent name value} {
-    return "$indent$name : [quote $value];\n"
+    return "$indent$name : [quote $value $name];\n"
 }
 
 proc ::wearchar::liberty::need {dictionary key context} {

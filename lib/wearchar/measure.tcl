@@ -10,8 +10,8 @@ namespace eval ::wearchar::measure {
 # Parse a results file. Returns dict {points {KEY VALUES ...} leakage
 # {METHOD {STATE WATTS ...}} supply {METHOD {LEVELS AMPS ...}} failed {KEY
 # ...}}, KEY = {pin state method kind i j}, STATE as the deck prints it
-# (A=0,B=1) and LEVELS the same sorted as a list (state_key). Any line that
-# is not understood is an error.
+# (A=0,B=1), or none for a cell without inputs, and LEVELS the same sorted
+# as a list (state_key). Any line that is not understood is an error.
 proc ::wearchar::measure::parse {path} {
     variable fields
     set text [::wearchar::read_file $path]
@@ -67,11 +67,12 @@ proc ::wearchar::measure::parse {path} {
                 if {[llength $words] != 5
                     || ![regexp {^leakage=(.*)$} $value -> watts] || ![::wearchar::is_number $watts]
                     || ![regexp {^supply=(.*)$} $current -> amps] || ![::wearchar::is_number $amps]
-                    || ![regexp {^\w+=[01](,\w+=[01])*$} $state]} {
+                    || ![regexp {^(\w+=[01](,\w+=[01])*|none)$} $state]} {
                     ::wearchar::fail $path "line $number not understood: $line"
                 }
                 dict set leakage $method $state $watts
-                dict set supply $method [state_key [split $state ,]] $amps
+                set levels [expr {$state eq "none" ? {} : [split $state ,]}]
+                dict set supply $method [state_key $levels] $amps
             }
             default {
                 ::wearchar::fail $path "line $number not understood: $line"

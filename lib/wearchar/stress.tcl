@@ -74,7 +74,8 @@ proc ::wearchar::stress::ports_of {text cell} {
     ::wearchar::fail $cell "netlist text holds no .subckt $cell"
 }
 
-# Inputs are the signal ports that reach device gates only
+# Inputs are the signal ports that reach transistor gates only. The
+# second node of a resistor (as in the tie cells) is no gate.
 proc ::wearchar::stress::inputs {kit cell} {
     set kit [kit_of $kit]
     set subckt [::wearchar::kit::subckt $kit $cell]
@@ -87,8 +88,10 @@ proc ::wearchar::stress::inputs {kit cell} {
         set gate 0
         set other 0
         foreach device [dict get $subckt devices] {
+            set transistor [expr {[::wearchar::kit::is_pmos $kit $device]
+                                  || [::wearchar::kit::is_nmos $kit $device]}]
             foreach index [lsearch -all -exact [dict get $device nodes] $port] {
-                if {$index == 1} {
+                if {$index == 1 && $transistor} {
                     set gate 1
                 } else {
                     set other 1

@@ -4,11 +4,28 @@
 
 namespace eval ::wearchar::tables {}
 
-# Value of one state at one point, for the output edge asked. Input rise
-# is the first edge of each transient, input fall the second.
+# ---------------------------------------------------------------------------
+# Edge order
+# ---------------------------------------------------------------------------
+
+# Input edge that starts each transient of one sensitising state. The
+# first edge always makes the output fall, so the output rise is the
+# second edge in every arc. The supply charge that completes a rise after
+# its window then falls outside both windows, and a positive-unate arc
+# does not carry its rise's tail into its fall energy.
+proc ::wearchar::tables::input_first {state} {
+    expr {[dict get $state rise] eq "fall" ? "rise" : "fall"}
+}
+
+# Whether an output edge of one state is the first edge of its transient
+proc ::wearchar::tables::first_edge {state output_edge} {
+    set input [expr {$output_edge eq [dict get $state rise] ? "rise" : "fall"}]
+    expr {$input eq [input_first $state]}
+}
+
+# Value of one state at one point, for the output edge asked
 proc ::wearchar::tables::state_value {values state output_edge quantity} {
-    set first [expr {[dict get $state rise] eq $output_edge}]
-    set suffix [expr {$first ? 1 : 2}]
+    set suffix [expr {[first_edge $state $output_edge] ? 1 : 2}]
     switch -- $quantity {
         delay { return [dict get $values delay$suffix] }
         slew  { return [dict get $values slew$suffix] }
@@ -22,8 +39,7 @@ proc ::wearchar::tables::state_value {values state output_edge quantity} {
 # its actual swing times the supply voltage. leak is the supply current
 # of that settled state from its operating point (after_state gives it).
 proc ::wearchar::tables::energy {values state output_edge vdd load leak} {
-    set first [expr {[dict get $state rise] eq $output_edge}]
-    if {$first} {
+    if {[first_edge $state $output_edge]} {
         set charge [dict get $values supply1]
         set span [dict get $values span1]
         set swing [expr {[dict get $values level1] - [dict get $values level0]}]
@@ -39,12 +55,11 @@ proc ::wearchar::tables::energy {values state output_edge vdd load leak} {
     return $value
 }
 
-# Supply current of the settled input state after one output edge. The
-# switching pin rises on the first edge of each transient and falls on the
-# second.
+# Supply current of the settled input state after one output edge: the
+# switching pin is high after the input rise that makes that edge.
 proc ::wearchar::tables::after_leak {results method pin state output_edge} {
-    set first [expr {[dict get $state rise] eq $output_edge}]
-    set levels [dict merge [dict get $state side] [dict create $pin [expr {$first ? 1 : 0}]]]
+    set high [expr {[dict get $state rise] eq $output_edge}]
+    set levels [dict merge [dict get $state side] [dict create $pin $high]]
     set key [::wearchar::measure::state_key $levels]
     if {![dict exists $results supply $method $key]} {
         ::wearchar::fail "$pin $method [join $key ,]" "no operating-point supply current for the settled state"
@@ -184,9 +199,10 @@ proc ::wearchar::tables::unseen {plan results arc method} {
 }
 
 # Input pin capacitance (rise and fall) from the first sensitising state at
-# the middle grid point: charge into the pin over the ramp over the swing.
-# A capacitance that is not positive fails, naming the cell, the pin and
-# the charge measured.
+# the middle grid point: charge into the pin over its ramp over the swing.
+# The input rises on the first edge of a negative-unate state and on the
+# second of a positive-unate one. A capacitance that is not positive
+# fails, naming the cell, the pin and the charge measured.
 proc ::wearchar::tables::capacitance {plan results arc method} {
     set cap [dict get $plan units cap]
     set vdd [dict get $plan corner vdd]
@@ -197,9 +213,14 @@ proc ::wearchar::tables::capacitance {plan results arc method} {
         ::wearchar::fail "[dict get $arc pin] capacitance" "no measured value at $key"
     }
     set values [dict get $results points $key]
-    set rise [expr {-[dict get $values charge1] / $vdd / $cap}]
-    set fall [expr {[dict get $values charge2] / $vdd / $cap}]
-    foreach {edge value charge} [list rise $rise charge1 fall $fall charge2] {
+    if {[input_first [lindex [dict get $arc states] 0]] eq "rise"} {
+        lassign {charge1 charge2} rise_charge fall_charge
+    } else {
+        lassign {charge2 charge1} rise_charge fall_charge
+    }
+    set rise [expr {-[dict get $values $rise_charge] / $vdd / $cap}]
+    set fall [expr {[dict get $values $fall_charge] / $vdd / $cap}]
+    foreach {edge value charge} [list rise $rise $rise_charge fall $fall $fall_charge] {
         if {!($value > 0)} {
             ::wearchar::fail "[dict get $plan cell] pin [dict get $arc pin]" \
                 "${edge}_capacitance [format %.6g $value] is not positive ($charge = [dict get $values $charge] C into the pin)"
