@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 TCLSH    ?= tclsh
 WEARCHAR := $(TCLSH) bin/wearchar
-CELLS    := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2
+CELLS    := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2 \
+            sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 \
+            sky130_fd_sc_hd__conb_1
 CORNERS  := fresh_typ cabin_end_hot cabin_end_hot_powerlaw
 PACKAGES := tcl-dev tcllib gnuplot-nox
 

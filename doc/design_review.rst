@@ -225,9 +225,9 @@ The changes made with the CET map and the repairs of the internal energy were re
    * - E1
      - medium
      - An output that is still 0.5% from its rail when the next edge starts leaves the supply charge that completes it in the next window. For an output rise on the first edge (a positive-unate arc) that charge lands in the output fall's window, where nothing is subtracted.
-     - Every arc built now is negative unate, so its output rise is the second edge and its tail falls outside both windows. Before a positive-unate cell (buf_1) is built, the first edge's settling must be tightened or the tail charge taken off the second window.
-     - second-1.5 (output rise at two large loads against a fully settled hand-written deck, within 2%)
-     - waits for buf_1
+     - Every transient now starts with the input edge that makes the output fall, so a positive-unate state starts with its input high, and in every arc the output rise is the second edge, whose tail falls outside both windows. At the middle slew (0.1224745 ns) and largest load (0.130015 pF) of buf_1, the order that put the rise first gave a fall energy of 8.111 fJ against 7.962 fJ from a fully settled hand-written deck (1.9%), and the new order gives 7.963 fJ (one-point runs of both orders, 2026-12-21).
+     - second-1.5 (output rise at two large loads against a fully settled hand-written deck, within 2%), second-2.1 (buf_1 energies and delays against a hand-written deck in the reverse edge order, within 1%), deck-6.1 to deck-6.4, tables-2.3, tables-2.7 to tables-2.9, tables-5.6 and tables-5.7
+     - covered
    * - E2
      - high
      - clkinv_8's axes were full with points chosen for timing, so its fall_power miss at 125 C (2.67 fJ, 27.5%, slew 1.217 ns, load 0.706 pF) could not be fixed by refinement.

@@ -5,7 +5,10 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
 
-set cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2}
+set cells {
+    sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2
+    sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__conb_1
+}
 set corners {fresh_typ cabin_end_hot cabin_end_hot_powerlaw}
 set libraries {fresh_typ fresh_hot cabin_end_hot cabin_end_hot_powerlaw}
 set wearchar [list tclsh [file join $root bin wearchar]]

@@ -34,11 +34,12 @@ test paths-2.5 {a failed OpenSTA run fails even with arrivals printed} -body {
     ::wearchar::paths::parse_sta "arrival rise 0.2\narrival fall 0.1\n" 1
 } -returnCodes error -match glob -result {*no arrival*}
 
-test paths-3.1 {the committed chain parses with constants} -body {
+test paths-3.1 {the committed chain parses with constants and a tie cell} -body {
     set design [::wearchar::paths::verilog [file join $::tests_dir cases chain.v]]
     list [dict get $design top] [dict get $design inputs] [dict get $design outputs] \
-         [dict get [lindex [dict get $design instances] 1] pins]
-} -result {chain in out {A1 n1 A2 1'b1 B1 1'b0 Y n2}}
+         [dict get [lindex [dict get $design instances] 0] pins] \
+         [dict get [lindex [dict get $design instances] 5] pins]
+} -result {chain in out {HI one LO zero} {A1 n4 A2 1'b1 B1 1'b0 Y n5}}
 
 test paths-3.2 {a file with no module fails} -setup {
     set path [file join [::tcltest::temporaryDirectory] paths_nomodule.v]

@@ -31,9 +31,9 @@ make lib     # characterise the study cells on the embedded default mission
 make check   # unit tests, characterisation, gates and signoff
 ```
 
-`make lib` builds the libraries of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2 at cabin_end_hot, cabin_end_hot_powerlaw and the fresh corners fresh_typ and fresh_hot. The cabin mission is kept in missions/cabin.tcl, so no input is needed on a fresh machine.
+`make lib` builds the libraries of the study cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2, and of the support cells that Yosys needs to map a design (sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1 and the tie cell sky130_fd_sc_hd__conb_1), at cabin_end_hot, cabin_end_hot_powerlaw and the fresh corners fresh_typ and fresh_hot. The cabin mission is kept in missions/cabin.tcl, so no input is needed on a fresh machine.
 
-`make check` runs the unit tests (`tclsh tests/all.tcl`), the aged-point test that guards the aged netlist, the CET point that compares one cabin shift with a plain Tcl computation (`tclsh tests/cet_point.tcl`), the characterisation of the three cells at every corner, the unseen-point gate and the timed-path gate on every library written, the OpenSTA reading gate (`tclsh sta/read_all.tcl FILE ...`), a check that signoff/pending holds no accuracy gate, and `signoff run signoff/sky130.toml`. It prints the pending list, the time of each stage and a closing line 'N passed, N failed'. .ci/run calls `make check`.
+`make check` runs the unit tests (`tclsh tests/all.tcl`), the aged-point test that guards the aged netlist, the CET point that compares one cabin shift with a plain Tcl computation (`tclsh tests/cet_point.tcl`), the characterisation of the seven cells at every corner, the unseen-point gate and the timed-path gate on every library written, the OpenSTA reading gate (`tclsh sta/read_all.tcl FILE ...`), a check that signoff/pending holds no accuracy gate, and `signoff run signoff/sky130.toml`. It prints the pending list, the time of each stage and a closing line 'N passed, N failed'. .ci/run calls `make check`.
 
 Both commands first install the apt packages they use (tcl-dev, tcllib, gnuplot-nox) where one is missing, and build the C extension. `make bench` times the CET cabin mission over every PMOS of the built cells. ngspice, OpenSTA (`sta`), Yosys and the PDK under $PDK_ROOT come with the machine image, and a missing tool stops the build with its name. The project also needs `signoff`, which judges the written libraries against its own ngspice runs. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in signoff/pending, and `make check` accepts it as a passing stage without the libraries being signed off.
 
@@ -54,6 +54,8 @@ Each command can be typed in tclsh after `package require wearchar` (start tclsh
 Bad input gets a message that names the argument and the accepted form, exit status 1, and no state file is changed. Pins left out of `-prob` take 0.5, and the shift file lists them as defaulted.
 
 `verify` fails when a table in a library misses the ngspice value at an off-grid point (one third into every interval of both axes) by more than its bound: 5% or 2 ps, whichever is larger, for cell_rise, cell_fall, rise_transition and fall_transition, and 10% or 0.5 fJ, whichever is larger, for rise_power and fall_power. The internal energy of an edge is the supply's energy over the edge's window, less the leakage of the settled input state after the edge (from its operating point) over that window, less, on an output rise, the load's capacitance times the supply times the output's actual swing in that window. `lib` leaves a cell with an arc that misses out of the library whole, so no input of a written cell lacks its arcs, and `verify` then fails unless each missing arc stands in signoff/pending as arc:KIT/CORNER/CELL/PIN/OUTPUT with its error. An energy table that misses leaves out only that arc's internal_power group, and `verify` then needs the row power:KIT/CORNER/CELL/PIN/OUTPUT, so the cell keeps its timing. A pending row for an arc or energy table that is written fails `verify` too. `paths` times the cell chain of tests/cases/chain.v with OpenSTA (sta/paths.tcl) and simulates the same chain at transistor level in ngspice. It fails when an arrival time differs by more than 10%. `refine` is a separate run that inserts index points where interpolation misses half the bound, at most 10 per axis, and writes them to kits/KIT/grids.tcl, which is committed. The timing tables and the energy tables start from the kit's index values and are refined apart, so an arc's rise_power and fall_power tables may have axes of their own; a point of those axes that lies on a timing point is not run twice. Without `-cells` every cell of the cell set is refined. With it only the cells named are, and the entries of all other cells and their comment lines are copied from the committed file unchanged. The file's header names the run that made each entry. Library builds and CI read that file and never refine.
+
+Each transient of a timing deck switches the input twice, and its first edge is the one that makes the output fall. An inverting arc therefore starts with its input low and a non-inverting arc (buf_1) with its input high, and the output rise is always the second edge. The supply charge that completes a rise after its window is then counted in neither window. A cell without inputs (conb_1) has no arc. Its deck runs only its operating point, and the library gives its outputs their constant functions ("1" and "0") and the cell its leakage, with no capacitance or table on the outputs. The leakage of conb_1 is zero, because its kit netlist holds two poly resistors and no path between the rails.
 
 While its decks run, `lib` prints for each corner the points finished of the total and the decks ended, and the deck that has run longest, at least once a minute and whenever a deck ends.
 
