@@ -313,4 +313,12 @@ test refine-6.4 {the command refuses a cell outside the cell set before any run}
     wearchar refine -corners fresh_typ -cells sky130_fd_sc_hd__a21oi_2
 } -returnCodes error -match glob -result {wearchar: -cells: 'sky130_fd_sc_hd__a21oi_2' is not in the cell set*}
 
+test refine-6.5 {a named cell without timing arcs is refused before any run} -constraints pdk -setup {
+    set work [scratch_work refine7]
+    ::wearchar::write_state [file join $work cells.tcl] \
+        [dict create kit sky130_fd_sc_hd cells {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__conb_1}]
+} -body {
+    wearchar refine -corners fresh_typ -cells sky130_fd_sc_hd__conb_1
+} -returnCodes error -result {wearchar: -cells: sky130_fd_sc_hd__conb_1 has no timing arcs to refine}
+
 cleanupTests
