@@ -15,19 +15,23 @@ switch -- $set {
         set libraries {fresh_typ fresh_hot cabin_end_hot}
         set methods   {cet}
         set config    signoff/sky130.toml
+        set cells {
+            sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2
+            sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__conb_1
+        }
     }
     study {
         set corners   {fresh_typ cabin_end_hot cabin_end_hot_powerlaw cabin_end_hot_logmsa}
         set libraries {fresh_typ fresh_hot cabin_end_hot cabin_end_hot_powerlaw cabin_end_hot_logmsa}
         set methods   {powerlaw logmsa cet}
         set config    signoff/sky130_study.toml
+        set cells     {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2}
     }
     default {
         puts stderr "check.tcl: unknown set '$set'; accepted: ci, study"
         exit 2
     }
 }
-set cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2}
 set wearchar [list tclsh [file join $root bin wearchar]]
 
 # stage name, command
