@@ -153,7 +153,7 @@ proc ::wearchar::not_built {name} {
 
 foreach file {
     kit liberty func mission fit cet methods stress shift cells netlist deck
-    measure interp tables lib refine verify paths plot
+    measure interp tables lib refine verify paths plot synth
 } {
     set path [file join $::wearchar::libdir $file.tcl]
     if {![file exists $path]} {
