@@ -1,9 +1,11 @@
 # ---------------------------------------------------------------------------
-# paths.tcl : OpenSTA arrival times of a cell chain
+# paths.tcl : OpenSTA arrival times of one path, both input edges
 # ---------------------------------------------------------------------------
 # Environment: WEARCHAR_LIB (Liberty), WEARCHAR_VERILOG, WEARCHAR_TOP,
 # WEARCHAR_SLEW (input transition, library time unit), WEARCHAR_LOAD
-# (output load, library capacitance unit). Prints one line per input edge:
+# (output load, library capacitance unit), and optionally WEARCHAR_FROM and
+# WEARCHAR_TO (ports, default in and out) and WEARCHAR_THROUGH (a Tcl list
+# of pins the path passes). Prints one line per input edge:
 # "arrival rise|fall VALUE".
 
 foreach name {WEARCHAR_LIB WEARCHAR_VERILOG WEARCHAR_TOP WEARCHAR_SLEW WEARCHAR_LOAD} {
@@ -19,9 +21,24 @@ link_design $::env(WEARCHAR_TOP)
 set_input_transition $::env(WEARCHAR_SLEW) [all_inputs]
 set_load $::env(WEARCHAR_LOAD) [all_outputs]
 
+set from in
+set to out
+set through {}
+if {[info exists ::env(WEARCHAR_FROM)]} {
+    set from $::env(WEARCHAR_FROM)
+}
+if {[info exists ::env(WEARCHAR_TO)]} {
+    set to $::env(WEARCHAR_TO)
+}
+if {[info exists ::env(WEARCHAR_THROUGH)]} {
+    foreach pin $::env(WEARCHAR_THROUGH) {
+        lappend through -through [get_pins $pin]
+    }
+}
+
 foreach edge {rise fall} {
-    set paths [find_timing_paths -unconstrained -${edge}_from [get_ports in] \
-                   -to [get_ports out] -path_delay max]
+    set paths [find_timing_paths -unconstrained -${edge}_from [get_ports $from] {*}$through \
+                   -to [get_ports $to] -path_delay max]
     if {[llength $paths] != 1} {
         puts "paths: [llength $paths] paths for input $edge"
         exit 1

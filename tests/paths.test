@@ -53,4 +53,110 @@ test paths-3.3 {a missing Verilog file fails} -body {
     ::wearchar::paths::verilog [file join $::tests_dir cases no_such_chain.v]
 } -returnCodes error -match glob -result {*not readable*}
 
+# ---------------------------------------------------------------------------
+# Mapped paths
+# ---------------------------------------------------------------------------
+
+set mapping [file join $::tests_dir cases mapping_fresh_hot.lib]
+
+test paths-4.1 {node names lose brackets, clash by case only with a number, constants stay out} -body {
+    ::wearchar::paths::node_names {a[0] A[0] _0_ 1'b0 sum[3] a[0]}
+} -result {{a[0]} a_0_ {A[0]} A_0__2 _0_ n_0_ {sum[3]} sum_3_}
+
+test paths-4.2 {side states that sensitise a pin for the edges asked, all of them in order} -body {
+    list [::wearchar::paths::side_states {!(A&B)} A fall rise u1] \
+         [::wearchar::paths::side_states {!((A1&A2)|B1)} B1 fall rise u2] \
+         [::wearchar::paths::side_states {(A&!B)|(!A&B)} A rise fall u3] \
+         [::wearchar::paths::side_states {(A&!B)|(!A&B)} A rise rise u3]
+} -result {{{B 1}} {{A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}} {{B 1}} {{B 0}}}
+
+test paths-4.3 {an edge the function cannot give fails, naming the instance} -body {
+    ::wearchar::paths::side_states {(A)} A rise fall {u4 (sky130_fd_sc_hd__buf_1)}
+} -returnCodes error -result {wearchar: u4 (sky130_fd_sc_hd__buf_1): no side state of (A) takes a rise on A to a fall}
+
+test paths-4.4 {a pin outside the function fails} -body {
+    ::wearchar::paths::side_states {!A} B rise fall u5
+} -returnCodes error -result {wearchar: u5: pin B does not reach the output (function !A)}
+
+# a rising a through _1_, _2_ and _3_ to y
+proc reconvergent_path {{second _2_}} {
+    set points {}
+    foreach {pin edge cell} [list a rise in _1_/A rise inv _1_/Y fall inv ${second}/A fall nand \
+                                 ${second}/Y rise nand _3_/A rise inv _3_/Y fall inv y fall out] {
+        set cell [dict get {in in out out inv sky130_fd_sc_hd__inv_1 nand sky130_fd_sc_hd__nand2_1} $cell]
+        lappend points [dict create pin $pin edge $edge arrival 0 slew 0.05 cap 0.001 cell $cell]
+    }
+    dict create start a end y arrival 0.2 points $points
+}
+
+test paths-4.5 {the chain of a path ties side inputs, copies the other pins on its nets, loads its port nets} -body {
+    set netlist [::wearchar::synth::netlist [file join $::tests_dir cases mapped_reconvergent.v]]
+    set chain [::wearchar::paths::chain_of $netlist [reconvergent_path] \
+                   [::wearchar::synth::library_cells $mapping] 0.01]
+    list [dict get $chain from] [dict get $chain to] [dict get $chain through] [dict get $chain cells] \
+         {*}[dict get $chain designs]
+} -result {a y {_1_/A _2_/A _3_/A} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1} {top reconvergent_path inputs a outputs y instances {{cell sky130_fd_sc_hd__inv_1 name _1_ pins {A a Y w}} {cell sky130_fd_sc_hd__nand2_1 name _2_ pins {A w B 1'b1 Y n_0_}} {cell sky130_fd_sc_hd__inv_1 name _3_ pins {A n_0_ Y y}} {cell sky130_fd_sc_hd__nand2_1 name load1 pins {A 1'b0 B a Y open_load1_Y}} {cell sky130_fd_sc_hd__nor2_1 name load2 pins {A w B 1'b0 Y open_load2_Y}}} loads {w 0.01}}}
+
+test paths-4.6 {a path whose pins do not follow the netlist fails, naming the pin} -body {
+    set netlist [::wearchar::synth::netlist [file join $::tests_dir cases mapped_reconvergent.v]]
+    ::wearchar::paths::chain_of $netlist [reconvergent_path _4_] [::wearchar::synth::library_cells $mapping] 0.01
+} -returnCodes error -result {wearchar: path: _3_/A is not on net z}
+
+test paths-4.7 {a path that does not start at a port fails} -body {
+    set path [reconvergent_path]
+    dict set path points [lrange [dict get $path points] 1 end]
+    ::wearchar::paths::chain_of {} $path {} 0.01
+} -returnCodes error -result {wearchar: path: not a port-to-port path of cell input and output pairs}
+
+test paths-4.8 {a path through a pin the library cell lacks fails, naming the instance} -body {
+    set netlist [::wearchar::synth::netlist [file join $::tests_dir cases mapped_reconvergent.v]]
+    set path [reconvergent_path]
+    set points [dict get $path points]
+    lset points 1 [dict replace [lindex $points 1] pin _1_/B]
+    dict set path points $points
+    ::wearchar::paths::chain_of $netlist $path [::wearchar::synth::library_cells $mapping] 0.01
+} -returnCodes error -result {wearchar: path: _1_ (sky130_fd_sc_hd__inv_1) has no input B or output Y in the library}
+
+# three states of the a21oi B1 arc, each with its own chain
+proc a21oi_path {} {
+    set points {}
+    foreach {pin edge cell} {b fall in _1_/B1 fall aoi _1_/Y rise aoi y rise out} {
+        set cell [dict get {in in out out aoi sky130_fd_sc_hd__a21oi_2} $cell]
+        lappend points [dict create pin $pin edge $edge arrival 0 slew 0.05 cap 0.001 cell $cell]
+    }
+    dict create start b end y arrival 0.1 points $points
+}
+set a21oi_netlist [dict create top one ports {a {direction input msb {} lsb {}} b {direction input msb {} lsb {}} \
+    y {direction output msb {} lsb {}}} instances {{cell sky130_fd_sc_hd__a21oi_2 name _1_ pins {A1 a A2 a B1 b Y y}}}]
+set a21oi_cells {sky130_fd_sc_hd__a21oi_2 {inputs {A1 A2 B1} outputs {Y {(!A1&!B1) | (!A2&!B1)}}}}
+
+test paths-4.9 {a path cell with three sensitising states gives three chains} -body {
+    set chain [::wearchar::paths::chain_of $a21oi_netlist [a21oi_path] $a21oi_cells 0.01]
+    lmap design [dict get $chain designs] {
+        dict get [lindex [dict get $design instances] 0] pins
+    }
+} -result {{B1 b A1 1'b0 A2 1'b0 Y y} {B1 b A1 1'b0 A2 1'b1 Y y} {B1 b A1 1'b1 A2 1'b0 Y y}}
+
+test paths-4.10 {more combinations than the limit fail, naming the count} -body {
+    ::wearchar::paths::chain_of $a21oi_netlist [a21oi_path] $a21oi_cells 0.01 2
+} -returnCodes error -result {wearchar: path: 3 combinations of side states; at most 2 are simulated}
+
+# Two inverters do not invert: only the deck whose output rises after the
+# input rise measures both delays between the edges.
+test paths-5.1 {a chain that does not invert is measured in its own sense} -constraints {ngspice pdk} -body {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set dir [file join [::tcltest::temporaryDirectory] paths-sense]
+    file mkdir $dir
+    set netlist [::wearchar::write_file [file join $dir inv_1.sp] [::wearchar::netlist::plain $kit sky130_fd_sc_hd__inv_1]]
+    set design {top twice inputs in outputs out instances {
+        {cell sky130_fd_sc_hd__inv_1 name u1 pins {A in Y mid}}
+        {cell sky130_fd_sc_hd__inv_1 name u2 pins {A mid Y out}}}}
+    set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
+    set delays [::wearchar::paths::spice $kit [::wearchar::lib::corner fresh_typ $kit] $design \
+                    [dict create sky130_fd_sc_hd__inv_1 $netlist] 0.05 0.01 $header $dir]
+    file delete -force $dir
+    list [dict keys $delays] [expr {[dict get $delays rise] > 0.02 && [dict get $delays rise] < 0.5}] \
+         [expr {[dict get $delays fall] > 0.02 && [dict get $delays fall] < 0.5}]
+} -result {{rise fall} 1 1}
+
 cleanupTests

@@ -36,14 +36,13 @@ proc ::wearchar::paths::verilog {path} {
 }
 
 # Arrival times from OpenSTA; any warning or error while reading fails.
-proc ::wearchar::paths::sta {liberty verilog top slew load} {
+# from, to and through name one path; the defaults time the chain's in to out.
+proc ::wearchar::paths::sta {liberty verilog top slew load {from in} {to out} {through {}}} {
     set script [file join $::wearchar::root sta paths.tcl]
-    set environment [list WEARCHAR_LIB $liberty WEARCHAR_VERILOG $verilog \
-                         WEARCHAR_TOP $top WEARCHAR_SLEW $slew WEARCHAR_LOAD $load]
-    foreach {name value} $environment {
-        set ::env($name) $value
-    }
-    set status [catch {exec sta -no_init -exit $script 2>@1} output]
+    set environment [list WEARCHAR_LIB=$liberty WEARCHAR_VERILOG=$verilog WEARCHAR_TOP=$top \
+                         WEARCHAR_SLEW=$slew WEARCHAR_LOAD=$load WEARCHAR_FROM=$from \
+                         WEARCHAR_TO=$to WEARCHAR_THROUGH=$through]
+    set status [catch {exec env {*}$environment sta -no_init -exit $script 2>@1} output]
     return [parse_sta $output $status]
 }
 
@@ -78,6 +77,7 @@ proc ::wearchar::paths::spice {kit corner design netlists slew load header rundi
     lassign [::wearchar::deck::edge $plan $slew] times voltages
 
     # input edges: rise at 0.1 ns, fall at 5 ns
+    set spacing 4.9e-9
     set edges [list 0 0]
     foreach start {0.1e-9 5e-9} level {rise fall} {
         foreach time $times voltage $voltages {
@@ -128,7 +128,14 @@ proc ::wearchar::paths::spice {kit corner design netlists slew load header rundi
         lappend supplies "vsupply_$rail [string tolower $rail] 0 0"
     }
 
-    # output edge after the input rise, from the chain's inversions
+    # port loads on nets inside the path
+    set number 0
+    if {[dict exists $design loads]} {
+        foreach {net value} [dict get $design loads] {
+            lappend instances [format "cport%d %s 0 %.6e" [incr number] $net [expr {$value * $capacitance}]]
+        }
+    }
+
     set input [lindex [dict get $design inputs] 0]
     set output [lindex [dict get $design outputs] 0]
     set map [list @TOP@ [dict get $design top] @CORNER@ [dict get $corner name] \
@@ -139,7 +146,11 @@ proc ::wearchar::paths::spice {kit corner design netlists slew load header rundi
         @LOAD@ [format %.6e [expr {$load * $capacitance}]] @STOP@ 10n \
         @IN_RISE@ [expr {[dict get $thresholds in_rise] / 100.0 * $vdd}] \
         @IN_FALL@ [expr {[dict get $thresholds in_fall] / 100.0 * $vdd}]]
-    set results [dict create]
+
+    # One deck per sense of the output. Only the sense of the chain gives
+    # both delays between zero and the spacing of the input edges; the
+    # other one measures a crossing before its trigger or after the next edge.
+    set senses {}
     foreach first {rise fall} second {fall rise} {
         set out_first [expr {[dict get $thresholds out_$first] / 100.0 * $vdd}]
         set out_second [expr {[dict get $thresholds out_$second] / 100.0 * $vdd}]
@@ -149,25 +160,234 @@ proc ::wearchar::paths::spice {kit corner design netlists slew load header rundi
             @OUT_FIRST@ $out_first @OUT_SECOND@ $out_second]] \
             [::wearchar::read_file [file join $::wearchar::root decks chain.sp]]]
         catch {exec ngspice -b $deck 2>@1} log
-        set found 1
-        foreach name {delay_rise delay_fall} {
-            if {![regexp "\\m$name\\s*=\\s*(\\S+)" $log -> value] || ![::wearchar::is_number $value]} {
-                set found 0
+        set delays [dict create]
+        foreach name {rise fall} {
+            if {[regexp "\\mdelay_$name\\s*=\\s*(\\S+)" $log -> value] && [::wearchar::is_number $value]
+                    && $value > 0 && $value < $spacing} {
+                dict set delays $name [expr {$value / $scale}]
             }
         }
-        if {$found} {
-            regexp {\mdelay_rise\s*=\s*(\S+)} $log -> rise
-            regexp {\mdelay_fall\s*=\s*(\S+)} $log -> fall
-            dict set results $first [dict create rise [expr {$rise / $scale}] fall [expr {$fall / $scale}]]
+        if {[dict size $delays] == 2} {
+            lappend senses $first $delays
         }
     }
-    # the sense of the chain is the one whose output crosses after each edge
-    foreach sense {fall rise} {
-        if {[dict exists $results $sense]} {
-            return [dict get $results $sense]
-        }
+    if {[llength $senses] == 2} {
+        return [lindex $senses 1]
+    }
+    if {[llength $senses] > 2} {
+        ::wearchar::fail [dict get $design top] "both output senses measured delays inside the window (decks in $rundir)"
     }
     ::wearchar::fail [dict get $design top] "ngspice measured no path delay (decks in $rundir)"
+}
+
+# ---------------------------------------------------------------------------
+# Mapped paths
+# ---------------------------------------------------------------------------
+
+# SPICE node names of netlist nets: every character other than a letter,
+# digit or underscore becomes an underscore, and a name that would clash
+# (ngspice ignores case) gets a number.
+proc ::wearchar::paths::node_names {nets} {
+    set names [dict create]
+    set taken [dict create]
+    foreach net $nets {
+        if {[dict exists $names $net] || $net in {1'b0 1'b1}} continue
+        set base [regsub -all {[^A-Za-z0-9_]} $net _]
+        if {![regexp {^[A-Za-z]} $base]} {
+            set base n$base
+        }
+        set name $base
+        set count 1
+        while {[dict exists $taken [string tolower $name]]} {
+            set name ${base}_[incr count]
+        }
+        dict set taken [string tolower $name] 1
+        dict set names $net $name
+    }
+    return $names
+}
+
+# Side states that sensitise pin of function so that an input edge gives
+# the output edge, in func::arcs order.
+proc ::wearchar::paths::side_states {function pin in_edge out_edge what} {
+    set arcs [::wearchar::func::arcs $function]
+    if {![dict exists $arcs $pin]} {
+        ::wearchar::fail $what "pin $pin does not reach the output (function $function)"
+    }
+    set found {}
+    foreach state [dict get $arcs $pin states] {
+        set edge [dict get $state rise]
+        if {$in_edge eq "fall"} {
+            set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
+        }
+        if {$edge eq $out_edge} {
+            lappend found [dict get $state side]
+        }
+    }
+    if {![llength $found]} {
+        ::wearchar::fail $what "no side state of $function takes a $in_edge on $pin to a $out_edge"
+    }
+    return $found
+}
+
+# The cell chains of one reported path of a mapped netlist, for ngspice.
+# Each cell on the path keeps its on-path input and output, and its side
+# inputs are tied to a state that sensitises the path. Every other cell
+# input on a path net is copied as a load with its other inputs tied low,
+# and a path net that is a port gets the port load. A library arc holds the
+# slowest of its sensitising states, so there is one chain per combination
+# of the path cells' states, at most 27. Returns dict designs (each in the
+# form of paths::verilog, plus loads) from to through cells, where through
+# holds the on-path input pins as OpenSTA names them.
+proc ::wearchar::paths::chain_of {netlist path cells load {limit 27}} {
+    set points [dict get $path points]
+    set first [lindex $points 0]
+    set last [lindex $points end]
+    if {[dict get $first cell] ne "in" || [dict get $last cell] ne "out" || [llength $points] % 2} {
+        ::wearchar::fail path "not a port-to-port path of cell input and output pairs"
+    }
+
+    set instances [dict create]
+    foreach instance [dict get $netlist instances] {
+        dict set instances [dict get $instance name] $instance
+    }
+    set outputs {}
+    dict for {name port} [dict get $netlist ports] {
+        if {[dict get $port direction] ne "output"} continue
+        if {[dict get $port msb] eq ""} {
+            lappend outputs $name
+            continue
+        }
+        set low [expr {min([dict get $port msb], [dict get $port lsb])}]
+        set high [expr {max([dict get $port msb], [dict get $port lsb])}]
+        for {set bit $low} {$bit <= $high} {incr bit} {
+            lappend outputs "$name\[$bit\]"
+        }
+    }
+
+    # path cells
+    set net [dict get $first pin]
+    set path_nets [list $net]
+    set stage_output [dict create]
+    set stages {}
+    foreach {input output} [lrange $points 1 end-1] {
+        set name [file dirname [dict get $input pin]]
+        set pin [file tail [dict get $input pin]]
+        set out_pin [file tail [dict get $output pin]]
+        if {$name ne [file dirname [dict get $output pin]] || ![dict exists $instances $name]} {
+            ::wearchar::fail path "pins [dict get $input pin] and [dict get $output pin] are not one instance of the netlist"
+        }
+        set instance [dict get $instances $name]
+        set cell [dict get $instance cell]
+        if {![dict exists $cells $cell outputs $out_pin] || $pin ni [dict get $cells $cell inputs]} {
+            ::wearchar::fail path "$name ($cell) has no input $pin or output $out_pin in the library"
+        }
+        if {![dict exists $instance pins $pin] || [dict get $instance pins $pin] ne $net} {
+            ::wearchar::fail path "$name/$pin is not on net $net"
+        }
+        if {![dict exists $instance pins $out_pin]} {
+            ::wearchar::fail path "$name/$out_pin is not connected"
+        }
+        set states [side_states [dict get $cells $cell outputs $out_pin] $pin \
+                        [dict get $input edge] [dict get $output edge] "$name ($cell)"]
+        set net [dict get $instance pins $out_pin]
+        lappend path_nets $net
+        dict set stage_output $name $net
+        lappend stages [dict create name $name cell $cell pin $pin output $out_pin states $states]
+    }
+    if {$net ne [dict get $last pin]} {
+        ::wearchar::fail path "the path ends on net $net, not on port [dict get $last pin]"
+    }
+
+    # cell inputs on path nets, other than the on-path pins
+    set on_path [dict create]
+    foreach stage $stages {
+        dict set on_path [dict get $stage name]/[dict get $stage pin] 1
+    }
+    set sinks {}
+    foreach instance [dict get $netlist instances] {
+        set cell [dict get $instance cell]
+        dict for {pin pin_net} [dict get $instance pins] {
+            if {$pin_net in $path_nets && $pin in [dict get $cells $cell inputs]
+                    && ![dict exists $on_path [dict get $instance name]/$pin]} {
+                lappend sinks [list $instance $pin]
+            }
+        }
+    }
+
+    set names [node_names [concat $path_nets [lmap sink $sinks {
+        dict get [lindex $sink 0] pins [lindex $sink 1]}]]]
+    # every combination of side states
+    set combinations {{}}
+    foreach stage $stages {
+        set longer {}
+        foreach combination $combinations {
+            foreach side [dict get $stage states] {
+                lappend longer [linsert $combination end $side]
+            }
+        }
+        set combinations $longer
+    }
+    if {[llength $combinations] > $limit} {
+        ::wearchar::fail path "[llength $combinations] combinations of side states; at most $limit are simulated"
+    }
+
+    set used [lmap stage $stages {dict get $stage cell}]
+    set loaded {}
+    set number 0
+    foreach sink $sinks {
+        lassign $sink instance pin
+        set cell [dict get $instance cell]
+        set name load[incr number]
+        set pins [dict create]
+        foreach input [dict get $cells $cell inputs] {
+            dict set pins $input 1'b0
+        }
+        dict set pins $pin [dict get $names [dict get $instance pins $pin]]
+        foreach output [dict keys [dict get $cells $cell outputs]] {
+            dict set pins $output open_${name}_$output
+        }
+        lappend loaded [dict create cell $cell name $name pins $pins]
+        lappend used $cell
+    }
+
+    # port loads inside the path; the end's is the deck's own
+    set loads {}
+    foreach path_net [lrange $path_nets 0 end-1] {
+        if {$path_net in $outputs} {
+            lappend loads [dict get $names $path_net] $load
+        }
+    }
+
+    set start [dict get $first pin]
+    set end [dict get $last pin]
+    set designs {}
+    foreach combination $combinations {
+        set chain {}
+        foreach stage $stages side $combination {
+            set cell [dict get $stage cell]
+            set name [dict get $stage name]
+            set pins [dict create]
+            dict set pins [dict get $stage pin] [dict get $names [dict get $instances $name pins [dict get $stage pin]]]
+            dict for {pin value} $side {
+                dict set pins $pin [expr {$value ? "1'b1" : "1'b0"}]
+            }
+            foreach output [dict keys [dict get $cells $cell outputs]] {
+                if {$output eq [dict get $stage output]} {
+                    dict set pins $output [dict get $names [dict get $stage_output $name]]
+                } else {
+                    dict set pins $output open_${name}_$output
+                }
+            }
+            lappend chain [dict create cell $cell name $name pins $pins]
+        }
+        lappend designs [dict create top [dict get $netlist top]_path \
+            inputs [list [dict get $names $start]] outputs [list [dict get $names $end]] \
+            instances [concat $chain $loaded] loads $loads]
+    }
+    dict create designs $designs from $start to $end \
+        through [lmap stage $stages {string cat [dict get $stage name] / [dict get $stage pin]}] \
+        cells [lsort -unique $used]
 }
 
 # Error of one edge against its bound; returns dict error_pct pass.
@@ -180,9 +400,25 @@ proc ::wearchar::paths::compare {sta spice} {
     dict create error_pct $error pass [expr {$error <= $bound_pct}]
 }
 
+# Report lines of both input edges; returns {lines misses}
+proc ::wearchar::paths::judge {arrivals spice} {
+    set lines {}
+    set misses 0
+    foreach edge {rise fall} {
+        set result [compare [dict get $arrivals $edge] [dict get $spice $edge]]
+        set verdict [expr {[dict get $result pass] ? "ok  " : "MISS"}]
+        if {![dict get $result pass]} {
+            incr misses
+        }
+        lappend lines [format "%s input %s: OpenSTA %.5f, ngspice %.5f, error %.2f %%" $verdict $edge \
+            [dict get $arrivals $edge] [dict get $spice $edge] [dict get $result error_pct]]
+    }
+    list $lines $misses
+}
+
 proc ::wearchar::cmd_paths {args} {
     set settings [options paths $args {-corner "" -kit sky130_fd_sc_hd -out build/lib
-        -verilog tests/cases/chain.v -slew 0.05 -load 0.01 -work ""}]
+        -verilog tests/cases/chain.v -design tests/cases/adder4.v -slew 0.05 -load 0.01 -work ""}]
     set name [dict get $settings -corner]
     if {$name eq ""} {
         usage -corner "needs a corner name"
@@ -195,33 +431,65 @@ proc ::wearchar::cmd_paths {args} {
     if {![file exists $liberty]} {
         fail $liberty "no library for corner $name; run 'wearchar lib' first"
     }
-    set design [paths::verilog [dict get $settings -verilog]]
-    set netlists [dict create]
-    foreach instance [dict get $design instances] {
-        dict set netlists [dict get $instance cell] [file join $dir [dict get $instance cell].sp]
-    }
     foreach {option} {-slew -load} {
         if {![is_number [dict get $settings $option]] || [dict get $settings $option] <= 0} {
             usage $option "needs a positive number"
         }
     }
+    set slew [dict get $settings -slew]
+    set load [dict get $settings -load]
     set header [liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
-    set arrivals [paths::sta $liberty [file normalize [dict get $settings -verilog]] \
-                      [dict get $design top] [dict get $settings -slew] [dict get $settings -load]]
-    set spice [paths::spice $kit $corner $design $netlists [dict get $settings -slew] \
-                   [dict get $settings -load] $header [file join build runs paths $kitname $name]]
-
-    set lines [list "timed path [dict get $design top], $kitname $name, bound $paths::bound_pct %"]
+    set rundir [file join build runs paths $kitname $name]
+    set lines {}
     set misses 0
-    foreach edge {rise fall} {
-        set result [paths::compare [dict get $arrivals $edge] [dict get $spice $edge]]
-        set verdict [expr {[dict get $result pass] ? "ok  " : "MISS"}]
-        if {![dict get $result pass]} {
-            incr misses
-        }
-        lappend lines [format "%s input %s: OpenSTA %.5f, ngspice %.5f, error %.2f %%" $verdict $edge \
-            [dict get $arrivals $edge] [dict get $spice $edge] [dict get $result error_pct]]
+
+    # cell chain
+    set design [paths::verilog [dict get $settings -verilog]]
+    set netlists [dict create]
+    foreach instance [dict get $design instances] {
+        dict set netlists [dict get $instance cell] [file join $dir [dict get $instance cell].sp]
     }
+    set arrivals [paths::sta $liberty [file normalize [dict get $settings -verilog]] \
+                      [dict get $design top] $slew $load]
+    set spice [paths::spice $kit $corner $design $netlists $slew $load $header [file join $rundir chain]]
+    lappend lines "timed path [dict get $design top], $kitname $name, bound $paths::bound_pct %"
+    lassign [paths::judge $arrivals $spice] judged missed
+    lappend lines {*}$judged
+    incr misses $missed
+
+    # worst path of the mapped design, timed in the whole netlist
+    set mapped [synth::map $liberty [dict get $settings -design] [file join $rundir map]]
+    set netlist [dict get $mapped netlist]
+    set top [dict get $mapped top]
+    set worst [synth::worst [synth::parse_report [synth::sta $liberty $netlist $top "" $slew $load]]]
+    set chain [paths::chain_of [synth::netlist $netlist] $worst [synth::library_cells $liberty] $load]
+    set arrivals [paths::sta $liberty $netlist $top $slew $load \
+                      [dict get $chain from] [dict get $chain to] [dict get $chain through]]
+    set edge [dict get [lindex [dict get $worst points] 0] edge]
+    if {abs([dict get $arrivals $edge] - [dict get $worst arrival]) > 1e-5} {
+        fail $netlist "OpenSTA times the path through [join [dict get $chain through] {, }] at [dict get $arrivals $edge], not at its worst arrival [dict get $worst arrival]"
+    }
+    set netlists [dict create]
+    foreach cell [dict get $chain cells] {
+        dict set netlists $cell [file join $dir $cell.sp]
+    }
+    # the slowest side states, as the library's arcs hold them
+    set spice [dict create rise 0.0 fall 0.0]
+    set number 0
+    foreach variant [dict get $chain designs] {
+        set delays [paths::spice $kit $corner $variant $netlists $slew $load $header \
+                        [file join $rundir mapped states[incr number]]]
+        foreach edge {rise fall} {
+            dict set spice $edge [expr {max([dict get $spice $edge], [dict get $delays $edge])}]
+        }
+    }
+    lappend lines [format "timed path %s, worst path of the mapped %s, %s to %s through %d cells (side-state chains: %d, the slowest taken)" \
+        [dict get [lindex [dict get $chain designs] 0] top] $top [dict get $chain from] [dict get $chain to] \
+        [llength [dict get $chain through]] [llength [dict get $chain designs]]]
+    lassign [paths::judge $arrivals $spice] judged missed
+    lappend lines {*}$judged
+    incr misses $missed
+
     set report [join $lines \n]
     if {$misses} {
         return -code error -errorcode {WEARCHAR FAIL paths} "$report\nwearchar: paths: $misses edges miss the bound"
