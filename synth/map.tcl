@@ -30,6 +30,7 @@ while {[llength $argv]} {
         }
     }
 }
+set out [file normalize $out]
 if {![llength $libraries]} {
     puts "map: name at least one Liberty file (tclsh synth/map.tcl LIBERTY ...)"
     exit 1
