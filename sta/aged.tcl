@@ -1,11 +1,6 @@
 # ---------------------------------------------------------------------------
 # aged.tcl : aged libraries time the fresh mapping slower
 # ---------------------------------------------------------------------------
-# tclsh sta/aged.tcl [-out DIR] FRESH AGED ...
-#
-# The netlist that synth/map.tcl mapped onto FRESH is timed with FRESH and
-# with each AGED library of the same corner, so that the worst paths are
-# those of one netlist.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set auto_path [linsert $auto_path 0 [file join $root lib]]
@@ -21,13 +16,15 @@ if {[lindex $argv 0] eq "-out"} {
     set argv [lrange $argv 2 end]
 }
 if {[llength $argv] < 2} {
-    puts "aged: name the fresh library and at least one aged library (tclsh sta/aged.tcl FRESH AGED ...)"
+    puts "aged: name the fresh library and at least one aged library (tclsh sta/aged.tcl \[-out DIR\] FRESH AGED ...)"
     exit 1
 }
 set libraries [lmap path $argv {file normalize $path}]
 set fresh [lindex $libraries 0]
 
-# the fresh library's mapping, which must be of this very file
+# The netlist that synth/map.tcl mapped onto the fresh library is timed
+# with every library, because ABC may map an aged library differently.
+# It must come from this very file.
 set dir [file join $out [file rootname [file tail $fresh]]]
 set netlist [file join $dir mapped.v]
 set copy [file join $dir library.lib]

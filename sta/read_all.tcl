@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # read_all.tcl : OpenSTA reads every written Liberty and SDF file cleanly
 # ---------------------------------------------------------------------------
-# tclsh sta/read_all.tcl [LIBERTY ...] [-sdf SDF NETLIST LIBERTY ...]
 
 set script [file normalize [info script]]
 set root   [file dirname [file dirname $script]]

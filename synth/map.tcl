@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # map.tcl : Yosys mapping gate, worst path and SDF per library
 # ---------------------------------------------------------------------------
-# tclsh synth/map.tcl [-design FILE.v] [-out DIR] LIBERTY ...
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set auto_path [linsert $auto_path 0 [file join $root lib]]
@@ -32,7 +31,7 @@ while {[llength $argv]} {
 }
 set out [file normalize $out]
 if {![llength $libraries]} {
-    puts "map: name at least one Liberty file (tclsh synth/map.tcl LIBERTY ...)"
+    puts "map: name at least one Liberty file (tclsh synth/map.tcl \[-design FILE.v\] \[-out DIR\] LIBERTY ...)"
     exit 1
 }
 

@@ -362,6 +362,11 @@ test synth-5.5 {two libraries of one file name fail} -body {
     run [info nameofexecutable] $mapper -out $work $fresh [file join $work sub mapping_fresh_hot.lib]
 } -match glob -result {1 {map: two libraries named mapping_fresh_hot *}}
 
+test synth-5.6 {no library, an unknown option and an option without value fail} -body {
+    list [run [info nameofexecutable] $mapper] [run [info nameofexecutable] $mapper -depth 3 $fresh] \
+         [run [info nameofexecutable] $mapper $fresh -out]
+} -result {{1 {map: name at least one Liberty file (tclsh synth/map.tcl [-design FILE.v] [-out DIR] LIBERTY ...)}} {1 {map: unknown option -depth; accepted: -design, -out}} {1 {map: -out needs a value}}}
+
 # ---------------------------------------------------------------------------
 # Aged slower than fresh
 # ---------------------------------------------------------------------------
@@ -402,6 +407,10 @@ test synth-6.6 {a mapping of another version of the fresh library fails} -constr
     replace_text $copy $copy "nom_process : 1.0;" "nom_process : 1.00;"
     run [info nameofexecutable] $checker -out $dir $copy $aged
 } -match glob -result {1 {aged: */stale/mapping_fresh_hot/mapped.v was mapped onto another version of */stale/mapping_fresh_hot.lib; run 'tclsh synth/map.tcl *' again}}
+
+test synth-6.7 {one library only fails} -body {
+    run [info nameofexecutable] $checker $fresh
+} -result {1 {aged: name the fresh library and at least one aged library (tclsh sta/aged.tcl [-out DIR] FRESH AGED ...)}}
 
 file delete -force $work
 cleanupTests
