@@ -19,6 +19,19 @@ set stages [list \
     "shift"             [list {*}$wearchar shift -method {powerlaw cet} -mission cabin] \
     "characterisation"  [list {*}$wearchar lib -corner $corners] \
 ]
+proc liberty_of {library} {
+    format build/lib/sky130_fd_sc_hd/%s/wearchar_sky130_fd_sc_hd__%s.lib $library $library
+}
+set sdfs {}
+foreach library $libraries {
+    lappend stages "mapping $library" [list tclsh synth/map.tcl [liberty_of $library]]
+    set mapped build/map/[file rootname [file tail [liberty_of $library]]]
+    lappend sdfs -sdf $mapped/mapped.sdf $mapped/mapped.v [liberty_of $library]
+}
+lappend stages \
+    "aged worst path"   [list tclsh sta/aged.tcl [liberty_of fresh_hot] [liberty_of cabin_end_hot] \
+                            [liberty_of cabin_end_hot_powerlaw]] \
+    "SDF reads"         [list tclsh sta/read_all.tcl {*}$sdfs]
 foreach library $libraries {
     lappend stages "unseen points $library" [list {*}$wearchar verify -corner $library]
 }
@@ -26,8 +39,7 @@ foreach library $libraries {
     lappend stages "timed paths $library" [list {*}$wearchar paths -corner $library]
 }
 lappend stages \
-    "OpenSTA reads"     [list tclsh sta/read_all.tcl {*}[lmap library $libraries {
-                            format build/lib/sky130_fd_sc_hd/%s/wearchar_sky130_fd_sc_hd__%s.lib $library $library}]] \
+    "OpenSTA reads"     [list tclsh sta/read_all.tcl {*}[lmap library $libraries {liberty_of $library}]] \
     "pending list"      [list tclsh tests/pending.tcl signoff/pending] \
     "signoff"           [list signoff run signoff/sky130.toml]
 

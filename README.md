@@ -33,7 +33,7 @@ make check   # unit tests, characterisation, gates and signoff
 
 `make lib` builds the libraries of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2 at cabin_end_hot, cabin_end_hot_powerlaw and the fresh corners fresh_typ and fresh_hot. The cabin mission is kept in missions/cabin.tcl, so no input is needed on a fresh machine.
 
-`make check` runs the unit tests (`tclsh tests/all.tcl`), the aged-point test that guards the aged netlist, the CET point that compares one cabin shift with a plain Tcl computation (`tclsh tests/cet_point.tcl`), the characterisation of the three cells at every corner, the unseen-point gate and the timed-path gate on every library written, the OpenSTA reading gate (`tclsh sta/read_all.tcl FILE ...`), a check that signoff/pending holds no accuracy gate, and `signoff run signoff/sky130.toml`. It prints the pending list, the time of each stage and a closing line 'N passed, N failed'. .ci/run calls `make check`.
+`make check` runs the unit tests (`tclsh tests/all.tcl`), the aged-point test that guards the aged netlist, the CET point that compares one cabin shift with a plain Tcl computation (`tclsh tests/cet_point.tcl`), the characterisation of the three cells at every corner, the mapping gate on every library written (`tclsh synth/map.tcl LIBERTY ...`), the aged check of the mapped adder (`tclsh sta/aged.tcl FRESH AGED ...`), the reading of every SDF written, the unseen-point gate and the timed-path gate on every library written, the OpenSTA reading gate (`tclsh sta/read_all.tcl FILE ...`), a check that signoff/pending holds no accuracy gate, and `signoff run signoff/sky130.toml`. It prints the pending list, the time of each stage and a closing line 'N passed, N failed'. .ci/run calls `make check`.
 
 Both commands first install the apt packages they use (tcl-dev, tcllib, gnuplot-nox) where one is missing, and build the C extension. `make bench` times the CET cabin mission over every PMOS of the built cells. ngspice, OpenSTA (`sta`), Yosys and the PDK under $PDK_ROOT come with the machine image, and a missing tool stops the build with its name. The project also needs `signoff`, which judges the written libraries against its own ngspice runs. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in signoff/pending, and `make check` accepts it as a passing stage without the libraries being signed off.
 
@@ -53,7 +53,13 @@ Each command can be typed in tclsh after `package require wearchar` (start tclsh
 
 Bad input gets a message that names the argument and the accepted form, exit status 1, and no state file is changed. Pins left out of `-prob` take 0.5, and the shift file lists them as defaulted.
 
-`verify` fails when a table in a library misses the ngspice value at an off-grid point (one third into every interval of both axes) by more than its bound: 5% or 2 ps, whichever is larger, for cell_rise, cell_fall, rise_transition and fall_transition, and 10% or 0.5 fJ, whichever is larger, for rise_power and fall_power. The internal energy of an edge is the supply's energy over the edge's window, less the leakage of the settled input state after the edge (from its operating point) over that window, less, on an output rise, the load's capacitance times the supply times the output's actual swing in that window. `lib` leaves a cell with an arc that misses out of the library whole, so no input of a written cell lacks its arcs, and `verify` then fails unless each missing arc stands in signoff/pending as arc:KIT/CORNER/CELL/PIN/OUTPUT with its error. An energy table that misses leaves out only that arc's internal_power group, and `verify` then needs the row power:KIT/CORNER/CELL/PIN/OUTPUT, so the cell keeps its timing. A pending row for an arc or energy table that is written fails `verify` too. `paths` times the cell chain of tests/cases/chain.v with OpenSTA (sta/paths.tcl) and simulates the same chain at transistor level in ngspice. It fails when an arrival time differs by more than 10%. `refine` is a separate run that inserts index points where interpolation misses half the bound, at most 10 per axis, and writes them to kits/KIT/grids.tcl, which is committed. The timing tables and the energy tables start from the kit's index values and are refined apart, so an arc's rise_power and fall_power tables may have axes of their own; a point of those axes that lies on a timing point is not run twice. Without `-cells` every cell of the cell set is refined. With it only the cells named are, and the entries of all other cells and their comment lines are copied from the committed file unchanged. The file's header names the run that made each entry. Library builds and CI read that file and never refine.
+`verify` fails when a table in a library misses the ngspice value at an off-grid point (one third into every interval of both axes) by more than its bound: 5% or 2 ps, whichever is larger, for cell_rise, cell_fall, rise_transition and fall_transition, and 10% or 0.5 fJ, whichever is larger, for rise_power and fall_power. The internal energy of an edge is the supply's energy over the edge's window, less the leakage of the settled input state after the edge (from its operating point) over that window, less, on an output rise, the load's capacitance times the supply times the output's actual swing in that window. `lib` leaves a cell with an arc that misses out of the library whole, so no input of a written cell lacks its arcs, and `verify` then fails unless each missing arc stands in signoff/pending as arc:KIT/CORNER/CELL/PIN/OUTPUT with its error. An energy table that misses leaves out only that arc's internal_power group, and `verify` then needs the row power:KIT/CORNER/CELL/PIN/OUTPUT, so the cell keeps its timing. A pending row for an arc or energy table that is written fails `verify` too. `paths` times the cell chain of tests/cases/chain.v with OpenSTA (sta/paths.tcl) and simulates the same chain at transistor level in ngspice. It also maps tests/cases/adder4.v onto the library as the mapping gate does and takes the worst path of the mapped netlist. That path's cells are simulated as a chain in which each side input is tied to a state that sensitises the path, and every other cell input on a path net is copied as a load. A library arc holds the slowest of its sensitising states, so the chain is run for each combination of the path cells' states (at most 27) and the slowest delay is taken. OpenSTA times the same path through the same pins in the whole mapped netlist. Both input edges are compared, and `paths` fails when an arrival time differs by more than 10%. `refine` is a separate run that inserts index points where interpolation misses half the bound, at most 10 per axis, and writes them to kits/KIT/grids.tcl, which is committed. The timing tables and the energy tables start from the kit's index values and are refined apart, so an arc's rise_power and fall_power tables may have axes of their own; a point of those axes that lies on a timing point is not run twice. Without `-cells` every cell of the cell set is refined. With it only the cells named are, and the entries of all other cells and their comment lines are copied from the committed file unchanged. The file's header names the run that made each entry. Library builds and CI read that file and never refine.
+
+The mapping gate (`tclsh synth/map.tcl LIBERTY ...`) maps tests/cases/adder4.v, a 4-bit ripple-carry adder, onto each library with Yosys and synth/map.ys. Yosys runs in build/map/LIBRARY, where it writes mapped.v. ABC maps onto the library's cells, hilomap places sky130_fd_sc_hd__conb_1 for constants and insbuf places sky130_fd_sc_hd__buf_1 between two ports. ABC maps without a buffer, so the gate itself checks that the library holds every cell that synth/map.ys names, with the function its role needs. dfflibmap is left out until a flip-flop is characterised. The gate fails on a library that the Liberty reader or Yosys cannot read, on any warning or error in the Yosys log (ABC's included), and on a mapped netlist with an unmapped Yosys gate, a cell the library lacks or an assign statement. OpenSTA then reads the mapped netlist with the same library, links it and reports the worst path at an input transition of 0.05 ns and an output load of 0.01 pF, and writes mapped.sdf beside it. The gate prints the cell count per cell and the worst path.
+
+`tclsh sta/aged.tcl FRESH AGED ...` times the netlist mapped onto the fresh library with the fresh library and with each aged library of the same temperature and supply. Each aged worst path must be slower than the fresh one. The same netlist is timed throughout, because ABC may map differently onto an aged library.
+
+The reading gate takes SDF files as `-sdf SDF NETLIST LIBERTY`, each read in its own OpenSTA session after its library and netlist. OpenSTA accepts a wrong DESIGN and a TIMESCALE other than the library's without a warning, so the gate also compares the header's DESIGN, SDFVERSION, TIMESCALE and TEMPERATURE with the netlist's module and the library's time_unit and nom_temperature. Every arc that report_annotated_delay counts must be annotated. Without arguments the gate reads every library under build/lib and every build/map/*/mapped.sdf with the netlist and library copy beside it.
 
 While its decks run, `lib` prints for each corner the points finished of the total and the decks ended, and the deck that has run longest, at least once a minute and whenever a deck ends.
 
@@ -91,13 +97,14 @@ The repository is laid out as follows.
 | path           | contents |
 |----------------|----------|
 | bin/wearchar   | shell entry |
-| lib/wearchar/  | Tcl package: commands, kit access, Liberty reader and writer, missions, CET map and fits, shifts, decks, measurement, tables, refinement, unseen-point and timed-path gates |
+| lib/wearchar/  | Tcl package: commands, kit access, Liberty reader and writer, missions, CET map and fits, shifts, decks, measurement, tables, refinement, unseen-point, timed-path and mapping gates |
 | src/           | C extension: trap generator, binning, convolution and occupancy steps of the CET map |
 | decks/         | SPICE templates of the operating-point and timing decks |
 | kits/          | kit files, assumed ageing parameters, committed index grids |
 | missions/      | embedded default missions |
 | signoff/       | signoff configuration and the pending list |
-| sta/           | OpenSTA scripts: reading gate (read_all.tcl), chain arrival times (paths.tcl) |
+| sta/           | OpenSTA scripts: reading gate for Liberty and SDF (read_all.tcl), path arrival times (paths.tcl), worst paths and SDF of a mapped netlist (mapped.tcl), aged check (aged.tcl) |
+| synth/         | Yosys mapping script (map.ys) and mapping gate (map.tcl) |
 | tests/         | tcltest files, check stages, cases/ (written here), fixtures/ (taken from elsewhere), faults/ (fault patches) |
 | doc/           | design review table; samples/ holds the aged corners' libraries as `make lib` writes them, which signoff compares with the ones just built |
 | .ci/run        | CI entry |
