@@ -348,11 +348,14 @@ proc read_in_tclsh {named} {
     if {$bad} {
         exit 1
     }
-    set summary "[llength $libraries] Liberty files"
-    if {[llength $sdfs]} {
-        append summary " and [llength $sdfs] SDF files"
+    set parts {}
+    if {[llength $libraries] || ![llength $sdfs]} {
+        lappend parts "[llength $libraries] Liberty files"
     }
-    puts "read_all: $summary read without warning or error"
+    if {[llength $sdfs]} {
+        lappend parts "[llength $sdfs] SDF files"
+    }
+    puts "read_all: [join $parts { and }] read without warning or error"
     exit 0
 }
 

@@ -141,22 +141,46 @@ test paths-4.10 {more combinations than the limit fail, naming the count} -body 
     ::wearchar::paths::chain_of $a21oi_netlist [a21oi_path] $a21oi_cells 0.01 2
 } -returnCodes error -result {wearchar: path: 3 combinations of side states; at most 2 are simulated}
 
+test paths-4.11 {delays count only between zero and the edge spacing of 4.9 ns} -body {
+    list [dict map {edge value} [::wearchar::paths::delays "delay_rise = 1.5e-10\ndelay_fall = 4.899e-09\n" 1e-9] {
+              format %.6g $value}] \
+         [::wearchar::paths::delays "delay_rise = 1.5e-10\ndelay_fall = 4.901e-09\n" 1e-9] \
+         [::wearchar::paths::delays "delay_rise = -1.0e-12\ndelay_fall = 2.0e-10\n" 1e-9] \
+         [::wearchar::paths::delays "delay_rise = failed\ndelay_fall = 2.0e-10\n" 1e-9] \
+         [::wearchar::paths::delays "delay_fall = 2.0e-10\n" 1e-9]
+} -result {{rise 0.15 fall 4.899} {} {} {} {}}
+
 # Two inverters do not invert: only the deck whose output rises after the
 # input rise measures both delays between the edges.
-test paths-5.1 {a chain that does not invert is measured in its own sense} -constraints {ngspice pdk} -body {
-    set kit [::wearchar::kit::load sky130_fd_sc_hd]
-    set dir [file join [::tcltest::temporaryDirectory] paths-sense]
-    file mkdir $dir
-    set netlist [::wearchar::write_file [file join $dir inv_1.sp] [::wearchar::netlist::plain $kit sky130_fd_sc_hd__inv_1]]
-    set design {top twice inputs in outputs out instances {
-        {cell sky130_fd_sc_hd__inv_1 name u1 pins {A in Y mid}}
-        {cell sky130_fd_sc_hd__inv_1 name u2 pins {A mid Y out}}}}
+set kit [::wearchar::kit::load sky130_fd_sc_hd]
+set twice {top twice inputs in outputs out instances {
+    {cell sky130_fd_sc_hd__inv_1 name u1 pins {A in Y mid}}
+    {cell sky130_fd_sc_hd__inv_1 name u2 pins {A mid Y out}}}}
+set sense_dir [file join [::tcltest::temporaryDirectory] paths-sense]
+
+proc two_inverters {senses} {
+    set kit $::kit
+    file mkdir $::sense_dir
+    set netlist [::wearchar::write_file [file join $::sense_dir inv_1.sp] [::wearchar::netlist::plain $kit sky130_fd_sc_hd__inv_1]]
     set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
-    set delays [::wearchar::paths::spice $kit [::wearchar::lib::corner fresh_typ $kit] $design \
-                    [dict create sky130_fd_sc_hd__inv_1 $netlist] 0.05 0.01 $header $dir]
-    file delete -force $dir
+    ::wearchar::paths::spice $kit [::wearchar::lib::corner fresh_typ $kit] [list $::twice] \
+        [dict create sky130_fd_sc_hd__inv_1 $netlist] 0.05 0.01 $header $::sense_dir $senses
+}
+
+test paths-5.1 {a chain that does not invert is measured in its own sense} -constraints {ngspice pdk} -body {
+    set delays [lindex [two_inverters {rise fall}] 0]
     list [dict keys $delays] [expr {[dict get $delays rise] > 0.02 && [dict get $delays rise] < 0.5}] \
          [expr {[dict get $delays fall] > 0.02 && [dict get $delays fall] < 0.5}]
 } -result {{rise fall} 1 1}
+
+test paths-5.2 {the sense given, the same delays from its deck alone} -constraints {ngspice pdk} -body {
+    expr {[lindex [two_inverters rise] 0] eq $delays}
+} -result 1
+
+test paths-5.3 {the wrong sense given measures no delay and fails} -constraints {ngspice pdk} -body {
+    two_inverters fall
+} -returnCodes error -match glob -result {wearchar: twice: ngspice measured no path delay (decks in *paths-sense)}
+
+file delete -force $sense_dir
 
 cleanupTests

@@ -70,7 +70,7 @@ test sdf-1.1 {the written SDF reads back with every arc annotated} -constraints 
     lassign [read_sdf $sdf] status output
     list $status [regexp {^ok    \S+mapped.sdf \(design adder4, arcs annotated: (\d+) of \1\)$} \
                       [lindex [split $output \n] 0]] [lindex [split $output \n] end]
-} -result {0 1 {read_all: 0 Liberty files and 1 SDF files read without warning or error}}
+} -result {0 1 {read_all: 1 SDF files read without warning or error}}
 
 test sdf-1.2 {libraries and an SDF named together are each read} -constraints tools -body {
     lassign [run [info nameofexecutable] $reader $fresh -sdf $sdf $netlist $fresh $aged] status output

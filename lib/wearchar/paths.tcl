@@ -4,6 +4,9 @@
 
 namespace eval ::wearchar::paths {
     variable bound_pct 10.0
+    # output and count of the ngspice runs in flight
+    variable output
+    variable ended 0
 }
 
 # Structural Verilog: module name, ports, and instances {cell name pins}
@@ -65,10 +68,11 @@ proc ::wearchar::paths::parse_sta {output status} {
     return $arrivals
 }
 
-# The chain in ngspice, with the written netlists of the corner.
-proc ::wearchar::paths::spice {kit corner design netlists slew load header rundir} {
+# Decks of one chain, one per output sense named in senses (the output
+# edge that follows the input rise), with the written netlists of the
+# corner. Returns a list of sense and deck path.
+proc ::wearchar::paths::decks {kit corner design netlists slew load header rundir {senses {rise fall}}} {
     set facts [::wearchar::lib::header_facts $header]
-    set scale [dict get $facts units time]
     set capacitance [dict get $facts units cap]
     set thresholds [dict get $facts thresholds]
     set vdd [dict get $corner vdd]
@@ -77,7 +81,6 @@ proc ::wearchar::paths::spice {kit corner design netlists slew load header rundi
     lassign [::wearchar::deck::edge $plan $slew] times voltages
 
     # input edges: rise at 0.1 ns, fall at 5 ns
-    set spacing 4.9e-9
     set edges [list 0 0]
     foreach start {0.1e-9 5e-9} level {rise fall} {
         foreach time $times voltage $voltages {
@@ -146,38 +149,111 @@ proc ::wearchar::paths::spice {kit corner design netlists slew load header rundi
         @LOAD@ [format %.6e [expr {$load * $capacitance}]] @STOP@ 10n \
         @IN_RISE@ [expr {[dict get $thresholds in_rise] / 100.0 * $vdd}] \
         @IN_FALL@ [expr {[dict get $thresholds in_fall] / 100.0 * $vdd}]]
-
-    # One deck per sense of the output. Only the sense of the chain gives
-    # both delays between zero and the spacing of the input edges; the
-    # other one measures a crossing before its trigger or after the next edge.
-    set senses {}
-    foreach first {rise fall} second {fall rise} {
-        set out_first [expr {[dict get $thresholds out_$first] / 100.0 * $vdd}]
-        set out_second [expr {[dict get $thresholds out_$second] / 100.0 * $vdd}]
+    set template [::wearchar::read_file [file join $::wearchar::root decks chain.sp]]
+    file mkdir $rundir
+    set decks {}
+    foreach first $senses {
+        set second [expr {$first eq "rise" ? "fall" : "rise"}]
         set deck [file join $rundir chain_$first.sp]
-        file mkdir $rundir
         ::wearchar::write_file $deck [string map [concat $map [list @FIRST@ $first @SECOND@ $second \
-            @OUT_FIRST@ $out_first @OUT_SECOND@ $out_second]] \
-            [::wearchar::read_file [file join $::wearchar::root decks chain.sp]]]
-        catch {exec ngspice -b $deck 2>@1} log
-        set delays [dict create]
-        foreach name {rise fall} {
-            if {[regexp "\\mdelay_$name\\s*=\\s*(\\S+)" $log -> value] && [::wearchar::is_number $value]
-                    && $value > 0 && $value < $spacing} {
-                dict set delays $name [expr {$value / $scale}]
+            @OUT_FIRST@ [expr {[dict get $thresholds out_$first] / 100.0 * $vdd}] \
+            @OUT_SECOND@ [expr {[dict get $thresholds out_$second] / 100.0 * $vdd}]]] $template]
+        lappend decks $first $deck
+    }
+    return $decks
+}
+
+# Runs decks in ngspice, WEARCHAR_JOBS at a time; returns dict deck -> log
+proc ::wearchar::paths::run {decks} {
+    variable output
+    variable ended
+    array unset output
+    set ended 0
+    set jobs [::wearchar::lib::jobs]
+    set queue $decks
+    set started 0
+    while {$ended < [llength $decks]} {
+        while {$started - $ended < $jobs && [llength $queue]} {
+            set queue [lassign $queue deck]
+            set output($deck) ""
+            set channel [open |[list ngspice -b $deck 2>@1] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list ::wearchar::paths::drain $channel $deck]
+            incr started
+        }
+        vwait ::wearchar::paths::ended
+    }
+    set logs [dict create]
+    foreach deck $decks {
+        dict set logs $deck $output($deck)
+    }
+    return $logs
+}
+
+proc ::wearchar::paths::drain {channel deck} {
+    variable output
+    variable ended
+    append output($deck) [read $channel]
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+        incr ended
+    }
+}
+
+# Both delays of one deck in library time units, or nothing. A delay
+# counts only between zero and the spacing of the input edges: a deck of
+# the wrong sense measures a crossing before its trigger or after the
+# next edge.
+proc ::wearchar::paths::delays {log scale} {
+    set spacing 4.9e-9
+    set delays [dict create]
+    foreach name {rise fall} {
+        if {[regexp "\\mdelay_$name\\s*=\\s*(\\S+)" $log -> value] && [::wearchar::is_number $value]
+                && $value > 0 && $value < $spacing} {
+            dict set delays $name [expr {$value / $scale}]
+        }
+    }
+    if {[dict size $delays] == 2} {
+        return $delays
+    }
+    return {}
+}
+
+# Delays of each chain, by input edge. With one sense the chain's output
+# edge is known; with both, only one deck may measure both delays.
+proc ::wearchar::paths::spice {kit corner designs netlists slew load header rundir {senses {rise fall}}} {
+    set scale [dict get [::wearchar::lib::header_facts $header] units time]
+    set all {}
+    set number 0
+    foreach design $designs {
+        set dir $rundir
+        if {[llength $designs] > 1} {
+            set dir [file join $rundir chain[incr number]]
+        }
+        lappend all $dir [decks $kit $corner $design $netlists $slew $load $header $dir $senses]
+    }
+    set logs [run [concat {*}[lmap {dir decks} $all {dict values $decks}]]]
+
+    set results {}
+    foreach {dir decks} $all design $designs {
+        set found {}
+        dict for {sense deck} $decks {
+            set delays [delays [dict get $logs $deck] $scale]
+            if {[dict size $delays]} {
+                lappend found $delays
             }
         }
-        if {[dict size $delays] == 2} {
-            lappend senses $first $delays
+        if {[llength $found] > 1} {
+            ::wearchar::fail [dict get $design top] "both output senses measured delays inside the window (decks in $dir)"
         }
+        if {![llength $found]} {
+            ::wearchar::fail [dict get $design top] "ngspice measured no path delay (decks in $dir)"
+        }
+        lappend results [lindex $found 0]
     }
-    if {[llength $senses] == 2} {
-        return [lindex $senses 1]
-    }
-    if {[llength $senses] > 2} {
-        ::wearchar::fail [dict get $design top] "both output senses measured delays inside the window (decks in $rundir)"
-    }
-    ::wearchar::fail [dict get $design top] "ngspice measured no path delay (decks in $rundir)"
+    return $results
 }
 
 # ---------------------------------------------------------------------------
@@ -451,7 +527,8 @@ proc ::wearchar::cmd_paths {args} {
     }
     set arrivals [paths::sta $liberty [file normalize [dict get $settings -verilog]] \
                       [dict get $design top] $slew $load]
-    set spice [paths::spice $kit $corner $design $netlists $slew $load $header [file join $rundir chain]]
+    set spice [lindex [paths::spice $kit $corner [list $design] $netlists $slew $load $header \
+                           [file join $rundir chain]] 0]
     lappend lines "timed path [dict get $design top], $kitname $name, bound $paths::bound_pct %"
     lassign [paths::judge $arrivals $spice] judged missed
     lappend lines {*}$judged
@@ -474,11 +551,14 @@ proc ::wearchar::cmd_paths {args} {
         dict set netlists $cell [file join $dir $cell.sp]
     }
     # the slowest side states, as the library's arcs hold them
+    set points [dict get $worst points]
+    set sense [dict get [lindex $points end] edge]
+    if {[dict get [lindex $points 0] edge] eq "fall"} {
+        set sense [expr {$sense eq "rise" ? "fall" : "rise"}]
+    }
     set spice [dict create rise 0.0 fall 0.0]
-    set number 0
-    foreach variant [dict get $chain designs] {
-        set delays [paths::spice $kit $corner $variant $netlists $slew $load $header \
-                        [file join $rundir mapped states[incr number]]]
+    foreach delays [paths::spice $kit $corner [dict get $chain designs] $netlists $slew $load $header \
+                        [file join $rundir mapped] $sense] {
         foreach edge {rise fall} {
             dict set spice $edge [expr {max([dict get $spice $edge], [dict get $delays $edge])}]
         }
