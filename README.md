@@ -31,9 +31,9 @@ make lib     # characterise the study cells on the embedded default mission
 make check   # unit tests, characterisation, gates and signoff
 ```
 
-`make lib` builds the libraries of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2 at cabin_end_hot, cabin_end_hot_powerlaw and the fresh corners fresh_typ and fresh_hot. The cabin mission is kept in missions/cabin.tcl, so no input is needed on a fresh machine.
+`make lib` builds the libraries of the study cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2, and of the support cells that Yosys needs to map a design (sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1 and the tie cell sky130_fd_sc_hd__conb_1), at cabin_end_hot, cabin_end_hot_powerlaw and the fresh corners fresh_typ and fresh_hot. The cabin mission is kept in missions/cabin.tcl, so no input is needed on a fresh machine.
 
-`make check` runs the unit tests (`tclsh tests/all.tcl`), the aged-point test that guards the aged netlist, the CET point that compares one cabin shift with a plain Tcl computation (`tclsh tests/cet_point.tcl`), the characterisation of the three cells at every corner, the mapping gate on every library written (`tclsh synth/map.tcl LIBERTY ...`), the aged check of the mapped adder (`tclsh sta/aged.tcl FRESH AGED ...`), the reading of every SDF written, the unseen-point gate and the timed-path gate on every library written, the OpenSTA reading gate (`tclsh sta/read_all.tcl FILE ...`), a check that signoff/pending holds no accuracy gate, and `signoff run signoff/sky130.toml`. It prints the pending list, the time of each stage and a closing line 'N passed, N failed'. .ci/run calls `make check`.
+`make check` runs the unit tests (`tclsh tests/all.tcl`), the aged-point test that guards the aged netlist, the CET point that compares one cabin shift with a plain Tcl computation (`tclsh tests/cet_point.tcl`), the characterisation of the seven cells at every corner, the mapping gate on every library written (`tclsh synth/map.tcl LIBERTY ...`), the aged check of the mapped adder (`tclsh sta/aged.tcl FRESH AGED ...`), the reading of every SDF written, the unseen-point gate and the timed-path gate on every library written, the OpenSTA reading gate (`tclsh sta/read_all.tcl FILE ...`), a check that signoff/pending holds no accuracy gate, and `signoff run signoff/sky130.toml`. It prints the pending list, the time of each stage and a closing line 'N passed, N failed'. .ci/run calls `make check`.
 
 Both commands first install the apt packages they use (tcl-dev, tcllib, gnuplot-nox) where one is missing, and build the C extension. `make bench` times the CET cabin mission over every PMOS of the built cells. ngspice, OpenSTA (`sta`), Yosys and the PDK under $PDK_ROOT come with the machine image, and a missing tool stops the build with its name. The project also needs `signoff`, which judges the written libraries against its own ngspice runs. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in signoff/pending, and `make check` accepts it as a passing stage without the libraries being signed off.
 
@@ -60,6 +60,8 @@ The mapping gate (`tclsh synth/map.tcl LIBERTY ...`) maps tests/cases/adder4.v, 
 `tclsh sta/aged.tcl FRESH AGED ...` times the netlist mapped onto the fresh library with the fresh library and with each aged library of the same temperature and supply. Each aged worst path must be slower than the fresh one. The same netlist is timed throughout, because ABC may map differently onto an aged library.
 
 The reading gate takes SDF files as `-sdf SDF NETLIST LIBERTY`, each read in its own OpenSTA session after its library and netlist. OpenSTA accepts a wrong DESIGN and a TIMESCALE other than the library's without a warning, so the gate also compares the header's DESIGN, SDFVERSION, TIMESCALE and TEMPERATURE with the netlist's module and the library's time_unit and nom_temperature. Every arc that report_annotated_delay counts must be annotated. Without arguments the gate reads every library under build/lib and every build/map/*/mapped.sdf with the netlist and library copy beside it.
+
+Each transient of a timing deck switches the input twice, and its first edge is the one that makes the output fall. An inverting arc therefore starts with its input low and a non-inverting arc (buf_1) with its input high, and the output rise is always the second edge. The supply charge that completes a rise after its window is then counted in neither window. A cell without inputs (conb_1) has no arc. Its deck runs only its operating point, and the library gives its outputs their constant functions ("1" and "0") and the cell its leakage, with no capacitance or table on the outputs. The leakage of conb_1 is zero, because its kit netlist holds two poly resistors and no path between the rails.
 
 While its decks run, `lib` prints for each corner the points finished of the total and the decks ended, and the deck that has run longest, at least once a minute and whenever a deck ends.
 
