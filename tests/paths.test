@@ -151,6 +151,16 @@ test paths-4.11 {delays count only between zero and the edge spacing of 4.9 ns} 
          [::wearchar::paths::delays "delay_fall = 2.0e-10\n" 1e-9]
 } -result {{rise 0.15 fall 4.899} {} {} {} {}}
 
+test paths-4.12 {the slowest of each edge is taken over the chains, in either order} -body {
+    list [::wearchar::paths::slowest {{rise 0.31 fall 0.20} {rise 0.30 fall 0.21}}] \
+         [::wearchar::paths::slowest {{rise 0.30 fall 0.21} {rise 0.31 fall 0.20}}] \
+         [::wearchar::paths::slowest {{rise 0.30 fall 0.21}}]
+} -result {{rise 0.31 fall 0.21} {rise 0.31 fall 0.21} {rise 0.30 fall 0.21}}
+
+test paths-4.13 {no chain fails} -body {
+    ::wearchar::paths::slowest {}
+} -returnCodes error -result {wearchar: paths: no chain delays to take the slowest of}
+
 # Two inverters do not invert: only the deck whose output rises after the
 # input rise measures both delays between the edges.
 set kit [::wearchar::kit::load sky130_fd_sc_hd]

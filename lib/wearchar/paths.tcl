@@ -466,6 +466,22 @@ proc ::wearchar::paths::chain_of {netlist path cells load {limit 27}} {
         cells [lsort -unique $used]
 }
 
+# Greatest delay of each input edge over several chains
+proc ::wearchar::paths::slowest {results} {
+    if {![llength $results]} {
+        ::wearchar::fail paths "no chain delays to take the slowest of"
+    }
+    set slowest [lindex $results 0]
+    foreach delays [lrange $results 1 end] {
+        foreach edge {rise fall} {
+            if {[dict get $delays $edge] > [dict get $slowest $edge]} {
+                dict set slowest $edge [dict get $delays $edge]
+            }
+        }
+    }
+    return $slowest
+}
+
 # Error of one edge against its bound; returns dict error_pct pass.
 proc ::wearchar::paths::compare {sta spice} {
     variable bound_pct
@@ -556,13 +572,8 @@ proc ::wearchar::cmd_paths {args} {
     if {[dict get [lindex $points 0] edge] eq "fall"} {
         set sense [expr {$sense eq "rise" ? "fall" : "rise"}]
     }
-    set spice [dict create rise 0.0 fall 0.0]
-    foreach delays [paths::spice $kit $corner [dict get $chain designs] $netlists $slew $load $header \
-                        [file join $rundir mapped] $sense] {
-        foreach edge {rise fall} {
-            dict set spice $edge [expr {max([dict get $spice $edge], [dict get $delays $edge])}]
-        }
-    }
+    set spice [paths::slowest [paths::spice $kit $corner [dict get $chain designs] $netlists $slew $load \
+                                   $header [file join $rundir mapped] $sense]]
     lappend lines [format "timed path %s, worst path of the mapped %s, %s to %s through %d cells (side-state chains: %d, the slowest taken)" \
         [dict get [lindex [dict get $chain designs] 0] top] $top [dict get $chain from] [dict get $chain to] \
         [llength [dict get $chain through]] [llength [dict get $chain designs]]]
