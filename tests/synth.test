@@ -154,6 +154,11 @@ test synth-1.9 {a library that Yosys cannot read fails with Yosys's error} -cons
     ::wearchar::synth::map $path $adder [file join $work bad_function]
 } -returnCodes error -match glob -result {*bad_function.lib: Yosys (*yosys.log):*ERROR*}
 
+test synth-1.10 {a script that names no buffer cannot be checked and fails} -body {
+    set text [string map {"insbuf -buf" "# insbuf -buf"} [text_of [file join $::repo_root synth map.ys]]]
+    ::wearchar::synth::support $fresh [::wearchar::synth::library_cells $fresh] $text
+} -returnCodes error -result {wearchar: synth/map.ys: names cells for tie_high, tie_low; a buffer (insbuf -buf) and both tie cells (hilomap -hicell, -locell) are needed}
+
 # ---------------------------------------------------------------------------
 # Yosys log
 # ---------------------------------------------------------------------------

@@ -4,7 +4,6 @@
 
 namespace eval ::wearchar::synth {
     variable script [file join $::wearchar::root synth map.ys]
-    variable design [file join $::wearchar::root tests cases adder4.v]
     # input transition (ns) and output load (pF) of the mapped design
     variable slew   0.05
     variable load   0.01
@@ -73,8 +72,13 @@ proc ::wearchar::synth::named_cells {text} {
 # role needs. A library without the buffer fails here, because ABC itself
 # maps without one and only insbuf would miss it.
 proc ::wearchar::synth::support {liberty cells text} {
+    set named [named_cells $text]
+    set roles [lsort -unique [lmap item $named {lindex $item 0}]]
+    if {$roles ne {buffer tie_high tie_low}} {
+        ::wearchar::fail synth/map.ys "names cells for [join $roles {, }]; a buffer (insbuf -buf) and both tie cells (hilomap -hicell, -locell) are needed"
+    }
     set missing {}
-    foreach item [named_cells $text] {
+    foreach item $named {
         lassign $item role cell output input
         if {![dict exists $cells $cell]} {
             lappend missing "$role $cell is not in the library"
