@@ -25,7 +25,10 @@ switch -- $set {
         set libraries {fresh_typ fresh_hot cabin_end_hot cabin_end_hot_powerlaw cabin_end_hot_logmsa}
         set methods   {powerlaw logmsa cet}
         set config    signoff/sky130_study.toml
-        set cells     {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2}
+        set cells {
+            sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2
+            sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__conb_1
+        }
     }
     default {
         puts stderr "check.tcl: unknown set '$set'; accepted: ci, study"
@@ -35,6 +38,9 @@ switch -- $set {
 set wearchar [list tclsh [file join $root bin wearchar]]
 
 # stage name, command
+proc liberty_of {library} {
+    format build/lib/sky130_fd_sc_hd/%s/wearchar_sky130_fd_sc_hd__%s.lib $library $library
+}
 set stages {}
 if {$set eq "ci"} {
     lappend stages \
@@ -46,17 +52,31 @@ lappend stages \
     "cells"             [list {*}$wearchar cells {*}$cells] \
     "shift"             [list {*}$wearchar shift -method $methods -mission cabin] \
     "characterisation"  [list {*}$wearchar lib -corner $corners]
+
+# Yosys mapping and SDF of every library; the aged libraries time the
+# fresh mapping at the same temperature
+set sdfs {}
+foreach library $libraries {
+    lappend stages "mapping $library" [list tclsh synth/map.tcl [liberty_of $library]]
+    set mapped build/map/[file rootname [file tail [liberty_of $library]]]
+    lappend sdfs -sdf $mapped/mapped.sdf $mapped/mapped.v [liberty_of $library]
+}
+set aged [lmap library $libraries {
+    if {![string match cabin_end_hot* $library]} continue
+    liberty_of $library
+}]
+lappend stages \
+    "aged worst path"   [list tclsh sta/aged.tcl [liberty_of fresh_hot] {*}$aged] \
+    "SDF reads"         [list tclsh sta/read_all.tcl {*}$sdfs]
+
 foreach library $libraries {
     lappend stages "unseen points $library" [list {*}$wearchar verify -corner $library]
 }
 foreach library $libraries {
     lappend stages "timed paths $library" [list {*}$wearchar paths -corner $library]
 }
-set paths [lmap library $libraries {
-    format build/lib/sky130_fd_sc_hd/%s/wearchar_sky130_fd_sc_hd__%s.lib $library $library
-}]
 lappend stages \
-    "OpenSTA reads"     [list tclsh sta/read_all.tcl {*}$paths]
+    "OpenSTA reads"     [list tclsh sta/read_all.tcl {*}[lmap library $libraries {liberty_of $library}]]
 if {$set eq "study"} {
     foreach library [lrange $corners 1 end] {
         lappend stages "delay shifts $library" [list {*}$wearchar delays -corner $library]
