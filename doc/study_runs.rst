@@ -61,10 +61,68 @@ clkinv_8's fall_power misses at every 125 C corner and its energy tables are lef
 
 The timed-path errors of the chain were 2.61 % to 7.03 % at every corner, against a bound of 10 %.
 
-3 Delay shifts by method
+3 Run of 2026-12-21, 02:03 UTC
+==============================
+
+The run started at commit 012ec0b with the seven cells of the CI sample (sky130_fd_sc_hd__inv_1, __clkinv_8, __a21oi_2, __buf_1, __nand2_1, __nor2_1 and __conb_1) and added the mapping gate, the aged check and the SDF reads. Four stages failed. The three `wearchar delays` stages stopped at conb_1, which has no timing arcs, and the command now names such a cell and goes on. Signoff found the four support cells missing from the configuration's cell list and the committed study samples still holding three cells. The cell list was completed, the samples were copied from this run, and the `delays` stages and signoff were run again on the same libraries at 02:27 UTC. Signoff then ended in SIGNOFF PASS (rebuilt 3 of 3, liberty, reference, logic and arcs all passed).
+
+The cost of the run is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - transients
+     - time
+   * - characterisation, fresh_typ
+     - 2484
+     - 918.3 s for both, 3 decks at a time
+   * - characterisation, hot group (fresh, powerlaw, logmsa, cet)
+     - 9936
+     -
+   * - shift, three methods
+     - none
+     - 43.5 s
+   * - timed paths, five libraries
+     - chain and adder path decks
+     - 34.3 s to 42.5 s each
+
+Every timing table met the unseen-point bound. The largest errors were 4.84 % (clkinv_8 cell_rise at fresh_hot, slew 1.2169 ns, load 0.70638 pF) and, among the aged corners, 4.80 % (clkinv_8 rise_transition at cabin_end_hot). clkinv_8's energy tables are left out at the four 125 C libraries and stand in signoff/pending with their errors, as in Section 2.
+
+Yosys mapped tests/cases/adder4.v onto each library as 41 cells (inv_1 11, nand2_1 10, nor2_1 18, a21oi_2 2). Its worst path, a[0] rise to sum[3] rise through 10 cells, is given for each library in the following table, from the mapping and aged-check stages. The aged libraries time the netlist mapped onto fresh_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - worst path
+     - against fresh_hot
+     - timed-path error, input rise and fall
+   * - fresh_typ
+     - 0.75477 ns
+     -
+     - 1.33 %, 1.71 %
+   * - fresh_hot
+     - 0.73274 ns
+     -
+     - 1.32 %, 1.22 %
+   * - cabin_end_hot
+     - 0.76107 ns
+     - +3.87 %
+     - 1.14 %, 1.15 %
+   * - cabin_end_hot_powerlaw
+     - 0.78318 ns
+     - +6.88 %
+     - 1.04 %, 1.12 %
+   * - cabin_end_hot_logmsa
+     - 0.74388 ns
+     - +1.52 %
+     - 1.23 %, 1.17 %
+
+4 Delay shifts by method
 ========================
 
-The change of each cell's mean rise and fall delay at the kit's middle slew and load, against fresh_hot, is given in the following table, from the `wearchar delays` stages of the run of Section 2.
+The change of each cell's mean rise and fall delay at the kit's middle slew and load, against fresh_hot, is given in the following table, from the `wearchar delays` stages of the run of Section 3. conb_1 has no timing arcs and no shift.
 
 .. list-table::
    :header-rows: 1
@@ -89,10 +147,25 @@ The change of each cell's mean rise and fall delay at the kit's middle slew and 
      - +7.217 ps (+6.86 %)
      - +1.780 ps (+1.69 %)
      - +4.190 ps (+3.98 %)
+   * - sky130_fd_sc_hd__buf_1
+     - 126.656 ps
+     - +7.768 ps (+6.13 %)
+     - +2.068 ps (+1.63 %)
+     - +4.602 ps (+3.63 %)
+   * - sky130_fd_sc_hd__nand2_1
+     - 117.064 ps
+     - +5.541 ps (+4.73 %)
+     - +1.475 ps (+1.26 %)
+     - +3.281 ps (+2.80 %)
+   * - sky130_fd_sc_hd__nor2_1
+     - 114.849 ps
+     - +8.467 ps (+7.37 %)
+     - +1.816 ps (+1.58 %)
+     - +4.750 ps (+4.14 %)
 
-The power law takes every PMOS at stress fraction 1 for the whole mission (79.5 mV), so it moves the delays most. logmsa moves them least, because its fit to CET misses by 20.4 mV rms (Section 4).
+The power law takes every PMOS at stress fraction 1 for the whole mission (79.5 mV), so it moves the delays most. logmsa moves them least, because its fit to CET misses by 20.4 mV rms (Section 5). The three cells of the run of Section 2 gave the same figures.
 
-4 The logmsa fit
+5 The logmsa fit
 ================
 
 The logmsa parameters of the kit, from `wearchar shift -method {powerlaw logmsa cet} -mission cabin`, are listed in the following table. The trap statistics behind them are assumed, not fitted to silicon.
@@ -130,7 +203,7 @@ The logmsa parameters of the kit, from `wearchar shift -method {powerlaw logmsa 
 
 The fit is poor at short times. With tau_C near 1e6 s the law is nearly linear below 1e6 s and gives about 0.1 mV at 1e4 s, where CET gives about 25 mV, and that accounts for most of the residual. With beta at 1 a duty-cycled scenario saturates: s d = 0.5 at 400 K cannot exceed 36.4 mV however long it runs. A phase of full stress at a lower temperature after a hot one lowers the shift, because its degradation curve lies below the shift and Figure 3.9's rule then relaxes the device, where CET would keep the occupancy rising. These are results of the thesis model with trap-averaged times, and the study reports them rather than correcting them.
 
-The shifts of the run of Section 2 (cabin mission, every probability at 0.5) are given in the following table, as peak over the powered moments and value at the mission's end. Every PMOS of inv_1 and clkinv_8 and four of a21oi_2 have stress fraction 0.5, and a21oi_2's X4 and X7 have 0.375.
+The shifts of the runs of Sections 2 and 3 (cabin mission, every probability at 0.5) are given in the following table, as peak over the powered moments and value at the mission's end. Every PMOS of inv_1, clkinv_8, buf_1 and nand2_1, four of a21oi_2 and nor2_1's X0 have stress fraction 0.5, a21oi_2's X4 and X7 have 0.375, and nor2_1's X3, under X0 in the stack, has 0.25.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +220,7 @@ The shifts of the run of Section 2 (cabin mission, every probability at 0.5) are
      - 79.47 mV
      - 19.17 mV peak, 10.55 mV end
      - 46.86 mV peak, 27.14 mV end
+   * - 0.25
+     - 79.47 mV
+     - 15.34 mV peak, 7.97 mV end
+     - 44.73 mV peak, 25.92 mV end

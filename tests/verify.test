@@ -344,4 +344,22 @@ test verify-5.5 {the kit's middle slew and load of a21oi_2's arcs} -constraints 
     ::wearchar::verify::kit_middles [::wearchar::kit::load sky130_fd_sc_hd] sky130_fd_sc_hd__a21oi_2 {A1 Y B1 Y}
 } -result {A1 {0.1224740000 0.0080057400} B1 {0.1224740000 0.0080057400}}
 
+# a tie cell has no arcs, so it has no shift and needs no fresh state
+test verify-5.6 {delays names a cell without timing arcs and reads no fresh state for it} -body {
+    set work [scratch_work delays]
+    set dir [file join $work lib sky130_fd_sc_hd cabin_end_hot]
+    file mkdir $dir
+    ::wearchar::write_state [file join $dir sky130_fd_sc_hd__conb_1.tcl] \
+        {cell sky130_fd_sc_hd__conb_1 corner cabin_end_hot method cet time_unit 1e-9 arcs {} left_out {}}
+    lindex [split [wearchar delays -corner cabin_end_hot -work $work] \n] end
+} -result {sky130_fd_sc_hd__conb_1: no timing arcs, no shift}
+
+test verify-5.7 {delays of a written cell without its fresh state fails naming the file} -body {
+    set work [scratch_work delays]
+    set dir [file join $work lib sky130_fd_sc_hd cabin_end_hot]
+    file mkdir $dir
+    ::wearchar::write_state [file join $dir sky130_fd_sc_hd__nand2_1.tcl] [dict replace $shift_aged left_out {}]
+    wearchar delays -corner cabin_end_hot -work $work
+} -returnCodes error -match glob -result {wearchar: */lib/sky130_fd_sc_hd/fresh_hot/sky130_fd_sc_hd__nand2_1.tcl: *}
+
 cleanupTests

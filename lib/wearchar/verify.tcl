@@ -341,6 +341,10 @@ proc ::wearchar::cmd_delays {args} {
     foreach path $files {
         set aged [read_state $path]
         set cell [dict get $aged cell]
+        if {![dict size [dict get $aged arcs]] && ![dict size [dict get $aged left_out]]} {
+            lappend lines "$cell: no timing arcs, no shift"
+            continue
+        }
         if {![verify::written $aged]} {
             lappend lines "$cell: left out of the library, no shift"
             continue
