@@ -119,10 +119,15 @@ Yosys mapped tests/cases/adder4.v onto each library as 41 cells (inv_1 11, nand2
      - +1.52 %
      - 1.23 %, 1.17 %
 
-4 Delay shifts by method
+4 Run of 2026-12-21, 02:27 UTC
+==============================
+
+The run started at commit 2d8d904 with the same seven cells, on cores 0 to 3 with WEARCHAR_JOBS=3, and every one of its 26 stages passed. It wrote the same transients as the run of Section 3 (2484 at fresh_typ and 9936 in the hot group, characterisation 966.9 s), and its figures equal that run's: the unseen-point errors, the mapped adder (41 cells and the worst paths of Section 3), the timed-path errors and the delay shifts of Section 5. Signoff ended in SIGNOFF PASS (rebuilt 3 of 3, liberty 125 of 125, reference 1 of 1, logic 40 of 40, arcs 573 of 573). The timed-path stages took 227.4 s to 331.9 s each, because a refinement run shared the cores.
+
+5 Delay shifts by method
 ========================
 
-The change of each cell's mean rise and fall delay at the kit's middle slew and load, against fresh_hot, is given in the following table, from the `wearchar delays` stages of the run of Section 3. conb_1 has no timing arcs and no shift.
+The change of each cell's mean rise and fall delay at the kit's middle slew and load, against fresh_hot, is given in the following table, from the `wearchar delays` stages of the runs of Sections 3 and 4, which agree to the last digit. conb_1 has no timing arcs and no shift.
 
 .. list-table::
    :header-rows: 1
@@ -163,9 +168,9 @@ The change of each cell's mean rise and fall delay at the kit's middle slew and 
      - +1.816 ps (+1.58 %)
      - +4.750 ps (+4.14 %)
 
-The power law takes every PMOS at stress fraction 1 for the whole mission (79.5 mV), so it moves the delays most. logmsa moves them least, because its fit to CET misses by 20.4 mV rms (Section 5). The three cells of the run of Section 2 gave the same figures.
+The power law takes every PMOS at stress fraction 1 for the whole mission (79.5 mV), so it moves the delays most. logmsa moves them least, because its fit to CET misses by 20.4 mV rms (Section 6). The three cells of the run of Section 2 gave the same figures.
 
-5 The logmsa fit
+6 The logmsa fit
 ================
 
 The logmsa parameters of the kit, from `wearchar shift -method {powerlaw logmsa cet} -mission cabin`, are listed in the following table. The trap statistics behind them are assumed, not fitted to silicon.
