@@ -243,5 +243,116 @@ test shift-3.12 {a missing shift file fails naming it} -constraints pdk -body {
     ::wearchar::shift::load sky130_fd_sc_hd sky130_fd_sc_hd__inv_1 cabin
 } -returnCodes error -match glob -result "wearchar: [file join $work shift sky130_fd_sc_hd sky130_fd_sc_hd__inv_1.cabin.tcl]: file not found*"
 
+# ---------------------------------------------------------------------------
+# Probabilities of pins a cell lacks
+# ---------------------------------------------------------------------------
+
+set mux2i sky130_fd_sc_hd__mux2i_1
+set fa sky130_fd_sc_hd__fa_1
+set prob_work [scratch_work shift-prob]
+set mux2i_file [file join $prob_work shift sky130_fd_sc_hd $mux2i.cabin.tcl]
+set fa_file [file join $prob_work shift sky130_fd_sc_hd $fa.cabin.tcl]
+
+# progress lines of one command, kept instead of printed
+proc progress_of {script} {
+    set ::progress_lines {}
+    rename ::wearchar::progress ::wearchar::progress_printed
+    proc ::wearchar::progress {message} {lappend ::progress_lines $message}
+    set failed [catch {uplevel 1 $script} result options]
+    rename ::wearchar::progress {}
+    rename ::wearchar::progress_printed ::wearchar::progress
+    if {$failed} {
+        return -options $options $result
+    }
+    return $::progress_lines
+}
+
+test shift-4.1 {B1 is an input of neither mux2i_1 nor fa_1, so -prob refuses it} -constraints pdk -body {
+    wearchar cells $mux2i $fa
+    list [catch {wearchar shift -method powerlaw -prob {A1 0.3 B1 0.8}} message] $message \
+        [file exists [file join $prob_work shift]]
+} -result {1 {wearchar: -prob: 'B1' is not an input of any study cell; accepted: A, A0, A1, B, CIN, S} 0}
+
+test shift-4.2 {fa_1 records A1 0.3 as not applied, mux2i_1 applies it} -constraints {ngspice pdk} -body {
+    set lines [progress_of {wearchar shift -method powerlaw -prob {A1 0.3}}]
+    set mux2i_state [::wearchar::read_state $mux2i_file]
+    set fa_state [::wearchar::read_state $fa_file]
+    list [lsearch -all -inline -glob $lines {*not applied*}] \
+        [dict get $mux2i_state prob] [dict get $mux2i_state not_applied] \
+        [dict get $fa_state prob] [dict get $fa_state not_applied]
+} -result [list \
+    {{sky130_fd_sc_hd__fa_1: -prob A1 0.3 not applied, no such input (inputs A, B, CIN)}} \
+    {A0 {value 0.5 source default} A1 {value 0.3 source given} S {value 0.5 source default}} {} \
+    {A {value 0.5 source default} B {value 0.5 source default} CIN {value 0.5 source default}} {A1 0.3}]
+
+# mux2i_1 is Y = !(S ? A1 : A0), inputs A0 A1 S, state index A0 A1 S in
+# binary. X7 (gate A1) is stressed when A1 = 0 and its source sits at
+# VPWR: through X4 when S = 1, or at Y = 1 when S = 0 and A0 = 0. That is
+# states 0 (000), 1 (001) and 5 (101), not state 4 (100), where Y = 0.
+# Each of them weighs 0.5 x (1 - pA1) x 0.5:
+#   pA1 0.3   3 x 0.5 x 0.7 x 0.5 = 0.525
+#   pA1 0.5   3 x 0.5 x 0.5 x 0.5 = 0.375
+test shift-4.3 {mux2i_1 X7 under A1 0.3 against a hand calculation} -constraints {ngspice pdk} -body {
+    set device [dict get [::wearchar::read_state $mux2i_file] devices X7]
+    set inputs [dict get [::wearchar::read_state $mux2i_file] inputs]
+    set states [::wearchar::stress::states $inputs]
+    set half 0.0
+    foreach index [dict get $device states] {
+        set half [expr {$half + [::wearchar::stress::weight [lindex $states $index] {A0 0.5 A1 0.5 S 0.5}]}]
+    }
+    list $inputs [dict get $device states] [dict get $device stress] [format %.4f $half]
+} -result {{A0 A1 S} {0 1 5} 0.525 0.3750}
+
+test shift-4.4 {load takes a -prob list that differs only in pins the cell lacks} -constraints {ngspice pdk} -body {
+    list [dict get [::wearchar::shift::load sky130_fd_sc_hd $fa cabin {A1 0.3}] cell] \
+        [dict get [::wearchar::shift::load sky130_fd_sc_hd $fa cabin {A1 0.9}] cell] \
+        [dict get [::wearchar::shift::load sky130_fd_sc_hd $fa cabin {A1 0.9 S 0.1}] cell] \
+        [dict get [::wearchar::shift::load sky130_fd_sc_hd $mux2i cabin {A1 0.3 B1 0.8}] cell] \
+        [dict get [::wearchar::shift::load sky130_fd_sc_hd $mux2i cabin {A1 0.3 CIN 0.1}] cell]
+} -result [list $fa $fa $fa $mux2i $mux2i]
+
+test shift-4.5 {load refuses a -prob list that differs in the cell's own pins, each cell} -constraints {ngspice pdk} -body {
+    list [catch {::wearchar::shift::load sky130_fd_sc_hd $mux2i cabin {A1 0.4}} one] $one \
+        [catch {::wearchar::shift::load sky130_fd_sc_hd $mux2i cabin {A1 0.3 S 0.6}} two] $two \
+        [catch {::wearchar::shift::load sky130_fd_sc_hd $fa cabin {A1 0.3 CIN 0.4}} three] $three
+} -match glob -result [list 1 "wearchar: $mux2i_file: stale:*" 1 "wearchar: $mux2i_file: stale:*" 1 "wearchar: $fa_file: stale:*"]
+
+test shift-4.6 {a missing or garbled not_applied stops load naming the file} -constraints {ngspice pdk} -body {
+    set good [::wearchar::read_state $fa_file]
+    set messages {}
+    foreach change {
+        {dict remove $good not_applied}
+        {dict replace $good not_applied {A1}}
+        {dict replace $good not_applied "A1 \{0.3"}
+        {dict replace $good not_applied {CIN 0.3}}
+        {dict replace $good not_applied {A1 0.3 A1 0.4}}
+        {dict replace $good not_applied {A1 1.0001}}
+        {dict replace $good not_applied {A1 -0.0001}}
+        {dict replace $good not_applied {A1 high}}
+        {dict replace $good prob {A}}
+        {dict replace $good not_applied {A1 1 S 0}}
+    } {
+        ::wearchar::write_state $fa_file [eval $change]
+        catch {dict get [::wearchar::shift::load sky130_fd_sc_hd $fa cabin] not_applied} message
+        lappend messages [string map [list $fa_file FILE] $message]
+    }
+    join $messages \n
+} -cleanup {
+    ::wearchar::write_state $fa_file $good
+} -result [join [list \
+    "wearchar: FILE: shift file lacks 'not_applied'" \
+    "wearchar: FILE: not_applied 'A1' is not a list of pin and probability pairs" \
+    "wearchar: FILE: not_applied 'A1 \{0.3' is not a list of pin and probability pairs" \
+    "wearchar: FILE: not_applied names CIN, an input of $fa" \
+    "wearchar: FILE: not_applied names A1 twice" \
+    "wearchar: FILE: not_applied A1 '1.0001' is not a number from 0 to 1" \
+    "wearchar: FILE: not_applied A1 '-0.0001' is not a number from 0 to 1" \
+    "wearchar: FILE: not_applied A1 'high' is not a number from 0 to 1" \
+    "wearchar: FILE: prob is not a dict of pins" \
+    "A1 1 S 0"] \n]
+
+::wearchar::set_work $work
+file delete -force $prob_work
+
 file delete -force $work
 cleanupTests

@@ -82,6 +82,13 @@ test stress-2.5 {unnamed pins take 0.5 and are listed as defaulted} -body {
     ::wearchar::stress::pin_prob {A1 A2 B1} {A1 0.3 B1 0.8}
 } -result {A1 {value 0.3 source given} A2 {value 0.5 source default} B1 {value 0.8 source given}}
 
+test stress-2.6 {pins a cell lacks are kept in the order given, none gives an empty list} -body {
+    list [::wearchar::stress::not_applied {A B CIN} {A1 0.3 B 0.8 S 0.1}] \
+        [::wearchar::stress::not_applied {A B CIN} {S 0.1 B 0.8 A1 0.3}] \
+        [::wearchar::stress::not_applied {A0 A1 S} {A1 0.3 S 0.1}] \
+        [::wearchar::stress::not_applied {A0 A1 S} {}]
+} -result {{A1 0.3 S 0.1} {S 0.1 A1 0.3} {} {}}
+
 # ---------------------------------------------------------------------------
 # Source and gate-source limit
 # ---------------------------------------------------------------------------

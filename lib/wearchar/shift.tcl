@@ -81,6 +81,7 @@ proc ::wearchar::shift::cell {kit cell mission methods ageing given {fits ""}} {
         methods        $methods \
         inputs         $inputs \
         prob           $prob \
+        not_applied    [::wearchar::stress::not_applied $inputs $given] \
         devices        $devices \
         mission_phases [dict get $mission phases] \
         extrapolated   [dict get $mission extrapolated] \
@@ -90,18 +91,46 @@ proc ::wearchar::shift::cell {kit cell mission methods ageing given {fits ""}} {
         digest         [digest $kit $cell $name $prob]
 }
 
+# The -prob pairs a shift file records as not applied: pins the cell
+# lacks, each with a probability from 0 to 1
+proc ::wearchar::shift::check_not_applied {path state} {
+    if {[catch {dict keys [dict get $state prob]} own]} {
+        ::wearchar::fail $path "prob is not a dict of pins"
+    }
+    set pairs [dict get $state not_applied]
+    if {[catch {llength $pairs} count] || $count % 2} {
+        ::wearchar::fail $path "not_applied '$pairs' is not a list of pin and probability pairs"
+    }
+    set seen {}
+    foreach {pin value} $pairs {
+        if {$pin in $own} {
+            ::wearchar::fail $path "not_applied names $pin, an input of [dict get $state cell]"
+        }
+        if {$pin in $seen} {
+            ::wearchar::fail $path "not_applied names $pin twice"
+        }
+        if {![::wearchar::is_number $value] || $value < 0 || $value > 1} {
+            ::wearchar::fail $path "not_applied $pin '$value' is not a number from 0 to 1"
+        }
+        lappend seen $pin
+    }
+}
+
 # Shift file of one cell. It is refused once the mission, the ageing file
 # or the cell has changed since it was written, and, with prob given as a
-# -prob list, when other probabilities were used.
+# -prob list, when other probabilities were used for the cell's own pins.
+# not_applied is left out of the digest, so a -prob list that differs
+# only in pins the cell lacks still loads.
 proc ::wearchar::shift::load {kit cell mission {given ""}} {
     set kit [::wearchar::kit::load $kit]
     set path [file_of [dict get $kit name] $cell $mission]
     set state [::wearchar::read_state $path]
-    foreach key {kit cell mission methods prob devices digest} {
+    foreach key {kit cell mission methods prob not_applied devices digest} {
         if {![dict exists $state $key]} {
             ::wearchar::fail $path "shift file lacks '$key'"
         }
     }
+    check_not_applied $path $state
 
     set prob [dict get $state prob]
     if {$given ne ""} {
@@ -182,7 +211,12 @@ proc ::wearchar::cmd_shift {args} {
     set fits [methods::fits $methods $ageing $mission [dict get $kit vdd]]
     set results {}
     foreach cell [dict get $study cells] {
-        lappend results $cell [shift::cell $kit $cell $mission $methods $ageing $given $fits]
+        set state [shift::cell $kit $cell $mission $methods $ageing $given $fits]
+        set skipped [dict get $state not_applied]
+        if {[llength $skipped]} {
+            progress "$cell: -prob [join $skipped { }] not applied, no such input (inputs [join [dict get $state inputs] {, }])"
+        }
+        lappend results $cell $state
     }
 
     shift::report [lindex $results 1] $mission

@@ -160,6 +160,17 @@ proc ::wearchar::stress::pin_prob {inputs given} {
     return $result
 }
 
+# The -prob pairs of pins that one cell lacks, in the order given
+proc ::wearchar::stress::not_applied {inputs given} {
+    set result {}
+    dict for {pin value} $given {
+        if {$pin ni $inputs} {
+            lappend result $pin $value
+        }
+    }
+    return $result
+}
+
 proc ::wearchar::stress::weight {state prob} {
     set weight 1.0
     dict for {pin level} $state {
