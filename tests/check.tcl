@@ -7,13 +7,15 @@ cd $root
 
 # The CI sample runs on every landing. The study set adds the power-law
 # and logmsa corners, whose decks step fresh, powerlaw, logmsa and cet in
-# one ngspice session.
+# one ngspice session, and the study cells with binate arcs, two outputs
+# and a large drive. Its shifts take the study's input probabilities.
 set set [expr {$argc ? [lindex $argv 0] : "ci"}]
 switch -- $set {
     ci {
         set corners   {fresh_typ cabin_end_hot}
         set libraries {fresh_typ fresh_hot cabin_end_hot}
         set methods   {cet}
+        set prob      {}
         set config    signoff/sky130.toml
         set cells {
             sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2
@@ -24,10 +26,12 @@ switch -- $set {
         set corners   {fresh_typ cabin_end_hot cabin_end_hot_powerlaw cabin_end_hot_logmsa}
         set libraries {fresh_typ fresh_hot cabin_end_hot cabin_end_hot_powerlaw cabin_end_hot_logmsa}
         set methods   {powerlaw logmsa cet}
+        set prob      {A1 0.3 B1 0.8}
         set config    signoff/sky130_study.toml
         set cells {
             sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__a21oi_2
             sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__conb_1
+            sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__o211ai_4
         }
     }
     default {
@@ -50,7 +54,7 @@ if {$set eq "ci"} {
 }
 lappend stages \
     "cells"             [list {*}$wearchar cells {*}$cells] \
-    "shift"             [list {*}$wearchar shift -method $methods -mission cabin] \
+    "shift"             [list {*}$wearchar shift -method $methods -mission cabin -prob $prob] \
     "characterisation"  [list {*}$wearchar lib -corner $corners]
 
 # Yosys mapping and SDF of every library; the aged libraries time the

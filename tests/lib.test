@@ -10,7 +10,7 @@ proc write_shift_file {kit cell peak end {others ""}} {
         dict set shifts $method [dict create peak $volts end [expr {$volts / 2.0}]]
     }
     set state [dict create kit [dict get $kit name] cell $cell mission cabin \
-        methods [lsort [dict keys $shifts]] inputs A prob $prob \
+        methods [lsort [dict keys $shifts]] inputs A prob $prob not_applied {} \
         devices [dict create X1 [dict create model sky130_fd_pr__pfet_01v8_hvt stress 1.0 \
                      states {0} shift $shifts]] \
         digest [::wearchar::shift::digest $kit $cell cabin $prob]]

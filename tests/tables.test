@@ -79,15 +79,17 @@ test tables-1.3 {output rise reads the second edge of each transient} -body {
     list [dict get $worst delay] [dict get $worst state] [dict get $worst slew]
 } -result {55e-12 1 70e-12}
 
-test tables-1.4 {the energy goes with the slowest state, in both orders} -body {
+# energy per state 1.8 x supply1 (no leakage, fall): 5.4e-14 and 1.8e-14 J;
+# their mean 3.6e-14 J, whichever state is the slower
+test tables-1.4 {the energy is the mean over the states, in both orders} -body {
     set slow [point delay1 40e-12 supply1 3e-14]
     set fast [point delay1 30e-12 supply1 1e-14]
     set one [::wearchar::tables::worst [results_of [dict create \
         {A1 0 fresh grid 0 0} $slow {A1 1 fresh grid 0 0} $fast]] $arc fresh grid 0 0 fall 1.8 0.0]
     set two [::wearchar::tables::worst [results_of [dict create \
         {A1 0 fresh grid 0 0} $fast {A1 1 fresh grid 0 0} $slow]] $arc fresh grid 0 0 fall 1.8 0.0]
-    list [dict get $one energy] [dict get $two energy]
-} -match near -result {5.4e-14 5.4e-14}
+    list [dict get $one energy] [dict get $one state] [dict get $two energy] [dict get $two state]
+} -match near -result {3.6e-14 0 3.6e-14 1}
 
 test tables-1.5 {a missing state fails naming the point} -body {
     set results [results_of [dict create {A1 0 fresh grid 0 0} [point]]]

@@ -63,6 +63,24 @@ proc ::wearchar::deck::node {pin} {
     return [string tolower $pin]
 }
 
+# Name of an arc in results files, grids and run folders: its input pin,
+# or PIN>OUTPUT in a cell with several outputs
+proc ::wearchar::deck::arc_id {arc} {
+    if {[dict exists $arc id]} {
+        return [dict get $arc id]
+    }
+    dict get $arc pin
+}
+
+# Swept outputs of a plan; a tie cell has none
+proc ::wearchar::deck::outputs {plan} {
+    if {[dict exists $plan outputs]} {
+        return [dict get $plan outputs]
+    }
+    set output [dict get $plan output]
+    expr {$output eq "" ? {} : [list $output]}
+}
+
 proc ::wearchar::deck::write {plan path} {
     set kit [dict get $plan kit]
     set template [::wearchar::read_file [file join $::wearchar::root decks timing.sp]]
@@ -127,12 +145,23 @@ proc ::wearchar::deck::write {plan path} {
     return $path
 }
 
-# a tie cell has no swept output, so no load
+# A tie cell has no swept output, so no load. With several outputs each
+# has a load of its own: the swept one takes the point's load, the others
+# a fixed one.
 proc ::wearchar::deck::load_line {plan} {
-    if {[dict get $plan output] eq ""} {
+    set outputs [outputs $plan]
+    if {![llength $outputs]} {
         return "* no swept output, no load"
     }
-    return "cload [node [dict get $plan output]] 0 {cload}"
+    if {[llength $outputs] == 1} {
+        return "cload [node [lindex $outputs 0]] 0 {cload}"
+    }
+    set lines {}
+    foreach output $outputs {
+        set name [node $output]
+        lappend lines ".param cload_$name = 1f" "cload_$name $name 0 {cload_$name}"
+    }
+    join $lines \n
 }
 
 # ---------------------------------------------------------------------------
@@ -155,8 +184,8 @@ proc ::wearchar::deck::control {plan} {
     set time [dict get $plan units time]
     set cap [dict get $plan units cap]
     set results [dict get $plan results]
-    set output [node [dict get $plan output]]
     set power [lmap rail [dict get $plan kit power] {string tolower "vsupply_$rail"}]
+    set several [expr {[llength [outputs $plan]] > 1}]
 
     set lines {}
     lappend lines "echo \"transients: [count $plan]\""
@@ -168,6 +197,9 @@ proc ::wearchar::deck::control {plan} {
     foreach arc [dict get $plan arcs] {
         incr arc_number
         set pin [dict get $arc pin]
+        set id [arc_id $arc]
+        set output [node [dict get $arc output]]
+        set others [expr {[dict exists $arc others] ? [dict get $arc others] : {}}]
         set state_number 0
         foreach state [dict get $arc states] {
             set input_edge [::wearchar::tables::input_first $state]
@@ -176,7 +208,7 @@ proc ::wearchar::deck::control {plan} {
                 set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
             }
             set back [expr {$edge eq "rise" ? "fall" : "rise"}]
-            lappend lines "echo \"progress: arc $arc_number of $arc_total, $pin to [dict get $plan output], state $state_number ([::wearchar::func::when [dict get $state side]])\""
+            lappend lines "echo \"progress: arc $arc_number of $arc_total, $pin to [dict get $arc output], state $state_number ([::wearchar::func::when [dict get $state side]])\""
 
             # side levels for this state; the switching pin starts on the
             # level from which its first edge makes the output fall
@@ -204,7 +236,7 @@ proc ::wearchar::deck::control {plan} {
                         lappend lines "let prev_delay = row_delay" "let prev_slew = row_slew" "let prev_fast = row_fast"
                     }
                     lappend lines {*}[point_lines $plan $pin $input_edge $edge $back $state_number \
-                        $method $kind $i $j $slew $load $output $power]
+                        $method $kind $i $j $slew $load $output $power $id $several $others]
                     if {$j == 0} {
                         lappend lines "let row_delay = prev_delay" "let row_slew = prev_slew" "let row_fast = prev_fast"
                     }
@@ -214,7 +246,9 @@ proc ::wearchar::deck::control {plan} {
             incr state_number
         }
     }
-    lappend lines {*}[leakage_lines $plan]
+    if {![dict exists $plan leakage] || [dict get $plan leakage]} {
+        lappend lines {*}[leakage_lines $plan]
+    }
     lappend lines "echo \"@end\" >> $results"
     return [join $lines \n]
 }
@@ -223,7 +257,16 @@ proc ::wearchar::deck::control {plan} {
 # being input_edge and the output's edge and back. The window after each
 # edge starts from the previous point's delay and slew, and doubles on a
 # missed crossing or an output that has not settled, at most three times.
-proc ::wearchar::deck::point_lines {plan pin input_edge edge back state method kind i j slew load output power} {
+#
+# In a cell with several outputs the swept output's load is cload_OUT and
+# every other output keeps its fixed load (others: node -> farad). Those
+# outputs' levels are kept too, so the energy can take off the charge of
+# every output that rises, and each must end its windows at a rail.
+proc ::wearchar::deck::point_lines {plan pin input_edge edge back state method kind i j slew load output power
+                                    {id ""} {several 0} {others {}}} {
+    if {$id eq ""} {
+        set id $pin
+    }
     variable retries
     variable missing
     set vdd [dict get $plan corner vdd]
@@ -256,7 +299,14 @@ proc ::wearchar::deck::point_lines {plan pin input_edge edge back state method k
         lappend lines "alterparam wave$k=[format %.6e $t]"
         incr k
     }
-    lappend lines "alterparam cload=[format %.6e [expr {$load * [dict get $plan units cap]}]]"
+    if {$several} {
+        lappend lines "alterparam cload_$output=[format %.6e [expr {$load * [dict get $plan units cap]}]]"
+        dict for {other farad} $others {
+            lappend lines "alterparam cload_$other=[format %.6e $farad]"
+        }
+    } else {
+        lappend lines "alterparam cload=[format %.6e [expr {$load * [dict get $plan units cap]}]]"
+    }
     lappend lines "let ramp = [format %.6e $ramp]"
     lappend lines "let window = 2*abs(prev_delay) + 4*prev_slew + ramp + 20p"
     # floor for a point with no close neighbour run before it: 20 kohm into the load
@@ -274,7 +324,11 @@ proc ::wearchar::deck::point_lines {plan pin input_edge edge back state method k
     lappend lines "alterparam tedge2=\$&t2"
     lappend lines "reset"
     lappend lines "tran \$&step \$&tstop"
-    foreach name {delay1 slew1 delay2 slew2 level0 level1 level2 supply1 supply2 charge1 charge2} {
+    set other_levels {}
+    foreach other [dict keys $others] {
+        lappend other_levels ${other}_level0 ${other}_level1 ${other}_level2
+    }
+    foreach name [list delay1 slew1 delay2 slew2 level0 level1 level2 supply1 supply2 charge1 charge2 {*}$other_levels] {
         lappend lines "let $name = $missing"
     }
 
@@ -292,6 +346,11 @@ proc ::wearchar::deck::point_lines {plan pin input_edge edge back state method k
     lappend lines "meas tran level0 find v($output) at=\$&t1"
     lappend lines "meas tran level1 find v($output) at=\$&probe1"
     lappend lines "meas tran level2 find v($output) at=\$&probe2"
+    foreach other [dict keys $others] {
+        lappend lines "meas tran ${other}_level0 find v($other) at=\$&t1"
+        lappend lines "meas tran ${other}_level1 find v($other) at=\$&probe1"
+        lappend lines "meas tran ${other}_level2 find v($other) at=\$&probe2"
+    }
     set supply [join [lmap source $power {format "i(%s)" $source}] +]
     lappend lines "let supply_current = -($supply)"
     lappend lines "meas tran supply1 integ supply_current from=\$&t1 to=\$&t2"
@@ -306,7 +365,13 @@ proc ::wearchar::deck::point_lines {plan pin input_edge edge back state method k
         format "(%s lt 1e98)" $name
     }]
     lappend lines "let found = [join $checks { and }]"
-    lappend lines "let settled = ($settled1) and ($settled2) and (level1 lt 1e98) and (level2 lt 1e98)"
+    set rails {}
+    foreach other [dict keys $others] {
+        foreach name [list ${other}_level1 ${other}_level2] {
+            lappend rails "(($name lt $settle_low) or ($name gt $settle_high))"
+        }
+    }
+    lappend lines "let settled = ($settled1) and ($settled2) and (level1 lt 1e98) and (level2 lt 1e98)[join [lmap rail $rails {format " and %s" $rail}] {}]"
     lappend lines "let coarse = 0"
     lappend lines "if found" "let fastest = min(slew1, slew2)" "if step gt fastest/12" "let coarse = 1" "end" "end"
     lappend lines "if found and settled and (coarse eq 0)" "let done = 1" "else"
@@ -319,18 +384,18 @@ proc ::wearchar::deck::point_lines {plan pin input_edge edge back state method k
 
     # one line per point, failed values included
     lappend lines "let span1 = t2 - t1" "let span2 = tstop - t2"
-    set fields {delay1 slew1 delay2 slew2 supply1 supply2 charge1 charge2 level0 level1 level2 span1 span2}
+    set fields [list delay1 slew1 delay2 slew2 supply1 supply2 charge1 charge2 level0 level1 level2 span1 span2 {*}$other_levels]
     set values {}
     foreach name $fields {
         lappend values "$name=\$&$name"
     }
     lappend lines "if found and settled and (coarse eq 0)"
-    lappend lines "echo \"@m $pin $state $method $kind $i $j ok [join $values { }]\" >> $results"
+    lappend lines "echo \"@m $id $state $method $kind $i $j ok [join $values { }]\" >> $results"
     lappend lines "let prev_delay = max(abs(delay1), abs(delay2))"
     lappend lines "let prev_slew = max(slew1, slew2)"
     lappend lines "let prev_fast = min(slew1, slew2)"
     lappend lines "else"
-    lappend lines "echo \"@m $pin $state $method $kind $i $j failed [join $values { }] settled=\$&settled\" >> $results"
+    lappend lines "echo \"@m $id $state $method $kind $i $j failed [join $values { }] settled=\$&settled\" >> $results"
     lappend lines "end"
     return $lines
 }

@@ -229,46 +229,58 @@ proc ::wearchar::lib::plan {kit cell corner variants header netlist rundir {over
 
     # A tie cell has no inputs and only constant outputs, so it has no arc
     # and its deck runs the leakage alone.
+    set swept [lsort $outputs]
     if {![llength $inputs]} {
         tie_functions $cell $functions
-        set output ""
-        set function ""
-    } elseif {[llength $outputs] != 1} {
-        ::wearchar::not_built "cell $cell with [llength $outputs] outputs"
-    } else {
-        set output [lindex $outputs 0]
-        set function [dict get $functions $output]
+        set swept {}
     }
+    set output [expr {[llength $swept] == 1 ? [lindex $swept 0] : ""}]
+    set function [expr {$output eq "" ? "" : [dict get $functions $output]}]
 
     set arcs {}
-    set found [expr {$output eq "" ? {} : [::wearchar::func::arcs $function $inputs]}]
-    dict for {pin arc} $found {
-        lassign [kit_index $entry $output $pin] index_1 index_2 template
-        if {[dict exists $grids $cell $pin]} {
-            set index_1 [dict get $grids $cell $pin index_1]
-            set index_2 [dict get $grids $cell $pin index_2]
+    foreach output_pin $swept {
+        set found [::wearchar::func::arcs [dict get $functions $output_pin] $inputs]
+        set others [dict create]
+        foreach other $swept {
+            if {$other ne $output_pin} {
+                dict set others [::wearchar::deck::node $other] \
+                    [expr {[fixed_load $entry $other] * [dict get $facts units cap]}]
+            }
         }
+        dict for {pin arc} $found {
+            set id [expr {[llength $swept] > 1 ? "$pin>$output_pin" : $pin}]
+            set states [lmap state [dict get $arc states] {
+                dict set state switching [switching $functions $swept $pin [dict get $state side]]
+            }]
+            dict set arc states $states
+            lassign [kit_index $entry $output_pin $pin] index_1 index_2 template
+            if {[dict exists $grids $cell $id]} {
+                set index_1 [dict get $grids $cell $id index_1]
+                set index_2 [dict get $grids $cell $id index_2]
+            }
 
-        # energy tables on their own axes where refinement chose them
-        set power_1 $index_1
-        set power_2 $index_2
-        if {[dict exists $grids $cell $pin power_1]} {
-            set power_1 [dict get $grids $cell $pin power_1]
-            set power_2 [dict get $grids $cell $pin power_2]
+            # energy tables on their own axes where refinement chose them
+            set power_1 $index_1
+            set power_2 $index_2
+            if {[dict exists $grids $cell $id power_1]} {
+                set power_1 [dict get $grids $cell $id power_1]
+                set power_2 [dict get $grids $cell $id power_2]
+            }
+            set points [points $index_1 $index_2]
+            set alias [dict create]
+            if {$power_1 ne $index_1 || $power_2 ne $index_2} {
+                lassign [energy_points $points $power_1 $power_2] extra alias
+                lappend points {*}$extra
+            }
+            if {$override ne ""} {
+                if {![dict exists $override $id]} continue
+                set points [dict get $override $id]
+            }
+            lappend arcs [dict create id $id pin $pin output $output_pin sense [dict get $arc sense] \
+                states [dict get $arc states] groups [groups $id [dict get $arc states]] \
+                others $others index_1 $index_1 index_2 $index_2 \
+                power_1 $power_1 power_2 $power_2 template $template points $points alias $alias]
         }
-        set points [points $index_1 $index_2]
-        set alias [dict create]
-        if {$power_1 ne $index_1 || $power_2 ne $index_2} {
-            lassign [energy_points $points $power_1 $power_2] extra alias
-            lappend points {*}$extra
-        }
-        if {$override ne ""} {
-            if {![dict exists $override $pin]} continue
-            set points [dict get $override $pin]
-        }
-        lappend arcs [dict create pin $pin output $output sense [dict get $arc sense] \
-            states [dict get $arc states] index_1 $index_1 index_2 $index_2 \
-            power_1 $power_1 power_2 $power_2 template $template points $points alias $alias]
     }
 
     set waveform [dict get $header driver_waveform]
@@ -281,9 +293,99 @@ proc ::wearchar::lib::plan {kit cell corner variants header netlist rundir {over
         units [dict get $facts units] waveform $waveform \
         waveform_points [dict create voltages $voltages] tedge1 $tedge1 \
         options $options results [file join $rundir results.txt] \
-        ports [dict get $subckt ports] inputs [lsort $inputs] output $output \
+        ports [dict get $subckt ports] inputs [lsort $inputs] output $output outputs $swept \
         function $function functions $functions arcs $arcs entry $entry liberty $liberty \
         header_templates [dict get $header templates]]
+}
+
+# Timing groups of one arc, {name sense members} each, members being the
+# indices of its states. A pin that drives the output one way in some
+# side states and the other way in others gets one group per sense,
+# named ARC+ and ARC-, as the kit writes such arcs.
+proc ::wearchar::lib::groups {id states} {
+    set positive {}
+    set negative {}
+    set index 0
+    foreach state $states {
+        if {[dict get $state rise] eq "rise"} {
+            lappend positive $index
+        } else {
+            lappend negative $index
+        }
+        incr index
+    }
+    if {![llength $negative]} {
+        return [list [dict create name $id sense positive_unate members $positive]]
+    }
+    if {![llength $positive]} {
+        return [list [dict create name $id sense negative_unate members $negative]]
+    }
+    list [dict create name $id+ sense positive_unate members $positive] \
+         [dict create name $id- sense negative_unate members $negative]
+}
+
+# Outputs whose function changes when pin toggles in one side state
+proc ::wearchar::lib::switching {functions outputs pin side} {
+    set found {}
+    foreach output $outputs {
+        set function [dict get $functions $output]
+        set inputs [::wearchar::func::inputs $function]
+        if {$pin ni $inputs} continue
+        set levels [dict create]
+        foreach input $inputs {
+            if {$input ne $pin} {
+                dict set levels $input [dict get $side $input]
+            }
+        }
+        if {[::wearchar::func::eval $function [dict replace $levels $pin 0]]
+            != [::wearchar::func::eval $function [dict replace $levels $pin 1]]} {
+            lappend found $output
+        }
+    }
+    return $found
+}
+
+# 0 1 ... count-1
+proc ::wearchar::lib::count_to {count} {
+    set numbers {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend numbers $k
+    }
+    return $numbers
+}
+
+# Groups of an arc; an arc made without them takes them from its states
+proc ::wearchar::lib::arc_groups {arc} {
+    if {[dict exists $arc groups]} {
+        return [dict get $arc groups]
+    }
+    groups [::wearchar::deck::arc_id $arc] [dict get $arc states]
+}
+
+# Arc of the plan as one timing group sees it
+proc ::wearchar::lib::group_arc {arc group} {
+    dict replace $arc members [dict get $group members] sense [dict get $group sense] \
+        group [dict get $group name]
+}
+
+# Load kept on an output while another one is swept: the smallest load of
+# the kit's own tables for it, in library units
+proc ::wearchar::lib::fixed_load {entry output} {
+    set least ""
+    foreach timing [dict get $entry pins $output timing] {
+        dict for {kind table} [dict get $timing tables] {
+            if {[dict exists $table index_2]} {
+                set first [lindex [dict get $table index_2] 0]
+                if {$least eq "" || $first < $least} {
+                    set least $first
+                }
+            }
+        }
+    }
+    if {$least eq ""} {
+        ::wearchar::fail "[dict get $entry name] $output" "the kit has no load index for this output"
+    }
+    return $least
 }
 
 # Outputs of a cell without inputs: at least one, each the constant 0 or 1
@@ -340,12 +442,15 @@ proc ::wearchar::lib::run {prepared_list} {
     foreach prepared $prepared_list {
         set rundir [file normalize [dict get $prepared rundir]]
         foreach {cell plan signoff} [dict get $prepared plans] {
-            set dir [file join $rundir $cell]
-            lappend targets [list $dir/results.txt [::wearchar::deck::count $plan]]
-            lappend rules "$dir/results.txt: $dir/deck.sp $dir/cell.sp"
-            lappend rules "\trm -f $dir/results.txt"
-            lappend rules "\tcd $dir && \$(NGSPICE) -b deck.sp > deck.log 2>&1"
-            lappend rules ""
+            set celldir [file join $rundir $cell]
+            foreach job [jobs_of $plan] {
+                set dir [file dirname [dict get $job results]]
+                lappend targets [list $dir/results.txt [dict get $job count]]
+                lappend rules "$dir/results.txt: $dir/deck.sp $celldir/cell.sp"
+                lappend rules "\trm -f $dir/results.txt"
+                lappend rules "\tcd $dir && \$(NGSPICE) -b deck.sp > deck.log 2>&1"
+                lappend rules ""
+            }
         }
     }
 
@@ -409,23 +514,29 @@ proc ::wearchar::lib::run_status {prepared_list started now {since ""}} {
         set ended 0
         set decks 0
         foreach {cell plan signoff} [dict get $prepared plans] {
-            incr decks
-            set count [::wearchar::deck::count $plan]
-            incr total $count
-            set path [dict get $plan results]
-            set status [deck_status $path $since]
-            incr done [expr {min([dict get $status points], $count)}]
-            if {[dict get $status ended]} {
-                incr ended
-                dict unset started $path
-            } elseif {[dict get $status exists]} {
-                if {![dict exists $started $path]} {
-                    dict set started $path $now
-                }
-                set seconds [expr {$now - [dict get $started $path]}]
-                if {$longest eq "" || $seconds > [lindex $longest 0]} {
-                    set longest [list $seconds [dict get $prepared name]/$cell \
-                                     [dict get $status points] $count]
+            set several [expr {[llength [jobs_of $plan]] > 1}]
+            foreach job [jobs_of $plan] {
+                incr decks
+                set count [dict get $job count]
+                incr total $count
+                set path [dict get $job results]
+                set status [deck_status $path $since]
+                incr done [expr {min([dict get $status points], $count)}]
+                if {[dict get $status ended]} {
+                    incr ended
+                    dict unset started $path
+                } elseif {[dict get $status exists]} {
+                    if {![dict exists $started $path]} {
+                        dict set started $path $now
+                    }
+                    set seconds [expr {$now - [dict get $started $path]}]
+                    if {$longest eq "" || $seconds > [lindex $longest 0]} {
+                        set name [dict get $prepared name]/$cell
+                        if {$several} {
+                            append name " [dict get $job name]"
+                        }
+                        set longest [list $seconds $name [dict get $status points] $count]
+                    }
                 }
             }
         }
@@ -439,6 +550,26 @@ proc ::wearchar::lib::run_status {prepared_list started now {since ""}} {
                            $name [expr {$seconds / 60}] [expr {$seconds % 60}] $points $count]
     }
     return [dict create lines $lines ended $ended_all started $started]
+}
+
+# Decks of one cell and corner: {name results count} each. A plan made
+# without jobs is one deck.
+proc ::wearchar::lib::jobs_of {plan} {
+    if {[dict exists $plan jobs]} {
+        return [dict get $plan jobs]
+    }
+    list [dict create name deck results [dict get $plan results] \
+              count [::wearchar::deck::count $plan] arcs {} leakage 1]
+}
+
+# One deck of a plan: its arcs and whether it runs the leakage
+proc ::wearchar::lib::job_plan {plan job} {
+    set ids [dict get $job arcs]
+    dict replace $plan results [dict get $job results] leakage [dict get $job leakage] \
+        arcs [lmap arc [dict get $plan arcs] {
+            if {[::wearchar::deck::arc_id $arc] ni $ids} continue
+            set arc
+        }]
 }
 
 # Points finished in one results file, and whether its deck has ended. A
@@ -625,13 +756,42 @@ proc ::wearchar::lib::prepare {kit cells corner {overrides ""} {rundir ""}} {
         ::wearchar::write_file $netlist $text
         set override [expr {[dict exists $overrides $cell] ? [dict get $overrides $cell] : ""}]
         set plan [plan $kit $cell $corner $variants $header $netlist $celldir $override]
-        dict set plan results [file normalize [file join $celldir results.txt]]
-        ::wearchar::deck::write $plan [file join $celldir deck.sp]
+        set plan [split_jobs $plan [file normalize $celldir]]
+        foreach job [dict get $plan jobs] {
+            set dir [file dirname [dict get $job results]]
+            file mkdir $dir
+            ::wearchar::deck::write [job_plan $plan $job] [file join $dir deck.sp]
+        }
         incr total [::wearchar::deck::count $plan]
         lappend plans $cell $plan $signoff
     }
     ::wearchar::progress "$name: [llength $cells] cells, $total transients"
     return [dict create kit $kitname name $name rundir $rundir plans $plans variants $variants]
+}
+
+# One deck per arc, each stepping every variant, so a cell with many
+# side states runs on several cores. The first deck also runs the
+# leakage; a cell with one arc or none keeps one deck in its own folder.
+proc ::wearchar::lib::split_jobs {plan celldir} {
+    set arcs [dict get $plan arcs]
+    if {[llength $arcs] <= 1} {
+        set results [file join $celldir results.txt]
+        set ids [lmap arc $arcs {::wearchar::deck::arc_id $arc}]
+        set job [dict create name [dict get $plan cell] results $results arcs $ids leakage 1]
+        dict set job count [::wearchar::deck::count [job_plan $plan $job]]
+        return [dict replace $plan results $results jobs [list $job]]
+    }
+    set jobs {}
+    set number 0
+    foreach arc $arcs {
+        incr number
+        set id [::wearchar::deck::arc_id $arc]
+        set job [dict create name "arc $id" results [file join $celldir arc$number results.txt] \
+                     arcs [list $id] leakage [expr {$number == 1}]]
+        dict set job count [::wearchar::deck::count [job_plan $plan $job]]
+        lappend jobs $job
+    }
+    dict replace $plan results [dict get [lindex $jobs 0] results] jobs $jobs
 }
 
 # Read every deck of a prepared corner; a missing value fails the cell
@@ -641,11 +801,13 @@ proc ::wearchar::lib::collect {prepared} {
     set errors {}
     set plans [dict get $prepared plans]
     foreach {cell plan signoff} $plans {
+        set logs [lmap job [jobs_of $plan] {file join [file dirname [dict get $job results]] deck.log}]
         if {[catch {
-            set results [::wearchar::measure::parse [dict get $plan results]]
+            set parts [lmap job [jobs_of $plan] {::wearchar::measure::parse [dict get $job results]}]
+            set results [::wearchar::measure::merge $parts]
             ::wearchar::measure::complete $plan $results
         } message]} {
-            lappend errors "$message (log: [file join [dict get $prepared rundir] $cell deck.log])"
+            lappend errors "$message (log: [join $logs {, }])"
             continue
         }
         lappend measured $cell $plan $results $signoff
@@ -672,9 +834,15 @@ proc ::wearchar::lib::write_corner {kit header corner library_corner method meas
         } else {
             ::wearchar::progress "$cell left out of $library_corner: arcs [join [dict keys [dict get $state left_out]] {, }] miss the unseen-point bound"
         }
-        dict for {pin record} [dict get $state arcs] {
-            if {![::wearchar::verify::power_written $record]} {
-                ::wearchar::progress "$cell $pin: energy tables left out of $library_corner, they miss the unseen-point bound"
+        set told {}
+        dict for {name record} [dict get $state arcs] {
+            set label $name
+            if {[dict exists $record arc]} {
+                set label [dict get $record arc]
+            }
+            if {![::wearchar::verify::power_written $record] && $label ni $told} {
+                lappend told $label
+                ::wearchar::progress "$cell $label: energy tables left out of $library_corner, they miss the unseen-point bound"
             }
         }
         if {[dict exists $signoff $library_corner]} {
@@ -715,16 +883,19 @@ proc ::wearchar::lib::extrapolation {corner method} {
     return " Extrapolated: the mission [dict get $mission name] has a phase above 125 C."
 }
 
-# Writer input of one cell, from the arcs kept in the verify state.
+# Writer input of one cell, from the arcs kept in the verify state: per
+# output one timing group per related pin and sense, and one
+# internal_power group per related pin.
 proc ::wearchar::lib::cell_entry {plan results method state} {
     set entry [dict get $plan entry]
     set units [dict get $plan units]
-    set output [dict get $plan output]
     set kit [dict get $plan kit]
 
+    # input pins, their capacitance from the first arc that each drives
     set pins [dict create]
     foreach arc [dict get $plan arcs] {
         set pin [dict get $arc pin]
+        if {[dict exists $pins $pin]} continue
         set capacitance [::wearchar::tables::capacitance $plan $results $arc $method]
         set attributes [dict get $entry pins $pin]
         dict set pins $pin [dict create \
@@ -737,26 +908,38 @@ proc ::wearchar::lib::cell_entry {plan results method state} {
             related_ground_pin [dict get $attributes related_ground_pin]]
     }
 
-    set timing {}
-    set power {}
-    set max_load 0
+    set timing [dict create]
+    set power [dict create]
+    set max_load [dict create]
     foreach arc [dict get $plan arcs] {
         set pin [dict get $arc pin]
-        if {![dict exists $state arcs $pin]} continue
-        set tables [dict get $state arcs $pin tables]
+        set output [dict get $arc output]
         set index_1 [dict get $arc index_1]
         set index_2 [dict get $arc index_2]
-        set max_load [expr {max($max_load, [lindex $index_2 end])}]
         set template [dict get $arc template]
-        set timing_tables [dict create]
-        foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-            dict set timing_tables $kind [dict create template $template \
-                index_1 $index_1 index_2 $index_2 values [dict get $tables $kind]]
+        set power_record ""
+        foreach group [arc_groups $arc] {
+            set name [dict get $group name]
+            if {![dict exists $state arcs $name]} continue
+            set record [dict get $state arcs $name]
+            set tables [dict get $record tables]
+            set least [expr {[dict exists $max_load $output] ? [dict get $max_load $output] : 0}]
+            dict set max_load $output [expr {max($least, [lindex $index_2 end])}]
+            set timing_tables [dict create]
+            foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+                dict set timing_tables $kind [dict create template $template \
+                    index_1 $index_1 index_2 $index_2 values [dict get $tables $kind]]
+            }
+            dict lappend timing $output [dict create related_pin $pin timing_sense [dict get $group sense] \
+                timing_type combinational tables $timing_tables]
+            if {$power_record eq ""} {
+                set power_record $record
+            }
         }
-        lappend timing [dict create related_pin $pin timing_sense [dict get $arc sense] \
-            timing_type combinational tables $timing_tables]
+
         # an arc whose energy tables miss the gate keeps its timing only
-        if {![::wearchar::verify::power_written [dict get $state arcs $pin]]} continue
+        if {$power_record eq "" || ![::wearchar::verify::power_written $power_record]} continue
+        set tables [dict get $power_record tables]
         set power_template [power_template [dict get $plan header_templates]]
         lassign [::wearchar::tables::power_axes $arc] power_1 power_2
         set power_tables [dict create]
@@ -764,26 +947,29 @@ proc ::wearchar::lib::cell_entry {plan results method state} {
             dict set power_tables $kind [dict create template $power_template \
                 index_1 $power_1 index_2 $power_2 values [dict get $tables $kind]]
         }
-        lappend power [dict create related_pin $pin tables $power_tables]
+        dict lappend power $output [dict create related_pin $pin tables $power_tables]
     }
 
     # A tie cell's outputs carry their constants only: nothing was
     # measured on them, so they get no capacitance, load limit or table.
-    if {$output eq ""} {
+    set swept [::wearchar::deck::outputs $plan]
+    if {![llength $swept]} {
         dict for {pin function} [dict get $plan functions] {
             set attributes [dict get $entry pins $pin]
             dict set pins $pin [dict create direction output function $function \
                 related_power_pin [dict get $attributes related_power_pin] \
                 related_ground_pin [dict get $attributes related_ground_pin]]
         }
-    } else {
+    }
+    foreach output $swept {
         set attributes [dict get $entry pins $output]
-        set output_entry [dict create direction output function [dict get $plan function] \
+        set output_entry [dict create direction output function [dict get $plan functions $output] \
             related_power_pin [dict get $attributes related_power_pin] \
             related_ground_pin [dict get $attributes related_ground_pin] \
-            timing $timing internal_power $power]
-        if {$max_load > 0} {
-            dict set output_entry max_capacitance $max_load
+            timing [expr {[dict exists $timing $output] ? [dict get $timing $output] : {}}] \
+            internal_power [expr {[dict exists $power $output] ? [dict get $power $output] : {}}]]
+        if {[dict exists $max_load $output] && [dict get $max_load $output] > 0} {
+            dict set output_entry max_capacitance [dict get $max_load $output]
         }
         dict set pins $output $output_entry
     }

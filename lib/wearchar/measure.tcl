@@ -9,7 +9,7 @@ namespace eval ::wearchar::measure {
 
 # Parse a results file. Returns dict {points {KEY VALUES ...} leakage
 # {METHOD {STATE WATTS ...}} supply {METHOD {LEVELS AMPS ...}} failed {KEY
-# ...}}, KEY = {pin state method kind i j}, STATE as the deck prints it
+# ...}}, KEY = {arc state method kind i j}, STATE as the deck prints it
 # (A=0,B=1), or none for a cell without inputs, and LEVELS the same sorted
 # as a list (state_key). Any line that is not understood is an error.
 proc ::wearchar::measure::parse {path} {
@@ -85,6 +85,29 @@ proc ::wearchar::measure::parse {path} {
     return [dict create points $points leakage $leakage supply $supply failed $failed begin $header]
 }
 
+# Results of the several decks of one cell and corner as one: each deck
+# holds its own arcs, and one of them the leakage.
+proc ::wearchar::measure::merge {parts} {
+    set merged [dict create points {} leakage {} supply {} failed {} begin {}]
+    foreach part $parts {
+        dict set merged points [dict merge [dict get $merged points] [dict get $part points]]
+        foreach key {leakage supply} {
+            dict for {method values} [dict get $part $key] {
+                set old [expr {[dict exists $merged $key $method] ? [dict get $merged $key $method] : {}}]
+                dict set merged $key $method [dict merge $old $values]
+            }
+        }
+        dict lappend merged failed {*}[dict get $part failed]
+        if {[dict get $merged begin] eq ""} {
+            dict set merged begin [dict get $part begin]
+        } elseif {[dict get $part begin] ne [dict get $merged begin]} {
+            ::wearchar::fail "[join [dict get $part begin] /]" \
+                "results of one cell's decks name different runs: [join [dict get $merged begin] /] and [join [dict get $part begin] /]"
+        }
+    }
+    return $merged
+}
+
 # One input state as a sorted list of PIN=LEVEL, from a list of PIN=LEVEL
 # words or from a dict of pin levels.
 proc ::wearchar::measure::state_key {levels} {
@@ -104,15 +127,31 @@ proc ::wearchar::measure::complete {plan results} {
     }
     set missing {}
     foreach arc [dict get $plan arcs] {
-        set pin [dict get $arc pin]
+        set id [::wearchar::deck::arc_id $arc]
         set count [llength [dict get $arc states]]
+        set extra {}
+        if {[dict exists $arc others]} {
+            foreach other [dict keys [dict get $arc others]] {
+                lappend extra ${other}_level0 ${other}_level1 ${other}_level2
+            }
+        }
         for {set state 0} {$state < $count} {incr state} {
             foreach {method number} [dict get $plan variants] {
                 foreach point [dict get $arc points] {
                     lassign $point kind i j
-                    set key [list $pin $state $method $kind $i $j]
+                    set key [list $id $state $method $kind $i $j]
                     if {![dict exists $results points $key]} {
                         lappend missing $key
+                        continue
+                    }
+                    foreach name $extra {
+                        set value ""
+                        if {[dict exists $results points $key $name]} {
+                            set value [dict get $results points $key $name]
+                        }
+                        if {![::wearchar::is_number $value] || abs($value) >= 1e98} {
+                            lappend missing [list {*}$key $name]
+                        }
                     }
                 }
             }

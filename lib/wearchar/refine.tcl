@@ -40,7 +40,8 @@ proc ::wearchar::refine::key {slew load} {
 }
 
 # Worst value over the sensitising states at one cached point, per table
-# kind, in library units. load is in library units.
+# kind, in library units. load is in library units. Timing takes the
+# states of the arc's sense where it names them, energy every state.
 proc ::wearchar::refine::values {plan results arc method number column load} {
     set time [dict get $plan units time]
     set cap [dict get $plan units cap]
@@ -51,6 +52,8 @@ proc ::wearchar::refine::values {plan results arc method number column load} {
         set worst [::wearchar::tables::worst $results $arc $method check $number $column $edge $vdd [expr {$load * $cap}]]
         dict set values cell_$edge [expr {[dict get $worst delay] / $time}]
         dict set values ${edge}_transition [expr {[dict get $worst slew] / $derate / $time}]
+        set worst [::wearchar::tables::worst $results [dict remove $arc members] $method check $number $column \
+                       $edge $vdd [expr {$load * $cap}]]
         dict set values ${edge}_power [expr {[dict get $worst energy] / $cap}]
     }
     return $values
@@ -161,14 +164,15 @@ proc ::wearchar::cmd_refine {args} {
             continue
         }
         foreach arc [dict get $plan arcs] {
-            set pin [dict get $arc pin]
-            lassign [lib::kit_index $entry [dict get $arc output] $pin] index_1 index_2
-            dict set grids $cell $pin [dict create index_1 $index_1 index_2 $index_2 \
-                power_1 $index_1 power_2 $index_2 done 0 power_done 0]
+            set id [deck::arc_id $arc]
+            lassign [lib::kit_index $entry [dict get $arc output] [dict get $arc pin]] index_1 index_2
+            dict set grids $cell $id [dict create index_1 $index_1 index_2 $index_2 \
+                power_1 $index_1 power_2 $index_2 done 0 power_done 0 \
+                first [list fresh [dict get [lindex [lib::arc_groups $arc] 0] name]]]
         }
     }
 
-    # cache: corner -> cell -> pin -> variant -> {time T values {key -> kind values}}
+    # cache: corner -> cell -> arc -> {variant group} -> {time T values {key -> kind values}}
     set cache [dict create]
     set pass 0
     while 1 {
@@ -191,7 +195,7 @@ proc ::wearchar::cmd_refine {args} {
                     foreach point $wanted {
                         lassign $point slew load
                         set name [refine::key $slew $load]
-                        if {[dict exists $cache [dict get $corner name] $cell $pin fresh values $name]} continue
+                        if {[dict exists $cache [dict get $corner name] $cell $pin [dict get $grid first] values $name]} continue
                         set column [expr {$slew eq $row ? $column + 1 : 0}]
                         set row $slew
                         lappend points [list check $number $column $slew $load]
@@ -216,15 +220,19 @@ proc ::wearchar::cmd_refine {args} {
             set corner_name [dict get $item name]
             foreach {cell plan results signoff} [lib::collect $item] {
                 foreach arc [dict get $plan arcs] {
-                    set pin [dict get $arc pin]
+                    set pin [deck::arc_id $arc]
                     if {![dict exists $numbers $corner_name $cell $pin]} continue
                     foreach {method number} [dict get $plan variants] {
-                        dict set cache $corner_name $cell $pin $method time [dict get $plan units time]
-                        dict set cache $corner_name $cell $pin $method energy [dict get $plan units cap]
-                        dict for {index entry} [dict get $numbers $corner_name $cell $pin] {
-                            lassign $entry name column
-                            dict set cache $corner_name $cell $pin $method values $name \
-                                [refine::values $plan $results $arc $method $index $column [lindex $name 1]]
+                        foreach group [lib::arc_groups $arc] {
+                            set variant [list $method [dict get $group name]]
+                            set view [lib::group_arc $arc $group]
+                            dict set cache $corner_name $cell $pin $variant time [dict get $plan units time]
+                            dict set cache $corner_name $cell $pin $variant energy [dict get $plan units cap]
+                            dict for {index entry} [dict get $numbers $corner_name $cell $pin] {
+                                lassign $entry name column
+                                dict set cache $corner_name $cell $pin $variant values $name \
+                                    [refine::values $plan $results $view $method $index $column [lindex $name 1]]
+                            }
                         }
                     }
                 }
@@ -240,8 +248,8 @@ proc ::wearchar::cmd_refine {args} {
                 set lookup {}
                 foreach corner $corners {
                     set name [dict get $corner name]
-                    dict for {method entry} [dict get $cache $name $cell $pin] {
-                        lappend lookup $name/$method $entry
+                    dict for {variant entry} [dict get $cache $name $cell $pin] {
+                        lappend lookup $name/[join $variant /] $entry
                     }
                 }
                 foreach {axes done kinds label} {

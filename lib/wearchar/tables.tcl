@@ -35,22 +35,30 @@ proc ::wearchar::tables::state_value {values state output_edge quantity} {
 
 # Internal energy of one output edge: the supply's energy over the edge's
 # window, less the leakage of the settled state after the edge over that
-# window, less, when the supply charges the load, the load's charge over
+# window, less the charge of every output that rises in that window over
 # its actual swing times the supply voltage. leak is the supply current
-# of that settled state from its operating point (after_state gives it).
-proc ::wearchar::tables::energy {values state output_edge vdd load leak} {
+# of that settled state from its operating point (after_leak gives it).
+# others holds the fixed load (F) of every other output by node name.
+proc ::wearchar::tables::energy {values state output_edge vdd load leak {others {}}} {
     if {[first_edge $state $output_edge]} {
         set charge [dict get $values supply1]
         set span [dict get $values span1]
-        set swing [expr {[dict get $values level1] - [dict get $values level0]}]
+        lassign {0 1} before after
     } else {
         set charge [dict get $values supply2]
         set span [dict get $values span2]
-        set swing [expr {[dict get $values level2] - [dict get $values level1]}]
+        lassign {1 2} before after
     }
     set value [expr {$vdd * $charge - $vdd * $leak * $span}]
+    set swing [expr {[dict get $values level$after] - [dict get $values level$before]}]
     if {$output_edge eq "rise"} {
         set value [expr {$value - $load * $vdd * $swing}]
+    }
+    dict for {other farad} $others {
+        set swing [expr {[dict get $values ${other}_level$after] - [dict get $values ${other}_level$before]}]
+        if {$swing > 0} {
+            set value [expr {$value - $farad * $vdd * $swing}]
+        }
     }
     return $value
 }
@@ -67,40 +75,55 @@ proc ::wearchar::tables::after_leak {results method pin state output_edge} {
     return [dict get $results supply $method $key]
 }
 
-# Worst over the sensitising states at one point. Delay picks the slowest
-# state; its energy goes with it. Transition is the largest over states.
-# Returns dict delay slew energy state.
+# Worst over the sensitising states at one point: those of one sense
+# where the arc names its members, else all. Delay is the slowest state's
+# and transition the largest over states. Energy is the mean over the
+# states, each transient's energy shared equally by the outputs that
+# switch in it, so a power tool that adds every toggling output's table
+# counts one input edge once. Returns dict delay slew energy state.
 proc ::wearchar::tables::worst {results arc method kind i j output_edge vdd load} {
     set pin [dict get $arc pin]
-    if {[dict exists $arc alias [list $kind $i $j]]} {
+    set id [::wearchar::deck::arc_id $arc]
+    set others [expr {[dict exists $arc others] ? [dict get $arc others] : {}}]
+    if {[dict exists $arc alias] && [dict exists $arc alias [list $kind $i $j]]} {
         lassign [dict get $arc alias [list $kind $i $j]] kind i j
     }
+    set states [dict get $arc states]
+    set members [expr {[dict exists $arc members] ? [dict get $arc members]
+                       : [::wearchar::lib::count_to [llength $states]]}]
+    if {![llength $members]} {
+        ::wearchar::fail "$id $method" "no sensitising state to take the worst of"
+    }
     set best ""
-    set index 0
-    foreach state [dict get $arc states] {
-        set key [list $pin $index $method $kind $i $j]
+    set total 0.0
+    foreach index $members {
+        set state [lindex $states $index]
+        if {$state eq ""} {
+            ::wearchar::fail "$id state $index" "the arc has no such state"
+        }
+        set key [list $id $index $method $kind $i $j]
         if {![dict exists $results points $key]} {
-            ::wearchar::fail "$pin state $index $method $kind $i $j" "no measured value"
+            ::wearchar::fail "$id state $index $method $kind $i $j" "no measured value"
         }
         set values [dict get $results points $key]
         set delay [state_value $values $state $output_edge delay]
         set slew [state_value $values $state $output_edge slew]
         set leak [after_leak $results $method $pin $state $output_edge]
+        set shares [expr {[dict exists $state switching] ? max(1, [llength [dict get $state switching]]) : 1}]
+        set total [expr {$total + [energy $values $state $output_edge $vdd $load $leak $others] / $shares}]
         if {$best eq ""} {
-            set best [dict create delay $delay slew $slew state $index \
-                          energy [energy $values $state $output_edge $vdd $load $leak]]
+            set best [dict create delay $delay slew $slew state $index]
         } else {
             if {$delay > [dict get $best delay]} {
                 dict set best delay $delay
                 dict set best state $index
-                dict set best energy [energy $values $state $output_edge $vdd $load $leak]
             }
             if {$slew > [dict get $best slew]} {
                 dict set best slew $slew
             }
         }
-        incr index
     }
+    dict set best energy [expr {$total / [llength $members]}]
     return $best
 }
 
@@ -116,9 +139,13 @@ proc ::wearchar::tables::power_axes {arc} {
     list [dict get $arc index_1] [dict get $arc index_2] grid unseen
 }
 
-# Liberty tables of one arc and variant, in library units.
+# Liberty tables of one arc and variant, in library units. The timing
+# tables take the states of the arc's sense (members); the energy tables
+# take every state of the arc, since internal power is one group per
+# related pin and output.
 # plan units: time (s per unit), cap (F per unit); derate divides slews.
 proc ::wearchar::tables::arc {plan results arc method} {
+    set all [dict remove $arc members]
     set time [dict get $plan units time]
     set cap [dict get $plan units cap]
     set energy_unit [expr {$cap * 1.0}]
@@ -151,7 +178,7 @@ proc ::wearchar::tables::arc {plan results arc method} {
             set energy_row {}
             for {set j 0} {$j < [llength $power_2]} {incr j} {
                 set load [expr {[lindex $power_2 $j] * $cap}]
-                set worst [worst $results $arc $method $kind $i $j $edge $vdd $load]
+                set worst [worst $results $all $method $kind $i $j $edge $vdd $load]
                 lappend energy_row [expr {[dict get $worst energy] / $energy_unit}]
             }
             lappend energies $energy_row
@@ -164,6 +191,7 @@ proc ::wearchar::tables::arc {plan results arc method} {
 # Measured values at the unseen points of one arc and variant:
 # list of {x1 x2 KIND value} in library units.
 proc ::wearchar::tables::unseen {plan results arc method} {
+    set all [dict remove $arc members]
     set time [dict get $plan units time]
     set cap [dict get $plan units cap]
     set energy_unit [expr {$cap * 1.0}]
@@ -191,7 +219,7 @@ proc ::wearchar::tables::unseen {plan results arc method} {
         lassign $point kind i j slew load
         if {$kind ne $power_unseen} continue
         foreach edge {rise fall} {
-            set worst [worst $results $arc $method $kind $i $j $edge $vdd [expr {$load * $cap}]]
+            set worst [worst $results $all $method $kind $i $j $edge $vdd [expr {$load * $cap}]]
             lappend rows [list $slew $load ${edge}_power [expr {[dict get $worst energy] / $energy_unit}]]
         }
     }
@@ -208,7 +236,7 @@ proc ::wearchar::tables::capacitance {plan results arc method} {
     set vdd [dict get $plan corner vdd]
     set i [expr {[llength [dict get $arc index_1]] / 2}]
     set j [expr {[llength [dict get $arc index_2]] / 2}]
-    set key [list [dict get $arc pin] 0 $method grid $i $j]
+    set key [list [::wearchar::deck::arc_id $arc] 0 $method grid $i $j]
     if {![dict exists $results points $key]} {
         ::wearchar::fail "[dict get $arc pin] capacitance" "no measured value at $key"
     }

@@ -73,34 +73,40 @@ proc ::wearchar::verify::cell_state {plan results method library_corner} {
     set arcs [dict create]
     set left_out [dict create]
     foreach arc [dict get $plan arcs] {
-        set pin [dict get $arc pin]
-        set tables [::wearchar::tables::arc $plan $results $arc $method]
-        set rows [::wearchar::tables::unseen $plan $results $arc $method]
-        set index_1 [dict get $arc index_1]
-        set index_2 [dict get $arc index_2]
-        lassign [::wearchar::tables::power_axes $arc] power_1 power_2
-        set worst [dict create]
-        set pass 1
-        set power_pass 1
-        foreach kind $judged {
-            lassign [axes_of $kind $index_1 $index_2 $power_1 $power_2] axis_1 axis_2
-            set entry [worst $axis_1 $axis_2 [dict get $tables $kind] $rows $kind $time $energy_unit]
-            dict set worst $kind $entry
-            if {![dict get $entry pass]} {
-                if {[string match *_power $kind]} {
-                    set power_pass 0
-                } else {
-                    set pass 0
+        set groups [::wearchar::lib::arc_groups $arc]
+        foreach group $groups {
+            set name [dict get $group name]
+            set view [::wearchar::lib::group_arc $arc $group]
+            set tables [::wearchar::tables::arc $plan $results $view $method]
+            set rows [::wearchar::tables::unseen $plan $results $view $method]
+            set index_1 [dict get $arc index_1]
+            set index_2 [dict get $arc index_2]
+            lassign [::wearchar::tables::power_axes $arc] power_1 power_2
+            set worst [dict create]
+            set pass 1
+            set power_pass 1
+            foreach kind $judged {
+                lassign [axes_of $kind $index_1 $index_2 $power_1 $power_2] axis_1 axis_2
+                set entry [worst $axis_1 $axis_2 [dict get $tables $kind] $rows $kind $time $energy_unit]
+                dict set worst $kind $entry
+                if {![dict get $entry pass]} {
+                    if {[string match *_power $kind]} {
+                        set power_pass 0
+                    } else {
+                        set pass 0
+                    }
                 }
             }
-        }
-        set record [dict create output [dict get $arc output] index_1 $index_1 \
-                        index_2 $index_2 power_1 $power_1 power_2 $power_2 \
-                        tables $tables unseen $rows worst $worst power_pass $power_pass]
-        if {$pass} {
-            dict set arcs $pin $record
-        } else {
-            dict set left_out $pin $record
+            set record [dict create pin [dict get $arc pin] output [dict get $arc output] \
+                            arc [::wearchar::deck::arc_id $arc] sense [dict get $group sense] \
+                            split [expr {[llength $groups] > 1}] \
+                            index_1 $index_1 index_2 $index_2 power_1 $power_1 power_2 $power_2 \
+                            tables $tables unseen $rows worst $worst power_pass $power_pass]
+            if {$pass} {
+                dict set arcs $name $record
+            } else {
+                dict set left_out $name $record
+            }
         }
     }
     return [dict create cell [dict get $plan cell] corner $library_corner method $method \
@@ -111,7 +117,20 @@ proc ::wearchar::verify::cell_state {plan results method library_corner} {
 # Report
 # ---------------------------------------------------------------------------
 
-proc ::wearchar::verify::describe {cell pin output kind entry time_unit {energy_unit ""}} {
+# Arc as reports name it: PIN->OUTPUT, with the sense where a pin has a
+# timing group per sense
+proc ::wearchar::verify::arc_label {name record} {
+    if {![dict exists $record pin]} {
+        return "$name->[dict get $record output]"
+    }
+    set label "[dict get $record pin]->[dict get $record output]"
+    if {[dict exists $record split] && [dict get $record split]} {
+        append label " [string map {_unate ""} [dict get $record sense]]"
+    }
+    return $label
+}
+
+proc ::wearchar::verify::describe {cell label kind entry time_unit {energy_unit ""}} {
     if {[string match *_power $kind]} {
         set size [format "%8.3f fJ" [expr {[dict get $entry error] * $energy_unit / 1e-15}]]
     } else {
@@ -120,16 +139,31 @@ proc ::wearchar::verify::describe {cell pin output kind entry time_unit {energy_
     set pct [expr {[dict get $entry measured] == 0 ? 0.0
                    : 100.0 * [dict get $entry error] / abs([dict get $entry measured])}]
     format "%-28s %-8s %-16s %s %7.2f %%  at slew %.5g load %.5g" \
-        $cell "$pin->$output" $kind $size $pct [dict get $entry x1] [dict get $entry x2]
+        $cell $label $kind $size $pct [dict get $entry x1] [dict get $entry x2]
 }
 
 # A cell with any timing arc that misses is left out of the library whole,
 # so no input of a written cell is without its arcs. Each missing arc
-# stands in the pending list as arc:KIT/CORNER/CELL/PIN/OUTPUT. An energy
+# stands in the pending list as arc:KIT/CORNER/CELL/PIN/OUTPUT, with
+# /SENSE after it where the pin has a timing group per sense. An energy
 # table that misses leaves out only that arc's internal_power group, which
 # stands there as power:KIT/CORNER/CELL/PIN/OUTPUT.
-proc ::wearchar::verify::arc_key {kit corner cell pin output {prefix arc}} {
-    return $prefix:$kit/$corner/$cell/$pin/$output
+proc ::wearchar::verify::arc_key {kit corner cell pin output {prefix arc} {sense ""}} {
+    set key $prefix:$kit/$corner/$cell/$pin/$output
+    if {$sense ne ""} {
+        append key /$sense
+    }
+    return $key
+}
+
+# pending key of one record
+proc ::wearchar::verify::record_key {kit corner cell name record {prefix arc}} {
+    set pin [expr {[dict exists $record pin] ? [dict get $record pin] : $name}]
+    set sense ""
+    if {$prefix eq "arc" && [dict exists $record split] && [dict get $record split]} {
+        set sense [dict get $record sense]
+    }
+    arc_key $kit $corner $cell $pin [dict get $record output] $prefix $sense
 }
 
 proc ::wearchar::verify::power_written {record} {
@@ -197,12 +231,18 @@ proc ::wearchar::verify::delay_shift {fresh aged points} {
 
 # The kit's middle slew and load of every arc of a cell: the middle entry
 # of the kit's own index values
+# pins: arc name -> output, or arc name -> {pin output}
 proc ::wearchar::verify::kit_middles {kit cell pins} {
     set entry [::wearchar::liberty::read_cell [::wearchar::kit::liberty_of $kit $cell] $cell]
     set points [dict create]
-    dict for {pin output} $pins {
+    dict for {name target} $pins {
+        if {[llength $target] == 2} {
+            lassign $target pin output
+        } else {
+            lassign [list $name $target] pin output
+        }
         lassign [::wearchar::lib::kit_index $entry $output $pin] index_1 index_2
-        dict set points $pin [list [lindex $index_1 [expr {[llength $index_1] / 2}]] \
+        dict set points $name [list [lindex $index_1 [expr {[llength $index_1] / 2}]] \
                                    [lindex $index_2 [expr {[llength $index_2] / 2}]]]
     }
     return $points
@@ -248,7 +288,7 @@ proc ::wearchar::cmd_verify {args} {
                              $power_1 $power_2] axis_1 axis_2
                 set entry [verify::worst $axis_1 $axis_2 \
                     [dict get $record tables $kind] [dict get $record unseen] $kind $time $energy_unit]
-                set line [verify::describe $cell $pin [dict get $record output] $kind $entry $time $energy_unit]
+                set line [verify::describe $cell [verify::arc_label $pin $record] $kind $entry $time $energy_unit]
                 if {!$written} {
                     lappend lines "cell left out, arc passes: $line"
                     continue
@@ -273,7 +313,8 @@ proc ::wearchar::cmd_verify {args} {
         }
         dict for {pin record} [dict get $state arcs] {
             if {!$written || [verify::power_written $record]} continue
-            set key [verify::arc_key $kitname $corner $cell $pin [dict get $record output] power]
+            set key [verify::record_key $kitname $corner $cell $pin $record power]
+            if {$key in $expected} continue
             lappend expected $key
             if {$key ni $pending} {
                 lappend lines "MISS  $key: its energy tables are left out of the library but it is not listed in [dict get $settings -pending]"
@@ -281,12 +322,12 @@ proc ::wearchar::cmd_verify {args} {
             }
         }
         dict for {pin record} [dict get $state left_out] {
-            set key [verify::arc_key $kitname $corner $cell $pin [dict get $record output]]
+            set key [verify::record_key $kitname $corner $cell $pin $record]
             lappend expected $key
             foreach kind $verify::judged {
                 set entry [dict get $record worst $kind]
                 if {![dict get $entry pass]} {
-                    lappend lines "left out: [verify::describe $cell $pin [dict get $record output] $kind $entry $time $energy_unit]"
+                    lappend lines "left out: [verify::describe $cell [verify::arc_label $pin $record] $kind $entry $time $energy_unit]"
                 }
             }
             if {$key ni $pending} {
@@ -350,7 +391,9 @@ proc ::wearchar::cmd_delays {args} {
             continue
         }
         set fresh [read_state [file join [work] lib $kitname $fresh_corner $cell.tcl]]
-        set pins [dict map {pin record} [dict get $aged arcs] {dict get $record output}]
+        set pins [dict map {name record} [dict get $aged arcs] {
+            list [expr {[dict exists $record pin] ? [dict get $record pin] : $name}] [dict get $record output]
+        }]
         set shift [verify::delay_shift $fresh $aged [verify::kit_middles $kit $cell $pins]]
         lappend lines [format "%-28s %9.3f ps fresh %9.3f ps aged %+8.3f ps %+7.2f %%" \
             $cell [dict get $shift fresh] [dict get $shift aged] [dict get $shift change] [dict get $shift percent]]
