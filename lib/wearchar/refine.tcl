@@ -140,7 +140,8 @@ proc ::wearchar::cmd_refine {args} {
     }
     set kit [kit::load $kitname]
     set cells [refine::chosen [dict get $study cells] [dict get $settings -cells]]
-    set corners [lmap name [dict get $settings -corners] {lib::corner $name $kit}]
+    # aged corners of one mission and temperature share their decks
+    set corners [lib::group [lmap name [dict get $settings -corners] {lib::corner $name $kit}]]
     set header [liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
 
     # the committed entries are read first, so a garbled file stops the run
