@@ -417,5 +417,25 @@ test synth-6.7 {one library only fails} -body {
     run [info nameofexecutable] $checker $fresh
 } -result {1 {aged: name the fresh library and at least one aged library (tclsh sta/aged.tcl [-out DIR] FRESH AGED ...)}}
 
+# ---------------------------------------------------------------------------
+# Cells with several outputs
+# ---------------------------------------------------------------------------
+
+set script_lines "read_liberty -lib library.lib\nabc -liberty library.lib -script +strash\n  abc -fast\nstat"
+set two_outputs [dict create x_fa {inputs {A B CIN} outputs {COUT f1 SUM f2}} \
+                     x_ha {inputs {A B} outputs {COUT f3 SUM f4}} x_inv {inputs A outputs {Y !A}}]
+
+test synth-7.1 {every cell with two outputs is kept from each abc line, in name order} -body {
+    ::wearchar::synth::dont_use $script_lines $two_outputs
+} -result "read_liberty -lib library.lib\nabc -dont_use x_fa -dont_use x_ha -liberty library.lib -script +strash\n  abc -dont_use x_fa -dont_use x_ha -fast\nstat"
+
+test synth-7.2 {a library of single-output cells leaves the script as written} -body {
+    expr {[::wearchar::synth::dont_use $script_lines [dict create x_inv {inputs A outputs {Y !A}}]] eq $script_lines}
+} -result 1
+
+test synth-7.3 {a script without an abc line fails when a cell must be kept out} -body {
+    ::wearchar::synth::dont_use "read_liberty -lib library.lib\nstat" $two_outputs
+} -returnCodes error -result {wearchar: synth/map.ys: has no abc line to keep x_fa, x_ha from}
+
 file delete -force $work
 cleanupTests

@@ -253,6 +253,27 @@ proc ::wearchar::synth::check_netlist {path design cells} {
     return $counts
 }
 
+# ABC maps single-output cells only and warns about any other, so every
+# cell with several outputs (fa_1) is kept from it with -dont_use on each
+# abc line of the script.
+proc ::wearchar::synth::dont_use {text cells} {
+    set names {}
+    dict for {name cell} $cells {
+        if {[dict size [dict get $cell outputs]] > 1} {
+            lappend names $name
+        }
+    }
+    if {![llength $names]} {
+        return $text
+    }
+    set options [join [lmap name [lsort $names] {format "-dont_use %s" $name}] { }]
+    set count [regsub -all -line {^(\s*abc\M)} $text "\\1 $options" text]
+    if {!$count} {
+        ::wearchar::fail synth/map.ys "has no abc line to keep [join [lsort $names] {, }] from"
+    }
+    return $text
+}
+
 # Maps a design onto one library in dir. Returns dict netlist top counts total.
 proc ::wearchar::synth::map {liberty design dir} {
     variable script
@@ -261,6 +282,8 @@ proc ::wearchar::synth::map {liberty design dir} {
     set cells [library_cells $liberty]
     set text [::wearchar::read_file $script]
     support $liberty $cells $text
+
+    set text [dont_use $text $cells]
 
     file delete -force $dir
     file mkdir $dir
