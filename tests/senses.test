@@ -177,6 +177,14 @@ test senses-3.2 {fixed load: the smallest first load index, in both orders and a
     }
 } -result {0.001 0.001 0.001}
 
+# a kit table whose load index is not in rising order: the smallest value
+# anywhere in it, 0.0005, not its first
+test senses-3.4 {fixed load: the smallest load of an index out of order} -body {
+    set table {index_1 {0.01 0.5} index_2 {0.002 0.0005 0.01}}
+    ::wearchar::lib::fixed_load [dict create name q_cell pins [dict create Q [dict create timing \
+        [list [dict create related_pin A tables [dict create cell_rise $table]]]]]] Q
+} -result 0.0005
+
 test senses-3.3 {fixed load: an output without a load index fails naming cell and pin} -body {
     ::wearchar::lib::fixed_load {name q_cell pins {Q {timing {}}}} Q
 } -returnCodes error -result {wearchar: q_cell Q: the kit has no load index for this output}
@@ -376,6 +384,12 @@ test senses-6.5 {decks of different runs do not merge, in either order} -body {
         set message
     }
 } -result {{wearchar: sky130_fd_sc_hd__fa_1/cabin_end_hot: results of one cell's decks name different runs: sky130_fd_sc_hd__fa_1/fresh_typ and sky130_fd_sc_hd__fa_1/cabin_end_hot} {wearchar: sky130_fd_sc_hd__fa_1/fresh_typ: results of one cell's decks name different runs: sky130_fd_sc_hd__fa_1/cabin_end_hot and sky130_fd_sc_hd__fa_1/fresh_typ}}
+
+# a deck left over from a plan with other arcs holds a point of another
+test senses-6.6 {two decks holding one point do not merge} -body {
+    set first [::wearchar::measure::parse [file join $cases senses_merge_arc1.txt]]
+    ::wearchar::measure::merge [list $first [dict replace $first leakage {} supply {}]]
+} -returnCodes error -result {wearchar: sky130_fd_sc_hd__fa_1/fresh_typ: two decks of one cell hold the point A>COUT 0 fresh grid 0 0}
 
 # ---------------------------------------------------------------------------
 # Deck text with two outputs

@@ -375,9 +375,10 @@ proc ::wearchar::lib::fixed_load {entry output} {
     foreach timing [dict get $entry pins $output timing] {
         dict for {kind table} [dict get $timing tables] {
             if {[dict exists $table index_2]} {
-                set first [lindex [dict get $table index_2] 0]
-                if {$least eq "" || $first < $least} {
-                    set least $first
+                foreach value [dict get $table index_2] {
+                    if {$least eq "" || $value < $least} {
+                        set least $value
+                    }
                 }
             }
         }

@@ -90,6 +90,11 @@ proc ::wearchar::measure::parse {path} {
 proc ::wearchar::measure::merge {parts} {
     set merged [dict create points {} leakage {} supply {} failed {} begin {}]
     foreach part $parts {
+        foreach key [dict keys [dict get $part points]] {
+            if {[dict exists $merged points $key]} {
+                ::wearchar::fail "[join [dict get $part begin] /]" "two decks of one cell hold the point [join $key { }]"
+            }
+        }
         dict set merged points [dict merge [dict get $merged points] [dict get $part points]]
         foreach key {leakage supply} {
             dict for {method values} [dict get $part $key] {
