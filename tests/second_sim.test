@@ -259,4 +259,232 @@ test second-2.1 {buf_1 energies and delays agree with a hand-written deck in the
     list [dict get $product sense] [expr {$ratio > 2.2 || $ratio < 0.45}] $lines
 } -result {positive_unate 1 {}}
 
+# ---------------------------------------------------------------------------
+# Split arc: mux2i_1 S to Y
+# ---------------------------------------------------------------------------
+
+# Hand deck of the given file with the kit's paths filled in; returns the
+# value of every name as the deck echoes it (name=value)
+proc run_hand_file {work file map names} {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set text [::wearchar::read_file [file join $::tests_dir cases $file]]
+    set text [string map [list @MODELS@ [dict get $kit models] @NETLIST@ [dict get $kit netlist] {*}$map] $text]
+    set deck [file join $work [file rootname $file].sp]
+    ::wearchar::write_file $deck $text
+    set log [exec ngspice -b $deck 2>@1]
+    set values {}
+    foreach name $names {
+        if {![regexp "\\m$name=(\\S+)" $log -> value] || ![string is double -strict $value]} {
+            error "$file: $name not measured"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Delays of each timing group of mux2i_1 S to Y at one point from the
+# product's deck: group name -> {sense members rise fall}
+proc run_product_mux {work slew load} {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set cell sky130_fd_sc_hd__mux2i_1
+    set corner [::wearchar::lib::corner fresh_typ $kit]
+    set netlist [file join $work cell.sp]
+    ::wearchar::write_file $netlist [::wearchar::netlist::plain $kit $cell]
+    set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
+    set plan [::wearchar::lib::plan $kit $cell $corner {fresh 0} $header $netlist $work \
+                  [dict create S [list [list grid 0 0 $slew $load]]]]
+    dict set plan results [file join $work results.txt]
+    ::wearchar::deck::write $plan [file join $work deck.sp]
+    exec ngspice -b [file join $work deck.sp] > [file join $work deck.log] 2>@1
+    set results [::wearchar::measure::parse [dict get $plan results]]
+    ::wearchar::measure::complete $plan $results
+    set arcs [dict get $plan arcs]
+    if {[llength $arcs] != 1 || [dict get [lindex $arcs 0] id] ne "S"} {
+        error "mux2i_1 plan: expected the one arc S, got [lmap arc $arcs {dict get $arc id}]"
+    }
+    set arc [lindex $arcs 0]
+    set groups {}
+    foreach group [::wearchar::lib::arc_groups $arc] {
+        set seen [::wearchar::lib::group_arc $arc $group]
+        set entry [dict create sense [dict get $seen sense] members [dict get $seen members]]
+        foreach edge {rise fall} {
+            set worst [::wearchar::tables::worst $results $seen fresh grid 0 0 $edge 1.8 [expr {$load * 1e-12}]]
+            dict set entry $edge [dict get $worst delay]
+        }
+        dict set groups [dict get $group name] $entry
+    }
+    return $groups
+}
+
+# Hand values at slew 0.1224745 ns and 8.8 fF, in ps:
+#
+#   state          sense      rise     fall
+#   A0=1 A1=0      S+         239.19   158.10
+#   A0=0 A1=1      S-         240.10   107.64
+#
+# S+ tables taken from the negative state miss the fall by 32 %. The rises
+# of the two states lie 0.4 % apart, so only the falls show a swap. The
+# edge history alone moves the S+ delays by up to 0.7 %: the deck starts
+# each state from its operating point and runs the second edge 1.25 ns
+# after the first, where this deck has S rise first and fall 2 ns later,
+# and S falling first moves the hand values to 237.90 and 158.91 ps.
+test second-3.1 {mux2i_1 S to Y delays of both senses agree with a hand-written deck} -constraints {ngspice pdk} -setup {
+    set work [scratch_work second_mux]
+} -body {
+    set slew 0.1224745
+    set load 0.0088
+    set hand [run_hand_file $work second_sim_mux2i1.sp [list @SLEW@ $slew @LOAD@ $load] \
+        {positive_rise_delay positive_fall_delay negative_rise_delay negative_fall_delay positive_start negative_start}]
+    set product [run_product_mux $work $slew $load]
+    set lines {}
+    foreach {group sense} {S+ positive S- negative} {
+        foreach edge {rise fall} {
+            set reference [dict get $hand ${sense}_${edge}_delay]
+            set value [dict get $product $group $edge]
+            if {abs($value - $reference) > 0.01 * abs($reference)} {
+                lappend lines "$group $edge: product [format %.5g $value] s, hand [format %.5g $reference] s"
+            }
+        }
+    }
+    list [lsort [dict keys $product]] [expr {[dict get $hand positive_start] < 0.01}] \
+         [expr {[dict get $hand negative_start] > 1.79}] $lines
+} -result {{S+ S-} 1 1 {}}
+
+test second-3.2 {mux2i_1 S groups carry their senses and states, and their falls differ enough to show a swap} -constraints {ngspice pdk} -body {
+    set positive [dict get $hand positive_fall_delay]
+    set negative [dict get $hand negative_fall_delay]
+    list [dict get $product S+ sense] [dict get $product S+ members] \
+         [dict get $product S- sense] [dict get $product S- members] \
+         [expr {abs($positive - $negative) > 0.2 * min($positive, $negative)}]
+} -result {positive_unate 1 negative_unate 0 1}
+
+# ---------------------------------------------------------------------------
+# Several outputs: fa_1 A to SUM energy
+# ---------------------------------------------------------------------------
+
+# The product's point of arc A>SUM: results, arc and the arc's states
+proc run_product_adder {work slew load} {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set cell sky130_fd_sc_hd__fa_1
+    set corner [::wearchar::lib::corner fresh_typ $kit]
+    set netlist [file join $work cell.sp]
+    ::wearchar::write_file $netlist [::wearchar::netlist::plain $kit $cell]
+    set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
+    set plan [::wearchar::lib::plan $kit $cell $corner {fresh 0} $header $netlist $work \
+                  [dict create A>SUM [list [list grid 0 0 $slew $load]]]]
+    dict set plan results [file join $work results.txt]
+    ::wearchar::deck::write $plan [file join $work deck.sp]
+    exec ngspice -b [file join $work deck.sp] > [file join $work deck.log] 2>@1
+    set results [::wearchar::measure::parse [dict get $plan results]]
+    ::wearchar::measure::complete $plan $results
+    set arcs [dict get $plan arcs]
+    if {[llength $arcs] != 1 || [dict get [lindex $arcs 0] id] ne "A>SUM"} {
+        error "fa_1 plan: expected the one arc A>SUM, got [lmap arc $arcs {dict get $arc id}]"
+    }
+    return [dict create results $results arc [lindex $arcs 0]]
+}
+
+# Energy of one state of the product's point for one SUM edge
+proc product_state_energy {product index edge load} {
+    set results [dict get $product results]
+    set arc [dict get $product arc]
+    set state [lindex [dict get $arc states] $index]
+    set values [dict get $results points [list A>SUM $index fresh grid 0 0]]
+    set leak [::wearchar::tables::after_leak $results fresh A $state $edge]
+    ::wearchar::tables::energy $values $state $edge 1.8 $load $leak [dict get $arc others]
+}
+
+# Hand SUM-fall energy of each state of A>SUM, in the plan's state order
+# {B 0 CIN 0} {B 0 CIN 1} {B 1 CIN 0} {B 1 CIN 1}. SUM falls on the A fall
+# in copies 00 and 11 and on the A rise in copies 01 and 10.
+proc run_hand_adder {work slew load} {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set text [::wearchar::read_file [file join $::tests_dir cases second_sim_fa1_energy.sp]]
+    set text [string map [list @MODELS@ [dict get $kit models] @NETLIST@ [dict get $kit netlist] \
+        @PROCESS@ tt @TEMP@ 25 @SLEW@ $slew @LOAD@ $load @SUBCKT@ sky130_fd_sc_hd__fa_1] $text]
+    set deck [file join $work hand_adder.sp]
+    ::wearchar::write_file $deck $text
+    set log [exec ngspice -b $deck 2>@1]
+    if {![regexp {operating points: a=([^,\s]+),(\S+)} $log -> high low] || $high != 1.8 || $low != 0} {
+        error "hand adder deck: operating points not at A high and A low"
+    }
+    set energies {}
+    foreach copy {00 01 10 11} window {fall rise rise fall} {
+        if {![regexp "copy=$copy rise_energy=(\\S+) fall_energy=(\\S+)" $log -> rise fall]
+            || ![string is double -strict $rise] || ![string is double -strict $fall]} {
+            error "hand adder deck: copy $copy not measured"
+        }
+        lappend energies [set $window]
+    }
+    return $energies
+}
+
+# State {B 0 CIN 1}: A rises, SUM falls, COUT rises. Hand 10.134 fJ, product
+# 10.044 fJ at slew 0.1224745 ns and 8.82184 fF. The gap is the slow tail
+# of the supply current: over the product's own window (1.252 ns) this
+# deck gives 10.046 fJ. The neighbouring state {B 1 CIN 0} (9.545 fJ) lies
+# 6 % away, so a mixed-up state is caught.
+test second-4.1 {fa_1 A>SUM per-state SUM-fall energy agrees with a hand-written deck} -constraints {ngspice pdk} -setup {
+    set work [scratch_work second_adder]
+} -body {
+    set slew 0.1224745
+    set load 0.00882184
+    set adder [run_product_adder $work $slew $load]
+    set hand_adder [run_hand_adder $work $slew $load]
+    set state [lindex [dict get $adder arc states] 1]
+    set reference [lindex $hand_adder 1]
+    set value [product_state_energy $adder 1 fall [expr {$load * 1e-12}]]
+    set lines {}
+    if {abs($value - $reference) > 0.02 * abs($reference)} {
+        lappend lines "product [format %.5g $value] J, hand [format %.5g $reference] J"
+    }
+    list [dict get $state side] [dict get $state rise] [dict get $adder arc others] $lines
+} -result {{B 0 CIN 1} fall {cout 5e-16} {}}
+
+# The fall_power entry is the mean over the four states, each state's
+# energy divided by the outputs that switch in it: SUM alone in {B 0 CIN 0}
+# and {B 1 CIN 1}, SUM and COUT in the other two. Hand 10.099 fJ, product
+# 10.002 fJ; the mean without shares would be 12.56 fJ.
+test second-4.2 {fa_1 A>SUM fall energy is the shared mean over the states} -constraints {ngspice pdk} -body {
+    set load 8.82184e-15
+    set results [dict get $adder results]
+    set arc [dict get $adder arc]
+    set worst [dict get [::wearchar::tables::worst $results $arc fresh grid 0 0 fall 1.8 $load] energy]
+    set shares {1 2 2 1}
+    set product_mean 0.0
+    set hand_mean 0.0
+    set plain_mean 0.0
+    foreach index {0 1 2 3} share $shares hand $hand_adder {
+        set product_mean [expr {$product_mean + [product_state_energy $adder $index fall $load] / $share / 4.0}]
+        set hand_mean [expr {$hand_mean + $hand / $share / 4.0}]
+        set plain_mean [expr {$plain_mean + $hand / 4.0}]
+    }
+    set lines {}
+    if {abs($worst - $product_mean) > 1e-9 * abs($product_mean)} {
+        lappend lines "table [format %.8g $worst] J, mean of the product's states [format %.8g $product_mean] J"
+    }
+    if {abs($worst - $hand_mean) > 0.02 * abs($hand_mean)} {
+        lappend lines "table [format %.5g $worst] J, hand mean [format %.5g $hand_mean] J"
+    }
+    set switching [lmap state [dict get $arc states] {lsort [dict get $state switching]}]
+    list $switching [expr {abs($plain_mean - $hand_mean) > 0.02 * abs($hand_mean)}] $lines
+} -result {{SUM {COUT SUM} {COUT SUM} SUM} 1 {}}
+
+# Every state at the same 2 %. In {B 0 CIN 0} the product's window closes
+# 0.73 ns after the A fall, once SUM has settled, but an internal node
+# still draws 0.18 fC from the supply up to 1.25 ns (2.3 % of the edge's
+# charge), so the product's 14.27 fJ lies 2.3 % below this deck's 14.60 fJ.
+test second-4.3 {fa_1 A>SUM SUM-fall energy of every state agrees with the hand-written deck} -constraints {ngspice pdk} -body {
+    set load 8.82184e-15
+    set lines {}
+    foreach index {0 1 2 3} reference $hand_adder {
+        set value [product_state_energy $adder $index fall $load]
+        if {abs($value - $reference) > 0.02 * abs($reference)} {
+            set side [dict get [lindex [dict get $adder arc states] $index] side]
+            lappend lines "{$side}: product [format %.5g $value] J, hand [format %.5g $reference] J"
+        }
+    }
+    set lines
+} -result {}
+
 cleanupTests
