@@ -324,3 +324,67 @@ The logmsa method and the split of the library builds between CI and `make study
      - covered
 
 The reviewer also noted three consequences of the thesis model that are results of the study, not faults: with beta at its bound a duty-cycled scenario saturates (36.4 mV for s d = 0.5 at 400 K), full stress at a lower temperature after a hot phase lowers the shift, and the law with tau_C near 1e6 s gives 0.1 mV at 1e4 s where CET gives about 25 mV, which is most of the 20.4 mV rms residual. doc/study_runs.rst states them.
+
+7 Review of timing senses, cells with several outputs and one deck per arc
+==========================================================================
+
+Three changes to the plan were reviewed by one reviewer who had no part in them and was given only the requirements (the specification of the remaining combinational study cells and the plan's Sections 7, 8 and 13) and a description of the change. The change was: one timing group per sense where a pin drives the output both ways (S1, S2), cells with several outputs with a fixed load on the output not swept and the energy of every rising output taken off (S1), and one deck per cell, corner and arc instead of one per cell and corner (S3, S6, S7, S8), with mux2i_1, fa_1 and o211ai_4 joining `make study` (S4). The reviewer worked the side states of mux2i_1, fa_1 and o211ai_4 through the change and found the senses and the counts of 4, 18 and 8 arc-states right, OpenSTA's use of two groups of opposite sense from one related pin sound, the fixed load of 0.5 fF and the rail check on the other output sound, and the fresh and aged tables of an arc still from one session. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 28 28 18 14
+
+   * - change
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - S1
+     - high
+     - When A rises with B = 0 and CIN = 1, SUM falls and COUT rises in one transient. Its whole energy went into both the A to SUM and the A to COUT internal_power groups, and a power tool adds both, so fa_1's internal energy was counted about 1.5 times under random inputs. Taking the slowest state's energy also charged SUM-only events for the carry stage.
+     - A table entry is the mean of the energy over the arc's sensitising states, and a transient that switches two outputs gives each half. Under equal state probabilities a tool that adds every toggling output's table then counts one input edge once.
+     - senses-5.3, senses-5.4, tables-1.4, second-4.2
+     - covered
+   * - S2
+     - medium
+     - The energy of the slowest state jumps where the delay surfaces of two states cross (mux2i_1 S, fa_1's states with B = CIN against B != CIN), and no inserted midpoint removes a step.
+     - The mean over states is continuous (the fix of S1).
+     - tables-1.4, the energy gate of `make study`
+     - covered
+   * - S3
+     - medium
+     - A run folder named A>SUM would be read by the shell as a redirection in a make recipe.
+     - Deck folders are named arc1, arc2 and on. The name A>SUM is only written inside results files and as a key of kits/KIT/grids.tcl.
+     - senses-6.2, the makefiles of `make study` and the refinement run
+     - covered
+   * - S4
+     - medium
+     - The study set, the scope of `make lib` and the condition "logmsa where built" were not stated.
+     - `make study` builds ten cells: the seven of CI and mux2i_1, fa_1 and o211ai_4. `make lib` and CI keep the seven. logmsa is built, so every study corner holds it. The other kits wait for their kit files, which stand in signoff/pending. The refinement run steps fresh, cet and powerlaw, three variants; the study's hot decks step four.
+     - README Section 2, doc/study_runs.rst
+     - covered
+   * - S5
+     - low
+     - Three naming forms, and the pending key of a one-sense arc not stated. Section 8 said grids per pin, but fa_1's A needs two.
+     - Pending keys keep the form arc:KIT/CORNER/CELL/PIN/OUTPUT, with /positive_unate or /negative_unate only after a pin that has a group per sense. Power keys never carry a sense. Grids are per kit, cell and arc.
+     - senses-8.1 to senses-8.3, README Section 3
+     - covered
+   * - S6
+     - low
+     - Which deck runs the leakage and the pin capacitance, and at which gmin, was not defined.
+     - Every deck has the same options (reltol 1e-4, gmin 1e-15). The first arc in plan order (outputs sorted, then pins) runs the leakage, A>COUT for fa_1. Each pin's capacitance comes from the first arc it drives. Constraint arcs wait for dfxtp_1.
+     - senses-6.1, senses-6.2
+     - covered
+   * - S7
+     - low
+     - Arcs other than a cell's first now start their window from the fixed seed, so committed tables may change in the last digits.
+     - The committed CI sample was written again from a run of this change. Its largest difference from the previous sample is given in doc/study_runs.rst.
+     - the rebuilt item of `signoff run signoff/sky130.toml`
+     - covered
+   * - S8
+     - low
+     - The cost of a transient of the new cells was an estimate.
+     - The measured cost per transient of each new cell is given with the refinement and study runs in doc/study_runs.rst.
+     - doc/study_runs.rst
+     - covered
