@@ -79,6 +79,14 @@ foreach library $libraries {
 foreach library $libraries {
     lappend stages "timed paths $library" [list {*}$wearchar paths -corner $library]
 }
+
+# the study cells' own chain: both senses of a select, two outputs
+if {$set eq "study"} {
+    foreach library $libraries {
+        lappend stages "study chain $library" \
+            [list {*}$wearchar paths -corner $library -verilog tests/cases/chain_study.v -design ""]
+    }
+}
 lappend stages \
     "OpenSTA reads"     [list tclsh sta/read_all.tcl {*}[lmap library $libraries {liberty_of $library}]]
 if {$set eq "study"} {

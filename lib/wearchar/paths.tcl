@@ -544,13 +544,22 @@ proc ::wearchar::cmd_paths {args} {
     set arrivals [paths::sta $liberty [file normalize [dict get $settings -verilog]] \
                       [dict get $design top] $slew $load]
     set spice [lindex [paths::spice $kit $corner [list $design] $netlists $slew $load $header \
-                           [file join $rundir chain]] 0]
+                           [file join $rundir [dict get $design top]]] 0]
     lappend lines "timed path [dict get $design top], $kitname $name, bound $paths::bound_pct %"
     lassign [paths::judge $arrivals $spice] judged missed
     lappend lines {*}$judged
     incr misses $missed
 
-    # worst path of the mapped design, timed in the whole netlist
+    # worst path of the mapped design, timed in the whole netlist; an empty
+    # -design times the chain alone
+    if {[dict get $settings -design] eq ""} {
+        lappend lines "no mapped design timed (-design is empty)"
+        set report [join $lines \n]
+        if {$misses} {
+            return -code error -errorcode {WEARCHAR FAIL paths} "$report\nwearchar: paths: $misses edges miss the bound"
+        }
+        return $report
+    }
     set mapped [synth::map $liberty [dict get $settings -design] [file join $rundir map]]
     set netlist [dict get $mapped netlist]
     set top [dict get $mapped top]

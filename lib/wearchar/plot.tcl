@@ -29,7 +29,7 @@ proc ::wearchar::plot::shift {dir corner cell fresh aged time_unit {load_unit ""
                 lappend lines "" ""
                 set style [expr {$kind eq "cell_rise" ? "lines" : "linespoints"}]
                 lappend plots [format {'%s' index %d with %s title '%s %s slew %.4g'} \
-                    $data $block $style "$pin->[dict get $record output]" $kind [lindex $index_1 $i]]
+                    $data $block $style [::wearchar::verify::arc_label $pin $record] $kind [lindex $index_1 $i]]
                 incr block
             }
         }
