@@ -5,7 +5,7 @@ wearchar study run record
 1 Design
 ========
 
-`make study` builds the libraries that CI does not: the power-law corner cabin_end_hot_powerlaw and the logmsa corner cabin_end_hot_logmsa, together with fresh_typ, fresh_hot and cabin_end_hot. All hot corners come from one deck per cell, which steps the fresh, powerlaw, logmsa and cet variants in one ngspice session. The target then runs the unseen-point gate (`wearchar verify`) and the timed-path gate (`wearchar paths`) on every library written, the OpenSTA reading gate, `wearchar delays` on the three aged corners, the pending-list check and `signoff run signoff/sky130_study.toml`. The shifts use the cabin mission with every input probability at its default of 0.5.
+`make study` builds the libraries that CI does not: the power-law corner cabin_end_hot_powerlaw and the logmsa corner cabin_end_hot_logmsa, together with fresh_typ, fresh_hot and cabin_end_hot. Since the run of Section 8 it also builds the study cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__fa_1 and sky130_fd_sc_hd__o211ai_4 beside the seven cells of CI, and its shifts take the input probabilities A1 0.3 and B1 0.8 (every other input 0.5). The hot corners come from decks that step the fresh, powerlaw, logmsa and cet variants in one ngspice session, one deck per cell and arc since the run of Section 8 and one per cell before. The target then runs the unseen-point gate (`wearchar verify`) and the timed-path gate (`wearchar paths`) on every library written, the chain of the study cells (tests/cases/chain_study.v) since the run of Section 8, the OpenSTA reading gate, `wearchar delays` on the three aged corners, the pending-list check and `signoff run signoff/sky130_study.toml`. The runs of Sections 2 to 4 used every input probability at its default of 0.5.
 
 Each run below is named by its start time and the commit it ran at. The machine has 8 cores, and the decks ran with WEARCHAR_JOBS=3 while other runs shared the cores, so the times are not those of an idle machine.
 
