@@ -5,7 +5,7 @@ wearchar study run record
 1 Design
 ========
 
-`make study` builds the libraries that CI does not: the power-law corner cabin_end_hot_powerlaw and the logmsa corner cabin_end_hot_logmsa, together with fresh_typ, fresh_hot and cabin_end_hot. Since the run of Section 8 it also builds the study cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__fa_1 and sky130_fd_sc_hd__o211ai_4 beside the seven cells of CI, and its shifts take the input probabilities A1 0.3 and B1 0.8 (every other input 0.5). The hot corners come from decks that step the fresh, powerlaw, logmsa and cet variants in one ngspice session, one deck per cell and arc since the run of Section 8 and one per cell before. The target then runs the unseen-point gate (`wearchar verify`) and the timed-path gate (`wearchar paths`) on every library written, the chain of the study cells (tests/cases/chain_study.v) since the run of Section 8, the OpenSTA reading gate, `wearchar delays` on the three aged corners, the pending-list check and `signoff run signoff/sky130_study.toml`. The runs of Sections 2 to 4 used every input probability at its default of 0.5.
+`make study` builds the libraries that CI does not: the power-law corner cabin_end_hot_powerlaw and the logmsa corner cabin_end_hot_logmsa, together with fresh_typ, fresh_hot and cabin_end_hot. Since the run of Section 9 it also builds the study cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__fa_1 and sky130_fd_sc_hd__o211ai_4 beside the seven cells of CI, and its shifts take the input probabilities A1 0.3 and B1 0.8 (every other input 0.5). The hot corners come from decks that step the fresh, powerlaw, logmsa and cet variants in one ngspice session, one deck per cell and arc since the run of Section 9 and one per cell before. The target then runs the unseen-point gate (`wearchar verify`) and the timed-path gate (`wearchar paths`) on every library written, the chain of the study cells (tests/cases/chain_study.v) since the run of Section 9, the OpenSTA reading gate, `wearchar delays` on the three aged corners, the pending-list check and `signoff run signoff/sky130_study.toml`. The runs of Sections 2 to 4 used every input probability at its default of 0.5.
 
 Each run below is named by its start time and the commit it ran at. The machine has 8 cores, and the decks ran with WEARCHAR_JOBS=3 while other runs shared the cores, so the times are not those of an idle machine.
 
@@ -229,3 +229,53 @@ The shifts of the runs of Sections 2 and 3 (cabin mission, every probability at 
      - 79.47 mV
      - 15.34 mV peak, 7.97 mV end
      - 44.73 mV peak, 25.92 mV end
+
+7 Refinement run of the study cells
+===================================
+
+The grids of sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__fa_1 and sky130_fd_sc_hd__o211ai_4 in kits/sky130_fd_sc_hd/grids.tcl come from `wearchar refine -corners {fresh_typ cabin_end_hot cabin_end_hot_powerlaw} -cells {sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__o211ai_4}`, run at commit 6c2723e with the study's probabilities (A1 0.3, B1 0.8) from 05:45 to 06:52 UTC with WEARCHAR_JOBS=6 on cores 0 to 5, while a CI-sample build and two test runs shared cores 6 and 7. The hot decks stepped fresh, cet and powerlaw. The passes are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pass
+     - transients, fresh_typ
+     - transients, hot group
+     - decks
+   * - 1
+     - 4256
+     - 12768
+     - 26
+   * - 2
+     - 2604
+     - 7812
+     - 26
+   * - 3
+     - 428
+     - 1284
+     - 10
+
+The fourth pass found no point to run. Every arc of mux2i_1 ended with its worst midpoint miss below half the bound. fa_1's three SUM arcs filled both timing axes (10 by 10) with misses of 1.22 to 1.91 times half the bound before the last insertion, and o211ai_4's A2 filled both timing axes with 3.96 before the last insertion. o211ai_4's B1 and C1 ended with a full slew axis and 1.03 and 1.13 times half the bound on it. Those arcs are judged at the unseen points by the full bound in the study run.
+
+The cost of one transient, from the first pass's decks (start of the deck's log to its last result, ngspice start included, eight cores busy), is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fresh_typ
+     - hot group
+   * - sky130_fd_sc_hd__mux2i_1
+     - 0.29 to 0.37 s
+     - 0.24 to 0.32 s
+   * - sky130_fd_sc_hd__fa_1
+     - 0.86 to 1.00 s
+     - 0.83 to 0.93 s
+   * - sky130_fd_sc_hd__o211ai_4
+     - 0.72 to 0.90 s
+     - 0.63 to 0.77 s
+
+8 The CI sample after the change to one deck per arc
+====================================================
+
+The committed CI sample (doc/samples/wearchar_sky130_fd_sc_hd__cabin_end_hot.lib) was written again at commit 3b7ca8e by `wearchar lib -corner {fresh_typ cabin_end_hot}` on the seven CI cells (WEARCHAR_JOBS=2, 05:50 to 06:17 UTC). Every timing table and every energy table of a single-state arc equals the previous sample to the last printed digit, so starting each arc's deck from the fixed window seed changed no printed value. The energy tables of a21oi_2's B1, the only arc of the sample with more than one sensitising state, changed because an entry is now the mean over the three states and no longer the slowest state's energy. The largest change is 3.70 fJ (21.7 %) in rise_power at the smallest slew and load, and 0.61 fJ (8.3 %) in fall_power.
