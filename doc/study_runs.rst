@@ -278,4 +278,4 @@ The cost of one transient, from the first pass's decks (start of the deck's log 
 8 The CI sample after the change to one deck per arc
 ====================================================
 
-The committed CI sample (doc/samples/wearchar_sky130_fd_sc_hd__cabin_end_hot.lib) was written again at commit 3b7ca8e by `wearchar lib -corner {fresh_typ cabin_end_hot}` on the seven CI cells (WEARCHAR_JOBS=2, 05:50 to 06:17 UTC). Every timing table and every energy table of a single-state arc equals the previous sample to the last printed digit, so starting each arc's deck from the fixed window seed changed no printed value. The energy tables of a21oi_2's B1, the only arc of the sample with more than one sensitising state, changed because an entry is now the mean over the three states and no longer the slowest state's energy. The largest change is 3.70 fJ (21.7 %) in rise_power at the smallest slew and load, and 0.61 fJ (8.3 %) in fall_power.
+The committed CI sample (doc/samples/wearchar_sky130_fd_sc_hd__cabin_end_hot.lib) was written again at commit 3b7ca8e by `wearchar lib -corner {fresh_typ cabin_end_hot}` on the seven CI cells (WEARCHAR_JOBS=2, 05:50 to 06:17 UTC). Every timing table and every energy table of a single-state arc equals the previous sample to the last printed digit, so starting each arc's deck from the fixed window seed changed no printed value. The energy tables of a21oi_2's B1, the only arc of the sample with more than one sensitising state, changed because an entry is now the mean over the three states and no longer the slowest state's energy. The largest change is 3.70 fJ (21.6 %) in rise_power at the smallest slew and load (0.01 ns, 0.0005 pF), and 0.61 fJ (6.3 %) in fall_power at the largest slew and the smallest load.
