@@ -49,9 +49,12 @@ set sum_arc [dict create id A>SUM pin A output SUM others {cout 5e-16} states {
     {side {B 1 CIN 1} rise rise switching SUM}
 }]
 
-# the plans below are read from the kit
+# the plans below are read from the kit, on the kit's own index values:
+# the kit folder is moved to an empty one, so no committed grid applies
 if {[testConstraint pdk]} {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    file mkdir [file join $work nogrids]
+    dict set kit dir [file join $work nogrids]
     set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
     set fresh_typ [::wearchar::lib::corner fresh_typ $kit]
 }
