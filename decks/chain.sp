@@ -21,4 +21,11 @@ cload @OUTPUT@ 0 @LOAD@
 .tran 0.5p @STOP@
 .meas tran delay_rise trig v(@INPUT@) val=@IN_RISE@ rise=1 targ v(@OUTPUT@) val=@OUT_FIRST@ @FIRST@=1
 .meas tran delay_fall trig v(@INPUT@) val=@IN_FALL@ fall=1 targ v(@OUTPUT@) val=@OUT_SECOND@ @SECOND@=1
+
+* one solver thread: ngspice otherwise starts two, which thrash when
+* several chains share the cores
+.control
+set num_threads = 1
+run
+.endc
 .end

@@ -61,7 +61,7 @@ proc run_hand_leakage {work} {
             "vdd vpwr 0 1.8" "vpb vpb 0 1.8" "vss vgnd 0 0" "vnb vnb 0 0" \
             "vin a 0 [expr {1.8 * $level}]" \
             "x1 a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_1" \
-            ".control" "op" "let power = -(1.8*i(vdd) + 1.8*i(vpb) + v(a)*i(vin))" \
+            ".control" "set num_threads = 1" "op" "let power = -(1.8*i(vdd) + 1.8*i(vpb) + v(a)*i(vin))" \
             "echo \"power=\$&power\"" "quit" ".endc" ".end"] \n]\n
         set log [exec ngspice -b $deck 2>@1]
         if {![regexp {power=(\S+)} $log -> power]} {

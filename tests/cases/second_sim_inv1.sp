@@ -20,4 +20,8 @@ c1 y 0 9.5206f
 * charge into the input on its rise, charge from the supply while the output rises
 .meas tran input_charge integ i(vin) from=0.2n to=2.2n
 .meas tran supply_charge integ i(vdd) from=2.2n to=4.5n
+.control
+set num_threads = 1
+run
+.endc
 .end
