@@ -279,3 +279,176 @@ The cost of one transient, from the first pass's decks (start of the deck's log 
 ====================================================
 
 The committed CI sample (doc/samples/wearchar_sky130_fd_sc_hd__cabin_end_hot.lib) was written again at commit 3b7ca8e by `wearchar lib -corner {fresh_typ cabin_end_hot}` on the seven CI cells (WEARCHAR_JOBS=2, 05:50 to 06:17 UTC). Every timing table and every energy table of a single-state arc equals the previous sample to the last printed digit, so starting each arc's deck from the fixed window seed changed no printed value. The energy tables of a21oi_2's B1, the only arc of the sample with more than one sensitising state, changed because an entry is now the mean over the three states and no longer the slowest state's energy. The largest change is 3.70 fJ (21.6 %) in rise_power at the smallest slew and load (0.01 ns, 0.0005 pF), and 0.61 fJ (6.3 %) in fall_power at the largest slew and the smallest load.
+
+9 Run of 2026-12-21, 06:57 UTC, with the ten cells
+==================================================
+
+The run started at commit b2b4f81 with the seven cells of CI and mux2i_1, fa_1 and o211ai_4, on cores 0 to 5 with WEARCHAR_JOBS=6, while a CI run on a clean clone used cores 6 and 7. It ended at 08:22 UTC (84 minutes). 30 of its 31 stages passed. Signoff failed only on the rebuilt item, because the committed study samples were those of the seven cells. The three aged samples were then copied from this run into doc/samples/study (commit 796d995), and `signoff run signoff/sky130_study.toml` on the same libraries ended in SIGNOFF PASS (rebuilt 3 of 3, liberty 170 of 170, reference 1 of 1, logic 60 of 60, arcs 1380 of 1380).
+
+The transients of each cell are given in the following table. The characterisation took 4232.9 s. Its longest deck, fa_1's A>SUM in the hot group (3232 transients), ran for 3217 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fresh_typ
+     - hot group (fresh, powerlaw, logmsa, cet)
+   * - sky130_fd_sc_hd__inv_1
+     - 224
+     - 896
+   * - sky130_fd_sc_hd__clkinv_8
+     - 245
+     - 980
+   * - sky130_fd_sc_hd__a21oi_2
+     - 1060
+     - 4240
+   * - sky130_fd_sc_hd__buf_1
+     - 123
+     - 492
+   * - sky130_fd_sc_hd__nand2_1
+     - 416
+     - 1664
+   * - sky130_fd_sc_hd__nor2_1
+     - 416
+     - 1664
+   * - sky130_fd_sc_hd__conb_1
+     - 0
+     - 0
+   * - sky130_fd_sc_hd__mux2i_1
+     - 852
+     - 3408
+   * - sky130_fd_sc_hd__fa_1
+     - 3152
+     - 12608
+   * - sky130_fd_sc_hd__o211ai_4
+     - 1408
+     - 5632
+   * - all
+     - 7896
+     - 31584
+
+The worst unseen-point error of each cell over the five libraries, as a share of its bound (above 1 misses), is given in the following table, read from the state files that `lib` wrote. The timing bound is 5 % or 2 ps and the energy bound 10 % or 0.5 fJ. clkinv_8's energy tables miss at every 125 C library and are left out with their rows in signoff/pending, as before. Every other table of every cell passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - timing, worst
+     - energy, worst
+   * - sky130_fd_sc_hd__inv_1
+     - 0.90 (cell_fall, cabin_end_hot_powerlaw)
+     - 0.48 (fall_power, fresh_hot)
+   * - sky130_fd_sc_hd__clkinv_8
+     - 0.97 (cell_rise, fresh_hot)
+     - 2.97 (fall_power, cabin_end_hot_logmsa), left out
+   * - sky130_fd_sc_hd__a21oi_2
+     - 0.88 (B1 cell_fall, fresh_typ)
+     - 0.60 (A1 fall_power, cabin_end_hot_powerlaw)
+   * - sky130_fd_sc_hd__buf_1
+     - 0.46 (cell_rise, fresh_typ)
+     - 0.30 (rise_power, fresh_hot)
+   * - sky130_fd_sc_hd__nand2_1
+     - 0.83 (B cell_fall, fresh_typ)
+     - 0.59 (A fall_power, fresh_hot)
+   * - sky130_fd_sc_hd__nor2_1
+     - 0.78 (B cell_fall, cabin_end_hot_powerlaw)
+     - 0.52 (B fall_power, fresh_hot)
+   * - sky130_fd_sc_hd__mux2i_1
+     - 0.59 (A0 cell_fall, fresh_typ)
+     - 0.45 (A0 fall_power, fresh_hot)
+   * - sky130_fd_sc_hd__fa_1
+     - 0.84 (A to SUM positive_unate, cell_rise, cabin_end_hot_powerlaw)
+     - 0.21 (CIN to SUM, rise_power, cabin_end_hot_logmsa)
+   * - sky130_fd_sc_hd__o211ai_4
+     - 0.80 (C1 cell_rise, fresh_hot)
+     - 0.81 (B1 fall_power, fresh_hot)
+
+Yosys maps the adder onto 44 cells at every corner (inv_1 10, nand2_1 14, nor2_1 15, a21oi_2 4 and o211ai_4 1), because the study libraries hold o211ai_4. fa_1 is kept from ABC, which maps single-output cells only. The worst path runs from b[0] rise to sum[3] rise through 8 cells: 0.83674 ns at fresh_typ and 0.79723 ns at fresh_hot. The aged check times the fresh_hot mapping at 0.82926 ns with cabin_end_hot (+4.02 %), 0.85424 ns with cabin_end_hot_powerlaw (+7.15 %) and 0.80975 ns with cabin_end_hot_logmsa (+1.57 %).
+
+The timed-path errors against ngspice (bound 10 %) are given in the following table, input rise and input fall. The study chain runs through mux2i_1's select in both senses, fa_1 from A to SUM (negative, with COUT switching) and from CIN to COUT (with SUM switching), and o211ai_4 from A1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - chain of tests/cases/chain.v
+     - mapped adder path
+     - study chain
+   * - fresh_typ
+     - 2.29 %, 3.08 %
+     - 1.44 %, 2.71 %
+     - 1.43 %, 4.21 %
+   * - fresh_hot
+     - 1.37 %, 3.48 %
+     - 1.77 %, 2.24 %
+     - 1.35 %, 3.55 %
+   * - cabin_end_hot
+     - 1.76 %, 3.40 %
+     - 1.48 %, 2.23 %
+     - 1.55 %, 3.74 %
+   * - cabin_end_hot_powerlaw
+     - 2.03 %, 3.33 %
+     - 1.27 %, 2.23 %
+     - 1.64 %, 3.88 %
+   * - cabin_end_hot_logmsa
+     - 1.53 %, 3.44 %
+     - 1.64 %, 2.22 %
+     - 1.45 %, 3.62 %
+
+The change of each cell's mean rise and fall delay at the kit's middle slew and load against fresh_hot is given in the following table, from the `wearchar delays` stages of this run. The shifts take the probabilities A1 0.3 and B1 0.8, so a21oi_2's cet and logmsa shifts differ from those of Section 5. The power law does not use the probabilities.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fresh_hot
+     - powerlaw
+     - logmsa
+     - cet
+   * - sky130_fd_sc_hd__inv_1
+     - 102.784 ps
+     - +5.346 ps (+5.20 %)
+     - +1.423 ps (+1.38 %)
+     - +3.166 ps (+3.08 %)
+   * - sky130_fd_sc_hd__clkinv_8
+     - 63.218 ps
+     - +4.038 ps (+6.39 %)
+     - +1.109 ps (+1.75 %)
+     - +2.434 ps (+3.85 %)
+   * - sky130_fd_sc_hd__a21oi_2
+     - 105.175 ps
+     - +7.217 ps (+6.86 %)
+     - +1.564 ps (+1.49 %)
+     - +4.039 ps (+3.84 %)
+   * - sky130_fd_sc_hd__buf_1
+     - 126.656 ps
+     - +7.768 ps (+6.13 %)
+     - +2.068 ps (+1.63 %)
+     - +4.602 ps (+3.63 %)
+   * - sky130_fd_sc_hd__nand2_1
+     - 117.064 ps
+     - +5.541 ps (+4.73 %)
+     - +1.475 ps (+1.26 %)
+     - +3.281 ps (+2.80 %)
+   * - sky130_fd_sc_hd__nor2_1
+     - 114.849 ps
+     - +8.467 ps (+7.37 %)
+     - +1.816 ps (+1.58 %)
+     - +4.750 ps (+4.14 %)
+   * - sky130_fd_sc_hd__mux2i_1
+     - 139.713 ps
+     - +9.385 ps (+6.72 %)
+     - +2.430 ps (+1.74 %)
+     - +5.501 ps (+3.94 %)
+   * - sky130_fd_sc_hd__fa_1
+     - 302.007 ps
+     - +21.685 ps (+7.18 %)
+     - +5.039 ps (+1.67 %)
+     - +12.360 ps (+4.09 %)
+   * - sky130_fd_sc_hd__o211ai_4
+     - 100.608 ps
+     - +5.626 ps (+5.59 %)
+     - +1.440 ps (+1.43 %)
+     - +3.302 ps (+3.28 %)
+
+The timed-path stages of this run took 54 to 90 s each. In the CI run on the clean clone of the same commit at cores 6 and 7, the three timed-path stages took 500.5 s, 532.0 s and 601.2 s, because decks/chain.sp left ngspice at its default of two solver threads, and two chains at a time on two cores thrashed. Two such chains on two cores took 234 s alone and 26 s with one thread each, to the same delays. The chain deck now sets one thread.
