@@ -63,7 +63,7 @@ proc ::wearchar::deck::node {pin} {
     return [string tolower $pin]
 }
 
-# Name of an arc in results files, grids and run folders: its input pin,
+# Name of an arc in results files and grids: its input pin,
 # or PIN>OUTPUT in a cell with several outputs
 proc ::wearchar::deck::arc_id {arc} {
     if {[dict exists $arc id]} {
