@@ -363,6 +363,67 @@ The worst unseen-point error of each cell over the five libraries, as a share of
      - 0.80 (C1 cell_rise, fresh_hot)
      - 0.81 (B1 fall_power, fresh_hot)
 
+The stress fraction of each PMOS of the three study cells under A1 0.3 and B1 0.8, and its peak shift, are given in the following table, from the shift files of this run. A cell that lacks a pin named in the probabilities keeps its own pins at 0.5, and its shift file lists the pairs it did not apply (mux2i_1: B1 0.8; fa_1: A1 0.3 and B1 0.8). The power law takes every PMOS at 79.470 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - PMOS
+     - stress fraction
+     - logmsa
+     - cet
+   * - sky130_fd_sc_hd__mux2i_1
+     - X0, X1, X4
+     - 0.5
+     - 22.241 mV
+     - 48.385 mV
+   * - sky130_fd_sc_hd__mux2i_1
+     - X2
+     - 0.425
+     - 20.470 mV
+     - 47.522 mV
+   * - sky130_fd_sc_hd__mux2i_1
+     - X7
+     - 0.525
+     - 22.794 mV
+     - 48.646 mV
+   * - sky130_fd_sc_hd__fa_1
+     - X2, X4, X5, X7, X9, X14, X21, X23, X25
+     - 0.5
+     - 22.241 mV
+     - 48.385 mV
+   * - sky130_fd_sc_hd__fa_1
+     - X3, X6, X10, X19
+     - 0.375
+     - 19.173 mV
+     - 46.861 mV
+   * - sky130_fd_sc_hd__fa_1
+     - X8
+     - 0.25
+     - 15.338 mV
+     - 44.731 mV
+   * - sky130_fd_sc_hd__o211ai_4
+     - X2, X7, X14, X20 (gate A1)
+     - 0.7
+     - 26.284 mV
+     - 50.214 mV
+   * - sky130_fd_sc_hd__o211ai_4
+     - X12, X13, X21, X28 (gate A2)
+     - 0.44
+     - 20.839 mV
+     - 47.705 mV
+   * - sky130_fd_sc_hd__o211ai_4
+     - X5, X17, X19, X22 (gate B1)
+     - 0.2
+     - 13.449 mV
+     - 43.558 mV
+   * - sky130_fd_sc_hd__o211ai_4
+     - X6, X15, X16, X24 (gate C1)
+     - 0.5
+     - 22.241 mV
+     - 48.385 mV
+
 Yosys maps the adder onto 44 cells at every corner (inv_1 10, nand2_1 14, nor2_1 15, a21oi_2 4 and o211ai_4 1), because the study libraries hold o211ai_4. fa_1 is kept from ABC, which maps single-output cells only. The worst path runs from b[0] rise to sum[3] rise through 8 cells: 0.83674 ns at fresh_typ and 0.79723 ns at fresh_hot. The aged check times the fresh_hot mapping at 0.82926 ns with cabin_end_hot (+4.02 %), 0.85424 ns with cabin_end_hot_powerlaw (+7.15 %) and 0.80975 ns with cabin_end_hot_logmsa (+1.57 %).
 
 The timed-path errors against ngspice (bound 10 %) are given in the following table, input rise and input fall. The study chain runs through mux2i_1's select in both senses, fa_1 from A to SUM (negative, with COUT switching) and from CIN to COUT (with SUM switching), and o211ai_4 from A1.
