@@ -328,13 +328,13 @@ The reviewer also noted three consequences of the thesis model that are results 
 7 Review of timing senses, cells with several outputs and one deck per arc
 ==========================================================================
 
-Three changes to the plan were reviewed by one reviewer who had no part in them and was given only the requirements (the specification of the remaining combinational study cells and the plan's Sections 7, 8 and 13) and a description of the change. The change was: one timing group per sense where a pin drives the output both ways (S1, S2), cells with several outputs with a fixed load on the output not swept and the energy of every rising output taken off (S1), and one deck per cell, corner and arc instead of one per cell and corner (S3, S6, S7, S8), with mux2i_1, fa_1 and o211ai_4 joining `make study` (S4). The reviewer worked the side states of mux2i_1, fa_1 and o211ai_4 through the change and found the senses and the counts of 4, 18 and 8 arc-states right, OpenSTA's use of two groups of opposite sense from one related pin sound, the fixed load of 0.5 fF and the rail check on the other output sound, and the fresh and aged tables of an arc still from one session. The findings are listed in the following table.
+Three changes to the plan were reviewed by one reviewer who had no part in them and was given only the requirements (the specification of the remaining combinational study cells and the plan's Sections 7, 8 and 13) and a description of the change. The change was: one timing group per sense where a pin drives the output both ways, cells with several outputs with a fixed load on the output not swept and the energy of every rising output taken off, and one deck per cell, corner and arc instead of one per cell and corner, with mux2i_1, fa_1 and o211ai_4 joining `make study`. The reviewer worked the side states of mux2i_1, fa_1 and o211ai_4 through the change and found the senses and the counts of 4, 18 and 8 arc-states right, OpenSTA's use of two groups of opposite sense from one related pin sound, the fixed load of 0.5 fF and the rail check on the other output sound, and the fresh and aged tables of an arc still from one session. The findings, S1 to S8, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
    :widths: 6 6 28 28 18 14
 
-   * - change
+   * - finding
      - severity
      - failing case
      - fix or reason
