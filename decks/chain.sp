@@ -27,5 +27,6 @@ cload @OUTPUT@ 0 @LOAD@
 .control
 set num_threads = 1
 run
+quit
 .endc
 .end

@@ -394,6 +394,13 @@ test senses-6.6 {two decks holding one point do not merge} -body {
     ::wearchar::measure::merge [list $first [dict replace $first leakage {} supply {}]]
 } -returnCodes error -result {wearchar: sky130_fd_sc_hd__fa_1/fresh_typ: two decks of one cell hold the point A>COUT 0 fresh grid 0 0}
 
+# the leakage is run by one deck only; a second deck with it is a leftover
+test senses-6.7 {two decks holding the leakage of one state do not merge} -body {
+    set first [::wearchar::measure::parse [file join $cases senses_merge_arc1.txt]]
+    set second [::wearchar::measure::parse [file join $cases senses_merge_arc2.txt]]
+    ::wearchar::measure::merge [list $first [dict replace $second leakage [dict get $first leakage]]]
+} -returnCodes error -result {wearchar: sky130_fd_sc_hd__fa_1/fresh_typ: two decks of one cell hold the leakage of fresh A=0,B=0,CIN=0}
+
 # ---------------------------------------------------------------------------
 # Deck text with two outputs
 # ---------------------------------------------------------------------------

@@ -99,6 +99,11 @@ proc ::wearchar::measure::merge {parts} {
         foreach key {leakage supply} {
             dict for {method values} [dict get $part $key] {
                 set old [expr {[dict exists $merged $key $method] ? [dict get $merged $key $method] : {}}]
+                foreach state [dict keys $values] {
+                    if {[dict exists $old $state]} {
+                        ::wearchar::fail "[join [dict get $part begin] /]" "two decks of one cell hold the $key of $method [join $state ,]"
+                    }
+                }
                 dict set merged $key $method [dict merge $old $values]
             }
         }

@@ -23,5 +23,6 @@ c1 y 0 9.5206f
 .control
 set num_threads = 1
 run
+quit
 .endc
 .end
