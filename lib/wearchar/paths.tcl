@@ -508,6 +508,40 @@ proc ::wearchar::paths::judge {arrivals spice} {
     list $lines $misses
 }
 
+# Worst path of a design mapped onto the library, timed in the whole
+# netlist by OpenSTA and as side-state chains in ngspice. Returns
+# {lines misses}.
+proc ::wearchar::paths::mapped {kit corner liberty design dir rundir slew load header} {
+    set mapped [::wearchar::synth::map $liberty $design [file join $rundir map]]
+    set netlist [dict get $mapped netlist]
+    set top [dict get $mapped top]
+    set worst [::wearchar::synth::worst [::wearchar::synth::parse_report [::wearchar::synth::sta $liberty $netlist $top "" $slew $load]]]
+    set chain [::wearchar::paths::chain_of [::wearchar::synth::netlist $netlist] $worst [::wearchar::synth::library_cells $liberty] $load]
+    set arrivals [::wearchar::paths::sta $liberty $netlist $top $slew $load \
+                      [dict get $chain from] [dict get $chain to] [dict get $chain through]]
+    set edge [dict get [lindex [dict get $worst points] 0] edge]
+    if {abs([dict get $arrivals $edge] - [dict get $worst arrival]) > 1e-5} {
+        ::wearchar::fail $netlist "OpenSTA times the path through [join [dict get $chain through] {, }] at [dict get $arrivals $edge], not at its worst arrival [dict get $worst arrival]"
+    }
+    set netlists [dict create]
+    foreach cell [dict get $chain cells] {
+        dict set netlists $cell [file join $dir $cell.sp]
+    }
+    # the slowest side states, as the library's arcs hold them
+    set points [dict get $worst points]
+    set sense [dict get [lindex $points end] edge]
+    if {[dict get [lindex $points 0] edge] eq "fall"} {
+        set sense [expr {$sense eq "rise" ? "fall" : "rise"}]
+    }
+    set spice [::wearchar::paths::slowest [::wearchar::paths::spice $kit $corner [dict get $chain designs] $netlists $slew $load \
+                                   $header [file join $rundir mapped] $sense]]
+    set title [format "timed path %s, worst path of the mapped %s, %s to %s through %d cells (side-state chains: %d, the slowest taken)" \
+        [dict get [lindex [dict get $chain designs] 0] top] $top [dict get $chain from] [dict get $chain to] \
+        [llength [dict get $chain through]] [llength [dict get $chain designs]]]
+    lassign [::wearchar::paths::judge $arrivals $spice] judged missed
+    return [list [linsert $judged 0 $title] $missed]
+}
+
 proc ::wearchar::cmd_paths {args} {
     set settings [options paths $args {-corner "" -kit sky130_fd_sc_hd -out build/lib
         -verilog tests/cases/chain.v -design tests/cases/adder4.v -slew 0.05 -load 0.01 -work ""}]
@@ -550,45 +584,15 @@ proc ::wearchar::cmd_paths {args} {
     lappend lines {*}$judged
     incr misses $missed
 
-    # worst path of the mapped design, timed in the whole netlist; an empty
-    # -design times the chain alone
+    # worst path of the mapped design; an empty -design times the chain alone
     if {[dict get $settings -design] eq ""} {
         lappend lines "no mapped design timed (-design is empty)"
-        set report [join $lines \n]
-        if {$misses} {
-            return -code error -errorcode {WEARCHAR FAIL paths} "$report\nwearchar: paths: $misses edges miss the bound"
-        }
-        return $report
+    } else {
+        lassign [paths::mapped $kit $corner $liberty [dict get $settings -design] $dir $rundir \
+                     $slew $load $header] judged missed
+        lappend lines {*}$judged
+        incr misses $missed
     }
-    set mapped [synth::map $liberty [dict get $settings -design] [file join $rundir map]]
-    set netlist [dict get $mapped netlist]
-    set top [dict get $mapped top]
-    set worst [synth::worst [synth::parse_report [synth::sta $liberty $netlist $top "" $slew $load]]]
-    set chain [paths::chain_of [synth::netlist $netlist] $worst [synth::library_cells $liberty] $load]
-    set arrivals [paths::sta $liberty $netlist $top $slew $load \
-                      [dict get $chain from] [dict get $chain to] [dict get $chain through]]
-    set edge [dict get [lindex [dict get $worst points] 0] edge]
-    if {abs([dict get $arrivals $edge] - [dict get $worst arrival]) > 1e-5} {
-        fail $netlist "OpenSTA times the path through [join [dict get $chain through] {, }] at [dict get $arrivals $edge], not at its worst arrival [dict get $worst arrival]"
-    }
-    set netlists [dict create]
-    foreach cell [dict get $chain cells] {
-        dict set netlists $cell [file join $dir $cell.sp]
-    }
-    # the slowest side states, as the library's arcs hold them
-    set points [dict get $worst points]
-    set sense [dict get [lindex $points end] edge]
-    if {[dict get [lindex $points 0] edge] eq "fall"} {
-        set sense [expr {$sense eq "rise" ? "fall" : "rise"}]
-    }
-    set spice [paths::slowest [paths::spice $kit $corner [dict get $chain designs] $netlists $slew $load \
-                                   $header [file join $rundir mapped] $sense]]
-    lappend lines [format "timed path %s, worst path of the mapped %s, %s to %s through %d cells (side-state chains: %d, the slowest taken)" \
-        [dict get [lindex [dict get $chain designs] 0] top] $top [dict get $chain from] [dict get $chain to] \
-        [llength [dict get $chain through]] [llength [dict get $chain designs]]]
-    lassign [paths::judge $arrivals $spice] judged missed
-    lappend lines {*}$judged
-    incr misses $missed
 
     set report [join $lines \n]
     if {$misses} {
