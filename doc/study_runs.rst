@@ -512,4 +512,4 @@ The change of each cell's mean rise and fall delay at the kit's middle slew and 
      - +1.440 ps (+1.43 %)
      - +3.302 ps (+3.28 %)
 
-The timed-path stages of this run took 54 to 90 s each. In the CI run on the clean clone of the same commit at cores 6 and 7, the three timed-path stages took 500.5 s, 532.0 s and 601.2 s, because decks/chain.sp left ngspice at its default of two solver threads, and two chains at a time on two cores thrashed. Two such chains on two cores took 234 s alone and 26 s with one thread each, to the same delays. The chain deck now sets one thread and quits after its run, since batch mode would otherwise run the transient a second time.
+The timed-path stages of this run took 54 to 90 s each. In the CI run on the clean clone of the same commit at cores 6 and 7, the three timed-path stages took 500.5 s, 532.0 s and 601.2 s, because decks/chain.sp left ngspice at its default of two solver threads, and two chains at a time on two cores thrashed. Two copies of that run's fresh_typ chain deck (tests/cases/chain.v), run together on cores 6 and 7 at 08:30 UTC, took 234 s with the default threads and 26 s with one thread each, to the same delays. The chain deck now sets one thread and quits after its run, since batch mode would otherwise run the transient a second time.
