@@ -147,9 +147,9 @@ test deck-5.2 {first line is the title naming cell and corner} -body {
     lindex $deck_lines 0
 } -result {* wearchar timing deck sky130_fd_sc_hd__nand2_1 cabin_end_hot_powerlaw}
 
-test deck-5.3 {the transient count is the first line echoed} -body {
+test deck-5.3 {the point count is the first line echoed} -body {
     lindex [lsearch -all -inline -glob $deck_lines echo*] 0
-} -result {echo "transients: 4"}
+} -result {echo "points: 4"}
 
 test deck-5.4 {one ok and one failed result line per point and variant} -body {
     set found {}
@@ -183,10 +183,17 @@ test deck-5.8 {supplies, input source and load on the cell's nodes} -body {
         [llength [lsearch -all -glob $deck_lines {vin_* pwl(*}]]
 } -result {{{vsupply_VPWR vpwr 0 {vdd}} {vsupply_VPB vpb 0 {vdd}} {vsupply_VGND vgnd 0 0} {vsupply_VNB vnb 0 0}} {xdut a b vgnd vnb vpb vpwr y sky130_fd_sc_hd__nand2_1} {cload y 0 {cload}} 2}
 
-test deck-5.9 {side input B is held high for the A arc} -body {
+test deck-5.9 {side input B is held high for the A arc, in both edges' sources} -body {
     set end [lsearch -glob $deck_lines {echo "progress: leakage*}]
-    lsearch -all -inline -glob [lrange $deck_lines 0 $end] {alterparam *_B=*}
-} -result {{alterparam before_B=1} {alterparam after_B=1}}
+    set levels {}
+    foreach line [lsearch -all -inline -glob [lrange $deck_lines 0 $end] {alter @vin_B\[pwl\] = *}] {
+        regexp {\[ (.*) \]$} $line -> values
+        foreach {time value} $values {
+            lappend levels [format %g $value]
+        }
+    }
+    list [llength [lsearch -all -glob [lrange $deck_lines 0 $end] {alter @vin_B*}]] [lsort -unique $levels]
+} -result {8 1.8}
 
 test deck-5.10 {leakage: one operating point per input state and variant} -body {
     lsearch -all -inline -regexp $deck_lines {^echo "@leak}
@@ -219,7 +226,8 @@ proc edge_plan {results function states} {
     return $plan
 }
 
-# per state: the switching pin's levels and the two delay measurements
+# per state: the switching pin's start and end level in each edge's
+# source, and the two delay measurements
 proc edge_lines {plan} {
     set path [file join $::work edges deck.sp]
     ::wearchar::deck::write $plan $path
@@ -227,9 +235,10 @@ proc edge_lines {plan} {
     set end [lsearch -glob $lines {echo "progress: leakage*}]
     set found {}
     foreach line [lrange $lines 0 $end] {
-        if {[regexp {^alterparam (before|after)_A=} $line]
-            || [regexp {^meas tran delay[12] } $line]} {
-            lappend found [regsub -all { td=\$&t2} $line {}]
+        if {[regexp {^alter @vin_A\[pwl\] = \[ (.*) \]$} $line -> values]} {
+            lappend found "A [format %g [lindex $values 1]] to [format %g [lindex $values end]]"
+        } elseif {[regexp {^meas tran delay[12] } $line]} {
+            lappend found $line
         }
     }
     return $found
@@ -237,20 +246,20 @@ proc edge_lines {plan} {
 
 test deck-6.1 {positive unate: the input falls first and the output falls with it} -body {
     edge_lines [edge_plan [file join $work edges results.txt] A&B [list [dict create side {B 1} rise rise]]]
-} -result {{alterparam before_A=1} {alterparam after_A=0} {meas tran delay1 trig v(a) val=0.9 fall=1 targ v(y) val=0.9 fall=1} {meas tran delay2 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 rise=1}}
+} -result {{A 1.8 to 0} {meas tran delay1 trig v(a) val=0.9 fall=1 targ v(y) val=0.9 fall=1} {A 0 to 1.8} {meas tran delay2 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 rise=1}}
 
 test deck-6.2 {negative unate: the input rises first, the output falls} -body {
     edge_lines [edge_plan [file join $work edges results.txt] !(A&B) [list [dict create side {B 1} rise fall]]]
-} -result {{alterparam before_A=0} {alterparam after_A=1} {meas tran delay1 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1} {meas tran delay2 trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1}}
+} -result {{A 0 to 1.8} {meas tran delay1 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1} {A 1.8 to 0} {meas tran delay2 trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1}}
 
 test deck-6.3 {binate, in both orders of its states: each state starts where its output falls first} -body {
     set rising [dict create side {B 0} rise rise]
     set falling [dict create side {B 1} rise fall]
     list [lmap line [edge_lines [edge_plan [file join $work edges results.txt] A^B [list $rising $falling]]] {
-             if {![string match alterparam* $line]} continue; set line}] \
+             if {![string match {A *} $line]} continue; set line}] \
          [lmap line [edge_lines [edge_plan [file join $work edges results.txt] A^B [list $falling $rising]]] {
              if {![string match *delay1* $line]} continue; set line}]
-} -result {{{alterparam before_A=1} {alterparam after_A=0} {alterparam before_A=0} {alterparam after_A=1}} {{meas tran delay1 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1} {meas tran delay1 trig v(a) val=0.9 fall=1 targ v(y) val=0.9 fall=1}}}
+} -result {{{A 1.8 to 0} {A 0 to 1.8} {A 0 to 1.8} {A 1.8 to 0}} {{meas tran delay1 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1} {meas tran delay1 trig v(a) val=0.9 fall=1 targ v(y) val=0.9 fall=1}}}
 
 # Thresholds of 40 % on input rise and 60 % on input fall show which edge
 # each trigger takes.
@@ -284,11 +293,11 @@ test deck-7.1 {a tie cell's deck: no input source, no load, no transient, one op
     ::wearchar::deck::write [tie_plan [file join $work tie results.txt]] $path
     set lines [split [::wearchar::read_file $path] \n]
     list [llength [lsearch -all -glob $lines {vin_*}]] [llength [lsearch -all -glob $lines {cload *}]] \
-         [lsearch -inline -glob $lines {echo "transients*}] [llength [lsearch -all -exact $lines tran*]] \
+         [lsearch -inline -glob $lines {echo "points*}] [llength [lsearch -all -exact $lines tran*]] \
          [llength [lsearch -all -exact $lines op]] \
          [lsearch -all -inline -regexp $lines {^echo "@leak}] \
          [regexp {@[A-Z_0-9]+@} [join $lines \n]]
-} -match glob -result {0 0 {echo "transients: 0"} 0 2 {{echo "@leak fresh none leakage=*} {echo "@leak powerlaw none leakage=*}} 0}
+} -match glob -result {0 0 {echo "points: 0"} 0 2 {{echo "@leak fresh none leakage=*} {echo "@leak powerlaw none leakage=*}} 0}
 
 file delete -force $work
 cleanupTests

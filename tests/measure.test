@@ -45,7 +45,7 @@ test measure-1.2 {point values and leakage read by name} -body {
     set values [dict get $results points {A 0 powerlaw unseen 0 0}]
     list [dict get $values delay1] [dict get $values charge1] [dict get $values span2] \
         [dict size $values] [dict get $results leakage fresh A=0,B=1]
-} -result {2.400000e-11 -3.100000e-15 1.600000e-10 13 2.400000e-11}
+} -result {2.400000e-11 -3.100000e-15 1.600000e-10 14 2.400000e-11}
 
 test measure-1.3 {ok and failed lines: the failed point is listed, not stored} -body {
     set results [::wearchar::measure::parse $failed_file]

@@ -26,7 +26,7 @@ proc senses_point {args} {
     dict merge {
         delay1 20e-12 slew1 30e-12 delay2 25e-12 slew2 35e-12
         supply1 1e-14 supply2 2e-13 charge1 -3e-15 charge2 3e-15
-        level0 1.8 level1 0.0 level2 1.8 span1 1e-9 span2 1e-9
+        level0 1.8 level1 0.0 start2 0.0 level2 1.8 span1 1e-9 span2 1e-9
     } $args
 }
 
@@ -201,7 +201,7 @@ test senses-3.3 {fixed load: an output without a load index fails naming cell an
 # out one key; drop is a key and a field left out of that key's line.
 proc senses_results {plan {skip ""} {drop ""}} {
     set base "delay1=2.1e-11 slew1=3.1e-11 delay2=2.6e-11 slew2=4.1e-11 supply1=1.2e-14 supply2=2.3e-13\
-              charge1=-3.1e-15 charge2=2.9e-15 level0=1.799 level1=0.001 level2=1.798 span1=1.5e-10 span2=1.6e-10"
+              charge1=-3.1e-15 charge2=2.9e-15 level0=1.799 level1=0.001 start2=0.001 level2=1.798 span1=1.5e-10 span2=1.6e-10"
     set lines [list "@begin [dict get $plan cell] [dict get $plan corner name]"]
     foreach arc [dict get $plan arcs] {
         set id [dict get $arc id]
@@ -213,9 +213,9 @@ proc senses_results {plan {skip ""} {drop ""}} {
                     if {$key eq $skip} continue
                     set fields $base
                     foreach node [dict keys [dict get $arc others]] {
-                        foreach k {0 1 2} {
-                            if {[list {*}$key ${node}_level$k] ne $drop} {
-                                append fields " ${node}_level$k=0.001"
+                        foreach name {level0 level1 start2 level2} {
+                            if {[list {*}$key ${node}_$name] ne $drop} {
+                                append fields " ${node}_$name=0.001"
                             }
                         }
                     }
@@ -279,8 +279,8 @@ test senses-4.3 {a line without the other output's cout_level1 fails by cell and
 #     load     5e-15 x 1.8 x (1.8 - 0.0)            = 1.62e-14 J
 #     energy   3.6e-13 - 1.8e-18 - 1.62e-14         = 3.437982e-13 J, COUT adds nothing
 set two_state {side {B 0 CIN 1} rise fall switching {COUT SUM}}
-set two_values [senses_point supply1 5e-14 supply2 2e-13 level0 1.8 level1 0.0 level2 1.8 \
-                    cout_level0 0.001 cout_level1 1.79 cout_level2 0.001]
+set two_values [senses_point supply1 5e-14 supply2 2e-13 level0 1.8 level1 0.0 start2 0.0 level2 1.8 \
+                    cout_level0 0.001 cout_level1 1.79 cout_start2 1.79 cout_level2 0.001]
 
 test senses-5.1 {the other output rising in the window: its fixed load's charge is taken off} -body {
     list [::wearchar::tables::energy $two_values $two_state fall 1.8 5e-15 1e-9 {cout 5e-16}] \
@@ -310,8 +310,8 @@ test senses-5.4 {energy: the mean over states of each state's energy over its sw
     set arc [dict create id A>SUM pin A output SUM others {cout 5e-16} states [list \
         {side {B 0 CIN 0} rise rise switching SUM} $two_state]]
     set points [dict create \
-        {A>SUM 0 fresh grid 0 0} [senses_point supply1 2e-14 cout_level0 0.0 cout_level1 0.0 cout_level2 0.0] \
-        {A>SUM 1 fresh grid 0 0} [senses_point supply1 6e-14 cout_level0 0.0 cout_level1 1.8 cout_level2 0.0]]
+        {A>SUM 0 fresh grid 0 0} [senses_point supply1 2e-14 cout_level0 0.0 cout_level1 0.0 cout_start2 0.0 cout_level2 0.0] \
+        {A>SUM 1 fresh grid 0 0} [senses_point supply1 6e-14 cout_level0 0.0 cout_level1 1.8 cout_start2 1.8 cout_level2 0.0]]
     set results [dict create points $points leakage {} supply [fa1_supply] failed {}]
     dict get [::wearchar::tables::worst $results $arc fresh grid 0 0 fall 1.8 5e-15] energy
 } -match senses_near -result 4.4595e-14
@@ -419,24 +419,24 @@ test senses-7.1 {each output has a load of its own, no single cload element} -co
     list [regexp -all -line {^\.param cload_(cout|sum) = 1f$} $deck_text] \
          [regexp -all -line {^cload_cout cout 0 \{cload_cout\}$} $deck_text] \
          [regexp -all -line {^cload_sum sum 0 \{cload_sum\}$} $deck_text] \
-         [regexp -all -line {^cload } $deck_text] [regexp -all -line {^alterparam cload=} $deck_text]
+         [regexp -all -line {^cload } $deck_text] [regexp -all -line {^alter cload = } $deck_text]
 } -result {2 1 1 0 0}
 
 # A>COUT: 2 states, A>SUM: 4 states, one point each
 test senses-7.2 {a point sets the swept load and the other's fixed load} -constraints pdk -body {
-    list [regexp -all -line {^alterparam cload_cout=1\.230000e-14\nalterparam cload_sum=5\.000000e-16$} $deck_text] \
-         [regexp -all -line {^alterparam cload_sum=1\.230000e-14\nalterparam cload_cout=5\.000000e-16$} $deck_text]
+    list [regexp -all -line {^alter cload_cout = 1\.230000e-14\nalter cload_sum = 5\.000000e-16$} $deck_text] \
+         [regexp -all -line {^alter cload_sum = 1\.230000e-14\nalter cload_cout = 5\.000000e-16$} $deck_text]
 } -result {2 4}
 
 test senses-7.3 {the other output's levels are measured and printed} -constraints pdk -body {
-    list [regexp -all -line {^meas tran cout_level1 find v\(cout\) at=\$&probe1$} $deck_text] \
-         [regexp -all -line {^meas tran sum_level2 find v\(sum\) at=\$&probe2$} $deck_text] \
-         [regexp -all -line {^echo "@m A>SUM \d fresh grid 0 0 ok .* cout_level0=\$&cout_level0 cout_level1=\$&cout_level1 cout_level2=\$&cout_level2" >> } $deck_text]
+    list [regexp -all -line {^meas tran cout_level1 find v\(cout\) at=\$&probe$} $deck_text] \
+         [regexp -all -line {^meas tran sum_level2 find v\(sum\) at=\$&probe$} $deck_text] \
+         [regexp -all -line {^echo "@m A>SUM \d fresh grid 0 0 ok .* cout_level0=\$&cout_level0 cout_level1=\$&cout_level1 cout_start2=\$&cout_start2 cout_level2=\$&cout_level2" >> } $deck_text]
 } -result {4 2 4}
 
 test senses-7.4 {the settling check holds the other output at a rail at both window ends} -constraints pdk -body {
     set rails {}
-    foreach line [regexp -all -inline -line {^let settled = .*$} $deck_text] {
+    foreach line [regexp -all -inline -line {^let settled[12] = .*$} $deck_text] {
         foreach name {cout_level1 cout_level2 sum_level1 sum_level2} {
             if {[regexp "\\(\\($name lt (\[0-9.e+-\]+)\\) or \\($name gt (\[0-9.e+-\]+)\\)\\)" $line -> low high]} {
                 lappend rails $name [format %.6g $low] [format %.6g $high]

@@ -23,7 +23,7 @@ proc point {args} {
     dict merge {
         delay1 20e-12 slew1 30e-12 delay2 25e-12 slew2 35e-12
         supply1 1e-14 supply2 2e-13 charge1 -3e-15 charge2 3e-15
-        level0 1.8 level1 0.0 level2 1.8 span1 1e-9 span2 1e-9
+        level0 1.8 level1 0.0 start2 0.0 level2 1.8 span1 1e-9 span2 1e-9
     } $args
 }
 
@@ -101,13 +101,13 @@ test tables-1.5 {a missing state fails naming the point} -body {
 # ---------------------------------------------------------------------------
 
 # Output rise is the second edge of an inverting arc; the output swings
-# from 0.001 V to 1.79 V, not the full rail:
+# from its starting 0.001 V to 1.79 V, not the full rail:
 #   supply   1.8 V x 2e-13 C                    = 3.6e-13 J
 #   leakage  1.8 V x 1 nA x 1 ns                = 1.8e-18 J
 #   load     5 fF x 1.8 V x (1.79 - 0.001) V    = 1.61010e-14 J
 #   energy   3.6e-13 - 1.8e-18 - 1.6101e-14     = 3.438972e-13 J
 test tables-2.1 {output-rise energy subtracts the load's actual swing and the leakage} -body {
-    set values [point supply2 2e-13 level1 0.001 level2 1.79 span2 1e-9]
+    set values [point supply2 2e-13 level1 0.003 start2 0.001 level2 1.79 span2 1e-9]
     ::wearchar::tables::energy $values {side {} rise fall} rise 1.8 5e-15 1e-9
 } -match near -result 3.438972e-13
 
@@ -123,8 +123,8 @@ test tables-2.2 {output-fall energy does not subtract the load} -body {
 # on the first edge and rises on the second, as in an inverting arc:
 #   rise  1.8 x 2e-13 - 1.8 x 1 nA x 1 ns - 5 fF x 1.8 x (1.8 - 0.0) = 3.437982e-13 J
 #   fall  1.8 x 5e-14 - 1.8 x 2 nA x 1 ns                            = 8.99964e-14 J
-test tables-2.3 {positive unate arc: output rise is the second edge, its swing level2 - level1} -body {
-    set values [point supply1 5e-14 supply2 2e-13 level0 1.8 level1 0.0 level2 1.8 span1 1e-9 span2 1e-9]
+test tables-2.3 {positive unate arc: output rise is the second edge, its swing level2 - start2} -body {
+    set values [point supply1 5e-14 supply2 2e-13 level0 1.8 level1 0.0 start2 0.0 level2 1.8 span1 1e-9 span2 1e-9]
     list [::wearchar::tables::energy $values {side {} rise rise} rise 1.8 5e-15 1e-9] \
          [::wearchar::tables::energy $values {side {} rise rise} fall 1.8 5e-15 2e-9]
 } -match near -result {3.437982e-13 8.99964e-14}

@@ -117,7 +117,7 @@ proc point_values {slew load scale} {
         delay2 [linear $slew $load 0.03] \
         slew2  [linear $slew $load 0.05] \
         supply1 1e-14 supply2 [expr {2e-13 + 1e-14 * $load}] charge1 -3e-15 charge2 3e-15 \
-        level0 1.8 level1 0.0 level2 1.8 span1 1e-9 span2 1e-9
+        level0 1.8 level1 0.0 start2 0.0 level2 1.8 span1 1e-9 span2 1e-9
 }
 
 set index_1 {0.01 0.1 0.5}

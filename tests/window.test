@@ -27,12 +27,13 @@ test window-1.1 {a slow point runs out of its first window, is run again wider a
     set work [scratch_work window1]
 } -body {
     # inv_1 rising into 0.181284 pF settles in about 9 ns; the first window
-    # is 20 kohm times the load plus the ramp, about 3.6 ns
+    # is 20 kohm times the load plus the ramp, about 3.6 ns. The rise is
+    # the second edge, so its window is span2.
     lassign [one_point $work sky130_fd_sc_hd__inv_1 fresh_typ A {} 0.01 0.181284] plan results
     ::wearchar::measure::complete $plan $results
     set values [dict get $results points {A 0 fresh grid 0 0}]
     set first [expr {20e3 * 0.181284e-12 + 0.01e-9 / 0.6}]
-    expr {[dict get $values span1] > 1.9 * $first}
+    expr {[dict get $values span2] > 1.9 * $first}
 } -result 1
 
 test window-1.2 {a point whose output never switches fails by cell and corner after three doublings} -constraints {ngspice pdk} -setup {
@@ -40,9 +41,10 @@ test window-1.2 {a point whose output never switches fails by cell and corner af
 } -body {
     # B1 high holds the output of a21oi_2 low, so A1 never moves it
     lassign [one_point $work sky130_fd_sc_hd__a21oi_2 fresh_typ A1 {A2 1 B1 1} 0.05 0.005] plan results
-    # the first transient and three reruns, each with the window doubled
+    # both edges' first transients and three reruns of each, every rerun
+    # with its window doubled
     set transients [regexp -all {Initial Transient Solution} [::wearchar::read_file [file join $work deck.log]]]
     list [catch {::wearchar::measure::complete $plan $results} message] $message $transients
-} -result {1 {wearchar: sky130_fd_sc_hd__a21oi_2/fresh_typ: 1 measurements missing: A1 0 fresh grid 0 0} 4}
+} -result {1 {wearchar: sky130_fd_sc_hd__a21oi_2/fresh_typ: 1 measurements missing: A1 0 fresh grid 0 0} 8}
 
 cleanupTests

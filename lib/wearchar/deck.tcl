@@ -5,6 +5,9 @@
 namespace eval ::wearchar::deck {
     # retries double the settling window, at most this often
     variable retries 3
+    # share of a window's peak supply current within which the current at
+    # its end must be back at the new state's leakage
+    variable current_share 1e-3
     # missing-value sentinel inside ngspice; no measured figure comes near it
     variable missing 1e99
 }
@@ -188,9 +191,11 @@ proc ::wearchar::deck::control {plan} {
     set several [expr {[llength [outputs $plan]] > 1}]
 
     set lines {}
-    lappend lines "echo \"transients: [count $plan]\""
+    lappend lines "echo \"points: [count $plan]\""
     lappend lines "echo \"@begin [dict get $plan cell] [dict get $plan corner name]\" > $results"
     lappend lines "let prev_delay = 50p" "let prev_slew = 50p" "let prev_fast = 50p"
+    # window factor, 1 in every library build
+    lappend lines "let stretch = 1"
 
     set arc_number 0
     set arc_total [llength [dict get $plan arcs]]
@@ -210,25 +215,9 @@ proc ::wearchar::deck::control {plan} {
             set back [expr {$edge eq "rise" ? "fall" : "rise"}]
             lappend lines "echo \"progress: arc $arc_number of $arc_total, $pin to [dict get $arc output], state $state_number ([::wearchar::func::when [dict get $state side]])\""
 
-            # side levels for this state; the switching pin starts on the
-            # level from which its first edge makes the output fall
-            set params {}
-            set start [expr {$input_edge eq "rise" ? 0 : 1}]
-            foreach input [dict get $plan inputs] {
-                if {$input eq $pin} {
-                    lappend params before_$input=$start after_$input=[expr {1 - $start}]
-                } else {
-                    set level [dict get $state side $input]
-                    lappend params before_$input=$level after_$input=$level
-                }
-            }
-            foreach param $params {
-                lappend lines "alterparam $param"
-            }
-
             # each row of loads starts from the first point of the row before
             foreach {method number} [dict get $plan variants] {
-                lappend lines "alterparam variant=$number"
+                lappend lines "alterparam variant=$number" "reset"
                 lappend lines "let row_delay = 50p" "let row_slew = 50p" "let row_fast = 50p"
                 foreach point [dict get $arc points] {
                     lassign $point kind i j slew load
@@ -236,7 +225,7 @@ proc ::wearchar::deck::control {plan} {
                         lappend lines "let prev_delay = row_delay" "let prev_slew = row_slew" "let prev_fast = row_fast"
                     }
                     lappend lines {*}[point_lines $plan $pin $input_edge $edge $back $state_number \
-                        $method $kind $i $j $slew $load $output $power $id $several $others]
+                        [dict get $state side] $method $kind $i $j $slew $load $output $power $id $several $others]
                     if {$j == 0} {
                         lappend lines "let row_delay = prev_delay" "let row_slew = prev_slew" "let row_fast = prev_fast"
                     }
@@ -253,29 +242,40 @@ proc ::wearchar::deck::control {plan} {
     return [join $lines \n]
 }
 
-# One point: both input edges in one transient, the input's first edge
-# being input_edge and the output's edge and back. The window after each
-# edge starts from the previous point's delay and slew, and doubles on a
-# missed crossing or an output that has not settled, at most three times.
+# One point: each input edge in a transient of its own that starts from
+# the operating point of its input state, the first edge being input_edge
+# and the output's edge, the second one back. Internal nodes that an NMOS
+# pulls high (fa_1's carry stacks) creep for microseconds, so an edge that
+# followed the first one in the same transient moved with the window.
+#
+# An edge's window starts from the previous point's delay and slew. It
+# closes when the output is at its rail and the supply current has come
+# back to the leakage of the new state within current_share of the
+# window's peak, the leakage being the other transient's starting current.
+# A missed crossing or an unsettled edge doubles that edge's window, and
+# a step coarser than a twelfth of the output transition is refined, at
+# most three times in all.
 #
 # In a cell with several outputs the swept output's load is cload_OUT and
 # every other output keeps its fixed load (others: node -> farad). Those
 # outputs' levels are kept too, so the energy can take off the charge of
 # every output that rises, and each must end its windows at a rail.
-proc ::wearchar::deck::point_lines {plan pin input_edge edge back state method kind i j slew load output power
+proc ::wearchar::deck::point_lines {plan pin input_edge edge back state side method kind i j slew load output power
                                     {id ""} {several 0} {others {}}} {
     if {$id eq ""} {
         set id $pin
     }
     variable retries
     variable missing
+    variable current_share
     set vdd [dict get $plan corner vdd]
     set threshold [dict get $plan thresholds]
     set results [dict get $plan results]
     set input [node $pin]
-    lassign [edge $plan $slew] times
+    lassign [edge $plan $slew] times voltages
     set ramp [lindex $times end]
     set tedge1 [dict get $plan tedge1]
+    set farad [expr {$load * [dict get $plan units cap]}]
 
     set in_rise  [expr {[dict get $threshold in_rise] / 100.0 * $vdd}]
     set in_fall  [expr {[dict get $threshold in_fall] / 100.0 * $vdd}]
@@ -285,119 +285,197 @@ proc ::wearchar::deck::point_lines {plan pin input_edge edge back state method k
     set upper_rise [expr {[dict get $threshold upper_rise] / 100.0 * $vdd}]
     set lower_fall [expr {[dict get $threshold lower_fall] / 100.0 * $vdd}]
     set upper_fall [expr {[dict get $threshold upper_fall] / 100.0 * $vdd}]
-    set out1 [expr {$edge eq "rise" ? $out_rise : $out_fall}]
-    set out2 [expr {$back eq "rise" ? $out_rise : $out_fall}]
     set input_back [expr {$input_edge eq "rise" ? "fall" : "rise"}]
-    set in1 [expr {$input_edge eq "rise" ? $in_rise : $in_fall}]
-    set in2 [expr {$input_edge eq "rise" ? $in_fall : $in_rise}]
     set settle_low [expr {0.005 * $vdd}]
     set settle_high [expr {0.995 * $vdd}]
 
-    set lines {}
-    set k 0
-    foreach t $times {
-        lappend lines "alterparam wave$k=[format %.6e $t]"
-        incr k
+    # input levels of the state before and after the first edge
+    set start [expr {$input_edge eq "rise" ? 0 : 1}]
+    set before [dict create]
+    set after [dict create]
+    foreach name [dict get $plan inputs] {
+        if {$name eq $pin} {
+            dict set before $name $start
+            dict set after $name [expr {1 - $start}]
+        } else {
+            set level [dict get $side $name]
+            dict set before $name $level
+            dict set after $name $level
+        }
     }
+
+    # loads, set once for both edges
+    set lines {}
     if {$several} {
-        lappend lines "alterparam cload_$output=[format %.6e [expr {$load * [dict get $plan units cap]}]]"
-        dict for {other farad} $others {
-            lappend lines "alterparam cload_$other=[format %.6e $farad]"
+        lappend lines "alter cload_$output = [format %.6e $farad]"
+        dict for {other value} $others {
+            lappend lines "alter cload_$other = [format %.6e $value]"
         }
     } else {
-        lappend lines "alterparam cload=[format %.6e [expr {$load * [dict get $plan units cap]}]]"
+        lappend lines "alter cload = [format %.6e $farad]"
     }
+
+    # first windows and steps from the previous point
     lappend lines "let ramp = [format %.6e $ramp]"
     lappend lines "let window = 2*abs(prev_delay) + 4*prev_slew + ramp + 20p"
     # floor for a point with no close neighbour run before it: 20 kohm into the load
-    lappend lines "let floor = 20k*[format %.6e [expr {$load * [dict get $plan units cap]}]] + ramp"
+    lappend lines "let floor = 20k*[format %.6e $farad] + ramp"
     lappend lines "if window lt floor" "let window = floor" "end"
-    # Step from the previous point's output slew; a transient whose own
-    # output edge turns out faster than 12 steps is run again finer.
-    lappend lines "let step = prev_fast/20"
-    lappend lines "if step lt 0.1p" "let step = 0.1p" "end"
-    lappend lines "let tries = 0" "let done = 0"
-    lappend lines "while done lt 1"
+    lappend lines "let window1 = stretch*window" "let window2 = stretch*window"
+    lappend lines "let step1 = prev_fast/20"
+    lappend lines "if step1 lt 0.1p" "let step1 = 0.1p" "end"
+    lappend lines "let step2 = step1"
     lappend lines "let t1 = [format %.6e $tedge1]"
-    lappend lines "let t2 = t1 + ramp + window"
-    lappend lines "let tstop = t2 + ramp + window"
-    lappend lines "alterparam tedge2=\$&t2"
-    lappend lines "reset"
-    lappend lines "tran \$&step \$&tstop"
-    set other_levels {}
+    lappend lines "let need1 = 1" "let need2 = 1" "let tries = 0" "let done = 0"
+    set other_names {}
     foreach other [dict keys $others] {
-        lappend other_levels ${other}_level0 ${other}_level1 ${other}_level2
+        lappend other_names ${other}_level0 ${other}_level1 ${other}_start2 ${other}_level2
     }
-    foreach name [list delay1 slew1 delay2 slew2 level0 level1 level2 supply1 supply2 charge1 charge2 {*}$other_levels] {
+    set names1 [list delay1 slew1 supply1 charge1 level0 level1 idle1 peak1 tail1]
+    set names2 [list delay2 slew2 supply2 charge2 start2 level2 idle2 peak2 tail2]
+    foreach name [list {*}$names1 {*}$names2 {*}$other_names span1 span2] {
         lappend lines "let $name = $missing"
     }
 
-    # delays: input threshold to output threshold
-    lappend lines "meas tran delay1 trig v($input) val=$in1 $input_edge=1 targ v($output) val=$out1 $edge=1"
-    lappend lines "meas tran delay2 trig v($input) val=$in2 $input_back=1 td=\$&t2 targ v($output) val=$out2 $back=1 td=\$&t2"
+    lappend lines "while done lt 1"
+    foreach number {1 2} {
+        if {$number == 1} {
+            set from $before
+            set to $after
+            set out_edge $edge
+            set in_edge $input_edge
+            set in_level [expr {$input_edge eq "rise" ? $in_rise : $in_fall}]
+            set first level0
+            set names $names1
+        } else {
+            set from $after
+            set to $before
+            set out_edge $back
+            set in_edge $input_back
+            set in_level [expr {$input_back eq "rise" ? $in_rise : $in_fall}]
+            set first start2
+            set names $names2
+        }
+        set out_level [expr {$out_edge eq "rise" ? $out_rise : $out_fall}]
+        set edge_others [lmap other [dict keys $others] {
+            list ${other}_$first ${other}_level$number
+        }]
+        lappend lines "if need$number gt 0"
+        foreach name [list {*}$names {*}[concat {*}$edge_others]] {
+            lappend lines "let $name = $missing"
+        }
+        foreach name [dict get $plan inputs] {
+            lappend lines [pwl_line $name [dict get $from $name] [dict get $to $name] \
+                               $times $voltages $tedge1 $vdd]
+        }
+        lappend lines "let tstop = t1 + ramp + window$number"
+        lappend lines "tran \$&step$number \$&tstop"
 
-    # transitions between the slew thresholds
-    lappend lines {*}[slew_lines slew1 $output $edge 0 $lower_rise $upper_rise $lower_fall $upper_fall]
-    lappend lines {*}[slew_lines slew2 $output $back t2 $lower_rise $upper_rise $lower_fall $upper_fall]
+        # delay, transition, levels, supply and input charge
+        lappend lines "meas tran delay$number trig v($input) val=$in_level $in_edge=1 targ v($output) val=$out_level $out_edge=1"
+        lappend lines {*}[slew_lines slew$number $output $out_edge 0 $lower_rise $upper_rise $lower_fall $upper_fall]
+        lappend lines "let probe = tstop - 1p"
+        lappend lines "meas tran $first find v($output) at=\$&t1"
+        lappend lines "meas tran level$number find v($output) at=\$&probe"
+        foreach other [dict keys $others] {
+            lappend lines "meas tran ${other}_$first find v($other) at=\$&t1"
+            lappend lines "meas tran ${other}_level$number find v($other) at=\$&probe"
+        }
+        set supply [join [lmap source $power {format "i(%s)" $source}] +]
+        lappend lines "let supply_current = -($supply)"
+        lappend lines "let supply_size = abs(supply_current)"
+        lappend lines "meas tran supply$number integ supply_current from=\$&t1 to=\$&tstop"
+        lappend lines "meas tran charge$number integ i(vin_$pin) from=\$&t1 to=\$&tstop"
+        lappend lines "meas tran idle$number find supply_current at=\$&t1"
+        lappend lines "meas tran peak$number max supply_size from=\$&t1 to=\$&tstop"
+        lappend lines "meas tran tail$number find supply_current at=\$&probe"
 
-    # output levels before each edge and at the window's end (settling and
-    # the load's swing), supply and input charge
-    lappend lines "let probe1 = t2 - 1p" "let probe2 = tstop - 1p"
-    lappend lines "meas tran level0 find v($output) at=\$&t1"
-    lappend lines "meas tran level1 find v($output) at=\$&probe1"
-    lappend lines "meas tran level2 find v($output) at=\$&probe2"
-    foreach other [dict keys $others] {
-        lappend lines "meas tran ${other}_level0 find v($other) at=\$&t1"
-        lappend lines "meas tran ${other}_level1 find v($other) at=\$&probe1"
-        lappend lines "meas tran ${other}_level2 find v($other) at=\$&probe2"
+        # keep the values past the transient's plot
+        set kept [list {*}$names {*}[concat {*}$edge_others]]
+        foreach name $kept {
+            lappend lines "set keep_$name = \"\$&$name\""
+        }
+        lappend lines "set keep_span = \"\$&window$number\""
+        lappend lines "destroy all"
+        foreach name $kept {
+            lappend lines "let $name = \$keep_$name"
+        }
+        lappend lines "let span$number = ramp + \$keep_span"
+        lappend lines "end"
     }
-    set supply [join [lmap source $power {format "i(%s)" $source}] +]
-    lappend lines "let supply_current = -($supply)"
-    lappend lines "meas tran supply1 integ supply_current from=\$&t1 to=\$&t2"
-    lappend lines "meas tran supply2 integ supply_current from=\$&t2 to=\$&tstop"
-    lappend lines "meas tran charge1 integ i(vin_$pin) from=\$&t1 to=\$&t2"
-    lappend lines "meas tran charge2 integ i(vin_$pin) from=\$&t2 to=\$&tstop"
 
-    # complete and settled, or widen the window
-    set settled1 [expr {$edge eq "rise" ? "level1 gt $settle_high" : "level1 lt $settle_low"}]
-    set settled2 [expr {$back eq "rise" ? "level2 gt $settle_high" : "level2 lt $settle_low"}]
-    set checks [lmap name {delay1 delay2 slew1 slew2 supply1 supply2 charge1 charge2 level0} {
-        format "(%s lt 1e98)" $name
-    }]
-    lappend lines "let found = [join $checks { and }]"
-    set rails {}
-    foreach other [dict keys $others] {
-        foreach name [list ${other}_level1 ${other}_level2] {
+    # judge both edges: crossings found, output and other outputs at their
+    # rails, supply current back at the new state's leakage, step fine enough
+    foreach number {1 2} out_edge [list $edge $back] first {level0 start2} other_idle {idle2 idle1} {
+        set names [expr {$number == 1 ? $names1 : $names2}]
+        set checks [lmap name $names {format "(%s lt 1e98)" $name}]
+        foreach other [dict keys $others] {
+            lappend checks "(${other}_$first lt 1e98)" "(${other}_level$number lt 1e98)"
+        }
+        lappend lines "let found$number = [join $checks { and }]"
+        set rail [expr {$out_edge eq "rise" ? "level$number gt $settle_high" : "level$number lt $settle_low"}]
+        set rails {}
+        foreach other [dict keys $others] {
+            set name ${other}_level$number
             lappend rails "(($name lt $settle_low) or ($name gt $settle_high))"
         }
+        lappend lines "let settled$number = 0"
+        lappend lines "if found$number"
+        lappend lines "let settled$number = ($rail)[join [lmap rail $rails {format " and %s" $rail}] {}] and [settle_test tail$number $other_idle peak$number]"
+        lappend lines "end"
+        lappend lines "let coarse$number = 0"
+        lappend lines "if found$number" "if step$number gt slew$number/12" "let coarse$number = 1" "end" "end"
+        lappend lines "let need$number = 1"
+        lappend lines "if found$number and settled$number and (coarse$number eq 0)" "let need$number = 0" "end"
     }
-    lappend lines "let settled = ($settled1) and ($settled2) and (level1 lt 1e98) and (level2 lt 1e98)[join [lmap rail $rails {format " and %s" $rail}] {}]"
-    lappend lines "let coarse = 0"
-    lappend lines "if found" "let fastest = min(slew1, slew2)" "if step gt fastest/12" "let coarse = 1" "end" "end"
-    lappend lines "if found and settled and (coarse eq 0)" "let done = 1" "else"
+    lappend lines "if (need1 eq 0) and (need2 eq 0)" "let done = 1" "else"
     lappend lines "let tries = tries + 1"
     lappend lines "if tries gt $retries" "let done = 1" "else"
-    lappend lines "if coarse" "let step = fastest/20" "if step lt 0.1p" "let step = 0.1p" "end" "else" "let window = 2*window" "end"
+    foreach number {1 2} {
+        lappend lines "if need$number gt 0"
+        lappend lines "if coarse$number" "let step$number = slew$number/20" "if step$number lt 0.1p" "let step$number = 0.1p" "end"
+        lappend lines "else" "let window$number = 2*window$number" "end"
+        lappend lines "end"
+    }
     lappend lines "end"
     lappend lines "end"
     lappend lines "end"
 
     # one line per point, failed values included
-    lappend lines "let span1 = t2 - t1" "let span2 = tstop - t2"
-    set fields [list delay1 slew1 delay2 slew2 supply1 supply2 charge1 charge2 level0 level1 level2 span1 span2 {*}$other_levels]
+    set fields [list delay1 slew1 delay2 slew2 supply1 supply2 charge1 charge2 level0 level1 start2 level2 \
+                    span1 span2 {*}$other_names]
     set values {}
     foreach name $fields {
         lappend values "$name=\$&$name"
     }
-    lappend lines "if found and settled and (coarse eq 0)"
+    lappend lines "if (need1 eq 0) and (need2 eq 0)"
     lappend lines "echo \"@m $id $state $method $kind $i $j ok [join $values { }]\" >> $results"
     lappend lines "let prev_delay = max(abs(delay1), abs(delay2))"
     lappend lines "let prev_slew = max(slew1, slew2)"
     lappend lines "let prev_fast = min(slew1, slew2)"
     lappend lines "else"
-    lappend lines "echo \"@m $id $state $method $kind $i $j failed [join $values { }] settled=\$&settled\" >> $results"
+    lappend lines "echo \"@m $id $state $method $kind $i $j failed [join $values { }] settled=\$&settled1,\$&settled2\" >> $results"
     lappend lines "end"
     return $lines
+}
+
+# The settle test of one window in ngspice's syntax: the supply current at
+# the window's end within current_share of the window's peak from the
+# leakage of the state it settles to.
+proc ::wearchar::deck::settle_test {tail leak peak} {
+    variable current_share
+    format "(abs(%s - %s) le %s*%s)" $tail $leak $current_share $peak
+}
+
+# Source of one input for one edge, from the operating point of its
+# starting level, the edge at tedge1 following the plan's waveform
+proc ::wearchar::deck::pwl_line {pin from to times voltages tedge1 vdd} {
+    set values [list 0 [format %.6e [expr {$from * $vdd}]]]
+    foreach time $times voltage $voltages {
+        lappend values [format %.6e [expr {$tedge1 + $time}]] \
+            [format %.6e [expr {($from + ($to - $from) * $voltage) * $vdd}]]
+    }
+    return "alter @vin_$pin\[pwl\] = \[ [join $values { }] \]"
 }
 
 proc ::wearchar::deck::slew_lines {name output edge start lower_rise upper_rise lower_fall upper_fall} {

@@ -4,7 +4,7 @@
 
 namespace eval ::wearchar::measure {
     variable fields {delay1 slew1 delay2 slew2 supply1 supply2 charge1 charge2
-                     level0 level1 level2 span1 span2}
+                     level0 level1 start2 level2 span1 span2}
 }
 
 # Parse a results file. Returns dict {points {KEY VALUES ...} leakage
@@ -142,7 +142,7 @@ proc ::wearchar::measure::complete {plan results} {
         set extra {}
         if {[dict exists $arc others]} {
             foreach other [dict keys [dict get $arc others]] {
-                lappend extra ${other}_level0 ${other}_level1 ${other}_level2
+                lappend extra ${other}_level0 ${other}_level1 ${other}_start2 ${other}_level2
             }
         }
         for {set state 0} {$state < $count} {incr state} {

@@ -8,11 +8,9 @@ namespace eval ::wearchar::tables {}
 # Edge order
 # ---------------------------------------------------------------------------
 
-# Input edge that starts each transient of one sensitising state. The
-# first edge always makes the output fall, so the output rise is the
-# second edge in every arc. The supply charge that completes a rise after
-# its window then falls outside both windows, and a positive-unate arc
-# does not carry its rise's tail into its fall energy.
+# Input edge of the first transient of one sensitising state. The first
+# edge always makes the output fall, so the output rise is the second edge
+# in every arc.
 proc ::wearchar::tables::input_first {state} {
     expr {[dict get $state rise] eq "fall" ? "rise" : "fall"}
 }
@@ -43,19 +41,19 @@ proc ::wearchar::tables::energy {values state output_edge vdd load leak {others 
     if {[first_edge $state $output_edge]} {
         set charge [dict get $values supply1]
         set span [dict get $values span1]
-        lassign {0 1} before after
+        lassign {level0 level1} before after
     } else {
         set charge [dict get $values supply2]
         set span [dict get $values span2]
-        lassign {1 2} before after
+        lassign {start2 level2} before after
     }
     set value [expr {$vdd * $charge - $vdd * $leak * $span}]
-    set swing [expr {[dict get $values level$after] - [dict get $values level$before]}]
+    set swing [expr {[dict get $values $after] - [dict get $values $before]}]
     if {$output_edge eq "rise"} {
         set value [expr {$value - $load * $vdd * $swing}]
     }
     dict for {other farad} $others {
-        set swing [expr {[dict get $values ${other}_level$after] - [dict get $values ${other}_level$before]}]
+        set swing [expr {[dict get $values ${other}_$after] - [dict get $values ${other}_$before]}]
         if {$swing > 0} {
             set value [expr {$value - $farad * $vdd * $swing}]
         }
