@@ -64,6 +64,129 @@ proc ::wearchar::verify::axes_of {kind index_1 index_2 power_1 power_2} {
     list $index_1 $index_2
 }
 
+# ---------------------------------------------------------------------------
+# Arcs and unseen points of a state
+# ---------------------------------------------------------------------------
+
+# Timing groups that a cell's function asks for, keyed as lib names them
+# (PIN, PIN>OUTPUT in a cell with several outputs, + and - where a pin
+# drives the output in both senses): name -> {pin output sense split}.
+# A pin that never changes an output has no arc to it, and a cell without
+# inputs has none at all.
+proc ::wearchar::verify::required {entry} {
+    set cell [dict get $entry name]
+    set inputs {}
+    set outputs {}
+    dict for {pin attributes} [dict get $entry pins] {
+        switch -- [dict get $attributes direction] {
+            input   { lappend inputs $pin }
+            output  { lappend outputs $pin }
+            default { ::wearchar::fail "$cell pin $pin" "direction '[dict get $attributes direction]' has no arcs to judge" }
+        }
+    }
+    set outputs [lsort $outputs]
+    set required [dict create]
+    foreach output $outputs {
+        if {![dict exists $entry pins $output function]} {
+            ::wearchar::fail "$cell pin $output" "output without a function"
+        }
+        dict for {pin arc} [::wearchar::func::arcs [dict get $entry pins $output function] $inputs] {
+            set id [expr {[llength $outputs] > 1 ? "$pin>$output" : $pin}]
+            set groups [::wearchar::lib::groups $id [dict get $arc states]]
+            foreach group $groups {
+                dict set required [dict get $group name] [dict create pin $pin output $output \
+                    sense [dict get $group sense] split [expr {[llength $groups] > 1}]]
+            }
+        }
+    }
+    return $required
+}
+
+proc ::wearchar::verify::finite {value} {
+    expr {[string is double -strict $value]
+          && ![string match -nocase *inf* $value] && ![string match -nocase *nan* $value]}
+}
+
+# Every unseen row must read {slew load kind value}, with a judged table
+# kind and finite numbers; the first that does not fails.
+proc ::wearchar::verify::check_rows {what rows} {
+    variable judged
+    if {[catch {llength $rows}]} {
+        ::wearchar::fail $what "unseen points are not a list"
+    }
+    foreach row $rows {
+        if {[catch {llength $row} count] || $count != 4} {
+            ::wearchar::fail $what "unseen point '$row' is not {slew load kind value}"
+        }
+        lassign $row x1 x2 kind value
+        if {$kind ni $judged} {
+            ::wearchar::fail $what "unseen point '$row' names no table kind of [join $judged {, }]"
+        }
+        foreach name {slew load value} number [list $x1 $x2 $value] {
+            if {![finite $number]} {
+                ::wearchar::fail $what "unseen point '$row': $name '$number' is not a finite number"
+            }
+        }
+    }
+}
+
+# interval of the axis that holds value strictly inside, or -1
+proc ::wearchar::verify::interval {axis value} {
+    set last [expr {[llength $axis] - 1}]
+    for {set k 0} {$k < $last} {incr k} {
+        if {$value > [lindex $axis $k] && $value < [lindex $axis $k+1]} {
+            return $k
+        }
+    }
+    return -1
+}
+
+# Intervals {i j} of a table's grid that hold no unseen point of its kind.
+# Every interval of index_1 is crossed with every interval of index_2, the
+# last ones included, and a point on a grid line counts for neither side
+# because the table meets it without interpolating.
+proc ::wearchar::verify::uncovered {what index_1 index_2 rows kind} {
+    set axis_1 [::wearchar::interp::axis "$what index_1" $index_1]
+    set axis_2 [::wearchar::interp::axis "$what index_2" $index_2]
+    set seen [dict create]
+    foreach row $rows {
+        lassign $row x1 x2 row_kind
+        if {$row_kind ne $kind} continue
+        set i [interval $axis_1 $x1]
+        set j [interval $axis_2 $x2]
+        if {$i >= 0 && $j >= 0} {
+            dict set seen [list $i $j] 1
+        }
+    }
+    set missing {}
+    for {set i 0} {$i < [llength $axis_1] - 1} {incr i} {
+        for {set j 0} {$j < [llength $axis_2] - 1} {incr j} {
+            if {![dict exists $seen [list $i $j]]} {
+                lappend missing [list $i $j]
+            }
+        }
+    }
+    return $missing
+}
+
+# Report line of a table whose unseen points miss intervals: the first
+# four named by index pair and bounds
+proc ::wearchar::verify::describe_uncovered {cell label kind index_1 index_2 missing} {
+    set total [expr {([llength $index_1] - 1) * ([llength $index_2] - 1)}]
+    set named {}
+    foreach pair [lrange $missing 0 3] {
+        lassign $pair i j
+        lappend named [format "%d %d (slew %.5g to %.5g, load %.5g to %.5g)" $i $j \
+            [lindex $index_1 $i] [lindex $index_1 $i+1] [lindex $index_2 $j] [lindex $index_2 $j+1]]
+    }
+    set text [join $named ", "]
+    if {[llength $missing] > 4} {
+        append text ", and [expr {[llength $missing] - 4}] more"
+    }
+    format "%-28s %-8s %-16s no unseen point in %d of %d intervals: %s" \
+        $cell $label $kind [llength $missing] $total $text
+}
+
 # Verify state of one cell and variant: kept arcs with their tables and
 # worst unseen errors, and arcs left out with theirs.
 proc ::wearchar::verify::cell_state {plan results method library_corner} {
@@ -255,6 +378,7 @@ proc ::wearchar::cmd_verify {args} {
     if {$corner eq ""} {
         usage -corner "needs a corner name"
     }
+    set kit [kit::load $kitname]
     set dir [file join [work] lib $kitname $corner]
     set files [lsort [glob -nocomplain -directory $dir *.tcl]]
     if {![llength $files]} {
@@ -277,7 +401,29 @@ proc ::wearchar::cmd_verify {args} {
         }
         set energy_unit [dict get $state energy_unit]
         set written [verify::written $state]
+
+        # every arc of the cell's function, kept or left out
+        set liberty [kit::liberty_of $kit $cell]
+        set required [verify::required [liberty::read_cell $liberty $cell]]
+        dict for {name need} $required {
+            if {![dict exists $state arcs $name] && ![dict exists $state left_out $name]} {
+                lappend lines "MISS  $cell pin [dict get $need pin]: no [verify::arc_label $name $need] arc in the state, kept or left out"
+                incr misses
+            }
+        }
+        foreach name [concat [dict keys [dict get $state arcs]] [dict keys [dict get $state left_out]]] {
+            if {![dict exists $required $name]} {
+                lappend lines "MISS  $cell arc $name: not an arc of the cell's function in [file tail $liberty]"
+                incr misses
+            }
+        }
+
         dict for {pin record} [dict get $state arcs] {
+            set label [verify::arc_label $pin $record]
+            if {![dict exists $record unseen]} {
+                fail $path "$cell $label: no unseen points"
+            }
+            verify::check_rows "$path: $cell $label" [dict get $record unseen]
             foreach kind $verify::judged {
                 if {![dict exists $record tables $kind]} {
                     fail $path "$cell $pin: no $kind table"
@@ -286,11 +432,21 @@ proc ::wearchar::cmd_verify {args} {
                 set power_2 [expr {[dict exists $record power_2] ? [dict get $record power_2] : [dict get $record index_2]}]
                 lassign [verify::axes_of $kind [dict get $record index_1] [dict get $record index_2] \
                              $power_1 $power_2] axis_1 axis_2
+                # a table judged on part of its grid gets no ok line
+                set missing [verify::uncovered "$path: $cell $label $kind" $axis_1 $axis_2 [dict get $record unseen] $kind]
+                set short [llength $missing]
+                if {$short} {
+                    lappend lines "MISS  [verify::describe_uncovered $cell $label $kind $axis_1 $axis_2 $missing]"
+                    incr misses
+                    if {![llength [lsearch -all -exact -index 2 [dict get $record unseen] $kind]]} continue
+                }
                 set entry [verify::worst $axis_1 $axis_2 \
                     [dict get $record tables $kind] [dict get $record unseen] $kind $time $energy_unit]
-                set line [verify::describe $cell [verify::arc_label $pin $record] $kind $entry $time $energy_unit]
+                set line [verify::describe $cell $label $kind $entry $time $energy_unit]
                 if {!$written} {
-                    lappend lines "cell left out, arc passes: $line"
+                    if {!$short} {
+                        lappend lines "cell left out, arc passes: $line"
+                    }
                     continue
                 }
                 if {[string match *_power $kind] && ![verify::power_written $record]} {
@@ -302,7 +458,7 @@ proc ::wearchar::cmd_verify {args} {
                 if {![dict get $entry pass]} {
                     lappend lines "MISS  $line"
                     incr misses
-                } else {
+                } elseif {!$short} {
                     lappend lines "ok    $line"
                 }
                 if {![dict exists $worst_ratio $kind] || [dict get $entry ratio] > [dict get $worst_ratio $kind]} {
