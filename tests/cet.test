@@ -86,6 +86,13 @@ test cet-1.5a {the committed trap list is what its generator writes} -body {
          [llength [lsearch -all -inline -not -glob [split [string trim $committed] \n] #*]]
 } -result {1 12}
 
+test cet-1.5b {the committed wide trap list is what its generator writes} -body {
+    set committed [::wearchar::read_file [file join $::tests_dir cases cet_traps_seed5_wide.txt]]
+    set written [exec tclsh [file join $::tests_dir trap_list.tcl] 5 24 1.0 5.0 3.0 5.0 0.5 1e-4]
+    list [expr {[string trim $committed] eq [string trim $written]}] \
+         [llength [lsearch -all -inline -not -glob [split [string trim $committed] \n] #*]]
+} -result {1 24}
+
 test cet-1.5 {bad generator arguments fail naming them} -body {
     list [catch {::wearchar::cet::generate -1 5 2 2 3 2 0.5 1e-4} one] $one \
          [catch {::wearchar::cet::generate 1 0 2 2 3 2 0.5 1e-4} two] $two \
@@ -337,5 +344,64 @@ test cet-4.2 {an idle phase is one unpowered stretch at its own temperature} -bo
 test cet-4.3 {the stress supply scales tau_C only} -body {
     lmap value [::wearchar::cet::scales $ageing 350.0 1.9] {format %.5f $value}
 } -result {0.81873 1.00000}
+
+# ---------------------------------------------------------------------------
+# CET point
+# ---------------------------------------------------------------------------
+
+# runs the CET point on a trap list: {status last-two-lines}
+proc cet_point {args} {
+    set status [catch {exec tclsh [file join $::tests_dir cet_point.tcl] {*}$args 2>@1} output]
+    set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+    list $status [lrange $lines end-1 end]
+}
+
+# the wide list with its lines passed through a command
+proc wide_list_copy {name command} {
+    set lines [split [string trim [::wearchar::read_file \
+        [file join $::tests_dir cases cet_traps_seed5_wide.txt]]] \n]
+    set path [file join [::tcltest::temporaryDirectory] $name]
+    set channel [open $path w]
+    puts $channel [join [{*}$command $lines] \n]
+    close $channel
+    return $path
+}
+
+test cet-5.1 {the CET point passes on the committed wide list} -body {
+    lindex [cet_point] 1 end
+} -result {cet point: pass}
+
+test cet-5.2 {a list without traps at the map's edges fails} -body {
+    cet_point [file join $::tests_dir cases cet_traps_seed7.txt]
+} -match glob -result {1 {{cet point: *cet_traps_seed7.txt has no trap within 4 bins of the low tau_C edge or the high tau_E edge} {cet point: FAIL}}}
+
+test cet-5.3 {a garbled or non-finite value fails naming its line} -body {
+    set garbled [wide_list_copy garbled.txt {apply {{lines} {lreplace $lines 4 4 {1.0 x 1e-4}}}}]
+    set infinite [wide_list_copy infinite.txt {apply {{lines} {lreplace $lines 5 5 {1.0 2.0 nan}}}}]
+    list [cet_point $garbled] [cet_point $infinite]
+} -cleanup {
+    file delete $garbled $infinite
+} -match glob -result {{1 {{cet point: *garbled.txt line 5: 'x' is not a finite number} {cet point: FAIL}}} {1 {{cet point: *infinite.txt line 6: 'nan' is not a finite number} {cet point: FAIL}}}}
+
+test cet-5.4 {a list shorter than its first line says, or without that line, fails} -body {
+    set short [wide_list_copy short.txt {apply {{lines} {lrange $lines 0 end-1}}}]
+    set headless [wide_list_copy headless.txt {apply {{lines} {lrange $lines 1 end}}}]
+    list [cet_point $short] [cet_point $headless] [cet_point [file join $::tests_dir cases no_such_list.txt]]
+} -cleanup {
+    file delete $short $headless
+} -match glob -result {{1 {{cet point: *short.txt holds 23 traps, its first line 24} {cet point: FAIL}}} {1 {{cet point: *headless.txt: first line does not name the generator's arguments} {cet point: FAIL}}} {1 {{cet point: cannot read the trap list: couldn't open "*no_such_list.txt": no such file or directory} {cet point: FAIL}}}}
+
+# One impact changed from the generator's: the plain side reads the list
+# and the product regenerates it, so the shifts part.
+test cet-5.5 {a list that is not its generator's output fails the comparison} -body {
+    set changed [wide_list_copy changed.txt {apply {{lines} {
+        lassign [lindex $lines 4] capture emission impact
+        lreplace $lines 4 4 [list $capture $emission [expr {$impact * 1.001}]]
+    }}}]
+    list [catch {exec tclsh [file join $::tests_dir cet_point.tcl] $changed 2>@1} output] \
+         [lsearch -all -inline [split $output \n] {* shift differs *}] [lindex [cet_point $changed] 1 end]
+} -cleanup {
+    file delete $changed
+} -result {1 {{cet point: 1.80 V peak shift differs from the plain computation by more than 1e-6 relative} {cet point: 1.98 V peak shift differs from the plain computation by more than 1e-6 relative}} {cet point: FAIL}}
 
 cleanupTests
