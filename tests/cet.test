@@ -87,11 +87,11 @@ test cet-1.5a {the committed trap list is what its generator writes} -body {
 } -result {1 12}
 
 test cet-1.5b {the committed wide trap list is what its generator writes} -body {
-    set committed [::wearchar::read_file [file join $::tests_dir cases cet_traps_seed5_wide.txt]]
-    set written [exec tclsh [file join $::tests_dir trap_list.tcl] 5 24 1.0 5.0 3.0 5.0 0.5 1e-4]
+    set committed [::wearchar::read_file [file join $::tests_dir cases cet_traps_seed18_wide.txt]]
+    set written [exec tclsh [file join $::tests_dir trap_list.tcl] 18 40 2.0 5.0 4.0 5.0 0.5 1e-4]
     list [expr {[string trim $committed] eq [string trim $written]}] \
          [llength [lsearch -all -inline -not -glob [split [string trim $committed] \n] #*]]
-} -result {1 24}
+} -result {1 40}
 
 test cet-1.5 {bad generator arguments fail naming them} -body {
     list [catch {::wearchar::cet::generate -1 5 2 2 3 2 0.5 1e-4} one] $one \
@@ -359,7 +359,7 @@ proc cet_point {args} {
 # the wide list with its lines passed through a command
 proc wide_list_copy {name command} {
     set lines [split [string trim [::wearchar::read_file \
-        [file join $::tests_dir cases cet_traps_seed5_wide.txt]]] \n]
+        [file join $::tests_dir cases cet_traps_seed18_wide.txt]]] \n]
     set path [file join [::tcltest::temporaryDirectory] $name]
     set channel [open $path w]
     puts $channel [join [{*}$command $lines] \n]
@@ -389,7 +389,7 @@ test cet-5.4 {a list shorter than its first line says, or without that line, fai
     list [cet_point $short] [cet_point $headless] [cet_point [file join $::tests_dir cases no_such_list.txt]]
 } -cleanup {
     file delete $short $headless
-} -match glob -result {{1 {{cet point: *short.txt holds 23 traps, its first line 24} {cet point: FAIL}}} {1 {{cet point: *headless.txt: first line does not name the generator's arguments} {cet point: FAIL}}} {1 {{cet point: cannot read the trap list: couldn't open "*no_such_list.txt": no such file or directory} {cet point: FAIL}}}}
+} -match glob -result {{1 {{cet point: *short.txt holds 39 traps, its first line 40} {cet point: FAIL}}} {1 {{cet point: *headless.txt: first line does not name the generator's arguments} {cet point: FAIL}}} {1 {{cet point: cannot read the trap list: couldn't open "*no_such_list.txt": no such file or directory} {cet point: FAIL}}}}
 
 # One impact changed from the generator's: the plain side reads the list
 # and the product regenerates it, so the shifts part.

@@ -8,6 +8,10 @@
 # period in closed form. The product regenerates the list from the seed and
 # statistics named in its first line. Exit status 1 when peak or end differ
 # by more than 1e-6 relative at either supply.
+# The committed list is spread wide, and its seed was picked, so that
+# traps of weight lie beyond and within both the low tau_C edge and the
+# high tau_E edge of the map, and some are still filling when the stress
+# years end.
 # usage: tclsh tests/cet_point.tcl ?TRAP_LIST?
 
 set here [file dirname [file normalize [info script]]]
@@ -15,7 +19,7 @@ set root [file dirname $here]
 set auto_path [linsert $auto_path 0 [file join $root lib]]
 package require wearchar
 
-set list_file [file join $here cases cet_traps_seed5_wide.txt]
+set list_file [file join $here cases cet_traps_seed18_wide.txt]
 if {[llength $argv] > 1} {
     puts "cet point: usage: tclsh tests/cet_point.tcl ?TRAP_LIST?"
     exit 1

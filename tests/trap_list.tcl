@@ -2,7 +2,7 @@
 # trap_list.tcl : writes the small trap lists of tests/cases
 # ---------------------------------------------------------------------------
 # usage: tclsh tests/trap_list.tcl > tests/cases/cet_traps_seed7.txt
-#        tclsh tests/trap_list.tcl 5 24 1.0 5.0 3.0 5.0 0.5 1e-4 > tests/cases/cet_traps_seed5_wide.txt
+#        tclsh tests/trap_list.tcl 18 40 2.0 5.0 4.0 5.0 0.5 1e-4 > tests/cases/cet_traps_seed18_wide.txt
 # The arguments are those of ::wearchar::cet::generate: seed count mean_c
 # sigma_c mean_e sigma_e rho impact.
 
