@@ -377,11 +377,13 @@ test cet-5.2 {a list without traps at the map's edges fails} -body {
 
 test cet-5.3 {a garbled or non-finite value fails naming its line} -body {
     set garbled [wide_list_copy garbled.txt {apply {{lines} {lreplace $lines 4 4 {1.0 x 1e-4}}}}]
-    set infinite [wide_list_copy infinite.txt {apply {{lines} {lreplace $lines 5 5 {1.0 2.0 nan}}}}]
-    list [cet_point $garbled] [cet_point $infinite]
+    set missing [wide_list_copy missing.txt {apply {{lines} {lreplace $lines 4 4 {1.0 1e-4}}}}]
+    set not_a_number [wide_list_copy not_a_number.txt {apply {{lines} {lreplace $lines 5 5 {1.0 2.0 nan}}}}]
+    set infinite [wide_list_copy infinite.txt {apply {{lines} {lreplace $lines 6 6 {-inf 2.0 1e-4}}}}]
+    list [cet_point $garbled] [cet_point $missing] [cet_point $not_a_number] [cet_point $infinite]
 } -cleanup {
-    file delete $garbled $infinite
-} -match glob -result {{1 {{cet point: *garbled.txt line 5: 'x' is not a finite number} {cet point: FAIL}}} {1 {{cet point: *infinite.txt line 6: 'nan' is not a finite number} {cet point: FAIL}}}}
+    file delete $garbled $missing $not_a_number $infinite
+} -match glob -result {{1 {{cet point: *garbled.txt line 5: 'x' is not a finite number} {cet point: FAIL}}} {1 {{cet point: *missing.txt line 5: '1.0 1e-4' is not log10 tau_C, log10 tau_E and impact} {cet point: FAIL}}} {1 {{cet point: *not_a_number.txt line 6: 'nan' is not a finite number} {cet point: FAIL}}} {1 {{cet point: *infinite.txt line 7: '-inf' is not a finite number} {cet point: FAIL}}}}
 
 test cet-5.4 {a list shorter than its first line says, or without that line, fails} -body {
     set short [wide_list_copy short.txt {apply {{lines} {lrange $lines 0 end-1}}}]
@@ -403,5 +405,43 @@ test cet-5.5 {a list that is not its generator's output fails the comparison} -b
 } -cleanup {
     file delete $changed
 } -result {1 {{cet point: 1.80 V peak shift differs from the plain computation by more than 1e-6 relative} {cet point: 1.98 V peak shift differs from the plain computation by more than 1e-6 relative}} {cet point: FAIL}}
+
+# The trap at log10 tau_C 3.42, log10 tau_E 13.97 carries about 30 % of
+# the end shift, so its impact raised by 4e-6 moves the end by 1.2e-6
+# relative, and raised by 2.7e-6 by 0.8e-6.
+test cet-5.6 {a difference just past 1e-6 relative fails, one just inside passes} -body {
+    set command {apply {{factor lines} {
+        set index [lsearch -glob $lines {3.42097449899 *}]
+        lassign [lindex $lines $index] capture emission impact
+        lreplace $lines $index $index [list $capture $emission [format %.12g [expr {$impact * $factor}]]]
+    }}}
+    set past [wide_list_copy past.txt [list {*}$command 1.000004]]
+    set inside [wide_list_copy inside.txt [list {*}$command 1.0000027]]
+    list [catch {exec tclsh [file join $::tests_dir cet_point.tcl] $past 2>@1} output] \
+         [lsearch -all -inline [split $output \n] {* shift differs *}] [cet_point $inside]
+} -cleanup {
+    file delete $past $inside
+} -result {1 {{cet point: 1.80 V end shift differs from the plain computation by more than 1e-6 relative} {cet point: 1.98 V end shift differs from the plain computation by more than 1e-6 relative}} {0 {{cet point: 1.98 V end 0.799230607 mV product, 0.799231234 mV plain} {cet point: pass}}}}
+
+# The edge zone of the low tau_C edge ends at log10 tau_C -8.375; the
+# list's two traps there are moved just outside it and just inside it. Just
+# inside, the list passes the edge check and then fails the comparison,
+# because the product regenerates the list unmoved.
+test cet-5.7 {the edge check: traps just outside the zone fail it, just inside pass it} -body {
+    set command {apply {{value lines} {
+        lmap line $lines {
+            if {![string match #* $line] && [lindex $line 0] < -8.375} {
+                set line [lreplace $line 0 0 $value]
+            }
+            set line
+        }
+    }}}
+    set outside [wide_list_copy outside.txt [list {*}$command -8.374]]
+    set inside [wide_list_copy inside.txt [list {*}$command -8.376]]
+    list [cet_point $outside] [catch {exec tclsh [file join $::tests_dir cet_point.tcl] $inside 2>@1} output] \
+         [string match "*no trap within*" $output] [string match "*shift differs from the plain computation*" $output]
+} -cleanup {
+    file delete $outside $inside
+} -match glob -result {{1 {{cet point: *outside.txt has no trap within 4 bins of the low tau_C edge or the high tau_E edge} {cet point: FAIL}}} 1 0 1}
 
 cleanupTests
