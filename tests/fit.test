@@ -4,7 +4,9 @@
 source [file join [file dirname [info script]] common.tcl]
 
 proc rounded {fit} {
-    dict map {key value} $fit {format %.6g $value}
+    dict map {key value} $fit {
+        expr {[string is double -strict $value] ? [format %.6g $value] : $value}
+    }
 }
 
 # y = 1 + 2x exactly
@@ -33,13 +35,20 @@ test fit-1.4 {one point, unequal lengths, equal abscissas and a word fail} -body
 test fit-2.1 {a power law is recovered from exact points} -body {
     set times {1.0 1e4 1e8}
     rounded [::wearchar::fit::powerlaw $times [lmap t $times {expr {2e-3 * $t ** 0.16}}]]
-} -result {a 0.002 b 0.16 rms 0 worst 0 points 3}
+} -result {a 0.002 b 0.16 rms 0 worst 0 points 3 at_bound {}}
 
 # log10 shifts -3, -2.5, -2.5 at log10 t 0, 1, 2: the line of fit-1.2
 # scaled by 0.5 in y: slope 0.25, intercept -2.916667, a = 10^-2.916667
 test fit-2.2 {a power law fit of points off the law, by hand} -body {
     rounded [::wearchar::fit::powerlaw {1 10 100} [list 1e-3 [expr {10 ** -2.5}] [expr {10 ** -2.5}]]]
-} -result {a 0.00121153 b 0.25 rms 0.117851 worst 0.166667 points 3}
+} -result {a 0.00121153 b 0.25 rms 0.117851 worst 0.166667 points 3 at_bound {}}
+
+# a and b have no bounds: a falling or flat law keeps its b and names no bound
+test fit-2.4 {a power law with b below 0 or at 0 is fitted as it is, with no bound} -body {
+    set times {1.0 1e4 1e8}
+    list [rounded [::wearchar::fit::powerlaw $times {1e-2 1e-3 1e-4}]] \
+         [rounded [::wearchar::fit::powerlaw $times {1e-3 1e-3 1e-3}]]
+} -result {{a 0.01 b -0.25 rms 0 worst 0 points 3 at_bound {}} {a 0.001 b 0 rms 0 worst 0 points 3 at_bound {}}}
 
 test fit-2.3 {a zero or negative shift fails, as does a zero time} -body {
     list [catch {::wearchar::fit::powerlaw {1 10} {0.0 1e-3}} one] $one \
@@ -102,5 +111,30 @@ test fit-3.6 {a reversed or garbled range fails} -body {
     list [catch {::wearchar::fit::minimum {apply {{x} {expr {$x}}}} 1.0 0.0 10} one] $one \
          [catch {::wearchar::fit::minimum {apply {{x} {expr {$x}}}} low 1.0 10} two] $two
 } -result {1 {wearchar: fit: search range '1.0' to '0.0' is not a range} 1 {wearchar: fit: search range 'low' to '1.0' is not a range}}
+
+# ---------------------------------------------------------------------------
+# Values on a bound of their search
+# ---------------------------------------------------------------------------
+
+# bound_share 1e-9: a value within 1e-9 x 20 = 2e-8 of either end of 0
+# to 20 lies on that end, and within 1e-9 of either end of 0 to 1
+test fit-5.1 {a value at either bound or just within the share of it lies on that bound} -body {
+    list [::wearchar::fit::bound 0.0 0.0 20.0] [::wearchar::fit::bound 20.0 0.0 20.0] \
+         [::wearchar::fit::bound 1.9e-8 0.0 20.0] [::wearchar::fit::bound [expr {20.0 - 1.9e-8}] 0.0 20.0] \
+         [::wearchar::fit::bound 0.9e-9 0.0 1.0] [::wearchar::fit::bound [expr {1.0 - 0.9e-9}] 0.0 1.0]
+} -result {{lower 0.0} {upper 20.0} {lower 0.0} {upper 20.0} {lower 0.0} {upper 1.0}}
+
+test fit-5.2 {a value just past the share inside either bound lies on none} -body {
+    list [::wearchar::fit::bound 2.1e-8 0.0 20.0] [::wearchar::fit::bound [expr {20.0 - 2.1e-8}] 0.0 20.0] \
+         [::wearchar::fit::bound 1.1e-9 0.0 1.0] [::wearchar::fit::bound [expr {1.0 - 1.1e-9}] 0.0 1.0] \
+         [::wearchar::fit::bound 0.3 0.0 1.0]
+} -result {{} {} {} {} {}}
+
+test fit-5.3 {a value outside the range, a reversed range or a word fails} -body {
+    list [catch {::wearchar::fit::bound 1.5 0.0 1.0} one] $one \
+         [catch {::wearchar::fit::bound -0.1 0.0 1.0} two] $two \
+         [catch {::wearchar::fit::bound 0.5 1.0 0.0} three] $three \
+         [catch {::wearchar::fit::bound high 0.0 1.0} four] $four
+} -result {1 {wearchar: fit: bound: 1.5 does not lie within the range 0.0 to 1.0} 1 {wearchar: fit: bound: -0.1 does not lie within the range 0.0 to 1.0} 1 {wearchar: fit: bound: 0.5 does not lie within the range 1.0 to 0.0} 1 {wearchar: fit: bound: 'high' is not a number}}
 
 cleanupTests

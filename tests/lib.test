@@ -9,10 +9,17 @@ proc write_shift_file {kit cell peak end {others ""}} {
     dict for {method volts} $others {
         dict set shifts $method [dict create peak $volts end [expr {$volts / 2.0}]]
     }
+    set fits [dict create]
+    foreach method {powerlaw logmsa} {
+        if {[dict exists $shifts $method]} {
+            dict set fits $method at_bound {}
+        }
+    }
     set state [dict create kit [dict get $kit name] cell $cell mission cabin \
         methods [lsort [dict keys $shifts]] inputs A prob $prob not_applied {} \
         devices [dict create X1 [dict create model sky130_fd_pr__pfet_01v8_hvt stress 1.0 \
                      states {0} shift $shifts]] \
+        fits $fits \
         digest [::wearchar::shift::digest $kit $cell cabin $prob]]
     ::wearchar::write_state [::wearchar::shift::file_of [dict get $kit name] $cell cabin] $state
 }
@@ -81,6 +88,21 @@ test lib-1.4 {one deck steps fresh, powerlaw, logmsa and cet, four rise delays o
     list [llength $groups] [dict get $prepared variants] [llength [lsort -unique -real $delays]] \
          [expr {$delays eq [lsort -real $delays]}] [lsort [dict keys $signoff]]
 } -result {1 {fresh 0 cet 3 powerlaw 1 logmsa 2} 4 1 {cabin_end_hot cabin_end_hot_logmsa cabin_end_hot_powerlaw fresh_hot}}
+
+test lib-1.5 {a shift file whose logmsa fit lacks at_bound stops lib naming the file} -constraints pdk -setup {
+    set work [scratch_work lib5]
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    ::wearchar::mission::load cabin
+    write_shift_file $kit sky130_fd_sc_hd__inv_1 0.05 0.05 {logmsa 0.03}
+    set path [::wearchar::shift::file_of sky130_fd_sc_hd sky130_fd_sc_hd__inv_1 cabin]
+    set state [::wearchar::read_state $path]
+    dict set state fits logmsa [dict remove [dict get $state fits logmsa] at_bound]
+    ::wearchar::write_state $path $state
+} -body {
+    set corner [::wearchar::lib::corner cabin_end_hot_logmsa $kit]
+    list [catch {::wearchar::lib::prepare $kit sky130_fd_sc_hd__inv_1 $corner {} [file join $work runs]} message] \
+        [string map [list $path FILE] $message]
+} -result {1 {wearchar: FILE: shift file lacks 'at_bound' in its logmsa fit}}
 
 # ---------------------------------------------------------------------------
 # Tie cell

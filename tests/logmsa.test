@@ -272,6 +272,81 @@ test logmsa-4.4 {tau_C and tau_E are the geometric means of the kit's trap list}
          [dict get $averages e0] $count
 } -result {1 1 1 0.50 20000}
 
+# Curves of the law at 398.15 K with voltage coefficient c = B / (tox kB T)
+# in 1/V and the given beta, K set so that the factor at 1.8 V is that of
+# K 5000 and B 0.1. Values past a bound (beta above 1 or below 0, c below
+# 0 or above 20 /V) make the fit stop on that bound.
+proc coefficient_runs {c beta} {
+    set fixed {tau_c 1e6 tau_e 3e7 e0 0.5 tox 4.23}
+    set scale [expr {4.23 * 8.617333262e-5 * 398.15}]
+    set B [expr {$c * $scale}]
+    set K [expr {5000.0 * exp((0.1 - $B) * 1.8 / $scale)}]
+    model_runs [dict merge $fixed [dict create K $K B $B beta $beta]] {1.62 1.8 1.98} 3e8
+}
+
+# at_bound with the bound of B given as c in 1/V, to nine digits
+proc bounds_in_c {fit} {
+    set scale [expr {4.23 * 8.617333262e-5 * 398.15}]
+    set result {}
+    foreach {name entry} [dict get $fit at_bound] {
+        lassign $entry side bound
+        if {$name eq "B"} {
+            set bound [format %.9g [expr {$bound / $scale}]]
+        }
+        lappend result $name [list $side $bound]
+    }
+    return $result
+}
+
+test logmsa-4.5 {a fit held at each bound names that bound and only that one} -body {
+    set fixed {tau_c 1e6 tau_e 3e7 e0 0.5 tox 4.23}
+    set results {}
+    foreach {c beta} {0.689 1.5  0.689 -0.5  -1.0 0.7  20.2 0.7} {
+        set fit [::wearchar::logmsa::fit [coefficient_runs $c $beta] $fixed]
+        lappend results [bounds_in_c $fit]
+    }
+    join $results \n
+} -result {beta {upper 1.0}
+beta {lower 0.0}
+B {lower 0}
+B {upper 20}}
+
+# stated tolerance: beta within 1e-6 and c within 1e-5 /V of the values
+# the curves were made with
+test logmsa-4.6 {a fit just inside each bound names no bound} -body {
+    set fixed {tau_c 1e6 tau_e 3e7 e0 0.5 tox 4.23}
+    set scale [expr {4.23 * 8.617333262e-5 * 398.15}]
+    set results {}
+    foreach {c beta} {0.689 0.999  0.689 0.001  0.01 0.7  19.99 0.7} {
+        set fit [::wearchar::logmsa::fit [coefficient_runs $c $beta] $fixed]
+        lappend results [list [dict get $fit at_bound] \
+            [expr {abs([dict get $fit beta] - $beta) < 1e-6}] \
+            [expr {abs([dict get $fit B] / $scale - $c) < 1e-5}]]
+    }
+    join $results \n
+} -result {{} 1 1
+{} 1 1
+{} 1 1
+{} 1 1}
+
+test logmsa-4.7 {the kit's cabin fit holds beta at its upper bound 1 and B inside its range} -body {
+    set fit [::wearchar::logmsa::parameters [::wearchar::methods::ageing sky130_fd_sc_hd] \
+                 [::wearchar::mission::create cabin7 {{stress 400K duty 0.5 years 3} {idle 300K years 7}} 86400]]
+    list [format %.5g [dict get $fit beta]] [dict get $fit at_bound]
+} -result {1 {beta {upper 1.0}}}
+
+# The least squares are flat at beta 1 or 0 when the curves were made
+# with it, so the search stops short of the bound by more than its share.
+test logmsa-4.8 {curves made with beta exactly 1 or 0 name no bound} -body {
+    set fixed {tau_c 1e6 tau_e 3e7 e0 0.5 tox 4.23}
+    set results {}
+    foreach beta {1.0 0.0} {
+        set fit [::wearchar::logmsa::fit [coefficient_runs 0.689 $beta] $fixed]
+        lappend results [dict get $fit at_bound] [expr {abs([dict get $fit beta] - $beta) < 1e-6}]
+    }
+    set results
+} -result {{} 1 {} 1}
+
 # ---------------------------------------------------------------------------
 # Cabin shift against a second computation
 # ---------------------------------------------------------------------------

@@ -354,5 +354,133 @@ test shift-4.6 {a missing or garbled not_applied stops load naming the file} -co
 ::wearchar::set_work $work
 file delete -force $prob_work
 
+# ---------------------------------------------------------------------------
+# Fit parameters on a bound
+# ---------------------------------------------------------------------------
+
+set inv sky130_fd_sc_hd__inv_1
+set bound_work [scratch_work shift-bound]
+set inv_file [file join $bound_work shift sky130_fd_sc_hd $inv.cabin.tcl]
+
+# logmsa fit of curves made at 398.15 K with voltage coefficient c in 1/V
+# and the given beta, K set so that the factor at 1.8 V is that of K 5000
+# and B 0.1. Values past a bound make the fit stop on it.
+proc law_fit {c beta} {
+    set fixed {tau_c 1e6 tau_e 3e7 e0 0.5 tox 4.23}
+    set scale [expr {4.23 * 8.617333262e-5 * 398.15}]
+    set B [expr {$c * $scale}]
+    set params [dict merge $fixed [dict create K [expr {5000.0 * exp((0.1 - $B) * 1.8 / $scale)}] \
+                                       B $B beta $beta]]
+    set times [::wearchar::fit::log_times 3e8]
+    set runs {}
+    foreach supply {1.62 1.8 1.98} {
+        foreach seconds $times {
+            lappend runs 398.15 $supply $seconds 0.0 \
+                [::wearchar::logmsa::constant $params 398.15 $supply $seconds 0.0]
+        }
+    }
+    foreach seconds $times {
+        lappend runs 398.15 1.8 3e8 $seconds [::wearchar::logmsa::constant $params 398.15 1.8 3e8 $seconds]
+    }
+    dict merge [::wearchar::logmsa::fit $runs $fixed] {kelvin 398.15 supplies {1.62 1.8 1.98} seconds 3e8}
+}
+
+# shift -method {powerlaw logmsa} with the logmsa fit given in place of
+# the kit's. Returns the lines that name a bound, the at_bound of both
+# fits in the shift file, and the cell that load reads back.
+proc shift_with {fit} {
+    set ::given_fit $fit
+    rename ::wearchar::methods::fits ::wearchar::methods::fits_of_kit
+    proc ::wearchar::methods::fits {methods ageing mission vdd} {
+        set fits [::wearchar::methods::fits_of_kit [lsearch -all -inline -not $methods logmsa] \
+                      $ageing $mission $vdd]
+        dict set fits logmsa $::given_fit
+    }
+    set failed [catch {progress_of {wearchar shift -method {powerlaw logmsa}}} lines options]
+    rename ::wearchar::methods::fits {}
+    rename ::wearchar::methods::fits_of_kit ::wearchar::methods::fits
+    if {$failed} {
+        return -options $options $lines
+    }
+    set state [::wearchar::read_state $::inv_file]
+    list [lsearch -all -inline -glob $lines {*lies on its*}] \
+        [dict get $state fits logmsa at_bound] [dict get $state fits powerlaw at_bound] \
+        [dict get [::wearchar::shift::load sky130_fd_sc_hd $::inv cabin] cell]
+}
+
+test shift-5.1 {the kit's own fit: beta on its upper bound, printed and in the shift file} -constraints {ngspice pdk} -body {
+    wearchar cells $inv
+    set lines [progress_of {wearchar shift -method {powerlaw logmsa}}]
+    set state [::wearchar::read_state $inv_file]
+    list [lsearch -all -inline -glob $lines {*lies on its*}] \
+        [dict get $state fits logmsa at_bound] [dict get $state fits powerlaw at_bound]
+} -result {{{logmsa: beta = 1 lies on its upper bound 1; the fit is constrained there}} {beta {upper 1.0}} {}}
+
+test shift-5.2 {a logmsa fit on each bound is printed and written to the shift file} -constraints {ngspice pdk} -body {
+    set results {}
+    foreach {c beta} {0.689 1.5  0.689 -0.5  -1.0 0.7  20.2 0.7} {
+        lappend results [shift_with [law_fit $c $beta]]
+    }
+    join $results \n
+} -result [join [list \
+    [list {{logmsa: beta = 1 lies on its upper bound 1; the fit is constrained there}} {beta {upper 1.0}} {} $inv] \
+    [list {{logmsa: beta = 0 lies on its lower bound 0; the fit is constrained there}} {beta {lower 0.0}} {} $inv] \
+    [list {{logmsa: B = 0 eV nm/V lies on its lower bound 0 eV nm/V (c = 0 /V); the fit is constrained there}} {B {lower 0.0}} {} $inv] \
+    [list {{logmsa: B = 2.9026 eV nm/V lies on its upper bound 2.9026 eV nm/V (c = 20 /V); the fit is constrained there}} {B {upper 2.9026185875724444}} {} $inv]] \n]
+
+test shift-5.3 {a logmsa fit just inside each bound names none} -constraints {ngspice pdk} -body {
+    set results {}
+    foreach {c beta} {0.689 0.999  0.689 0.001  0.01 0.7  19.99 0.7} {
+        lappend results [shift_with [law_fit $c $beta]]
+    }
+    join $results \n
+} -result [join [lrepeat 4 [list {} {} {} $inv]] \n]
+
+test shift-5.4 {a missing or garbled at_bound stops load naming the file and fit} -constraints {ngspice pdk} -body {
+    set good [::wearchar::read_state $inv_file]
+    set messages {}
+    foreach change {
+        {dict set good fits logmsa [dict remove [dict get $good fits logmsa] at_bound]}
+        {dict set good fits powerlaw [dict remove [dict get $good fits powerlaw] at_bound]}
+        {dict remove $good fits}
+        {dict set good fits logmsa at_bound {beta}}
+        {dict set good fits logmsa at_bound "beta \{upper"}
+        {dict set good fits logmsa at_bound {K {lower 0.0}}}
+        {dict set good fits powerlaw at_bound {b {upper 1.0}}}
+        {dict set good fits logmsa at_bound {beta {upper 1.0} beta {lower 0.0}}}
+        {dict set good fits logmsa at_bound {beta {top 1.0}}}
+        {dict set good fits logmsa at_bound {beta {upper one}}}
+        {dict set good fits logmsa at_bound {beta upper}}
+        {dict set good methods "logmsa \{"}
+        {dict set good fits logmsa at_bound {beta {upper 1.0} B {lower 0.0}}}
+        {dict replace [dict remove $good fits] methods cet}
+    } {
+        set copy $good
+        ::wearchar::write_state $inv_file [apply [list good $change] $copy]
+        catch {dict get [::wearchar::shift::load sky130_fd_sc_hd $inv cabin] methods} message
+        lappend messages [string map [list $inv_file FILE] $message]
+    }
+    join $messages \n
+} -cleanup {
+    ::wearchar::write_state $inv_file $good
+} -result [join [list \
+    "wearchar: FILE: shift file lacks 'at_bound' in its logmsa fit" \
+    "wearchar: FILE: shift file lacks 'at_bound' in its powerlaw fit" \
+    "wearchar: FILE: shift file lacks 'at_bound' in its logmsa fit" \
+    "wearchar: FILE: logmsa at_bound 'beta' is not a list of parameter and bound pairs" \
+    "wearchar: FILE: logmsa at_bound 'beta \{upper' is not a list of parameter and bound pairs" \
+    "wearchar: FILE: logmsa at_bound names K, which the fit does not search within bounds; accepted: B, beta" \
+    "wearchar: FILE: powerlaw at_bound names b, which the fit does not search within bounds; accepted: none" \
+    "wearchar: FILE: logmsa at_bound names beta twice" \
+    "wearchar: FILE: logmsa at_bound beta 'top 1.0' is not {lower BOUND} or {upper BOUND}" \
+    "wearchar: FILE: logmsa at_bound beta 'upper one' is not {lower BOUND} or {upper BOUND}" \
+    "wearchar: FILE: logmsa at_bound beta 'upper' is not {lower BOUND} or {upper BOUND}" \
+    "wearchar: FILE: methods 'logmsa \{' is not a list" \
+    "logmsa powerlaw" \
+    "cet"] \n]
+
+::wearchar::set_work $work
+file delete -force $bound_work
+
 file delete -force $work
 cleanupTests

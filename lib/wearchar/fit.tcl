@@ -2,7 +2,10 @@
 # fit.tcl : least-squares fits of the reduced ageing laws
 # ---------------------------------------------------------------------------
 
-namespace eval ::wearchar::fit {}
+namespace eval ::wearchar::fit {
+    # share of a search range within which a value lies on its bound
+    variable bound_share 1e-9
+}
 
 # Straight line y = intercept + slope x by least squares. Returns dict
 # {slope S intercept I rms R worst W}, with the rms and largest absolute
@@ -45,7 +48,9 @@ proc ::wearchar::fit::line {xs ys} {
 }
 
 # Power law shift = a t^b by least squares in log time and log shift.
-# Returns dict {a A b B rms R worst W points N}, the residuals in log10.
+# Returns dict {a A b B rms R worst W points N at_bound {}}, the residuals
+# in log10. a and b are solved for, not searched within bounds, so
+# at_bound is always empty.
 proc ::wearchar::fit::powerlaw {times shifts} {
     foreach value [concat $times $shifts] {
         if {![::wearchar::is_number $value] || $value <= 0} {
@@ -54,7 +59,8 @@ proc ::wearchar::fit::powerlaw {times shifts} {
     }
     set line [line [lmap t $times {expr {log10($t)}}] [lmap v $shifts {expr {log10($v)}}]]
     dict create a [expr {10.0 ** [dict get $line intercept]}] b [dict get $line slope] \
-        rms [dict get $line rms] worst [dict get $line worst] points [llength $times]
+        rms [dict get $line rms] worst [dict get $line worst] points [llength $times] \
+        at_bound {}
 }
 
 # Times from 1 s to the end, four a decade, the end included
@@ -147,4 +153,29 @@ proc ::wearchar::fit::minimum {command low high steps} {
         }
     }
     lindex $ends 0
+}
+
+# Bound of the search range low to high that a fitted value lies on:
+# {lower LOW}, {upper HIGH} or an empty list. A least value held by a
+# bound ends within about 1e-11 of the range from it, while one where the
+# least squares are flat is located only to about 1e-9 of the range or
+# worse; bound_share lies between.
+proc ::wearchar::fit::bound {value low high} {
+    variable bound_share
+    foreach number [list $value $low $high] {
+        if {![::wearchar::is_number $number]} {
+            ::wearchar::fail fit "bound: '$number' is not a number"
+        }
+    }
+    if {$high < $low || $value < $low || $value > $high} {
+        ::wearchar::fail fit "bound: $value does not lie within the range $low to $high"
+    }
+    set tolerance [expr {$bound_share * ($high - $low)}]
+    if {$value - $low <= $tolerance} {
+        return [list lower $low]
+    }
+    if {$high - $value <= $tolerance} {
+        return [list upper $high]
+    }
+    return {}
 }

@@ -6,6 +6,9 @@ namespace eval ::wearchar::logmsa {
     # relative accuracy of the transition times
     variable tolerance 1e-12
     variable beta_step 0.05
+    # search of the voltage coefficient c in 1/V
+    variable voltage_range {0.0 20.0}
+    variable voltage_steps 80
 }
 
 # ---------------------------------------------------------------------------
@@ -256,10 +259,14 @@ proc ::wearchar::logmsa::runs {ageing span} {
 # given. K enters linearly and is solved for. B is searched for each beta
 # as the voltage coefficient c = B / (tox kB T) in 1/V, and beta over 0 to
 # 1, each by a scan and then a golden-section search. Returns the
-# parameters with the rms and largest absolute residual in V and the point
-# count.
+# parameters with the rms and largest absolute residual in V, the point
+# count, and at_bound: each of beta and B that lies on a bound of its
+# search, with the side and the bound ({beta {upper 1.0}}, B in eV nm/V),
+# judged by fit::bound.
 proc ::wearchar::logmsa::fit {runs fixed} {
     variable beta_step
+    variable voltage_range
+    variable voltage_steps
     variable ::wearchar::methods::boltzmann
     if {[llength $runs] == 0 || [llength $runs] % 5} {
         ::wearchar::fail fit "logmsa: runs must be {kelvin vdd ts tr volts} groups, got [llength $runs] values"
@@ -297,6 +304,17 @@ proc ::wearchar::logmsa::fit {runs fixed} {
     set K [lindex [solve $runs $fixed $beta $B] 0]
     set params [dict merge $fixed [dict create K $K B $B beta $beta]]
 
+    # parameters held by a bound
+    set at_bound {}
+    set side [::wearchar::fit::bound $beta 0.0 1.0]
+    if {[llength $side]} {
+        lappend at_bound beta $side
+    }
+    set side [::wearchar::fit::bound $c {*}$voltage_range]
+    if {[llength $side]} {
+        lappend at_bound B [list [lindex $side 0] [expr {[lindex $side 1] * $scale}]]
+    }
+
     set squares 0.0
     set worst 0.0
     set count 0
@@ -306,13 +324,16 @@ proc ::wearchar::logmsa::fit {runs fixed} {
         set worst [expr {max($worst, abs($residual))}]
         incr count
     }
-    dict merge $params [dict create rms [expr {sqrt($squares / $count)}] worst $worst points $count]
+    dict merge $params [dict create rms [expr {sqrt($squares / $count)}] worst $worst points $count \
+                            at_bound $at_bound]
 }
 
 # Voltage coefficient c (1/V) of least squares for one beta, with its sum
 # of squares. The model of a run is K' exp(c V) L, with L the logarithm of
 # Equation 3.4, so for each supply only the sums of y L and L^2 are needed.
 proc ::wearchar::logmsa::best_voltage {runs fixed beta} {
+    variable voltage_range
+    variable voltage_steps
     set params [dict merge $fixed [dict create beta $beta]]
     set sums [dict create]
     set total 0.0
@@ -336,7 +357,7 @@ proc ::wearchar::logmsa::best_voltage {runs fixed beta} {
         }
         expr {$norm > 0.0 ? $total - $product * $product / $norm : $total}
     }} $sums $total]
-    set c [::wearchar::fit::minimum $error_of_c 0.0 20.0 80]
+    set c [::wearchar::fit::minimum $error_of_c {*}$voltage_range $voltage_steps]
     list $c [{*}$error_of_c $c]
 }
 

@@ -5,6 +5,9 @@
 namespace eval ::wearchar::shift {
     # operating points for the stress fractions
     variable temperature 25
+    # parameters of each fit searched within bounds, and their units
+    variable bounded {powerlaw {} logmsa {B beta}}
+    variable units   {B {eV nm/V}}
 }
 
 proc ::wearchar::shift::file_of {kit cell mission} {
@@ -116,6 +119,40 @@ proc ::wearchar::shift::check_not_applied {path state} {
     }
 }
 
+# The at_bound list of each fit a shift file holds for its methods: each
+# parameter searched within bounds at most once, with its side and bound
+proc ::wearchar::shift::check_at_bound {path state} {
+    variable bounded
+    if {[catch {llength [dict get $state methods]}]} {
+        ::wearchar::fail $path "methods '[dict get $state methods]' is not a list"
+    }
+    foreach method [dict get $state methods] {
+        if {![dict exists $bounded $method]} continue
+        if {[catch {dict exists $state fits $method at_bound} present] || !$present} {
+            ::wearchar::fail $path "shift file lacks 'at_bound' in its $method fit"
+        }
+        set pairs [dict get $state fits $method at_bound]
+        if {[catch {llength $pairs} count] || $count % 2} {
+            ::wearchar::fail $path "$method at_bound '$pairs' is not a list of parameter and bound pairs"
+        }
+        set seen {}
+        foreach {name entry} $pairs {
+            if {$name ni [dict get $bounded $method]} {
+                set accepted [expr {[llength [dict get $bounded $method]] ? [join [dict get $bounded $method] {, }] : "none"}]
+                ::wearchar::fail $path "$method at_bound names $name, which the fit does not search within bounds; accepted: $accepted"
+            }
+            if {$name in $seen} {
+                ::wearchar::fail $path "$method at_bound names $name twice"
+            }
+            if {[catch {llength $entry} size] || $size != 2
+                || [lindex $entry 0] ni {lower upper} || ![::wearchar::is_number [lindex $entry 1]]} {
+                ::wearchar::fail $path "$method at_bound $name '$entry' is not {lower BOUND} or {upper BOUND}"
+            }
+            lappend seen $name
+        }
+    }
+}
+
 # Shift file of one cell. It is refused once the mission, the ageing file
 # or the cell has changed since it was written, and, with prob given as a
 # -prob list, when other probabilities were used for the cell's own pins.
@@ -131,6 +168,7 @@ proc ::wearchar::shift::load {kit cell mission {given ""}} {
         }
     }
     check_not_applied $path $state
+    check_at_bound $path $state
 
     set prob [dict get $state prob]
     if {$given ne ""} {
@@ -151,8 +189,27 @@ proc ::wearchar::shift::extrapolated {kelvin} {
     expr {$kelvin > $::wearchar::mission::qualified + 1e-9 ? " (extrapolated, above 125 C)" : ""}
 }
 
-# Progress lines: the power-law fit with its residual, the map, and the
-# phases above 125 C
+# One line for each parameter of a fit that lies on a bound. B is given
+# with its voltage coefficient c, the value searched.
+proc ::wearchar::shift::bound_lines {method fit} {
+    variable units
+    set lines {}
+    foreach {name entry} [dict get $fit at_bound] {
+        lassign $entry side bound
+        set unit [expr {[dict exists $units $name] ? " [dict get $units $name]" : ""}]
+        set line [format "%s: %s = %.5g%s lies on its %s bound %.5g%s" \
+            $method $name [dict get $fit $name] $unit $side $bound $unit]
+        if {$method eq "logmsa" && $name eq "B"} {
+            set thermal [expr {$::wearchar::methods::boltzmann * [dict get $fit kelvin]}]
+            append line [format " (c = %.5g /V)" [expr {$bound / ([dict get $fit tox] * $thermal)}]]
+        }
+        lappend lines "$line; the fit is constrained there"
+    }
+    return $lines
+}
+
+# Progress lines: the fits with their residuals and the parameters on a
+# bound, the map, and the phases above 125 C
 proc ::wearchar::shift::report {state mission} {
     set fits [dict get $state fits]
     if {[dict exists $fits cet]} {
@@ -169,6 +226,9 @@ proc ::wearchar::shift::report {state mission} {
             [dict get $fit kelvin] [extrapolated [dict get $fit kelvin]] [join [dict get $fit supplies] {, }] \
             [dict get $fit seconds] [dict get $fit points] \
             [expr {1e3 * [dict get $fit rms]}] [expr {1e3 * [dict get $fit worst]}]]
+        foreach line [bound_lines logmsa $fit] {
+            ::wearchar::progress $line
+        }
     }
     if {[dict exists $fits powerlaw]} {
         set fit [dict get $fits powerlaw]
@@ -176,6 +236,9 @@ proc ::wearchar::shift::report {state mission} {
             [dict get $fit kelvin] [extrapolated [dict get $fit kelvin]] [dict get $fit vdd] \
             [dict get $fit seconds] [dict get $fit points] \
             [dict get $fit a] [dict get $fit b] [dict get $fit rms] [dict get $fit worst]]
+        foreach line [bound_lines powerlaw $fit] {
+            ::wearchar::progress $line
+        }
     }
     foreach phase [dict get $mission phases] {
         if {[dict get $phase extrapolated]} {

@@ -20,9 +20,11 @@ The trap statistics in kits/sky130_fd_sc_hd/ageing.tcl are assumed, not fitted t
 
 The CET map is built from a trap list that splitmix64 generates with the seed of the ageing file: log10 tau_C and log10 tau_E normal and correlated, the threshold impact exponential. Each trap's times are scaled to the mission's stress condition (its hottest stress phase) by Arrhenius factors with their own activation energies for capture and emission, and tau_C also by the voltage acceleration of capture. The impact, weighted by tau_E/(tau_C+tau_E), is binned on 128 by 128 bins of log10 tau from 1e-9 s to 1e11 s (traps outside fall into the edge bins) and smoothed by a Gaussian of one bin width in both axes, cut at four bins and renormalised at the edges so that the total is kept. While powered, a PMOS of stress fraction s moves each bin by P(t+dt) = Pinf + (P - Pinf) exp(-k dt), k = s/tau_C + (1-s)/tau_E, Pinf = s/(tau_C k), and unpowered it decays with tau_E (Equations 3.1 and 3.2 of the thesis). The on and off periods of a stress phase compose into one affine map per bin, and the shift is the weighted sum of the occupancies (Equation 3.3). The generator, the binning, the convolution and the occupancy steps are in src/cet.c, which `make ext` builds against Tcl's stubs into build/ext.
 
-The power law's a and b are fitted by least squares of log10 shift on log10 time to CET runs of constant stress at the mission's hottest phase, at four times a decade from 1 s to the mission's length. `shift` prints the fit and its rms and worst residual, and writes them to every shift file.
+The power law's a and b are fitted by least squares of log10 shift on log10 time to CET runs of constant stress at the mission's hottest phase, at four times a decade from 1 s to the mission's length. a and b are solved for, not searched within bounds. `shift` prints the fit and its rms and worst residual, and writes them to every shift file.
 
 The mission-aware log law (logmsa) reads Equation 3.4 of the thesis as dVth = A(V,T) ln(1 + ts/tau_C (1/(1 + tr/tau_E))^beta), with the natural logarithm and the exponent beta on the relaxation factor only, so that with tr = 0 it is A(V,T) ln(1 + ts/tau_C) and a longer tr never raises the shift. A(V,T) = K exp(-E0/kB T) exp(B V/(tox kB T)) is Equation 3.5. tau_C and tau_E are the geometric means (the mean of log10 tau) over the kit's trap list of the CET method, and E0 is the capture activation energy that every trap of the list shares. tox is the oxide thickness of the kit's PMOS model card, given with the supplies of the fit in the logmsa block of the ageing file (`set logmsa {tox 4.23 supplies {1.62 1.80 1.98}}`). K, B and beta are fitted by least squares in volts to CET runs at the reference temperature, four times a decade from 1 s to the mission's length: constant stress at each supply of the block, and stress for the whole span then relaxation at the reference supply. K and B separate only over more than one supply. beta is held within 0 to 1, because above 1 the degradation curve of a scenario with relaxation in it falls at long times and the transitions below need a curve that can be inverted. `shift` prints the parameters and the rms and worst residual in mV, and writes them to every shift file.
+
+B is searched as the voltage coefficient c = B/(tox kB T) within 0 to 20 /V. A fitted beta or c within 1e-9 of its search range of a bound is taken to lie on it. A value that a bound holds (the curves would take it past the bound) ends within about 4e-11 of the range from the bound, while one whose least squares are flat there is located only to 2e-9 to 1e-6 of the range, so a fit to curves made with beta exactly 1 is not reported. `shift` prints a line for each such parameter, for example `logmsa: beta = 1 lies on its upper bound 1; the fit is constrained there`, and the fit's entry in every shift file lists them under `at_bound` with the side and the bound, B's in eV nm/V (`at_bound {beta {upper 1.0}}`, empty when none). The kit's cabin fit holds beta at 1. `lib` refuses a shift file whose power-law or logmsa fit lacks `at_bound`.
 
 A phase of stress fraction s and duty d is a scenario with ts = s d t and tr = (1 - s d) t, t being the degradation time, with A(V,T) at the phase's temperature and supply. Idle phases have s d = 0. The transitions follow Figure 3.9 of the thesis. When a phase starts below the present shift, the device relaxes on Equation 3.4 with the stress time of the curve it followed held and the relaxation time growing, scaled to the shift at the change, until that relaxation curve meets the new phase's degradation curve at the same degradation time, and then follows the degradation curve. When a phase starts at or above the shift, degradation continues on the new curve from the time at which it reaches the shift. Temperature and supply act through A(V,T) only, so relaxation runs at one rate in every phase. The peak is the largest shift at the start and end of every stress phase, where relaxation only falls and degradation only rises, and the shift file also holds the shift at the mission's end and at every phase's end.
 
