@@ -279,24 +279,11 @@ proc read_with_sta {kind path args} {
     } else {
         set environment [list WEARCHAR_LIBS=[list $path] WEARCHAR_SDFS=]
     }
-    set failed [catch {exec env {*}$environment sta -no_init -exit $script 2>@1} log options]
-    set status 0
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {
-                set status [lindex $code 2]
-            }
-            CHILDKILLED {
-                complain "$path: sta was killed by [lindex $code 2] ([lindex $code 3]) while reading it"
-                return 0
-            }
-            default {
-                complain "$path: sta did not run: [lindex [split [string trim $log] \n] end]"
-                return 0
-            }
-        }
+    if {[catch {::wearchar::run_tool $path sta env {*}$environment sta -no_init -exit $script} result]} {
+        complain [regsub {^wearchar: } $result {}]
+        return 0
     }
+    lassign $result status log
 
     # own complaints about the item, each with its indented lines
     set passed ""
@@ -334,6 +321,9 @@ proc read_with_sta {kind path args} {
 }
 
 proc read_in_tclsh {named} {
+    global root
+    set ::auto_path [linsert $::auto_path 0 [file join $root lib]]
+    package require wearchar
     if {[auto_execok sta] eq ""} {
         complain "sta: OpenSTA not found on PATH"
         exit 1

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $here stage.tcl]
 cd $root
 
 # The CI sample runs on every landing. The study set adds the power-law
@@ -107,22 +108,12 @@ foreach {name command} $stages {
     flush stdout
     set start [clock milliseconds]
     set output [file join build check [string map {{ } _} $name].out]
-    file mkdir [file dirname $output]
-    set status [catch {exec {*}$command |& tee $output >@stdout} message]
+    lassign [run_stage $name $command $output] status text
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    set channel [open $output]
-    set text [read $channel]
-    close $channel
 
     # the unit tests' own count joins the total
     if {$name eq "unit tests" && [regexp {(\d+) passed, (\d+) failed} $text -> unit_passed unit_failed]} {
         set unit "$unit_passed passed, $unit_failed failed"
-    }
-
-    # signoff passes with PASS or OPEN (every failure pending)
-    if {$name eq "signoff"} {
-        set last [lindex [split [string trim $text] \n] end]
-        set status [expr {![string match "SIGNOFF PASS*" $last] && ![string match "SIGNOFF OPEN*" $last]}]
     }
     set verdict [expr {$status ? "FAIL" : "pass"}]
     if {$status} {

@@ -192,6 +192,18 @@ test paths-5.3 {the wrong sense given measures no delay and fails} -constraints 
     two_inverters fall
 } -returnCodes error -match glob -result {wearchar: twice: ngspice measured no path delay (decks in *paths-sense)}
 
+test paths-5.4 {an ngspice that prints both delays and exits 1 fails the chain, naming its status} -constraints pdk -setup {
+    set path $::env(PATH)
+    set ::env(PATH) [file join $::tests_dir cases stand_in_ngspice_exit1]:$path
+} -body {
+    two_inverters rise
+} -cleanup {
+    set ::env(PATH) $path
+} -returnCodes error -match glob -result {wearchar: */paths-sense/chain_rise.sp: ngspice exit status 1; its output ends:
+    Circuit: stand-in for tests (-b */paths-sense/chain_rise.sp)
+    delay_rise          =  1.052340e-10 *
+    delay_fall          =  8.913200e-11 *}
+
 file delete -force $sense_dir
 
 cleanupTests

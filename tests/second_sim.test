@@ -3,13 +3,25 @@
 # ---------------------------------------------------------------------------
 source [file join [file dirname [info script]] common.tcl]
 
+# ngspice under the tool time limit; returns its output, also written to log where one is named
+proc run_deck {deck {log ""}} {
+    lassign [::wearchar::run_tool $deck ngspice ngspice -b $deck] status output
+    if {$log ne ""} {
+        ::wearchar::write_file $log $output\n
+    }
+    if {$status} {
+        error "$deck: ngspice exit status $status"
+    }
+    return $output
+}
+
 proc run_hand_deck {work} {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
     set text [::wearchar::read_file [file join $::tests_dir cases second_sim_inv1.sp]]
     set text [string map [list @MODELS@ [dict get $kit models] @NETLIST@ [dict get $kit netlist]] $text]
     set deck [file join $work hand.sp]
     ::wearchar::write_file $deck $text
-    set log [exec ngspice -b $deck 2>@1]
+    set log [run_deck $deck]
     set values {}
     foreach name {fall_delay rise_delay input_charge supply_charge} {
         if {![regexp "$name\\s*=\\s*(\\S+)" $log -> value]} {
@@ -31,7 +43,7 @@ proc run_product_point {work} {
                   [dict create A [list [list grid 0 0 0.1224745 0.0095206]]]]
     dict set plan results [file join $work results.txt]
     ::wearchar::deck::write $plan [file join $work deck.sp]
-    exec ngspice -b [file join $work deck.sp] > [file join $work deck.log] 2>@1
+    run_deck [file join $work deck.sp] [file join $work deck.log]
     set results [::wearchar::measure::parse [dict get $plan results]]
     ::wearchar::measure::complete $plan $results
     set arc [lindex [dict get $plan arcs] 0]
@@ -63,7 +75,7 @@ proc run_hand_leakage {work} {
             "x1 a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_1" \
             ".control" "set num_threads = 1" "op" "let power = -(1.8*i(vdd) + 1.8*i(vpb) + v(a)*i(vin))" \
             "echo \"power=\$&power\"" "quit" ".endc" ".end"] \n]\n
-        set log [exec ngspice -b $deck 2>@1]
+        set log [run_deck $deck]
         if {![regexp {power=(\S+)} $log -> power]} {
             error "hand leakage deck: no power printed"
         }
@@ -80,7 +92,7 @@ proc run_hand_energy {work slew load} {
         @PROCESS@ tt @TEMP@ 25 @SLEW@ $slew @LOAD@ $load @SUBCKT@ sky130_fd_sc_hd__inv_1] $text]
     set deck [file join $work hand_energy.sp]
     ::wearchar::write_file $deck $text
-    set log [exec ngspice -b $deck 2>@1]
+    set log [run_deck $deck]
     if {![regexp {energy=(\S+)} $log -> energy] || ![string is double -strict $energy]} {
         error "hand energy deck: no energy printed"
     }
@@ -104,7 +116,7 @@ proc run_product_energy {work points} {
     set plan [::wearchar::lib::plan $kit $cell $corner {fresh 0} $header $netlist $work [dict create A $grid]]
     dict set plan results [file join $work results.txt]
     ::wearchar::deck::write $plan [file join $work deck.sp]
-    exec ngspice -b [file join $work deck.sp] > [file join $work deck.log] 2>@1
+    run_deck [file join $work deck.sp] [file join $work deck.log]
     set results [::wearchar::measure::parse [dict get $plan results]]
     ::wearchar::measure::complete $plan $results
     set arc [lindex [dict get $plan arcs] 0]
@@ -199,7 +211,7 @@ proc run_hand_buffer {work slew load} {
         @PROCESS@ tt @TEMP@ 25 @SLEW@ $slew @LOAD@ $load @SUBCKT@ sky130_fd_sc_hd__buf_1] $text]
     set deck [file join $work hand_buffer.sp]
     ::wearchar::write_file $deck $text
-    set log [exec ngspice -b $deck 2>@1]
+    set log [run_deck $deck]
     set values {}
     foreach name {rise_energy fall_energy rise_delay fall_delay} {
         if {![regexp "$name=(\\S+)" $log -> value] || ![string is double -strict $value]} {
@@ -222,7 +234,7 @@ proc run_product_buffer {work slew load} {
                   [dict create A [list [list grid 0 0 $slew $load]]]]
     dict set plan results [file join $work results.txt]
     ::wearchar::deck::write $plan [file join $work deck.sp]
-    exec ngspice -b [file join $work deck.sp] > [file join $work deck.log] 2>@1
+    run_deck [file join $work deck.sp] [file join $work deck.log]
     set results [::wearchar::measure::parse [dict get $plan results]]
     ::wearchar::measure::complete $plan $results
     set arc [lindex [dict get $plan arcs] 0]
@@ -271,7 +283,7 @@ proc run_hand_file {work file map names} {
     set text [string map [list @MODELS@ [dict get $kit models] @NETLIST@ [dict get $kit netlist] {*}$map] $text]
     set deck [file join $work [file rootname $file].sp]
     ::wearchar::write_file $deck $text
-    set log [exec ngspice -b $deck 2>@1]
+    set log [run_deck $deck]
     set values {}
     foreach name $names {
         if {![regexp "\\m$name=(\\S+)" $log -> value] || ![string is double -strict $value]} {
@@ -295,7 +307,7 @@ proc run_product_mux {work slew load} {
                   [dict create S [list [list grid 0 0 $slew $load]]]]
     dict set plan results [file join $work results.txt]
     ::wearchar::deck::write $plan [file join $work deck.sp]
-    exec ngspice -b [file join $work deck.sp] > [file join $work deck.log] 2>@1
+    run_deck [file join $work deck.sp] [file join $work deck.log]
     set results [::wearchar::measure::parse [dict get $plan results]]
     ::wearchar::measure::complete $plan $results
     set arcs [dict get $plan arcs]
@@ -374,7 +386,7 @@ proc run_product_adder {work slew load} {
                   [dict create A>SUM [list [list grid 0 0 $slew $load]]]]
     dict set plan results [file join $work results.txt]
     ::wearchar::deck::write $plan [file join $work deck.sp]
-    exec ngspice -b [file join $work deck.sp] > [file join $work deck.log] 2>@1
+    run_deck [file join $work deck.sp] [file join $work deck.log]
     set results [::wearchar::measure::parse [dict get $plan results]]
     ::wearchar::measure::complete $plan $results
     set arcs [dict get $plan arcs]
@@ -404,7 +416,7 @@ proc run_hand_adder {work slew load} {
         @PROCESS@ tt @TEMP@ 25 @SLEW@ $slew @LOAD@ $load @SUBCKT@ sky130_fd_sc_hd__fa_1] $text]
     set deck [file join $work hand_adder.sp]
     ::wearchar::write_file $deck $text
-    set log [exec ngspice -b $deck 2>@1]
+    set log [run_deck $deck]
     if {![regexp {operating points: a=([^,\s]+),(\S+)} $log -> high low] || $high != 1.8 || $low != 0} {
         error "hand adder deck: operating points not at A high and A low"
     }

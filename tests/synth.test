@@ -437,5 +437,35 @@ test synth-7.3 {a script without an abc line fails when a cell must be kept out}
     ::wearchar::synth::dont_use "read_liberty -lib library.lib\nstat" $two_outputs
 } -returnCodes error -result {wearchar: synth/map.ys: has no abc line to keep x_fa, x_ha from}
 
+# ---------------------------------------------------------------------------
+# ABC route and time limit
+# ---------------------------------------------------------------------------
+
+test synth-8.1 {each abc line names the yosys-abc beside yosys, spelled with ./} -constraints yosys -body {
+    set text [::wearchar::synth::abc_exe $script_lines]
+    set exes [regexp -all -inline -line {^\s*abc -exe (\S+) } $text]
+    list [llength $exes] [lindex $exes 1] [expr {[lindex $exes 1] eq [lindex $exes 3]}] [file executable [lindex $exes 1]]
+} -match glob -result {4 */./yosys-abc 1 1}
+
+test synth-8.2 {the gate maps from a folder path over 60 characters with TERM unset} -constraints {yosys sta} -body {
+    set folder [file join $work mapped_from_a_folder_whose_path_outlasts_the_abc_prompt]
+    lassign [run timeout -k 5 60 env -u TERM [info nameofexecutable] $mapper -out $folder $fresh] status output
+    list [expr {[string length $folder] > 60}] $status [lindex [split $output \n] end]
+} -result {1 0 {map: 1 of 1 libraries mapped without warning or error}}
+
+test synth-8.3 {a yosys that never returns fails the gate past the limit, naming the hang} -body {
+    set bin [file join $cases stand_in_yosys_hangs]
+    run timeout -k 5 60 env PATH=$bin:$::env(PATH) WEARCHAR_TOOL_LIMIT=2 [info nameofexecutable] $mapper -out $work $fresh
+} -match glob -result {1 {map: */mapping_fresh_hot: yosys did not finish within 2 s
+map: 0 of 1 libraries mapped without warning or error}}
+
+test synth-8.4 {a yosys without yosys-abc beside it fails, naming yosys-abc} -body {
+    set bin [file join $work lone-bin]
+    file mkdir $bin
+    file copy -force [file join $cases stand_in_yosys_hangs yosys] $bin
+    run timeout -k 5 60 env PATH=$bin:$::env(PATH) [info nameofexecutable] $mapper -out $work $fresh
+} -match glob -result {1 {map: yosys-abc: not found beside */lone-bin/yosys
+map: 0 of 1 libraries mapped without warning or error}}
+
 file delete -force $work
 cleanupTests

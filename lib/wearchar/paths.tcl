@@ -4,8 +4,9 @@
 
 namespace eval ::wearchar::paths {
     variable bound_pct 10.0
-    # output and count of the ngspice runs in flight
+    # output, close result and count of the ngspice runs in flight
     variable output
+    variable closed
     variable ended 0
 }
 
@@ -45,7 +46,7 @@ proc ::wearchar::paths::sta {liberty verilog top slew load {from in} {to out} {t
     set environment [list WEARCHAR_LIB=$liberty WEARCHAR_VERILOG=$verilog WEARCHAR_TOP=$top \
                          WEARCHAR_SLEW=$slew WEARCHAR_LOAD=$load WEARCHAR_FROM=$from \
                          WEARCHAR_TO=$to WEARCHAR_THROUGH=$through]
-    set status [catch {exec env {*}$environment sta -no_init -exit $script 2>@1} output]
+    lassign [::wearchar::run_tool $verilog sta env {*}$environment sta -no_init -exit $script] status output
     return [parse_sta $output $status]
 }
 
@@ -163,11 +164,14 @@ proc ::wearchar::paths::decks {kit corner design netlists slew load header rundi
     return $decks
 }
 
-# Runs decks in ngspice, WEARCHAR_JOBS at a time; returns dict deck -> log
+# Runs decks in ngspice, WEARCHAR_JOBS at a time; returns dict deck -> log.
+# A deck whose ngspice exits with an error fails, whatever it printed.
 proc ::wearchar::paths::run {decks} {
     variable output
+    variable closed
     variable ended
     array unset output
+    array unset closed
     set ended 0
     set jobs [::wearchar::lib::jobs]
     set queue $decks
@@ -176,7 +180,7 @@ proc ::wearchar::paths::run {decks} {
         while {$started - $ended < $jobs && [llength $queue]} {
             set queue [lassign $queue deck]
             set output($deck) ""
-            set channel [open |[list ngspice -b $deck 2>@1] r]
+            set channel [open |[concat [::wearchar::limited ngspice -b $deck] [list 2>@1]] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list ::wearchar::paths::drain $channel $deck]
             incr started
@@ -185,6 +189,12 @@ proc ::wearchar::paths::run {decks} {
     }
     set logs [dict create]
     foreach deck $decks {
+        lassign $closed($deck) message options
+        set status [::wearchar::tool_status $deck ngspice $options $message]
+        if {$status} {
+            set tail [lrange [split [string trim $output($deck)] \n] end-2 end]
+            ::wearchar::fail $deck "ngspice exit status $status; its output ends:\n    [join $tail "\n    "]"
+        }
         dict set logs $deck $output($deck)
     }
     return $logs
@@ -192,12 +202,14 @@ proc ::wearchar::paths::run {decks} {
 
 proc ::wearchar::paths::drain {channel deck} {
     variable output
+    variable closed
     variable ended
     append output($deck) [read $channel]
     if {[eof $channel]} {
         fileevent $channel readable {}
         fconfigure $channel -blocking 1
-        catch {close $channel}
+        catch {close $channel} message options
+        set closed($deck) [list $message $options]
         incr ended
     }
 }

@@ -145,11 +145,11 @@ proc ::wearchar::synth::yosys {dir} {
     set here [pwd]
     cd $dir
     try {
-        set status [catch {exec env TMPDIR=$tmp yosys -q -l yosys.log -s map.ys 2>@1} output]
+        lassign [::wearchar::run_tool $dir yosys env TMPDIR=$tmp yosys -q -l yosys.log -s map.ys] status output
     } finally {
         cd $here
+        file delete -force $tmp
     }
-    file delete -force $tmp
     set log ""
     if {[file exists [file join $dir yosys.log]]} {
         set log [::wearchar::read_file [file join $dir yosys.log]]
@@ -274,6 +274,33 @@ proc ::wearchar::synth::dont_use {text cells} {
     return $text
 }
 
+# Yosys drives one long-lived ABC over pipes when abc -exe is spelled as
+# its own yosys-abc path, and finishes each run on ABC's prompt after the
+# echoed source line. With TERM unset, ABC's line editing echoes a long
+# line so that the prompt never comes, and both wait for ever. Any other
+# spelling makes Yosys start ABC afresh on its script file, so every abc
+# line names the yosys-abc beside the yosys on PATH with ./ before it.
+proc ::wearchar::synth::abc_exe {text} {
+    set yosys [auto_execok yosys]
+    if {$yosys eq ""} {
+        ::wearchar::fail yosys "not found on PATH"
+    }
+    set yosys [file normalize [lindex $yosys 0]]
+    for {set hops 0} {$hops < 40 && [file type $yosys] eq "link"} {incr hops} {
+        set yosys [file normalize [file join [file dirname $yosys] [file readlink $yosys]]]
+    }
+    set folder [file dirname $yosys]
+    if {![file executable [file join $folder yosys-abc]]} {
+        ::wearchar::fail yosys-abc "not found beside $yosys"
+    }
+    set exe $folder/./yosys-abc
+    if {[regexp {[\s"'$`\\;#&]} $exe]} {
+        ::wearchar::fail yosys-abc "$exe has a character that a Yosys script line cannot carry"
+    }
+    regsub -all -line {^(\s*abc\M)} $text "\\1 -exe $exe" text
+    return $text
+}
+
 # Maps a design onto one library in dir. Returns dict netlist top counts total.
 proc ::wearchar::synth::map {liberty design dir} {
     variable script
@@ -284,6 +311,7 @@ proc ::wearchar::synth::map {liberty design dir} {
     support $liberty $cells $text
 
     set text [dont_use $text $cells]
+    set text [abc_exe $text]
 
     file delete -force $dir
     file mkdir $dir
@@ -333,8 +361,8 @@ proc ::wearchar::synth::sta {liberty netlist top {sdf ""} {slew ""} {load ""}} {
     set environment [list WEARCHAR_LIB [file normalize $liberty] WEARCHAR_VERILOG [file normalize $netlist] \
                          WEARCHAR_TOP $top WEARCHAR_SLEW $slew WEARCHAR_LOAD $load \
                          WEARCHAR_SDF [expr {$sdf eq "" ? "" : [file normalize $sdf]}]]
-    set status [catch {exec env {*}[lmap {name value} $environment {string cat $name = $value}] \
-                           sta -no_init -exit $script 2>@1} output]
+    lassign [::wearchar::run_tool $netlist sta env {*}[lmap {name value} $environment {string cat $name = $value}] \
+                 sta -no_init -exit $script] status output
     set trouble {}
     foreach line [split $output \n] {
         if {[regexp {^(Warning|Error)\M} $line] || [string match "mapped: *" $line]} {

@@ -143,6 +143,64 @@ proc ::wearchar::progress {message} {
 }
 
 # ---------------------------------------------------------------------------
+# External tools
+# ---------------------------------------------------------------------------
+
+# seconds one run of yosys, sta or ngspice may take
+proc ::wearchar::tool_limit {} {
+    if {![info exists ::env(WEARCHAR_TOOL_LIMIT)]} {
+        return 900
+    }
+    set limit $::env(WEARCHAR_TOOL_LIMIT)
+    if {![string is entier -strict $limit] || $limit <= 0} {
+        usage WEARCHAR_TOOL_LIMIT "must be a whole number of seconds above zero, not '$limit'"
+    }
+    return $limit
+}
+
+# A command under the time limit. timeout signals the command's whole
+# process group, so the ABC that Yosys starts goes with it, and kills
+# what is left 10 s later.
+proc ::wearchar::limited {args} {
+    if {[auto_execok timeout] eq ""} {
+        fail timeout "not found on PATH (GNU coreutils)"
+    }
+    list timeout -k 10 [tool_limit] {*}$args
+}
+
+# Exit status of a limited run from its catch options. A run past the
+# limit (timeout's status 124), one ended by a signal and one that did
+# not start fail, naming the tool and what it ran on.
+proc ::wearchar::tool_status {what tool options {message ""}} {
+    if {[dict get $options -code] == 0} {
+        return 0
+    }
+    set code [dict get $options -errorcode]
+    switch -- [lindex $code 0] {
+        CHILDSTATUS {
+            set status [lindex $code 2]
+        }
+        CHILDKILLED {
+            fail $what "$tool was killed by [lindex $code 2] ([lindex $code 3])"
+        }
+        default {
+            fail $what "$tool did not run: [lindex [split [string trim $message] \n] end]"
+        }
+    }
+    if {$status == 124} {
+        fail $what "$tool did not finish within [tool_limit] s"
+    }
+    return $status
+}
+
+# Runs a command under the limit, stderr merged; returns its exit status and output
+proc ::wearchar::run_tool {what tool args} {
+    set command [limited {*}$args]
+    catch {exec {*}$command 2>@1} output options
+    list [tool_status $what $tool $options $output] $output
+}
+
+# ---------------------------------------------------------------------------
 # Command dispatch
 # ---------------------------------------------------------------------------
 
