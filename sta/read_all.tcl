@@ -4,6 +4,8 @@
 
 set script [file normalize [info script]]
 set root   [file dirname [file dirname $script]]
+set auto_path [linsert $auto_path 0 [file join $root lib]]
+package require wearchar
 
 proc complain {message} {
     puts "read_all: $message"
@@ -99,11 +101,25 @@ proc report_lines {path lines {caption "warning or error while reading"}} {
     }
 }
 
+# The project's Liberty reader parses every group that OpenSTA took,
+# because OpenSTA reads some faults (a table of nan) without a word.
+proc refused {path} {
+    if {[catch {::wearchar::liberty::read_library $path} message]} {
+        return [lmap line [split [string map [list "wearchar: $path: " ""] $message] \n] {string trim $line}]
+    }
+    return {}
+}
+
 proc read_one {path} {
     set before [get_libs -quiet *]
     set lines [captured [list read_liberty $path]]
     if {[llength $lines]} {
         report_lines $path $lines
+        return 0
+    }
+    set lines [refused $path]
+    if {[llength $lines]} {
+        report_lines $path $lines "refused by the Liberty reader"
         return 0
     }
 
@@ -201,6 +217,13 @@ proc read_sdf_one {sdf netlist liberty} {
         return 0
     }
     set lines [captured [list read_liberty $liberty]]
+    if {![llength $lines]} {
+        set lines [refused $liberty]
+        if {[llength $lines]} {
+            report_lines $prefix $lines "refused by the Liberty reader"
+            return 0
+        }
+    }
     if {![llength $lines]} {
         set lines [captured [list read_verilog $netlist]]
     }

@@ -472,6 +472,84 @@ test liberty-bad-13 {cell without area} -setup {
 } -match glob -result {{WEARCHAR FAIL} {*liberty_no_area.lib: cell 'only' has no area}}
 
 # ---------------------------------------------------------------------------
+# Non-finite numbers
+# ---------------------------------------------------------------------------
+
+# a copy of tests/cases/liberty_small.lib with one text replaced
+proc small_with {name old new} {
+    set text [::wearchar::read_file [case liberty_small.lib]]
+    if {[string first $old $text] < 0} {
+        error "'$old' not in liberty_small.lib"
+    }
+    ::wearchar::write_file [file join $::work $name] [string map [list $old $new] $text]
+}
+
+test liberty-finite-1 {nan in inv_1's delay tables refuses the file, naming the file, cell and groups} -body {
+    failure {::wearchar::liberty::read_header [case liberty_inv_nan.lib]}
+} -match glob -result {{WEARCHAR FAIL} {wearchar: */tests/cases/liberty_inv_nan.lib: numbers that are not finite:
+    line 177: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_rise, values: 'nan' in 100 of 100 numbers
+    line 205: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_fall, values: 'nan' in 100 of 100 numbers}}
+
+test liberty-finite-2 {inf in inv_1's delay tables refuses every cell of the file, buf_1 included} -body {
+    list [failure {::wearchar::liberty::read_cell [case liberty_inv_inf.lib] sky130_fd_sc_hd__buf_1}] \
+         [failure {::wearchar::liberty::has_cell [case liberty_inv_inf.lib] sky130_fd_sc_hd__buf_1}]
+} -match glob -result [lrepeat 2 {{WEARCHAR FAIL} {wearchar: */tests/cases/liberty_inv_inf.lib: numbers that are not finite:
+    line 177: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_rise, values: 'inf' in 100 of 100 numbers
+    line 205: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_fall, values: 'inf' in 100 of 100 numbers}}]
+
+test liberty-finite-3 {every spelling and place of a non-finite number is refused by its group} -body {
+    set result {}
+    foreach {old new} {
+        {values ("0.1, 0.2", "0.3, 0.4");}  {values ("0.1, -inf", "0.3, 0.4");}
+        {index_2 ("0.002, 0.2");}           {index_2 ("0.002, Infinity");}
+        {capacitance : 0.0023;}             {capacitance : NaN;}
+        {index_2 ("0.001, 0.1");}           {index_2 ("0.001, +INF");}
+        {nom_voltage : 1.8;}                {nom_voltage : -Infinity;}
+        {values ("0.1, 0.2", "0.3, 0.4");}  {values ("0.1, 0.2", "0.3, 1e309");}
+    } {
+        set path [small_with liberty_nonfinite.lib $old $new]
+        ::wearchar::liberty::forget $path
+        lappend result [lindex [split [lindex [failure {::wearchar::liberty::read_header $path}] 1] \n] 1]
+    }
+    join $result \n
+} -result {    line 95: cell small_inv, pin Y, timing from A, cell_fall, values: '-inf' in 1 of 4 numbers
+    line 90: cell small_inv, pin Y, timing from A, cell_rise, index_2: 'Infinity' in 1 of 2 numbers
+    line 80: cell small_inv, pin A, capacitance: 'NaN'
+    line 35: library, lu_table_template delay_2x2, index_2: '+INF' in 1 of 2 numbers
+    line 22: library, nom_voltage: '-Infinity'
+    line 95: cell small_inv, pin Y, timing from A, cell_fall, values: '1e309' in 1 of 4 numbers}
+
+test liberty-finite-4 {the greatest double and names that spell nan or inf are read} -body {
+    set path [small_with liberty_finite.lib {values ("0.1, 0.2", "0.3, 0.4");} \
+                  {values ("0.1, 0.2", "0.3, 1.7976931348623157e308");}]
+    set text [string map {"pin (A)" "pin (inf)" {related_pin : "A"} {related_pin : "inf"}
+                          {function : "!A"} {function : "!inf"} {cell_footprint : "inv"} {cell_footprint : "nan"}} \
+                  [::wearchar::read_file $path]]
+    ::wearchar::write_file $path "/* nan inf */\n$text"
+    ::wearchar::liberty::forget $path
+    set cell [::wearchar::liberty::read_cell $path small_inv]
+    list [::wearchar::liberty::read_library $path] [dict get $cell pins Y function] \
+         [dict get [lindex [dict get $cell pins Y timing] 0] related_pin]
+} -result {{small_inv small_dff} !inf inf}
+
+test liberty-finite-6 {ten findings: the first eight are listed and the rest counted} -body {
+    set path [file join $work liberty_ten_nan.lib]
+    set text "library (ten) \{\n"
+    for {set i 1} {$i <= 10} {incr i} {
+        append text "  cell (c$i) \{\n    area : nan;\n  \}\n"
+    }
+    ::wearchar::write_file $path "$text\}\n"
+    set lines [split [lindex [failure {::wearchar::liberty::read_header $path}] 1] \n]
+    list [llength $lines] [lindex $lines 1] [lindex $lines end]
+} -result {10 {    line 3: cell c1, area: 'nan'} {    and 2 more}}
+
+test liberty-finite-5 {the check of a number's spelling} -body {
+    lmap value {nan NaN -nan inf -inf +Inf Infinity -INFINITY 1e309 -1e309 1e308 1e-400 0 1.5 inf_1 nand A ""} {
+        ::wearchar::liberty::nonfinite $value
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0}
+
+# ---------------------------------------------------------------------------
 # Compressed Liberty
 # ---------------------------------------------------------------------------
 
@@ -699,6 +777,50 @@ test liberty-write-16 {OpenSTA and Yosys read the sequential library} -constrain
     ::wearchar::liberty::write $file [small_library]
     list [run_sta $file wearchar_test_small] [run_yosys $file]
 } -result {{1 2} small_dff}
+
+test liberty-write-19 {a non-finite attribute, index or leakage fails naming cell and group, and nothing is written} -body {
+    set file [file join $work wearchar_test_nonfinite.lib]
+    set result {}
+    foreach {where value} {capacitance inf index_1 -Infinity leakage NaN max_capacitance 1e309} {
+        set library [small_library]
+        set cell [lindex [dict get $library cells] 0]
+        switch -- $where {
+            capacitance {
+                dict set cell pins D capacitance $value
+            }
+            index_1 {
+                set arc [lindex [dict get $cell pins Q timing] 0]
+                dict set arc tables rise_transition index_1 [list 0.01 $value]
+                dict set cell pins Q timing [list $arc]
+            }
+            leakage {
+                dict set cell leakage [list [dict create when D value $value]]
+            }
+            max_capacitance {
+                dict set cell pins Q max_capacitance $value
+            }
+        }
+        dict set library cells [list $cell]
+        file delete $file
+        lappend result [lindex [failure {::wearchar::liberty::write $file $library}] 1] [file exists $file]
+    }
+    set result
+} -match glob -result {{*wearchar_test_nonfinite.lib: cell small_dff, pin D, capacitance: 'inf' is not a finite number} 0 {*: cell small_dff, pin Q, timing from CLK, rise_transition: '-Infinity' is not a finite number} 0 {*: cell small_dff leakage: 'NaN' is not a finite number} 0 {*: cell small_dff, pin Q, max_capacitance: '1e309' is not a finite number} 0}
+
+test liberty-read-1 {a whole library is read cell by cell, and one without cells has none} -body {
+    set file [file join $work wearchar_test_empty.lib]
+    set library [small_library]
+    dict set library cells {}
+    ::wearchar::liberty::write $file $library
+    list [::wearchar::liberty::read_library [case liberty_small.lib]] [::wearchar::liberty::read_library $file] \
+         [dict get [::wearchar::liberty::index_of $file] cells]
+} -result {{small_inv small_dff} {} {}}
+
+test liberty-write-20 {a non-finite corner voltage fails as a usage error} -body {
+    set library [small_library]
+    dict set library corner voltage nan
+    failure {::wearchar::liberty::write [file join $work wearchar_test_corner.lib] $library}
+} -result {{WEARCHAR USAGE} {wearchar: corner: voltage 'nan' is not a finite number}}
 
 # ---------------------------------------------------------------------------
 # Tie cell

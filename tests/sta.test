@@ -132,6 +132,38 @@ test sta-2.8 {two libraries of one name in one OpenSTA session fail} -constraint
 } -match glob -result {1 {*Warning *library sta_good already exists.*1 of 2 Liberty files failed}}
 
 # ---------------------------------------------------------------------------
+# Numbers that are not finite
+# ---------------------------------------------------------------------------
+
+# OpenSTA reads these two without a word and drops inv_1's arcs, so the
+# project's reader must refuse them.
+set nan_lib [file join $::tests_dir cases liberty_inv_nan.lib]
+set inf_lib [file join $::tests_dir cases liberty_inv_inf.lib]
+
+test sta-4.1 {nan in inv_1's delay tables fails under tclsh, naming file, cell and groups} -constraints sta -body {
+    run_tclsh $nan_lib
+} -result [list 1 "read_all: $nan_lib: not read cleanly (sta exit status 1)
+    refused by the Liberty reader
+    numbers that are not finite:
+    line 177: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_rise, values: 'nan' in 100 of 100 numbers
+    line 205: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_fall, values: 'nan' in 100 of 100 numbers
+read_all: 1 of 1 Liberty files failed"]
+
+test sta-4.2 {inf in inv_1's delay tables fails under OpenSTA} -constraints sta -body {
+    lassign [run_sta [list $inf_lib]] status output
+    list $status [lrange [split $output \n] end-4 end]
+} -result [list 1 [list "read_all: $inf_lib: refused by the Liberty reader" \
+    "    numbers that are not finite:" \
+    "    line 177: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_rise, values: 'inf' in 100 of 100 numbers" \
+    "    line 205: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_fall, values: 'inf' in 100 of 100 numbers" \
+    "read_all: 1 of 1 Liberty files failed"]]
+
+test sta-4.3 {the library named with an SDF is refused before its netlist is read} -constraints sta -body {
+    lassign [run_tclsh -sdf [file join $work absent.sdf] [file join $work absent.v] $nan_lib] status output
+    list $status [lrange [split $output \n] 0 3]
+} -match glob -result {1 {{read_all: */absent.sdf: not read cleanly (sta exit status 1)} {    refused by the Liberty reader} {    numbers that are not finite:} {    line 177: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_rise, values: 'nan' in 100 of 100 numbers}}}
+
+# ---------------------------------------------------------------------------
 # Several files, no files, no OpenSTA
 # ---------------------------------------------------------------------------
 

@@ -21,8 +21,14 @@ namespace eval ::wearchar::liberty {
     variable tokens {}
     variable cursor 0
 
-    # groups whose values(...) are read; every other values(...) is skipped
+    # groups whose values(...) are read; every other values(...) is skipped,
+    # unless all_values is set
     variable keep_values {normalized_driver_waveform}
+    variable all_values  0
+
+    # words that may spell a number that is not finite: nan, inf, infinity
+    # in any case, or an exponent beyond a double's range
+    variable nonfinite_re {\m(?:[nN][aA][nN]|[iI][nN][fF](?:[iI][nN][iI][tT][yY])?)\M|\d[eE]\+?\d{3}}
 
     # attributes that hold a Boolean expression, written quoted
     variable expressions {function when three_state next_state clocked_on
@@ -134,6 +140,7 @@ proc ::wearchar::liberty::line_in {data offset} {
 proc ::wearchar::liberty::index_of {file} {
     variable index
     variable cell_re
+    variable nonfinite_re
     set stamp [stamp $file]
     if {[info exists index($file)]} {
         if {[dict get $index($file) stamp] eq $stamp} {
@@ -164,8 +171,7 @@ proc ::wearchar::liberty::index_of {file} {
         lappend names [string trim [string range $data {*}$name] \"]
     }
     set size [string length $data]
-    set ends [lrange $starts 1 end]
-    lappend ends $size
+    set ends [lrange [list {*}$starts $size] 1 end]
     set cell_spans [dict create]
     foreach name $names first $starts end $ends {
         dict lappend cell_spans $name [list $first [expr {$end - 1}]]
@@ -174,6 +180,12 @@ proc ::wearchar::liberty::index_of {file} {
 
     if {[count $data \{] != [count $data \}]} {
         unbalanced $file $data $starts $names
+    }
+
+    # OpenSTA drops an arc whose table holds nan without a word, so any
+    # non-finite number refuses the whole file
+    if {[regexp $nonfinite_re $data]} {
+        refuse_nonfinite $file $data $starts $names
     }
 
     set index($file) [dict create stamp $stamp size $size \
@@ -372,12 +384,13 @@ proc ::wearchar::liberty::arguments {name at} {
 # Parser
 # ---------------------------------------------------------------------------
 
-# Statements of one group body as a list of {attr NAME VALUE},
-# {complex NAME ARGS} and {group NAME ARGS BODY OFFSET}. Returns
+# Statements of one group body as a list of {attr NAME VALUE {} OFFSET},
+# {complex NAME ARGS {} OFFSET} and {group NAME ARGS BODY OFFSET}. Returns
 # {closed STATEMENTS}, closed being 0 when the span ended first, which
 # is allowed only for an open-ended body.
 proc ::wearchar::liberty::body {group at open_ended} {
     variable keep_values
+    variable all_values
     set statements {}
     while 1 {
         lassign [token] type name where
@@ -406,10 +419,10 @@ proc ::wearchar::liberty::body {group at open_ended} {
             if {$type ni {word str}} {
                 error_at $next "attribute '$name' has no value"
             }
-            lappend statements [list attr $name $value]
+            lappend statements [list attr $name $value {} $where]
             optional \;
         } elseif {$type eq "("} {
-            if {$name eq "values" && $group ni $keep_values} {
+            if {$name eq "values" && !$all_values && $group ni $keep_values} {
                 skip_arguments $where
                 optional \;
                 continue
@@ -419,7 +432,7 @@ proc ::wearchar::liberty::body {group at open_ended} {
                 lassign [body $name $where 0] closed inner
                 lappend statements [list group $name $values $inner $where]
             } else {
-                lappend statements [list complex $name $values]
+                lappend statements [list complex $name $values {} $where]
                 optional \;
             }
         } else {
@@ -638,6 +651,17 @@ proc ::wearchar::liberty::read_cell {file cell} {
     return $result
 }
 
+# Header and every cell, as a gate reads a whole library; returns the
+# cell names
+proc ::wearchar::liberty::read_library {file} {
+    read_header $file
+    set names [dict keys [dict get [index_of $file] cells]]
+    foreach name $names {
+        read_cell $file $name
+    }
+    return $names
+}
+
 proc ::wearchar::liberty::pin {statements} {
     set result [simple $statements]
     dict set result timing {}
@@ -694,6 +718,116 @@ proc ::wearchar::liberty::fill_indices {file cell} {
 }
 
 # ---------------------------------------------------------------------------
+# Non-finite numbers
+# ---------------------------------------------------------------------------
+
+# a number spelled so that it is nan or infinite; any other word is not
+proc ::wearchar::liberty::nonfinite {value} {
+    expr {[string is double -strict $value] && ($value != $value || abs($value) == Inf)}
+}
+
+# Attributes that hold names or expressions, where inf can be a pin
+proc ::wearchar::liberty::holds_words {name} {
+    variable expressions
+    expr {$name in $expressions || [regexp {^related_|(?:pins?|_name|footprint)$} $name]}
+}
+
+# Spans whose text holds a candidate word are parsed with their values,
+# and every number found that is not finite is named by its group.
+proc ::wearchar::liberty::refuse_nonfinite {file data starts names} {
+    variable nonfinite_re
+    variable all_values
+    set size [string length $data]
+    set bounds [list {*}$starts $size]
+    set found {}
+    set all_values 1
+    try {
+        set first 0
+        foreach last $bounds name [list "" {*}$names] {
+            set span [string range $data $first [expr {$last - 1}]]
+            if {[regexp $nonfinite_re $span]} {
+                lappend found {*}[span_nonfinite $file $span $first $name [expr {$last < $size}]]
+            }
+            set first $last
+        }
+    } finally {
+        set all_values 0
+    }
+    if {![llength $found]} {
+        return
+    }
+    set shown [lrange $found 0 7]
+    if {[llength $found] > 8} {
+        lappend shown "and [expr {[llength $found] - 8}] more"
+    }
+    ::wearchar::fail $file "numbers that are not finite:\n    [join $shown "\n    "]"
+}
+
+# The header span, cell empty, or one cell's span with the library
+# statements after it
+proc ::wearchar::liberty::span_nonfinite {file span offset cell open_ended} {
+    begin $file $span $offset
+    lassign [token] type value at
+    expect ( "after '$value'"
+    arguments $value $at
+    expect \{ "to open group '$value'"
+    if {$cell eq ""} {
+        lassign [body library $at $open_ended] closed statements
+        return [walk_nonfinite $statements library library]
+    }
+    lassign [body cell $at 0] closed statements
+    set found [walk_nonfinite $statements [list "cell $cell"] cell]
+    lassign [body library $at 1] closed statements
+    lappend found {*}[walk_nonfinite $statements library library]
+    return $found
+}
+
+# Statements of one group; place is the list of group labels down to it.
+# Names and expressions are left alone, as are the rail names of
+# voltage_map and the arguments of define.
+proc ::wearchar::liberty::walk_nonfinite {statements place parent} {
+    set found {}
+    foreach statement $statements {
+        lassign $statement kind name value inner at
+        switch -- $kind {
+            attr {
+                if {![holds_words $name] && [nonfinite $value]} {
+                    lappend found "line [line_at $at]: [join $place {, }], $name: '$value'"
+                }
+            }
+            complex {
+                if {$name in {define define_group}} {
+                    continue
+                }
+                set items [numbers $value]
+                if {$name eq "voltage_map"} {
+                    set items [lrange $items 1 end]
+                }
+                set bad [lmap item $items {
+                    if {![nonfinite $item]} continue
+                    set item
+                }]
+                if {[llength $bad]} {
+                    lappend found "line [line_at $at]: [join $place {, }], $name: '[join [lsort -unique $bad] {', '}]'\
+                        in [llength $bad] of [llength $items] numbers"
+                }
+            }
+            group {
+                set label $name
+                set attributes [simple $inner]
+                if {$name in {timing internal_power} && [dict exists $attributes related_pin]} {
+                    append label " from [dict get $attributes related_pin]"
+                } elseif {[llength $value] && $parent ni {timing internal_power}} {
+                    append label " [join $value {, }]"
+                }
+                lappend found {*}[walk_nonfinite $inner [list {*}$place $label] $name]
+            }
+        }
+    }
+    return $found
+}
+
+# ---------------------------------------------------------------------------
 # Writer
 # ---------------------------------------------------------------------------
 
@@ -708,8 +842,7 @@ proc ::wearchar::liberty::quote {value {name ""}} {
 }
 
 proc ::wearchar::liberty::number {value context} {
-    if {![string is double -strict $value] || $value != $value
-            || abs($value) == Inf} {
+    if {![string is double -strict $value] || [nonfinite $value]} {
         return -code error "$context: '$value' is not a finite number"
     }
     format %.10g $value
@@ -719,7 +852,10 @@ proc ::wearchar::liberty::number_list {values context} {
     join [lmap value $values {number $value $context}] ", "
 }
 
-proc ::wearchar::liberty::attribute {indent name value} {
+proc ::wearchar::liberty::attribute {indent name value context} {
+    if {![holds_words $name] && [nonfinite $value]} {
+        return -code error "$context, $name: '$value' is not a finite number"
+    }
     return "$indent$name : [quote $value $name];\n"
 }
 
@@ -821,7 +957,7 @@ proc ::wearchar::liberty::arc_text {indent group arc header usedVar context} {
         if {$key eq "tables"} {
             set tables $value
         } else {
-            append text [attribute $inner $key $value]
+            append text [attribute $inner $key $value $context]
         }
     }
     dict for {kind table} $tables {
@@ -838,15 +974,15 @@ proc ::wearchar::liberty::cell_text {cell header usedVar} {
     set name [need $cell name "a cell"]
     set context "cell $name"
     set text "    cell (\"$name\") \{\n"
-    append text [attribute "        " area [number [need $cell area $context] "$context area"]]
+    append text [attribute "        " area [number [need $cell area $context] "$context area"] $context]
     if {[dict exists $cell cell_leakage_power]} {
         append text [attribute "        " cell_leakage_power \
-            [number [dict get $cell cell_leakage_power] "$context cell_leakage_power"]]
+            [number [dict get $cell cell_leakage_power] "$context cell_leakage_power"] $context]
     }
     if {[dict exists $cell attributes]} {
         dict for {key value} [dict get $cell attributes] {
             if {$key ni {area cell_leakage_power}} {
-                append text [attribute "        " $key $value]
+                append text [attribute "        " $key $value $context]
             }
         }
     }
@@ -854,9 +990,9 @@ proc ::wearchar::liberty::cell_text {cell header usedVar} {
         foreach state [dict get $cell leakage] {
             set value [number [need $state value "$context leakage"] "$context leakage"]
             append text "        leakage_power () \{\n"
-            append text [attribute "            " value $value]
+            append text [attribute "            " value $value "$context leakage"]
             if {[dict exists $state when] && [dict get $state when] ne ""} {
-                append text [attribute "            " when [dict get $state when]]
+                append text [attribute "            " when [dict get $state when] "$context leakage"]
             }
             append text "        \}\n"
         }
@@ -868,7 +1004,7 @@ proc ::wearchar::liberty::cell_text {cell header usedVar} {
                 string cat \" $variable \"}]
             append text "        $group ([join $variables ", "]) \{\n"
             dict for {key value} [need $storage attributes "$context $group"] {
-                append text [attribute "            " $key $value]
+                append text [attribute "            " $key $value "$context, $group"]
             }
             append text "        \}\n"
         }
@@ -877,7 +1013,7 @@ proc ::wearchar::liberty::cell_text {cell header usedVar} {
         dict for {pin attributes} [dict get $cell pg_pins] {
             append text "        pg_pin (\"$pin\") \{\n"
             dict for {key value} $attributes {
-                append text [attribute "            " $key $value]
+                append text [attribute "            " $key $value "$context, pg_pin $pin"]
             }
             append text "        \}\n"
         }
@@ -885,11 +1021,11 @@ proc ::wearchar::liberty::cell_text {cell header usedVar} {
     dict for {pin attributes} [need $cell pins $context] {
         append text "        pin (\"$pin\") \{\n"
         if {[dict exists $attributes direction]} {
-            append text [attribute "            " direction [dict get $attributes direction]]
+            append text [attribute "            " direction [dict get $attributes direction] "$context, pin $pin"]
         }
         dict for {key value} $attributes {
             if {$key ni {direction timing internal_power}} {
-                append text [attribute "            " $key $value]
+                append text [attribute "            " $key $value "$context, pin $pin"]
             }
         }
         foreach group {internal_power timing} {
@@ -913,7 +1049,7 @@ proc ::wearchar::liberty::template_text {name template} {
     set text "    [dict get $template group] (\"$name\") \{\n"
     foreach axis {1 2 3} {
         if {[dict exists $template variable_$axis]} {
-            append text [attribute "        " variable_$axis [dict get $template variable_$axis]]
+            append text [attribute "        " variable_$axis [dict get $template variable_$axis] "template $name"]
         }
     }
     foreach axis {1 2 3} {
@@ -949,6 +1085,9 @@ proc ::wearchar::liberty::library_text {library} {
         if {![::wearchar::is_number [dict get $corner $key]]} {
             ::wearchar::usage corner "$key '[dict get $corner $key]' is not a number"
         }
+        if {[nonfinite [dict get $corner $key]]} {
+            ::wearchar::usage corner "$key '[dict get $corner $key]' is not a finite number"
+        }
     }
 
     # cells first, to learn which templates they use
@@ -965,9 +1104,12 @@ proc ::wearchar::liberty::library_text {library} {
     append text "library (\"[need $library name library]\") \{\n"
     foreach key {delay_model time_unit voltage_unit current_unit
                  pulling_resistance_unit leakage_power_unit} {
-        append text [attribute "    " $key [need $attributes $key "kit header"]]
+        append text [attribute "    " $key [need $attributes $key "kit header"] "library header"]
     }
     set load [need [need $header complex header] capacitive_load_unit "kit header"]
+    if {[nonfinite [lindex $load 0]]} {
+        error "library header, capacitive_load_unit: '[lindex $load 0]' is not a finite number"
+    }
     append text "    capacitive_load_unit ([lindex $load 0], \"[lindex $load 1]\");\n"
     foreach key {
         input_threshold_pct_rise input_threshold_pct_fall
@@ -976,25 +1118,28 @@ proc ::wearchar::liberty::library_text {library} {
         slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
         slew_derate_from_library
     } {
-        append text [attribute "    " $key [need $attributes $key "kit header"]]
+        append text [attribute "    " $key [need $attributes $key "kit header"] "library header"]
     }
 
     # corner
     set condition [dict get $corner name]
-    append text [attribute "    " nom_process [dict get $corner process]]
-    append text [attribute "    " nom_temperature [dict get $corner temperature]]
-    append text [attribute "    " nom_voltage [dict get $corner voltage]]
+    append text [attribute "    " nom_process [dict get $corner process] corner]
+    append text [attribute "    " nom_temperature [dict get $corner temperature] corner]
+    append text [attribute "    " nom_voltage [dict get $corner voltage] corner]
     append text "    operating_conditions (\"$condition\") \{\n"
     foreach key {process temperature voltage} {
-        append text [attribute "        " $key [dict get $corner $key]]
+        append text [attribute "        " $key [dict get $corner $key] corner]
     }
-    append text [attribute "        " tree_type balanced_tree]
+    append text [attribute "        " tree_type balanced_tree corner]
     append text "    \}\n"
-    append text [attribute "    " default_operating_conditions $condition]
+    append text [attribute "    " default_operating_conditions $condition corner]
 
     # Rails at the kit's nominal supply move to the corner voltage.
     set nominal [need $attributes nom_voltage "kit header"]
     dict for {rail volts} [need $header voltage_map header] {
+        if {[nonfinite $volts]} {
+            error "library header, voltage_map $rail: '$volts' is not a finite number"
+        }
         if {abs($volts - $nominal) < 1e-9} {
             set volts [dict get $corner voltage]
         }
@@ -1027,7 +1172,7 @@ proc ::wearchar::liberty::library_text {library} {
     if {[dict size $waveform]} {
         append text "    normalized_driver_waveform (\"[dict get $waveform template]\") \{\n"
         if {[dict get $waveform name] ne ""} {
-            append text [attribute "        " driver_waveform_name [dict get $waveform name]]
+            append text [attribute "        " driver_waveform_name [dict get $waveform name] driver_waveform]
         }
         foreach axis {1 2} {
             append text "        index_$axis (\"[number_list [need $waveform index_$axis driver_waveform] driver_waveform]\");\n"

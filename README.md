@@ -66,9 +66,11 @@ Bad input gets a message that names the argument and the accepted form, exit sta
 
 The mapping gate (`tclsh synth/map.tcl LIBERTY ...`) maps tests/cases/adder4.v, a 4-bit ripple-carry adder, onto each library with Yosys and synth/map.ys. Yosys runs in build/map/LIBRARY, where it writes mapped.v. ABC maps onto the library's cells, hilomap places sky130_fd_sc_hd__conb_1 for constants and insbuf places sky130_fd_sc_hd__buf_1 between two ports. ABC maps without a buffer, so the gate itself checks that the library holds every cell that synth/map.ys names, with the function its role needs. dfflibmap is left out until a flip-flop is characterised. The gate fails on a library that the Liberty reader or Yosys cannot read, on any warning or error in the Yosys log (ABC's included), and on a mapped netlist with an unmapped Yosys gate, a cell the library lacks or an assign statement. OpenSTA then reads the mapped netlist with the same library, links it and reports the worst path at an input transition of 0.05 ns and an output load of 0.01 pF, and writes mapped.sdf beside it. The gate prints the cell count per cell and the worst path.
 
+The Liberty reader refuses a file that holds a number that is not finite (nan, inf or infinity in any case and sign, or an exponent beyond the range of a double) in any table, index or numeric attribute, and names the line, cell and group of each. OpenSTA reads such a table without a warning and drops its arc, and Yosys maps onto the cell regardless. For the same reason the Liberty writer fails, naming the cell and group, rather than write such a number.
+
 `tclsh sta/aged.tcl FRESH AGED ...` times the netlist mapped onto the fresh library with the fresh library and with each aged library of the same temperature and supply. Each aged worst path must be slower than the fresh one. The same netlist is timed throughout, because ABC may map differently onto an aged library.
 
-The reading gate takes SDF files as `-sdf SDF NETLIST LIBERTY`, each read in its own OpenSTA session after its library and netlist. OpenSTA accepts a wrong DESIGN and a TIMESCALE other than the library's without a warning, so the gate also compares the header's DESIGN, SDFVERSION, TIMESCALE and TEMPERATURE with the netlist's module and the library's time_unit and nom_temperature. Every arc that report_annotated_delay counts must be annotated. Without arguments the gate reads every library under build/lib and every build/map/*/mapped.sdf with the netlist and library copy beside it.
+The reading gate takes SDF files as `-sdf SDF NETLIST LIBERTY`, each read in its own OpenSTA session after its library and netlist. OpenSTA accepts a wrong DESIGN and a TIMESCALE other than the library's without a warning, so the gate also compares the header's DESIGN, SDFVERSION, TIMESCALE and TEMPERATURE with the netlist's module and the library's time_unit and nom_temperature. Every Liberty file that OpenSTA reads cleanly, in either form, is then read in full by the project's Liberty reader, and a file that the reader refuses fails the gate. Every arc that report_annotated_delay counts must be annotated. Without arguments the gate reads every library under build/lib and every build/map/*/mapped.sdf with the netlist and library copy beside it.
 
 An arc is a related pin and one output. Its timing tables hold at every point the slowest of its sensitising side states, and its transition tables the largest. Where a pin drives the output positive-unate in some side states and negative-unate in others (mux2i_1's S, every input of fa_1 to SUM), the arc is written as two timing groups, positive_unate and negative_unate, each the slowest over the states of its sense, as the kit's own library writes fa_1. Such a pair is named PIN+ and PIN- in state files and reports. Internal power stays one group per related pin and output. In a cell with several outputs each arc sweeps its own output's load, and every other output carries a fixed load, the smallest load index of the kit's tables for it (0.5 fF for fa_1). Such a deck also requires every other output at a rail at the end of each edge's window. Arcs of a cell with several outputs are named PIN>OUTPUT (A>SUM) in results files and in kits/KIT/grids.tcl.
 
