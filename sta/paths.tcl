@@ -2,11 +2,10 @@
 # paths.tcl : OpenSTA arrival times of one path, both input edges
 # ---------------------------------------------------------------------------
 # Environment: WEARCHAR_LIB (Liberty), WEARCHAR_VERILOG, WEARCHAR_TOP,
-# WEARCHAR_SLEW (input transition, library time unit), WEARCHAR_LOAD
-# (output load, library capacitance unit), and optionally WEARCHAR_FROM and
-# WEARCHAR_TO (ports, default in and out) and WEARCHAR_THROUGH (a Tcl list
-# of pins the path passes). Prints one line per input edge:
-# "arrival rise|fall VALUE".
+# WEARCHAR_SLEW (input transition, ns), WEARCHAR_LOAD (output load, pF),
+# and optionally WEARCHAR_FROM and WEARCHAR_TO (ports, default in and out)
+# and WEARCHAR_THROUGH (a Tcl list of pins the path passes). Prints the
+# units and one line per input edge: "arrival rise|fall VALUE" in ns.
 
 foreach name {WEARCHAR_LIB WEARCHAR_VERILOG WEARCHAR_TOP WEARCHAR_SLEW WEARCHAR_LOAD} {
     if {![info exists ::env($name)]} {
@@ -17,6 +16,10 @@ foreach name {WEARCHAR_LIB WEARCHAR_VERILOG WEARCHAR_TOP WEARCHAR_SLEW WEARCHAR_
 read_liberty $::env(WEARCHAR_LIB)
 read_verilog $::env(WEARCHAR_VERILOG)
 link_design $::env(WEARCHAR_TOP)
+
+# ns and pF whatever the library's units
+set_cmd_units -time ns -capacitance pF
+report_units
 
 set_input_transition $::env(WEARCHAR_SLEW) [all_inputs]
 set_load $::env(WEARCHAR_LOAD) [all_outputs]

@@ -2,6 +2,7 @@
 # paths.test : timed-path comparison and its inputs
 # ---------------------------------------------------------------------------
 source [file join [file dirname [info script]] common.tcl]
+testConstraint sta [expr {[auto_execok sta] ne ""}]
 
 test paths-1.1 {an error of 9.99 % passes and 10.01 % fails} -body {
     list [dict get [::wearchar::paths::compare 1.0999 1.0] pass] \
@@ -14,8 +15,10 @@ test paths-1.2 {a zero ngspice delay cannot be judged} -body {
     ::wearchar::paths::compare 0.1 0.0
 } -returnCodes error -match glob -result {*ngspice delay is zero*}
 
-test paths-2.1 {OpenSTA output with both arrivals} -body {
-    ::wearchar::paths::parse_sta "OpenSTA 3.1.0\narrival rise 0.271488\narrival fall 0.189145\n" 0
+set units " time 1ns\n capacitance 1pF\n resistance 1kohm\n"
+
+test paths-2.1 {OpenSTA output with its units and both arrivals} -body {
+    ::wearchar::paths::parse_sta "OpenSTA 3.1.0\n$units\narrival rise 0.271488\narrival fall 0.189145\n" 0
 } -result {rise 0.271488 fall 0.189145}
 
 test paths-2.2 {an OpenSTA warning fails} -body {
@@ -33,6 +36,21 @@ test paths-2.4 {a garbled arrival fails} -body {
 test paths-2.5 {a failed OpenSTA run fails even with arrivals printed} -body {
     ::wearchar::paths::parse_sta "arrival rise 0.2\narrival fall 0.1\n" 1
 } -returnCodes error -match glob -result {*no arrival*}
+
+test paths-2.6 {arrivals without the units report fail} -body {
+    ::wearchar::paths::parse_sta "arrival rise 0.2\narrival fall 0.1\n" 0
+} -returnCodes error -match glob -result {wearchar: sta: no report of its units as ns and pF:*}
+
+test paths-2.7 {arrivals reported in ps fail} -body {
+    ::wearchar::paths::parse_sta " time 1ps\n capacitance 1pF\narrival rise 200\narrival fall 100\n" 0
+} -returnCodes error -match glob -result {wearchar: sta: no report of its units as ns and pF:*}
+
+test paths-2.8 {the chain timed with the sample and with its ps copy: the same arrivals in ns} -constraints sta -body {
+    lmap liberty [list [file join $::repo_root doc samples wearchar_sky130_fd_sc_hd__cabin_end_hot.lib] \
+                      [file join $::tests_dir cases sample_cabin_end_hot_ps.lib]] {
+        ::wearchar::paths::sta $liberty [file join $::tests_dir cases chain.v] chain 0.05 0.01
+    }
+} -result {{rise 0.401724 fall 0.377800} {rise 0.401724 fall 0.377800}}
 
 test paths-3.1 {the committed chain parses with constants and a tie cell} -body {
     set design [::wearchar::paths::verilog [file join $::tests_dir cases chain.v]]
@@ -191,6 +209,20 @@ test paths-5.2 {the sense given, the same delays from its deck alone} -constrain
 test paths-5.3 {the wrong sense given measures no delay and fails} -constraints {ngspice pdk} -body {
     two_inverters fall
 } -returnCodes error -match glob -result {wearchar: twice: ngspice measured no path delay (decks in *paths-sense)}
+
+test paths-5.4 {decks from a header in ps are those from the header in ns} -constraints pdk -body {
+    set texts {}
+    foreach liberty [list [file join $::repo_root doc samples wearchar_sky130_fd_sc_hd__cabin_end_hot.lib] \
+                         [file join $::tests_dir cases sample_cabin_end_hot_ps.lib]] {
+        set dir [file join $::sense_dir [file rootname [file tail $liberty]]]
+        set decks [::wearchar::paths::decks $kit [::wearchar::lib::corner fresh_typ $kit] $twice \
+                       [dict create sky130_fd_sc_hd__inv_1 [file join $::sense_dir inv_1.sp]] 0.05 0.01 \
+                       [::wearchar::liberty::read_header $liberty] $dir]
+        lappend texts [lmap {sense deck} $decks {string map [list $dir DIR] [::wearchar::read_file $deck]}]
+    }
+    list [llength [lindex $texts 0]] [expr {[lindex $texts 0] eq [lindex $texts 1]}] \
+         [regexp -inline {pwl\([^)]*\)} [lindex $texts 0 0]]
+} -result {2 1 {{pwl(0 0 1.000000e-10 0 1.416667e-10 0.9 1.833334e-10 1.8 5.000000e-09 1.8 5.041667e-09 0.9 5.083333e-09 0)}}}
 
 file delete -force $sense_dir
 

@@ -163,6 +163,12 @@ test sta-4.3 {the library named with an SDF is refused before its netlist is rea
     list $status [lrange [split $output \n] 0 3]
 } -match glob -result {1 {{read_all: */absent.sdf: not read cleanly (sta exit status 1)} {    refused by the Liberty reader} {    numbers that are not finite:} {    line 177: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_rise, values: 'nan' in 100 of 100 numbers}}}
 
+test sta-4.4 {the sample and its copy in ps read cleanly} -constraints sta -body {
+    lassign [run_tclsh [file join $::repo_root doc samples wearchar_sky130_fd_sc_hd__cabin_end_hot.lib] \
+                 [file join $::tests_dir cases sample_cabin_end_hot_ps.lib]] status output
+    list $status [lindex [split $output \n] end]
+} -result {0 {read_all: 2 Liberty files read without warning or error}}
+
 # ---------------------------------------------------------------------------
 # Several files, no files, no OpenSTA
 # ---------------------------------------------------------------------------

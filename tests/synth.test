@@ -418,6 +418,153 @@ test synth-6.7 {one library only fails} -body {
 } -result {1 {aged: name the fresh library and at least one aged library (tclsh sta/aged.tcl [-out DIR] FRESH AGED ...)}}
 
 # ---------------------------------------------------------------------------
+# Libraries in ps, numbers that are not finite
+# ---------------------------------------------------------------------------
+
+set sample     [file join $::repo_root doc samples wearchar_sky130_fd_sc_hd__cabin_end_hot.lib]
+set sample_ps  [file join $cases sample_cabin_end_hot_ps.lib]
+set fresh_ps   [file join $cases mapping_fresh_hot_ps.lib]
+set aged_ps    [file join $cases mapping_cabin_end_hot_ps.lib]
+set generator  [file join $::tests_dir ps_copy.tcl]
+set ps_dir     [file join $work ps]
+
+# a line as its numbers, its words and its punctuation
+proc line_parts {line} {
+    set numbers {}
+    set words {}
+    foreach token [regexp -all -inline {[^\s,"();:\\]+} $line] {
+        if {[string is double -strict $token]} {
+            lappend numbers $token
+        } else {
+            lappend words $token
+        }
+    }
+    list $numbers $words [regsub -all {[^\s,"();:\\]+} $line {}]
+}
+
+test synth-8.1 {each committed ps copy is its generator's output for its source} -body {
+    lmap {source copy} [list $sample $sample_ps $fresh $fresh_ps $aged $aged_ps] {
+        lassign [run [info nameofexecutable] $generator $source] status output
+        list $status [expr {"$output\n" eq [text_of $copy]}]
+    }
+} -result {{0 1} {0 1} {0 1}}
+
+test synth-8.2 {the ps copy of the sample differs from it in time_unit and numbers times 1000 only} -body {
+    set source [split [text_of $sample] \n]
+    set copy [lrange [split [text_of $sample_ps] \n] 1 end]
+    set scaled 0
+    set wrong {}
+    set kind ""
+    set in_values 0
+    foreach old $source new $copy {
+        regexp {^\s*(\w+) \((?:"[^"]*")?\) \{\s*$} $old -> kind
+        if {[regexp {^\s*values \(} $old]} {
+            set in_values 1
+        }
+        set time [expr {[regexp {^\s*(index_1 \(|max_transition :)} $old] || ($in_values
+            && $kind in {cell_rise cell_fall rise_transition fall_transition normalized_driver_waveform})}]
+        if {$in_values && [regexp {\);\s*$} $old]} {
+            set in_values 0
+        }
+        if {$old eq $new} {
+            if {$time} {
+                lappend wrong $old
+            }
+            continue
+        }
+        if {[string map {1ps 1ns} $new] eq $old} continue
+        if {!$time} {
+            lappend wrong $old
+            continue
+        }
+        lassign [line_parts $old] before words punctuation
+        lassign [line_parts $new] after new_words new_punctuation
+        if {[llength $before] != [llength $after] || $words ne $new_words || $punctuation ne $new_punctuation} {
+            lappend wrong $old
+            continue
+        }
+        foreach x $before y $after {
+            if {abs($y - 1000.0 * $x) > 1e-9 * abs($y)} {
+                lappend wrong $old
+                break
+            }
+        }
+        incr scaled
+    }
+    list [llength $source] [llength $copy] [regexp -all {time_unit : "1ps";} [text_of $sample_ps]] \
+         [expr {$scaled > 200}] $wrong
+} -result {1336 1336 1 1 {}}
+
+test synth-8.3 {the mapping gate times the ps copy at 0.05 ns and 0.01 pF, as the ns library} -constraints {yosys sta} -body {
+    set result {}
+    foreach liberty [list $fresh $fresh_ps] {
+        lassign [run [info nameofexecutable] $mapper -out $ps_dir $liberty] status output
+        regexp {worst path ([^\n]*)} $output -> worst
+        lappend result $status $worst
+    }
+    set result
+} -result {0 {0.72043 ns, a[0] fall to sum[3] rise through 11 cells} 0 {0.72043 ns, a[0] fall to sum[3] rise through 11 cells}}
+
+test synth-8.4 {every point of the worst path has the same slew, load and arrival in ps as in ns} -constraints {yosys sta} -body {
+    set netlist [file join $ps_dir mapping_fresh_hot mapped.v]
+    set points [lmap liberty [list $fresh $fresh_ps] {
+        dict get [::wearchar::synth::worst [::wearchar::synth::parse_report \
+            [::wearchar::synth::sta $liberty $netlist adder4]]] points
+    }]
+    list [expr {[lindex $points 0] eq [lindex $points 1]}] [dict get [lindex $points 1 0] slew] \
+         [llength [lindex $points 1]]
+} -result {1 0.050000 24}
+
+test synth-8.5 {the ps copy of the fresh library times the fresh mapping as the fresh library does} -constraints {yosys sta} -body {
+    run [info nameofexecutable] $checker -out $ps_dir $fresh $fresh_ps
+} -result [list 1 "fresh  $fresh
+       worst path 0.72043 ns, a\[0\] fall to sum\[3\] rise through 11 cells
+aged   $fresh_ps
+       worst path 0.72043 ns, a\[0\] fall to sum\[3\] rise through 11 cells
+aged: mapping_fresh_hot_ps.lib: worst path 0.72043 ns is not slower than 0.72043 ns fresh (+0.00 %)
+aged: 0 of 1 aged libraries slower than fresh"]
+
+test synth-8.6 {the aged library in ps reports the change of the aged library in ns} -constraints {yosys sta} -body {
+    lassign [run [info nameofexecutable] $checker -out $ps_dir $fresh $aged $aged_ps] status output
+    list $status [lrange [split $output \n] end-2 end]
+} -result {0 {{ok     mapping_cabin_end_hot.lib: 0.75087 ns against 0.72043 ns fresh (+4.23 %)} {ok     mapping_cabin_end_hot_ps.lib: 0.75087 ns against 0.72043 ns fresh (+4.23 %)} {aged: 2 of 2 aged libraries slower than fresh}}}
+
+test synth-8.7 {the sample against its own ps copy: no change, so not slower} -constraints {yosys sta} -body {
+    run [info nameofexecutable] $mapper -out $ps_dir $sample
+    lassign [run [info nameofexecutable] $checker -out $ps_dir $sample $sample_ps] status output
+    list $status [lrange [split $output \n] end-1 end]
+} -result {1 {{aged: sample_cabin_end_hot_ps.lib: worst path 0.76107 ns is not slower than 0.76107 ns fresh (+0.00 %)} {aged: 0 of 1 aged libraries slower than fresh}}}
+
+test synth-8.8 {OpenSTA output must state its units as ns and pF} -body {
+    list [::wearchar::synth::in_ns_pf " time 1ns\n capacitance 1pF\n"] \
+         [::wearchar::synth::in_ns_pf " time 1ps\n capacitance 1pF\n"] \
+         [::wearchar::synth::in_ns_pf " time 1ns\n capacitance 1fF\n"] \
+         [::wearchar::synth::in_ns_pf " time 1ns\n"] [::wearchar::synth::in_ns_pf ""]
+} -result {1 0 0 0 0}
+
+test synth-8.9 {the mapping gate refuses nan and inf in inv_1's delay tables, naming file, cell and groups} -body {
+    set result {}
+    foreach word {nan inf} {
+        set liberty [file join $cases liberty_inv_$word.lib]
+        lassign [run [info nameofexecutable] $mapper -out $ps_dir $liberty] status output
+        lappend result $status $output
+    }
+    set result
+} -match glob -result {1 {map: */tests/cases/liberty_inv_nan.lib: numbers that are not finite:
+    line 177: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_rise, values: 'nan' in 100 of 100 numbers
+    line 205: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_fall, values: 'nan' in 100 of 100 numbers
+map: 0 of 1 libraries mapped without warning or error} 1 {map: */tests/cases/liberty_inv_inf.lib: numbers that are not finite:
+    line 177: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_rise, values: 'inf' in 100 of 100 numbers
+    line 205: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_fall, values: 'inf' in 100 of 100 numbers
+map: 0 of 1 libraries mapped without warning or error}}
+
+test synth-8.10 {the aged check refuses an aged library that holds nan, naming it} -constraints {yosys sta} -body {
+    run [info nameofexecutable] $checker -out $ps_dir $fresh [file join $cases liberty_inv_nan.lib]
+} -match glob -result {1 {aged: */tests/cases/liberty_inv_nan.lib: numbers that are not finite:
+    line 177: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_rise, values: 'nan' in 100 of 100 numbers
+    line 205: cell sky130_fd_sc_hd__inv_1, pin Y, timing from A, cell_fall, values: 'nan' in 100 of 100 numbers}}
+
+# ---------------------------------------------------------------------------
 # Cells with several outputs
 # ---------------------------------------------------------------------------
 

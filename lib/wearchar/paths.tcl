@@ -4,6 +4,9 @@
 
 namespace eval ::wearchar::paths {
     variable bound_pct 10.0
+    # slews, loads and delays in OpenSTA's command units (s and F per unit)
+    variable time_unit 1e-9
+    variable load_unit 1e-12
     # output and count of the ngspice runs in flight
     variable output
     variable ended 0
@@ -65,20 +68,28 @@ proc ::wearchar::paths::parse_sta {output status} {
     if {$status || [dict size $arrivals] != 2} {
         ::wearchar::fail sta "no arrival for both input edges:\n$output"
     }
+    if {![::wearchar::synth::in_ns_pf $output]} {
+        ::wearchar::fail sta "no report of its units as ns and pF:\n$output"
+    }
     return $arrivals
 }
 
 # Decks of one chain, one per output sense named in senses (the output
 # edge that follows the input rise), with the written netlists of the
-# corner. Returns a list of sense and deck path.
+# corner, slew in ns and loads in pF. Returns a list of sense and deck path.
 proc ::wearchar::paths::decks {kit corner design netlists slew load header rundir {senses {rise fall}}} {
+    variable time_unit
+    variable load_unit
     set facts [::wearchar::lib::header_facts $header]
-    set capacitance [dict get $facts units cap]
+    set capacitance $load_unit
     set thresholds [dict get $facts thresholds]
     set vdd [dict get $corner vdd]
     set plan [dict create units [dict get $facts units] thresholds $thresholds \
                   waveform [dict get $header driver_waveform]]
-    lassign [::wearchar::deck::edge $plan $slew] times voltages
+
+    # the driver waveform is indexed in the header's time unit
+    set header_slew [expr {$slew * $time_unit / [dict get $facts units time]}]
+    lassign [::wearchar::deck::edge $plan $header_slew] times voltages
 
     # input edges: rise at 0.1 ns, fall at 5 ns
     set edges [list 0 0]
@@ -202,7 +213,7 @@ proc ::wearchar::paths::drain {channel deck} {
     }
 }
 
-# Both delays of one deck in library time units, or nothing. A delay
+# Both delays of one deck in units of scale seconds, or nothing. A delay
 # counts only between zero and the spacing of the input edges: a deck of
 # the wrong sense measures a crossing before its trigger or after the
 # next edge.
@@ -221,10 +232,11 @@ proc ::wearchar::paths::delays {log scale} {
     return {}
 }
 
-# Delays of each chain, by input edge. With one sense the chain's output
-# edge is known; with both, only one deck may measure both delays.
+# Delays of each chain in ns, by input edge. With one sense the chain's
+# output edge is known; with both, only one deck may measure both delays.
 proc ::wearchar::paths::spice {kit corner designs netlists slew load header rundir {senses {rise fall}}} {
-    set scale [dict get [::wearchar::lib::header_facts $header] units time]
+    variable time_unit
+    set scale $time_unit
     set all {}
     set number 0
     foreach design $designs {

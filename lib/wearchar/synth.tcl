@@ -317,8 +317,9 @@ proc ::wearchar::synth::map {liberty design dir} {
 # OpenSTA of a mapped netlist
 # ---------------------------------------------------------------------------
 
-# Worst path per endpoint as report_checks prints it, and the SDF where one
-# is asked for. Any warning or error fails.
+# Worst path per endpoint as report_checks prints it, in ns, and the SDF
+# where one is asked for. Slew is in ns and load in pF. Any warning or
+# error fails.
 proc ::wearchar::synth::sta {liberty netlist top {sdf ""} {slew ""} {load ""}} {
     if {$slew eq ""} {
         set slew $::wearchar::synth::slew
@@ -347,10 +348,19 @@ proc ::wearchar::synth::sta {liberty netlist top {sdf ""} {slew ""} {load ""}} {
         }
         ::wearchar::fail $netlist "OpenSTA with [file tail $liberty]:\n    [join $trouble "\n    "]"
     }
+    if {![in_ns_pf $output]} {
+        ::wearchar::fail $netlist "OpenSTA with [file tail $liberty]: no report of its units as ns and pF"
+    }
     if {$sdf ne "" && ![file exists $sdf]} {
         ::wearchar::fail $sdf "OpenSTA wrote no SDF"
     }
     return $output
+}
+
+# The units that report_units prints after sta/mapped.tcl and sta/paths.tcl
+# set them; a report in the library's own units would compare bare numbers.
+proc ::wearchar::synth::in_ns_pf {output} {
+    expr {[regexp -line {^\s*time 1ns\s*$} $output] && [regexp -line {^\s*capacitance 1pF\s*$} $output]}
 }
 
 # Paths of a report_checks text with fields slew and cap: a list of dicts

@@ -62,13 +62,13 @@ Each command can be typed in tclsh after `package require wearchar` (start tclsh
 
 Bad input gets a message that names the argument and the accepted form, exit status 1, and no state file is changed. Pins left out of `-prob` take 0.5, and the shift file lists them as defaulted.
 
-`verify` fails when a table in a library misses the ngspice value at an off-grid point (one third into every interval of both axes) by more than its bound: 5% or 2 ps, whichever is larger, for cell_rise, cell_fall, rise_transition and fall_transition, and 10% or 0.5 fJ, whichever is larger, for rise_power and fall_power. The internal energy of an edge is the supply's energy over the edge's window, less the leakage of the settled input state after the edge (from its operating point) over that window, less the capacitance times the supply times the actual swing of every output that rises in that window. A table entry is the mean of that energy over the arc's sensitising states, where a transient that switches two outputs (fa_1's SUM and COUT) gives each output half, so that a power tool which adds the tables of every toggling output counts one input edge once. `lib` leaves a cell with an arc that misses out of the library whole, so no input of a written cell lacks its arcs, and `verify` then fails unless each missing arc stands in signoff/pending as arc:KIT/CORNER/CELL/PIN/OUTPUT with its error, followed by /positive_unate or /negative_unate where the pin has a timing group per sense. An energy table that misses leaves out only that arc's internal_power group, and `verify` then needs the row power:KIT/CORNER/CELL/PIN/OUTPUT, so the cell keeps its timing. A pending row for an arc or energy table that is written fails `verify` too. `paths` times the cell chain of tests/cases/chain.v with OpenSTA (sta/paths.tcl) and simulates the same chain at transistor level in ngspice. It also maps tests/cases/adder4.v onto the library as the mapping gate does and takes the worst path of the mapped netlist. That path's cells are simulated as a chain in which each side input is tied to a state that sensitises the path, and every other cell input on a path net is copied as a load. A library arc holds the slowest of its sensitising states, so the chain is run for each combination of the path cells' states (at most 27) and the slowest delay is taken. OpenSTA times the same path through the same pins in the whole mapped netlist. Both input edges are compared, and `paths` fails when an arrival time differs by more than 10%. `-verilog` names another chain, and an empty `-design` times that chain without the mapped design. `refine` is a separate run that inserts index points where interpolation misses half the bound, at most 10 per axis, and writes them to kits/KIT/grids.tcl, which is committed. The timing tables and the energy tables start from the kit's index values and are refined apart, so an arc's rise_power and fall_power tables may have axes of their own; a point of those axes that lies on a timing point is not run twice. Without `-cells` every cell of the cell set is refined. With it only the cells named are, and the entries of all other cells and their comment lines are copied from the committed file unchanged. The file's header names the run that made each entry. Library builds and CI read that file and never refine.
+`verify` fails when a table in a library misses the ngspice value at an off-grid point (one third into every interval of both axes) by more than its bound: 5% or 2 ps, whichever is larger, for cell_rise, cell_fall, rise_transition and fall_transition, and 10% or 0.5 fJ, whichever is larger, for rise_power and fall_power. The internal energy of an edge is the supply's energy over the edge's window, less the leakage of the settled input state after the edge (from its operating point) over that window, less the capacitance times the supply times the actual swing of every output that rises in that window. A table entry is the mean of that energy over the arc's sensitising states, where a transient that switches two outputs (fa_1's SUM and COUT) gives each output half, so that a power tool which adds the tables of every toggling output counts one input edge once. `lib` leaves a cell with an arc that misses out of the library whole, so no input of a written cell lacks its arcs, and `verify` then fails unless each missing arc stands in signoff/pending as arc:KIT/CORNER/CELL/PIN/OUTPUT with its error, followed by /positive_unate or /negative_unate where the pin has a timing group per sense. An energy table that misses leaves out only that arc's internal_power group, and `verify` then needs the row power:KIT/CORNER/CELL/PIN/OUTPUT, so the cell keeps its timing. A pending row for an arc or energy table that is written fails `verify` too. `paths` times the cell chain of tests/cases/chain.v with OpenSTA (sta/paths.tcl) and simulates the same chain at transistor level in ngspice. It also maps tests/cases/adder4.v onto the library as the mapping gate does and takes the worst path of the mapped netlist. That path's cells are simulated as a chain in which each side input is tied to a state that sensitises the path, and every other cell input on a path net is copied as a load. A library arc holds the slowest of its sensitising states, so the chain is run for each combination of the path cells' states (at most 27) and the slowest delay is taken. OpenSTA times the same path through the same pins in the whole mapped netlist. Both input edges are compared in ns, and `paths` fails when an arrival time differs by more than 10%. The input transition and output load (`-slew` and `-load`, 0.05 ns and 0.01 pF by default) are given to OpenSTA in ns and pF, and to ngspice in seconds and farads. `-verilog` names another chain, and an empty `-design` times that chain without the mapped design. `refine` is a separate run that inserts index points where interpolation misses half the bound, at most 10 per axis, and writes them to kits/KIT/grids.tcl, which is committed. The timing tables and the energy tables start from the kit's index values and are refined apart, so an arc's rise_power and fall_power tables may have axes of their own; a point of those axes that lies on a timing point is not run twice. Without `-cells` every cell of the cell set is refined. With it only the cells named are, and the entries of all other cells and their comment lines are copied from the committed file unchanged. The file's header names the run that made each entry. Library builds and CI read that file and never refine.
 
-The mapping gate (`tclsh synth/map.tcl LIBERTY ...`) maps tests/cases/adder4.v, a 4-bit ripple-carry adder, onto each library with Yosys and synth/map.ys. Yosys runs in build/map/LIBRARY, where it writes mapped.v. ABC maps onto the library's cells, hilomap places sky130_fd_sc_hd__conb_1 for constants and insbuf places sky130_fd_sc_hd__buf_1 between two ports. ABC maps without a buffer, so the gate itself checks that the library holds every cell that synth/map.ys names, with the function its role needs. dfflibmap is left out until a flip-flop is characterised. The gate fails on a library that the Liberty reader or Yosys cannot read, on any warning or error in the Yosys log (ABC's included), and on a mapped netlist with an unmapped Yosys gate, a cell the library lacks or an assign statement. OpenSTA then reads the mapped netlist with the same library, links it and reports the worst path at an input transition of 0.05 ns and an output load of 0.01 pF, and writes mapped.sdf beside it. The gate prints the cell count per cell and the worst path.
+The mapping gate (`tclsh synth/map.tcl LIBERTY ...`) maps tests/cases/adder4.v, a 4-bit ripple-carry adder, onto each library with Yosys and synth/map.ys. Yosys runs in build/map/LIBRARY, where it writes mapped.v. ABC maps onto the library's cells, hilomap places sky130_fd_sc_hd__conb_1 for constants and insbuf places sky130_fd_sc_hd__buf_1 between two ports. ABC maps without a buffer, so the gate itself checks that the library holds every cell that synth/map.ys names, with the function its role needs. dfflibmap is left out until a flip-flop is characterised. The gate fails on a library that the Liberty reader or Yosys cannot read, on any warning or error in the Yosys log (ABC's included), and on a mapped netlist with an unmapped Yosys gate, a cell the library lacks or an assign statement. OpenSTA then reads the mapped netlist with the same library, links it and reports the worst path at an input transition of 0.05 ns and an output load of 0.01 pF, and writes mapped.sdf beside it. The OpenSTA scripts set the command and report units to ns and pF (`set_cmd_units`) and the gates check OpenSTA's `report_units`, so these values and every reported time are the same physical quantities whatever the library's time_unit and capacitive_load_unit. mapped.sdf keeps the library's time unit. The gate prints the cell count per cell and the worst path.
 
 The Liberty reader refuses a file that holds a number that is not finite (nan, inf or infinity in any case and sign, or an exponent beyond the range of a double) in any table, index or numeric attribute, and names the line, cell and group of each. OpenSTA reads such a table without a warning and drops its arc, and Yosys maps onto the cell regardless. For the same reason the Liberty writer fails, naming the cell and group, rather than write such a number.
 
-`tclsh sta/aged.tcl FRESH AGED ...` times the netlist mapped onto the fresh library with the fresh library and with each aged library of the same temperature and supply. Each aged worst path must be slower than the fresh one. The same netlist is timed throughout, because ABC may map differently onto an aged library.
+`tclsh sta/aged.tcl FRESH AGED ...` times the netlist mapped onto the fresh library with the fresh library and with each aged library of the same temperature and supply. Each aged worst path must be slower than the fresh one. The arrival times are compared in ns, so libraries with different time units are compared correctly. The same netlist is timed throughout, because ABC may map differently onto an aged library.
 
 The reading gate takes SDF files as `-sdf SDF NETLIST LIBERTY`, each read in its own OpenSTA session after its library and netlist. OpenSTA accepts a wrong DESIGN and a TIMESCALE other than the library's without a warning, so the gate also compares the header's DESIGN, SDFVERSION, TIMESCALE and TEMPERATURE with the netlist's module and the library's time_unit and nom_temperature. Every Liberty file that OpenSTA reads cleanly, in either form, is then read in full by the project's Liberty reader, and a file that the reader refuses fails the gate. Every arc that report_annotated_delay counts must be annotated. Without arguments the gate reads every library under build/lib and every build/map/*/mapped.sdf with the netlist and library copy beside it.
 
