@@ -74,6 +74,18 @@ test measure-1.8 {the missing-value sentinel on an ok line fails} -body {
     ::wearchar::measure::parse [edited measure_sentinel.txt "ok delay1=2.100000e-11" "ok delay1=1e99"]
 } -returnCodes error -result "wearchar: [file join $work measure_sentinel.txt]: line 2: delay1 missing or not a number"
 
+test measure-1.8b {a value that is not finite on an ok line fails, in each spelling} -body {
+    lmap value {nan -inf Infinity 1e309} {
+        catch {::wearchar::measure::parse [edited measure_nan.txt "ok delay1=2.100000e-11" "ok delay1=$value"]} message
+        string map [list [file join $::work measure_nan.txt] FILE] $message
+    }
+} -result [lrepeat 4 {wearchar: FILE: line 2: delay1 missing or not a number}]
+
+test measure-1.8c {finite numbers pass the number test, and every non-finite spelling fails it} -body {
+    list [lmap value {1.5 -3e-15 1E+99 0 1.7976931348623157e308} {::wearchar::is_number $value}] \
+         [lmap value {nan NaN inf -inf Infinity 1e309 -1e309 abc {}} {::wearchar::is_number $value}]
+} -result {{1 1 1 1 1} {0 0 0 0 0 0 0 0 0}}
+
 test measure-1.9 {a field left out of an ok line fails} -body {
     ::wearchar::measure::parse [edited measure_no_field.txt "span1=1.500000e-10 span2=1.600000e-10\n@m A 0 fresh unseen" \
         "span1=1.500000e-10\n@m A 0 fresh unseen"]

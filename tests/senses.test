@@ -446,6 +446,14 @@ test senses-7.4 {the settling check holds the other output at a rail at both win
     lsort -unique -stride 3 $rails
 } -result {cout_level1 0.009 1.791 cout_level2 0.009 1.791 sum_level1 0.009 1.791 sum_level2 0.009 1.791}
 
+test senses-7.5 {the settling check holds the other output within 9 mV of its level in the new state's operating point} -constraints pdk -body {
+    set found {}
+    foreach line [regexp -all -inline -line {^let settled[12] = .*$} $deck_text] {
+        lappend found {*}[regexp -all -inline {\(abs\((?:cout|sum)_level[12] - (?:cout|sum)_(?:start2|level0)\) le [0-9.e+-]+\)} $line]
+    }
+    lsort -unique $found
+} -result {{(abs(cout_level1 - cout_start2) le 0.009)} {(abs(cout_level2 - cout_level0) le 0.009)} {(abs(sum_level1 - sum_start2) le 0.009)} {(abs(sum_level2 - sum_level0) le 0.009)}}
+
 # ---------------------------------------------------------------------------
 # Pending keys and labels
 # ---------------------------------------------------------------------------

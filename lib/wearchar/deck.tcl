@@ -251,7 +251,8 @@ proc ::wearchar::deck::control {plan} {
 # An edge's window starts from the previous point's delay and slew. It
 # closes when the output is at its rail and the supply current has come
 # back to the leakage of the new state within current_share of the
-# window's peak, the leakage being the other transient's starting current.
+# window's peak, the leakage being the other transient's starting current
+# and the current at the end the mean over the window's last tenth.
 # A missed crossing or an unsettled edge doubles that edge's window, and
 # a step coarser than a twelfth of the output transition is refined, at
 # most three times in all.
@@ -259,7 +260,9 @@ proc ::wearchar::deck::control {plan} {
 # In a cell with several outputs the swept output's load is cload_OUT and
 # every other output keeps its fixed load (others: node -> farad). Those
 # outputs' levels are kept too, so the energy can take off the charge of
-# every output that rises, and each must end its windows at a rail.
+# every output that rises, and each must end its windows at a rail and at
+# its level in the new state's operating point, so one that has not yet
+# left its old rail does not pass.
 proc ::wearchar::deck::point_lines {plan pin input_edge edge back state side method kind i j slew load output power
                                     {id ""} {several 0} {others {}}} {
     if {$id eq ""} {
@@ -388,7 +391,10 @@ proc ::wearchar::deck::point_lines {plan pin input_edge edge back state side met
         lappend lines "meas tran charge$number integ i(vin_$pin) from=\$&t1 to=\$&tstop"
         lappend lines "meas tran idle$number find supply_current at=\$&t1"
         lappend lines "meas tran peak$number max supply_size from=\$&t1 to=\$&tstop"
-        lappend lines "meas tran tail$number find supply_current at=\$&probe"
+        # the mean over the window's last tenth, because trapezoidal steps
+        # of tens of ps make the current ring about its value
+        lappend lines "let quiet = tstop - window$number/10"
+        lappend lines "meas tran tail$number avg supply_current from=\$&quiet to=\$&tstop"
 
         # keep the values past the transient's plot
         set kept [list {*}$names {*}[concat {*}$edge_others]]
@@ -404,9 +410,13 @@ proc ::wearchar::deck::point_lines {plan pin input_edge edge back state side met
         lappend lines "end"
     }
 
-    # judge both edges: crossings found, output and other outputs at their
-    # rails, supply current back at the new state's leakage, step fine enough
-    foreach number {1 2} out_edge [list $edge $back] first {level0 start2} other_idle {idle2 idle1} {
+    # judge both edges: crossings found, output at its rail, other outputs at
+    # a rail and within 0.5 % of their level in the new state's operating
+    # point (the other transient's start), supply current back at the new
+    # state's leakage, step fine enough
+    set band [format %.6g [expr {0.005 * $vdd}]]
+    foreach number {1 2} out_edge [list $edge $back] first {level0 start2} other_idle {idle2 idle1} \
+            other_start {start2 level0} {
         set names [expr {$number == 1 ? $names1 : $names2}]
         set checks [lmap name $names {format "(%s lt 1e98)" $name}]
         foreach other [dict keys $others] {
@@ -417,7 +427,8 @@ proc ::wearchar::deck::point_lines {plan pin input_edge edge back state side met
         set rails {}
         foreach other [dict keys $others] {
             set name ${other}_level$number
-            lappend rails "(($name lt $settle_low) or ($name gt $settle_high))"
+            lappend rails "(($name lt $settle_low) or ($name gt $settle_high))" \
+                [near_test $name ${other}_$other_start $band]
         }
         lappend lines "let settled$number = 0"
         lappend lines "if found$number"
@@ -454,7 +465,8 @@ proc ::wearchar::deck::point_lines {plan pin input_edge edge back state side met
     lappend lines "let prev_slew = max(slew1, slew2)"
     lappend lines "let prev_fast = min(slew1, slew2)"
     lappend lines "else"
-    lappend lines "echo \"@m $id $state $method $kind $i $j failed [join $values { }] settled=\$&settled1,\$&settled2\" >> $results"
+    set currents [lmap name {idle1 peak1 tail1 idle2 peak2 tail2} {format "%s=\$&%s" $name $name}]
+    lappend lines "echo \"@m $id $state $method $kind $i $j failed [join $values { }] [join $currents { }] settled=\$&settled1,\$&settled2\" >> $results"
     lappend lines "end"
     return $lines
 }
@@ -465,6 +477,11 @@ proc ::wearchar::deck::point_lines {plan pin input_edge edge back state side met
 proc ::wearchar::deck::settle_test {tail leak peak} {
     variable current_share
     format "(abs(%s - %s) le %s*%s)" $tail $leak $current_share $peak
+}
+
+# A level within band (V) of a reference level, in ngspice's syntax
+proc ::wearchar::deck::near_test {value reference band} {
+    format "(abs(%s - %s) le %s)" $value $reference $band
 }
 
 # Source of one input for one edge, from the operating point of its

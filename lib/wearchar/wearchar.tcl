@@ -133,8 +133,16 @@ proc ::wearchar::options {command arguments defaults {switches {}}} {
     return $result
 }
 
+# A finite number. Tcl reads nan, inf and 1e309 as doubles, and ngspice
+# and OpenSTA print them where a value went wrong.
 proc ::wearchar::is_number {value} {
-    string is double -strict $value
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs(double($value)) < Inf}} finite]} {
+        return 0
+    }
+    return $finite
 }
 
 proc ::wearchar::progress {message} {

@@ -41,7 +41,7 @@ A third target, `make study`, builds the power-law and logmsa libraries with the
 
 `make lib` builds the libraries of the study cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a21oi_2, and of the support cells that Yosys needs to map a design (sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1 and the tie cell sky130_fd_sc_hd__conb_1), at cabin_end_hot and the fresh corners fresh_typ and fresh_hot. The cabin mission is kept in missions/cabin.tcl, so no input is needed on a fresh machine.
 
-`make check` runs the unit tests (`tclsh tests/all.tcl`), the aged-point test that guards the aged netlist, the CET point that compares one cabin shift with a plain Tcl computation (`tclsh tests/cet_point.tcl`), the characterisation of the seven cells at fresh_typ and cabin_end_hot (with fresh_hot from the same decks), the mapping gate on every library written (`tclsh synth/map.tcl LIBERTY ...`), the aged check of the mapped adder (`tclsh sta/aged.tcl FRESH AGED ...`), the reading of every SDF written, the unseen-point gate and the timed-path gate on every library written, the OpenSTA reading gate (`tclsh sta/read_all.tcl FILE ...`), a check that signoff/pending holds no accuracy gate, and `signoff run signoff/sky130.toml`. It prints the pending list, the time of each stage and a closing line 'N passed, N failed'. .ci/run calls `make check`.
+`make check` runs the unit tests (`tclsh tests/all.tcl`), the aged-point test that guards the aged netlist, the CET point that compares the cabin shift at two supplies with a plain Tcl computation from a committed trap list (`tclsh tests/cet_point.tcl`), the characterisation of the seven cells at fresh_typ and cabin_end_hot (with fresh_hot from the same decks), the mapping gate on every library written (`tclsh synth/map.tcl LIBERTY ...`), the aged check of the mapped adder (`tclsh sta/aged.tcl FRESH AGED ...`), the reading of every SDF written, the unseen-point gate and the timed-path gate on every library written, the OpenSTA reading gate (`tclsh sta/read_all.tcl FILE ...`), a check that signoff/pending holds no accuracy gate, and `signoff run signoff/sky130.toml`. It prints the pending list, the time of each stage and a closing line 'N passed, N failed'. .ci/run calls `make check`.
 
 `make study` (`tclsh tests/check.tcl study`) runs `shift` with all three methods and the study's input probabilities (`-prob {A1 0.3 B1 0.8}`), and builds the seven cells of `make lib` and the study cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__fa_1 and sky130_fd_sc_hd__o211ai_4 at fresh_typ, cabin_end_hot, cabin_end_hot_powerlaw and cabin_end_hot_logmsa in one `lib` call, so each hot deck steps fresh, powerlaw, logmsa and cet in one ngspice session. It then runs the mapping gate, the aged check, the SDF reads and the unseen-point and timed-path gates on the five libraries, the timed-path gate on the chain of the study cells (tests/cases/chain_study.v, both senses of mux2i_1's select, fa_1 with its other output switching, and o211ai_4), the OpenSTA reading gate, `wearchar delays` on the three aged corners, the pending-list check and `signoff run signoff/sky130_study.toml`, which also compares the committed samples of the three aged corners. Its summary is kept in doc/study_runs.rst.
 
@@ -76,7 +76,7 @@ The reading gate takes SDF files as `-sdf SDF NETLIST LIBERTY`, each read in its
 
 An arc is a related pin and one output. Its timing tables hold at every point the slowest of its sensitising side states, and its transition tables the largest. Where a pin drives the output positive-unate in some side states and negative-unate in others (mux2i_1's S, every input of fa_1 to SUM), the arc is written as two timing groups, positive_unate and negative_unate, each the slowest over the states of its sense, as the kit's own library writes fa_1. Such a pair is named PIN+ and PIN- in state files and reports. Internal power stays one group per related pin and output. In a cell with several outputs each arc sweeps its own output's load, and every other output carries a fixed load, the smallest load index of the kit's tables for it (0.5 fF for fa_1). Such a deck also requires every other output at a rail at the end of each edge's window. Arcs of a cell with several outputs are named PIN>OUTPUT (A>SUM) in results files and in kits/KIT/grids.tcl.
 
-Each transient of a timing deck switches the input twice, and its first edge is the one that makes the output fall. An inverting arc therefore starts with its input low and a non-inverting arc (buf_1) with its input high, and the output rise is always the second edge. The supply charge that completes a rise after its window is then counted in neither window. A cell without inputs (conb_1) has no arc. Its deck runs only its operating point, and the library gives its outputs their constant functions ("1" and "0") and the cell its leakage, with no capacitance or table on the outputs. The leakage of conb_1 is zero, because its kit netlist holds two poly resistors and no path between the rails.
+Each point of a timing deck switches the input twice, and its first edge is the one that makes the output fall. An inverting arc therefore starts with its input low and a non-inverting arc (buf_1) with its input high, and the output rise is always the second edge. Each edge runs in a transient of its own that starts from the DC operating point of its input state, because internal nodes that an NMOS pulls high (fa_1's carry stacks) creep for microseconds after an edge, and a second edge in the same transient moved with the first edge's window by about 0.15 % per doubling out to 1 us. The inputs' sources and the loads are set with `alter` for each transient, and `alterparam` with `reset` is used only where the variant (fresh or an aged method) changes and for the leakage operating points. An edge's window closes when its crossings are found, its output is within 0.5 % of its rail and every other output at a rail, the time step is finer than a twelfth of its output transition, and the supply current at the window's end is within 1e-3 of the window's peak supply current from the leakage of the new state, which is the supply current at the start of the other edge's transient. A window that fails doubles (a step that is too coarse is refined instead), at most three times, and a value still missing fails the cell and corner by name. The charge that flows after a window closes is counted in no window. A cell without inputs (conb_1) has no arc. Its deck runs only its operating point, and the library gives its outputs their constant functions ("1" and "0") and the cell its leakage, with no capacitance or table on the outputs. The leakage of conb_1 is zero, because its kit netlist holds two poly resistors and no path between the rails.
 
 While its decks run, `lib` prints for each corner the points finished of the total and the decks ended, and the deck that has run longest, at least once a minute and whenever a deck ends.
 
@@ -106,7 +106,7 @@ The netlist written beside each library (CELL.sp) is the one that `signoff` simu
 
 State files go to build/work, unless `-work DIR` or the environment variable WEARCHAR_WORK names another folder. Every state file is a Tcl dict in text form, written to a temporary name and renamed, so an interrupted command leaves the previous file intact. A shift file stores a digest of the wearchar version, the kit file, the mission, the ageing file, the probabilities and the cell netlist it was made from. `lib` stops with an error naming a shift file whose inputs have changed since.
 
-Each ngspice run works single threaded in its own folder under build/runs (deck.sp, results.txt and deck.log, beside the cell's cell.sp). A cell with several arcs has one deck per arc, in the folders arc1, arc2 and on, so that a cell with many side states runs on several cores. Each deck steps the fresh and every aged variant of its arc, and the first one also runs the leakage. A deck prints its transient count first and a progress line per arc, and appends every finished point to results.txt. The decks of one `lib` call run through `make -j` on a generated makefile. WEARCHAR_JOBS sets the number of parallel decks, which defaults to the number of cores.
+Each ngspice run works single threaded in its own folder under build/runs (deck.sp, results.txt and deck.log, beside the cell's cell.sp). A cell with several arcs has one deck per arc, in the folders arc1, arc2 and on, so that a cell with many side states runs on several cores. Each deck steps the fresh and every aged variant of its arc, and the first one also runs the leakage. A deck prints its point count first and a progress line per arc, and appends every finished point to results.txt. The decks of one `lib` call run through `make -j` on a generated makefile. WEARCHAR_JOBS sets the number of parallel decks, which defaults to the number of cores.
 
 ## 6 Repository layout
 
