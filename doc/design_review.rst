@@ -388,3 +388,55 @@ Three changes to the plan were reviewed by one reviewer who had no part in them 
      - The measured cost per transient of each new cell is given with the refinement and study runs in doc/study_runs.rst.
      - doc/study_runs.rst
      - covered
+
+8 Review of the timing windows
+==============================
+
+One change to the plan was reviewed by one reviewer who had no part in it and was given only the requirements (the plan's Sections 7 to 9 and 13, and the requirement that a window close only when the supply current has settled to the leakage of the new state, with doubling every window moving no delay or slew by more than 0.1 %) and a description of the change with the measurements behind it. The change was: each input edge of a point runs in a transient of its own that starts from the DC operating point of its input state, instead of both edges in one transient; a window closes when its crossings are found, its output is at its rail, every other output is at a rail, the step is fine enough and the supply current at the window's end is within 1e-3 of the window's peak from the new state's leakage; and sources and loads are set with `alter`, with `alterparam` and `reset` kept for the variant and the leakage. The measurement behind it showed that after fa_1's A falls with B = CIN = 1, two nodes pulled high through an NMOS creep for microseconds, so a second edge in the same transient moved by about 0.15 % per doubling of the first window out to 1 us. The reviewer found the start from DC a sound reading of the requirement for delay and transition, and the use of `alter` sound. The findings, W1 to W6, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 28 28 18 14
+
+   * - finding
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - W1
+     - high
+     - A flip-flop's DC operating point does not follow from its inputs: for dfxtp_1 at CLK = 1 and D = 1 the operating point gives Q = 4.7 nV, the wrong state, so a transient started from it would time the wrong edge.
+     - A cell that holds state must start each transient from a state clocked in by the deck itself, and the deck must check Q at the start. Combinational cells are not affected.
+     - none yet
+     - waits for the flip-flop (wearchar:cells:study)
+   * - W2
+     - medium
+     - The starting state, the delay and the leakage used by the current test depend on gmin: fa_1 at A = 0, B = CIN = 1 gives 90.38 ps at gmin 1e-12 and 90.91 ps at 1e-15.
+     - Every timing deck runs with gmin 1e-15, as the leakage does, and the transients' operating points are solved with the same options.
+     - deck-5.6
+     - covered for the option. The start current of a transient is not compared with the leakage of the same state.
+   * - W3
+     - medium
+     - The current test is relative to the window's peak, so for fa_1's creeping nodes the window closes at about 0.7 ns while 2.9 % of the edge's charge is still to flow, and the leakage of the new state plays no part.
+     - The charge after a window is counted in no window. Doubling every window moves fa_1's and mux2i_1's energies by up to 0.42 %, and the miss is listed with its figures until an energy hold that meets 0.1 % is built.
+     - window-3.3
+     - open, listed as wearchar:energy:creep_tail
+   * - W4
+     - medium
+     - When fa_1's A rises with B = 1 and CIN = 0, SUM falls and COUT rises in one transient, and the energy could be counted under both outputs.
+     - Each output's table takes half the energy of a transient that switches both (finding S1).
+     - senses-5.4, second-4.2
+     - covered
+   * - W5
+     - low
+     - The other output of a cell with several outputs only had to be at a rail, so one that had not yet left its old rail passed.
+     - Every other output must end each window within 0.5 % of the supply of its level in the new state's operating point, the start of the other edge's transient, as well as at a rail.
+     - senses-7.5, window-2.3
+     - covered
+   * - W6
+     - low
+     - The cost per transient before and after, and the doubling test on mux2i_1, were not given.
+     - tests/bench_deck.tcl times both versions on one core in one run, and the figures are given in doc/study_runs.rst. A point now costs two transients and about one rerun in two.
+     - window-3.2, doc/study_runs.rst
+     - covered

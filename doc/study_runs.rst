@@ -513,3 +513,51 @@ The change of each cell's mean rise and fall delay at the kit's middle slew and 
      - +3.302 ps (+3.28 %)
 
 The timed-path stages of this run took 54 to 90 s each. In the CI run on the clean clone of the same commit at cores 6 and 7, the three timed-path stages took 500.5 s, 532.0 s and 601.2 s, because decks/chain.sp left ngspice at its default of two solver threads, and two chains at a time on two cores thrashed. Two copies of that run's fresh_typ chain deck (tests/cases/chain.v), run together on cores 6 and 7 at 08:30 UTC, took 234 s with the default threads and 26 s with one thread each, to the same delays. The chain deck now sets one thread and quits after its run, since batch mode would otherwise run the transient a second time.
+
+10 Run of 2026-12-21, 08:35 UTC
+===============================
+
+`make study` ran whole on a clean clone at commit 68d42fc, on cores 0 to 3, 6 and 7 with WEARCHAR_JOBS=6, and ended at 09:55 UTC. All 31 stages passed, and `signoff run signoff/sky130_study.toml` ended in SIGNOFF PASS (rebuilt 3 of 3, liberty 170 of 170, reference 1 of 1, logic 60 of 60, arcs 1380 of 1380), so the three aged libraries of that run equal the committed samples of Section 9 byte for byte. The characterisation took 3786.9 s. The commit differs from b2b4f81 in the chain deck's thread and quit, the merge check on leakage held twice, and documents.
+
+11 Cost of a timing point before and after the window change
+=============================================================
+
+Each input edge of a point now runs in a transient of its own from the operating point of its input state, and sources and loads are set with `alter` instead of `alterparam` and `reset` (README Section 3). `tclsh tests/bench_deck.tcl LIBDIR` runs the first arc of each cell, every state and every grid point, at fresh_typ, and takes off the time of the same deck without points (ngspice's start and the model load, 4.9 s to 6.7 s). Both versions were timed in one run on core 7 at 12:20 UTC, the version before the change from a worktree of f3d0700 and the version after it from commit 04c1648, while a library build used cores 0 to 5. Their figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - points
+     - transients before
+     - transients after
+     - s per point before
+     - s per point after
+     - s per transient before
+     - s per transient after
+   * - sky130_fd_sc_hd__inv_1
+     - 100
+     - 112
+     - 224
+     - 0.054
+     - 0.027
+     - 0.048
+     - 0.012
+   * - sky130_fd_sc_hd__fa_1
+     - 112
+     - 130
+     - 286
+     - 0.564
+     - 0.452
+     - 0.486
+     - 0.177
+   * - sky130_fd_sc_hd__o211ai_4
+     - 72
+     - 73
+     - 210
+     - 0.452
+     - 0.444
+     - 0.446
+     - 0.152
+
+A transient costs a third of what it did, because `reset` no longer runs for every point. A point costs two transients and, because the supply current settles later than the output, about one rerun with a doubled window in two points, so the cost per point fell by a fifth for fa_1 and stayed for o211ai_4. The figure of inv_1 is small beside the spread of the model load and is not more than a bound.
