@@ -201,6 +201,22 @@ proc ::wearchar::lib::energy_points {timing power_1 power_2} {
 # Plans
 # ---------------------------------------------------------------------------
 
+# Pins of a cell entry by direction: {inputs outputs others}, others
+# being pin -> direction for every pin that is neither
+proc ::wearchar::lib::directions {entry} {
+    set inputs {}
+    set outputs {}
+    set others [dict create]
+    dict for {pin attributes} [dict get $entry pins] {
+        switch -- [dict get $attributes direction] {
+            input   { lappend inputs $pin }
+            output  { lappend outputs $pin }
+            default { dict set others $pin [dict get $attributes direction] }
+        }
+    }
+    list $inputs $outputs $others
+}
+
 proc ::wearchar::lib::plan {kit cell corner variants header netlist rundir {override ""}} {
     variable tedge1
     variable options
@@ -210,14 +226,9 @@ proc ::wearchar::lib::plan {kit cell corner variants header netlist rundir {over
     set facts [header_facts $header]
     set grids [grids $kit]
 
-    set outputs {}
-    set inputs {}
-    dict for {pin attributes} [dict get $entry pins] {
-        switch -- [dict get $attributes direction] {
-            input  { lappend inputs $pin }
-            output { lappend outputs $pin }
-            default { ::wearchar::not_built "[dict get $attributes direction] pin $pin of $cell" }
-        }
+    lassign [directions $entry] inputs outputs others
+    dict for {pin direction} $others {
+        ::wearchar::not_built "$direction pin $pin of $cell"
     }
     set functions [dict create]
     foreach pin $outputs {

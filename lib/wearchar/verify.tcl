@@ -75,14 +75,9 @@ proc ::wearchar::verify::axes_of {kind index_1 index_2 power_1 power_2} {
 # inputs has none at all.
 proc ::wearchar::verify::required {entry} {
     set cell [dict get $entry name]
-    set inputs {}
-    set outputs {}
-    dict for {pin attributes} [dict get $entry pins] {
-        switch -- [dict get $attributes direction] {
-            input   { lappend inputs $pin }
-            output  { lappend outputs $pin }
-            default { ::wearchar::fail "$cell pin $pin" "direction '[dict get $attributes direction]' has no arcs to judge" }
-        }
+    lassign [::wearchar::lib::directions $entry] inputs outputs others
+    dict for {pin direction} $others {
+        ::wearchar::fail "$cell pin $pin" "direction '$direction' has no arcs to judge"
     }
     set outputs [lsort $outputs]
     set required [dict create]
@@ -102,11 +97,6 @@ proc ::wearchar::verify::required {entry} {
     return $required
 }
 
-proc ::wearchar::verify::finite {value} {
-    expr {[string is double -strict $value]
-          && ![string match -nocase *inf* $value] && ![string match -nocase *nan* $value]}
-}
-
 # Every unseen row must read {slew load kind value}, with a judged table
 # kind and finite numbers; the first that does not fails.
 proc ::wearchar::verify::check_rows {what rows} {
@@ -123,7 +113,7 @@ proc ::wearchar::verify::check_rows {what rows} {
             ::wearchar::fail $what "unseen point '$row' names no table kind of [join $judged {, }]"
         }
         foreach name {slew load value} number [list $x1 $x2 $value] {
-            if {![finite $number]} {
+            if {![::wearchar::is_number $number]} {
                 ::wearchar::fail $what "unseen point '$row': $name '$number' is not a finite number"
             }
         }
