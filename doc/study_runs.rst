@@ -561,3 +561,8 @@ Each input edge of a point now runs in a transient of its own from the operating
      - 0.152
 
 A transient costs a third of what it did, because `reset` no longer runs for every point. A point costs two transients and, because the supply current settles later than the output, about one rerun with a doubled window in two points, so the cost per point fell by a fifth for fa_1 and stayed for o211ai_4. The figure of inv_1 is small beside the spread of the model load and is not more than a bound.
+
+12 The CI sample after the window change
+========================================
+
+The committed CI sample was written again at commit 04c1648 by `wearchar cells` on the seven CI cells, `wearchar shift -method cet -mission cabin` and `wearchar lib -corner {fresh_typ cabin_end_hot}` (WEARCHAR_JOBS=6 on cores 0 to 5, 12:20 to 12:26 UTC, 327 s in all). Against the previous sample, fall_transition moved by at most 0.01 ps and cell_fall by at most 0.01 ps, because the output fall is the first edge and its transient started from the same operating point before. The output rise, which used to follow the fall in the same transient, moved most in a21oi_2's A1: cell_rise by 4.18 ps (4.8 %) and rise_transition by 2.95 ps (4.7 %), both at one point. rise_power moved by at most 0.66 fJ (3.0 %, a21oi_2's A2), and fall_power by at most 0.22 fJ, a large share of a near-zero entry (a21oi_2's A1, -0.34 fJ before and -0.12 fJ after).
