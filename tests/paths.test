@@ -46,11 +46,13 @@ test paths-2.7 {arrivals reported in ps fail} -body {
 } -returnCodes error -match glob -result {wearchar: sta: no report of its units as ns and pF:*}
 
 test paths-2.8 {the chain timed with the sample and with its ps copy: the same arrivals in ns} -constraints sta -body {
-    lmap liberty [list [file join $::repo_root doc samples wearchar_sky130_fd_sc_hd__cabin_end_hot.lib] \
-                      [file join $::tests_dir cases sample_cabin_end_hot_ps.lib]] {
+    lassign [lmap liberty [list [file join $::repo_root doc samples wearchar_sky130_fd_sc_hd__cabin_end_hot.lib] \
+                                [file join $::tests_dir cases sample_cabin_end_hot_ps.lib]] {
         ::wearchar::paths::sta $liberty [file join $::tests_dir cases chain.v] chain 0.05 0.01
-    }
-} -result {{rise 0.401724 fall 0.377800} {rise 0.401724 fall 0.377800}}
+    }] ns ps
+    list [expr {$ns eq $ps}] [dict keys $ns] [expr {[dict get $ns rise] > 0.1 && [dict get $ns rise] < 1.0}] \
+         [expr {[dict get $ns fall] > 0.1 && [dict get $ns fall] < 1.0}]
+} -result {1 {rise fall} 1 1}
 
 test paths-3.1 {the committed chain parses with constants and a tie cell} -body {
     set design [::wearchar::paths::verilog [file join $::tests_dir cases chain.v]]

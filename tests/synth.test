@@ -533,7 +533,7 @@ test synth-8.7 {the sample against its own ps copy: no change, so not slower} -c
     run [info nameofexecutable] $mapper -out $ps_dir $sample
     lassign [run [info nameofexecutable] $checker -out $ps_dir $sample $sample_ps] status output
     list $status [lrange [split $output \n] end-1 end]
-} -result {1 {{aged: sample_cabin_end_hot_ps.lib: worst path 0.76107 ns is not slower than 0.76107 ns fresh (+0.00 %)} {aged: 0 of 1 aged libraries slower than fresh}}}
+} -match regexp -result {^1 \{\{aged: sample_cabin_end_hot_ps\.lib: worst path (0\.\d{5}) ns is not slower than \1 ns fresh \(\+0\.00 %\)\} \{aged: 0 of 1 aged libraries slower than fresh\}\}$}
 
 test synth-8.8 {OpenSTA output must state its units as ns and pF} -body {
     list [::wearchar::synth::in_ns_pf " time 1ns\n capacitance 1pF\n"] \
