@@ -777,7 +777,7 @@ proc ::wearchar::lib::prepare {kit cells corner {overrides ""} {rundir ""}} {
         incr total [::wearchar::deck::count $plan]
         lappend plans $cell $plan $signoff
     }
-    ::wearchar::progress "$name: [llength $cells] cells, $total transients"
+    ::wearchar::progress "$name: [llength $cells] cells, $total points"
     return [dict create kit $kitname name $name rundir $rundir plans $plans variants $variants]
 }
 
