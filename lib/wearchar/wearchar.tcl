@@ -8,6 +8,7 @@ namespace eval ::wearchar {
     variable libdir  [file dirname [file normalize [info script]]]
     variable root    [file dirname [file dirname $libdir]]
     variable work    ""
+    variable probing 0
 }
 
 # ---------------------------------------------------------------------------
@@ -105,8 +106,11 @@ proc ::wearchar::set_work {dir} {
 # ---------------------------------------------------------------------------
 
 # Parse "-name value" pairs against a dict of defaults. Flags listed in
-# $switches take no value. Unknown options are usage errors.
+# $switches take no value. Unknown options are usage errors. While help or
+# the shell entry probes a command, a parse that passes stops the command
+# here with its defaults and switches, so nothing after it runs.
 proc ::wearchar::options {command arguments defaults {switches {}}} {
+    variable probing
     set result $defaults
     foreach flag $switches {
         dict set result $flag 0
@@ -129,6 +133,9 @@ proc ::wearchar::options {command arguments defaults {switches {}}} {
             set_work $value
         }
         dict set result $name $value
+    }
+    if {$probing} {
+        return -code error -errorcode [list WEARCHAR PARSED $command] [list $defaults $switches]
     }
     return $result
 }
@@ -219,7 +226,7 @@ proc ::wearchar::not_built {name} {
 
 foreach file {
     kit liberty func mission fit cet logmsa methods stress shift cells netlist deck
-    measure interp tables lib refine verify paths plot synth
+    measure interp tables lib refine verify paths plot synth commands
 } {
     set path [file join $::wearchar::libdir $file.tcl]
     if {![file exists $path]} {
@@ -230,7 +237,8 @@ foreach file {
 unset file path
 
 namespace eval ::wearchar {
-    namespace ensemble create -command ::wearchar -map {
+    namespace ensemble create -command ::wearchar \
+        -unknown ::wearchar::commands::unknown_handler -map {
         cells     ::wearchar::cmd_cells
         map       ::wearchar::cmd_map
         mission   ::wearchar::cmd_mission
@@ -243,6 +251,9 @@ namespace eval ::wearchar {
         paths     ::wearchar::cmd_paths
         refine    ::wearchar::cmd_refine
         report    ::wearchar::cmd_report
+        help      ::wearchar::cmd_help
+        -h        ::wearchar::cmd_help
+        --help    ::wearchar::cmd_help
     }
 }
 

@@ -61,8 +61,21 @@ Each command can be typed in tclsh after `package require wearchar` (start tclsh
 | paths          | `wearchar paths -corner cabin_end_hot_powerlaw`                                                  | a written library and its CELL.sp    | report of OpenSTA against ngspice arrival times |
 | delays         | `wearchar delays -corner cabin_end_hot_logmsa`                                                   | work/lib/KIT/CORNER and the fresh corner | report of each cell's mean rise and fall delay change at the kit's middle slew and load |
 | refine         | `wearchar refine -corners {fresh_typ cabin_end_hot cabin_end_hot_powerlaw} -cells {CELL ...}`    | cells, shift, kits/KIT/grids.tcl     | kits/KIT/grids.tcl |
+| help           | `wearchar help lib`                                                                              | nothing                              | the command's options with their forms and defaults |
 
 Bad input gets a message that names the argument and the accepted form, exit status 1, and no state file is changed. Pins left out of `-prob` take 0.5, and the shift file lists them as defaulted.
+
+`wearchar help` (or `-h` or `--help`) prints one line per command, the command's name followed by its options, with optional ones in brackets. `wearchar help CMD` adds each option of CMD with its accepted form and its default. Both take the option names and defaults from the command's own option parser. An unknown command fails with the list of commands.
+
+The lines in the table can be typed in bash exactly as printed. Bash splits a braced list into words, so `-phase {stress 400K duty 0.5 years 3}` reaches bin/wearchar as `-phase`, `{stress`, `400K`, `duty`, `0.5`, `years` and `3}`. When the words fail the command's options, bin/wearchar joins each run of words from one that opens a brace to the one that closes it, with single spaces, and reads the run as one braced argument, as tclsh would. The rule is given in the following table.
+
+| shell words                                                        | run as |
+|--------------------------------------------------------------------|--------|
+| parse as the command's options                                     | given, braces and all |
+| fail, and every brace run closes as one list                       | joined, with the message tclsh gives if they still fail |
+| fail, and a brace never closes or a run holds a word with a space  | given, with the usual message and a hint to quote the list |
+
+A word with a space inside a brace run comes from quotes that the shell has already removed, so the run is not joined. In a shell a list is quoted without its braces (`-phase 'stress 400K duty 0.5 years 3'`). A list quoted with its braces (`'{stress ...}'`) keeps them as part of the value, and a line that then fails gets a hint to drop them.
 
 `verify` fails when a table in a library misses the ngspice value at an off-grid point (one third into every interval of both axes) by more than its bound: 5% or 2 ps, whichever is larger, for cell_rise, cell_fall, rise_transition and fall_transition, and 10% or 0.5 fJ, whichever is larger, for rise_power and fall_power. The internal energy of an edge is the supply's energy over the edge's window, less the leakage of the settled input state after the edge (from its operating point) over that window, less the capacitance times the supply times the actual swing of every output that rises in that window. A table entry is the mean of that energy over the arc's sensitising states, where a transient that switches two outputs (fa_1's SUM and COUT) gives each output half, so that a power tool which adds the tables of every toggling output counts one input edge once. `lib` leaves a cell with an arc that misses out of the library whole, so no input of a written cell lacks its arcs, and `verify` then fails unless each missing arc stands in signoff/pending as arc:KIT/CORNER/CELL/PIN/OUTPUT with its error, followed by /positive_unate or /negative_unate where the pin has a timing group per sense. An energy table that misses leaves out only that arc's internal_power group, and `verify` then needs the row power:KIT/CORNER/CELL/PIN/OUTPUT, so the cell keeps its timing. A pending row for an arc or energy table that is written fails `verify` too. `verify` takes each cell's function from the kit's Liberty, and every arc that the function gives must stand in the cell's state, kept or left out, so a state without the arcs of an input pin fails, as does an arc that the function does not give. A tie cell has none. The unseen points of each judged table must also cover its grid: every interval of index_1 crossed with every interval of index_2, the last ones included and the energy tables on their own axes, must hold a point strictly inside it. A table with an empty interval fails, named with the interval's indices and bounds, and an unseen point that is not a slew, a load, a table kind and a finite value fails its state file. `paths` times the cell chain of tests/cases/chain.v with OpenSTA (sta/paths.tcl) and simulates the same chain at transistor level in ngspice. It also maps tests/cases/adder4.v onto the library as the mapping gate does and takes the worst path of the mapped netlist. That path's cells are simulated as a chain in which each side input is tied to a state that sensitises the path, and every other cell input on a path net is copied as a load. A library arc holds the slowest of its sensitising states, so the chain is run for each combination of the path cells' states (at most 27) and the slowest delay is taken. OpenSTA times the same path through the same pins in the whole mapped netlist. Both input edges are compared in ns, and `paths` fails when an arrival time differs by more than 10%. The input transition and output load (`-slew` and `-load`, 0.05 ns and 0.01 pF by default) are given to OpenSTA in ns and pF, and to ngspice in seconds and farads. `-verilog` names another chain, and an empty `-design` times that chain without the mapped design. `refine` is a separate run that inserts index points where interpolation misses half the bound, at most 10 per axis, and writes them to kits/KIT/grids.tcl, which is committed. The timing tables and the energy tables start from the kit's index values and are refined apart, so an arc's rise_power and fall_power tables may have axes of their own; a point of those axes that lies on a timing point is not run twice. Without `-cells` every cell of the cell set is refined. With it only the cells named are, and the entries of all other cells and their comment lines are copied from the committed file unchanged. The file's header names the run that made each entry. Library builds and CI read that file and never refine.
 
@@ -80,7 +93,7 @@ Each point of a timing deck switches the input twice, and its first edge is the 
 
 While its decks run, `lib` prints for each corner the points finished of the total and the decks ended, and the deck that has run longest, at least once a minute and whenever a deck ends.
 
-The commands `map`, `grid`, `inversion` and `report` are not built yet. Each stops with a message saying so and stands in signoff/pending.
+The commands `map`, `grid`, `inversion` and `report` are not built yet. Each stops with a message saying so, is marked "(not built)" by `help` and stands in signoff/pending.
 
 ## 4 Corners
 
