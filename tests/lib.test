@@ -105,6 +105,87 @@ test lib-1.5 {a shift file whose logmsa fit lacks at_bound stops lib naming the 
 } -result {1 {wearchar: FILE: shift file lacks 'at_bound' in its logmsa fit}}
 
 # ---------------------------------------------------------------------------
+# Inputs checked first
+# ---------------------------------------------------------------------------
+
+test lib-1.6 {lib before shift names the shift to run and leaves the work area as it was} -constraints pdk -setup {
+    set work [scratch_work lib6]
+    ::wearchar::write_state [file join $work cells.tcl] \
+        [dict create kit sky130_fd_sc_hd cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1}]
+} -body {
+    set before [tree_sum $work]
+    set messages {}
+    foreach corners {cabin_end_hot {fresh_typ cabin_end_hot} {cabin_end_hot_powerlaw cabin_end_hot}} {
+        catch {wearchar lib -corner $corners} message
+        lappend messages [string map [list $work WORK] $message]
+    }
+    list [expr {[tree_sum $work] eq $before}] [file exists [file join $work runs]] {*}$messages
+} -cleanup {
+    file delete -force $work
+} -result [list 1 0 \
+    "wearchar: WORK/shift/sky130_fd_sc_hd/sky130_fd_sc_hd__inv_1.cabin.tcl: no shift file for sky130_fd_sc_hd__inv_1 and mission cabin; run 'wearchar shift -method cet -mission cabin -work WORK' first" \
+    "wearchar: WORK/shift/sky130_fd_sc_hd/sky130_fd_sc_hd__inv_1.cabin.tcl: no shift file for sky130_fd_sc_hd__inv_1 and mission cabin; run 'wearchar shift -method cet -mission cabin -work WORK' first" \
+    "wearchar: WORK/shift/sky130_fd_sc_hd/sky130_fd_sc_hd__inv_1.cabin.tcl: no shift file for sky130_fd_sc_hd__inv_1 and mission cabin; run 'wearchar shift -method {powerlaw cet} -mission cabin -work WORK' first"]
+
+test lib-1.7 {a shift file of one cell of two, or without the corner's method, is refused before any run folder} -constraints pdk -setup {
+    set work [scratch_work lib7]
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    ::wearchar::write_state [file join $work cells.tcl] \
+        [dict create kit sky130_fd_sc_hd cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1}]
+    ::wearchar::mission::load cabin
+    write_shift_file $kit sky130_fd_sc_hd__inv_1 0.05 0.05
+} -body {
+    set sums [list [tree_sum $work]]
+    catch {wearchar lib -corner {fresh_typ cabin_end_hot_powerlaw}} one
+    lappend sums [tree_sum $work]
+    ::wearchar::write_state [file join $work cells.tcl] [dict create kit sky130_fd_sc_hd cells sky130_fd_sc_hd__inv_1]
+    lappend sums [tree_sum $work]
+    catch {wearchar lib -corner cabin_end_hot} two
+    lappend sums [tree_sum $work]
+    list [expr {[lindex $sums 0] eq [lindex $sums 1]}] [expr {[lindex $sums 2] eq [lindex $sums 3]}] \
+        {*}[string map [list $work WORK] [list $one $two]]
+} -cleanup {
+    file delete -force $work
+} -result [list 1 1 \
+    "wearchar: WORK/shift/sky130_fd_sc_hd/sky130_fd_sc_hd__buf_1.cabin.tcl: no shift file for sky130_fd_sc_hd__buf_1 and mission cabin; run 'wearchar shift -method powerlaw -mission cabin -work WORK' first" \
+    "wearchar: WORK/shift/sky130_fd_sc_hd/sky130_fd_sc_hd__inv_1.cabin.tcl: no cet shift for X1; run 'wearchar shift -method cet -mission cabin -work WORK' again"]
+
+test lib-1.8 {with the shift files in place the corner is laid out, and nothing is written before its decks} -constraints pdk -setup {
+    set work [scratch_work lib8]
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    ::wearchar::mission::load cabin
+    write_shift_file $kit sky130_fd_sc_hd__inv_1 0.05 0.05 {cet 0.04}
+} -body {
+    set before [tree_sum $work]
+    set corner [::wearchar::lib::corner cabin_end_hot $kit]
+    set item [::wearchar::lib::layout $kit sky130_fd_sc_hd__inv_1 $corner]
+    set laid_out [list [expr {[tree_sum $work] eq $before}] [dict keys [dict get $item texts]] \
+                      [expr {[dict get $item rundir] eq [file join $work runs sky130_fd_sc_hd cabin_end_hot]}]]
+    ::wearchar::lib::write_decks $item
+    set decks [lmap path [lsort [glob -directory [dict get $item rundir] */deck.sp]] {
+        string range $path [string length [dict get $item rundir]] end
+    }]
+    list {*}$laid_out $decks
+} -cleanup {
+    file delete -force $work
+} -result {1 sky130_fd_sc_hd__inv_1 1 /sky130_fd_sc_hd__inv_1/deck.sp}
+
+test lib-1.9 {shift files whose mission file is gone are refused, and the default mission is not written again} -constraints pdk -setup {
+    set work [scratch_work lib9]
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    ::wearchar::write_state [file join $work cells.tcl] [dict create kit sky130_fd_sc_hd cells sky130_fd_sc_hd__inv_1]
+    ::wearchar::mission::load cabin
+    write_shift_file $kit sky130_fd_sc_hd__inv_1 0.05 0.05
+    file delete [file join $work missions cabin.tcl]
+} -body {
+    set before [tree_sum $work]
+    catch {wearchar lib -corner cabin_end_hot_powerlaw} message
+    list [expr {[tree_sum $work] eq $before}] [string map [list $work WORK] $message]
+} -cleanup {
+    file delete -force $work
+} -result {1 {wearchar: WORK/missions/cabin.tcl: no mission cabin in the work area, though its shift files are there; run 'wearchar shift -method powerlaw -mission cabin -work WORK' again}}
+
+# ---------------------------------------------------------------------------
 # Tie cell
 # ---------------------------------------------------------------------------
 

@@ -239,9 +239,18 @@ test shift-3.11 {a garbled mission file stops shift and names the file} -constra
         [expr {[::wearchar::read_file $shift_file] eq $before}]
 } -result {1 1 1}
 
-test shift-3.12 {a missing shift file fails naming it} -constraints pdk -body {
+test shift-3.12 {a missing shift file fails naming it and the shift to run} -constraints pdk -body {
     ::wearchar::shift::load sky130_fd_sc_hd sky130_fd_sc_hd__inv_1 cabin
-} -returnCodes error -match glob -result "wearchar: [file join $work shift sky130_fd_sc_hd sky130_fd_sc_hd__inv_1.cabin.tcl]: file not found*"
+} -returnCodes error -result "wearchar: [file join $work shift sky130_fd_sc_hd sky130_fd_sc_hd__inv_1.cabin.tcl]: no shift file for sky130_fd_sc_hd__inv_1 and mission cabin; run 'wearchar shift -mission cabin -work $work' first"
+
+test shift-3.13 {a shift file whose mission file is gone fails naming the shift to run} -constraints {ngspice pdk} -setup {
+    set saved [::wearchar::read_file [file join $work missions cabin.tcl]]
+    file delete [file join $work missions cabin.tcl]
+} -body {
+    ::wearchar::shift::load sky130_fd_sc_hd $a21oi cabin
+} -cleanup {
+    ::wearchar::write_file [file join $work missions cabin.tcl] $saved
+} -returnCodes error -result "wearchar: $shift_file: its mission 'cabin' is no longer in [file join $work missions]; run 'wearchar shift -mission cabin -work $work' again"
 
 # ---------------------------------------------------------------------------
 # Probabilities of pins a cell lacks

@@ -609,7 +609,7 @@ proc ::wearchar::lib::deck_status {path {since ""}} {
 # ---------------------------------------------------------------------------
 
 proc ::wearchar::cmd_lib {args} {
-    set settings [options lib $args {-corner "" -out build/lib -kit "" -work ""}]
+    set settings [options lib $args {-corner "" -out "" -kit "" -work ""}]
     set names [dict get $settings -corner]
     if {![llength $names]} {
         usage -corner "needs a corner name, e.g. fresh_typ or cabin_end_hot_powerlaw"
@@ -621,7 +621,7 @@ proc ::wearchar::cmd_lib {args} {
     }
     set kit [kit::load $kitname]
     set corners [lmap name $names {lib::corner $name $kit}]
-    lib::build $kit [dict get $study cells] $corners [dict get $settings -out]
+    lib::build $kit [dict get $study cells] $corners [library_folder [dict get $settings -out]]
 }
 
 # Methods of an aged corner or corner group, and the library corner each
@@ -659,10 +659,14 @@ proc ::wearchar::lib::group {corners} {
     lmap key $order {dict get $groups $key}
 }
 
-# Every corner's decks run in one make, so the cores stay busy.
+# Every corner's decks run in one make, so the cores stay busy. The
+# inputs of every corner are read before the first run folder is made.
 proc ::wearchar::lib::build {kit cells corners out} {
     set groups [group $corners]
-    set prepared [lmap corner $groups {prepare $kit $cells $corner}]
+    set prepared [lmap corner $groups {layout $kit $cells $corner}]
+    foreach item $prepared {
+        write_decks $item
+    }
     run $prepared
 
     # read all before writing any, so nothing is half-written
@@ -713,72 +717,119 @@ proc ::wearchar::lib::plot_shifts {kit corner measured dir} {
     }
 }
 
+# Netlist of every cell of one corner, and those that signoff simulates:
+# cell -> {text signoff}. An aged corner reads its mission and every
+# cell's shift file here, and writes nothing.
+proc ::wearchar::lib::netlists {kit cells corner} {
+    set kitname [dict get $kit name]
+    set name [dict get $corner name]
+    set result [dict create]
+    if {[dict get $corner fresh]} {
+        foreach cell $cells {
+            set text [::wearchar::netlist::plain $kit $cell]
+            ::wearchar::netlist::check $kit $text
+            dict set result $cell [list $text [list $name $text]]
+        }
+        return $result
+    }
+
+    lassign [methods_of $corner] methods names
+    set mission [dict get $corner mission]
+    set command [::wearchar::command_line shift -method $methods -mission $mission]
+    foreach cell $cells {
+        set path [::wearchar::shift::file_of $kitname $cell $mission]
+        if {![file exists $path]} {
+            ::wearchar::fail $path "no shift file for $cell and mission $mission; run '$command' first"
+        }
+    }
+
+    # the mission is read from the work area only, never defined here
+    set path [::wearchar::mission::file_of $mission]
+    if {![file exists $path]} {
+        ::wearchar::fail $path "no mission $mission in the work area, though its shift files are there; run '$command' again"
+    }
+    ::wearchar::mission::load $mission
+    foreach cell $cells {
+        set shift [::wearchar::shift::load $kitname $cell $mission]
+        set shifts [dict create]
+        dict for {device entry} [dict get $shift devices] {
+            foreach method $methods {
+                if {![dict exists $entry shift $method peak]} {
+                    ::wearchar::fail [::wearchar::shift::file_of $kitname $cell $mission] \
+                        "no $method shift for $device; run '$command' again"
+                }
+                dict set shifts $device $method [dict get $entry shift $method peak]
+            }
+        }
+        set text [::wearchar::netlist::aged $kit $cell $shifts]
+        ::wearchar::netlist::check $kit $text
+        set signoff [list fresh_[dict get $corner temp_name] [::wearchar::netlist::plain $kit $cell]]
+        foreach method $methods {
+            set fixed [::wearchar::netlist::aged $kit $cell $shifts -fixed $method]
+            ::wearchar::netlist::check $kit $fixed
+            lappend signoff [dict get $names $method] $fixed
+        }
+        dict set result $cell [list $text $signoff]
+    }
+    return $result
+}
+
 # Netlists and decks of one corner. With overrides (cell -> pin -> points)
 # only those points are run, in the run folder given.
 proc ::wearchar::lib::prepare {kit cells corner {overrides ""} {rundir ""}} {
+    set item [layout $kit $cells $corner $overrides $rundir]
+    write_decks $item
+    return $item
+}
+
+# Plans of one corner and the paths of their run folders, made without
+# writing anything
+proc ::wearchar::lib::layout {kit cells corner {overrides ""} {rundir ""}} {
     set kitname [dict get $kit name]
     set name [dict get $corner name]
-    set fresh_name fresh_[dict get $corner temp_name]
     set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
     if {$rundir eq ""} {
-        set rundir [file join build runs $kitname $name]
+        set rundir [file join [::wearchar::runs] $kitname $name]
     }
+    set netlists [netlists $kit $cells $corner]
 
-    # variants and shifts; a group of aged corners steps every method
-    if {[dict get $corner fresh]} {
-        set variants {fresh 0}
-    } else {
-        lassign [methods_of $corner] methods names
-        set variants {fresh 0}
-        foreach method $methods {
+    # variants; a group of aged corners steps every method
+    set variants {fresh 0}
+    if {![dict get $corner fresh]} {
+        foreach method [lindex [methods_of $corner] 0] {
             lappend variants $method [::wearchar::netlist::variant_number $method]
         }
     }
 
     set plans {}
+    set texts {}
     set total 0
     foreach cell $cells {
-        set celldir [file join $rundir $cell]
-        file mkdir $celldir
-        if {[dict get $corner fresh]} {
-            set text [::wearchar::netlist::plain $kit $cell]
-            set signoff [list $name $text]
-        } else {
-            set shift [::wearchar::shift::load $kitname $cell [dict get $corner mission]]
-            set shifts [dict create]
-            dict for {device entry} [dict get $shift devices] {
-                foreach method $methods {
-                    if {![dict exists $entry shift $method peak]} {
-                        ::wearchar::fail [::wearchar::shift::file_of $kitname $cell [dict get $corner mission]] \
-                            "no $method shift for $device; run 'wearchar shift -method {[join $methods]}' again"
-                    }
-                    dict set shifts $device $method [dict get $entry shift $method peak]
-                }
-            }
-            set text [::wearchar::netlist::aged $kit $cell $shifts]
-            set signoff [list $fresh_name [::wearchar::netlist::plain $kit $cell]]
-            foreach method $methods {
-                set fixed [::wearchar::netlist::aged $kit $cell $shifts -fixed $method]
-                ::wearchar::netlist::check $kit $fixed
-                lappend signoff [dict get $names $method] $fixed
-            }
-        }
-        ::wearchar::netlist::check $kit $text
-        set netlist [file normalize [file join $celldir cell.sp]]
-        ::wearchar::write_file $netlist $text
+        set celldir [file normalize [file join $rundir $cell]]
+        lassign [dict get $netlists $cell] text signoff
+        set netlist [file join $celldir cell.sp]
         set override [expr {[dict exists $overrides $cell] ? [dict get $overrides $cell] : ""}]
         set plan [plan $kit $cell $corner $variants $header $netlist $celldir $override]
-        set plan [split_jobs $plan [file normalize $celldir]]
-        foreach job [dict get $plan jobs] {
-            set dir [file dirname [dict get $job results]]
-            file mkdir $dir
-            ::wearchar::deck::write [job_plan $plan $job] [file join $dir deck.sp]
-        }
+        set plan [split_jobs $plan $celldir]
         incr total [::wearchar::deck::count $plan]
         lappend plans $cell $plan $signoff
+        lappend texts $cell $text
     }
-    ::wearchar::progress "$name: [llength $cells] cells, $total transients"
-    return [dict create kit $kitname name $name rundir $rundir plans $plans variants $variants]
+    dict create kit $kitname name $name rundir $rundir plans $plans variants $variants \
+        texts $texts total $total
+}
+
+# cell netlists and decks of a corner laid out
+proc ::wearchar::lib::write_decks {item} {
+    foreach {cell plan signoff} [dict get $item plans] {
+        ::wearchar::write_file [dict get $plan netlist] [dict get $item texts $cell]
+        foreach job [dict get $plan jobs] {
+            ::wearchar::deck::write [job_plan $plan $job] \
+                [file join [file dirname [dict get $job results]] deck.sp]
+        }
+    }
+    ::wearchar::progress "[dict get $item name]: [expr {[llength [dict get $item plans]] / 3}] cells,\
+        [dict get $item total] transients"
 }
 
 # One deck per arc, each stepping every variant, so a cell with many

@@ -47,7 +47,12 @@ proc ::wearchar::mission::phase {text} {
     # keys per kind
     set allowed [expr {$kind eq "stress" ? {years duty vdd} : {years}}]
     set required [expr {$kind eq "stress" ? {years duty} : {years}}]
+    set seen {}
     foreach {key value} $settings {
+        if {$key in $seen} {
+            ::wearchar::usage -phase "key '$key' is given twice in '$text'; give each key once, accepted: $phase_form"
+        }
+        lappend seen $key
         if {$key ni $allowed} {
             ::wearchar::usage -phase "key '$key' does not apply to $kind phases; accepted: $phase_form"
         }
@@ -153,7 +158,71 @@ proc ::wearchar::cmd_mission {args} {
     set settings [options "mission define" $rest {-period 86400 -work ""}]
 
     set mission [mission::create $name $phases [dict get $settings -period]]
-    write_state [mission::file_of $name] $mission
+    set path [mission::file_of $name]
+    set existed [file exists $path]
+    set old ""
+    if {$existed && [file readable $path]} {
+        set old [read_file $path]
+    }
+    write_state $path $mission
+    if {$existed} {
+        mission::replaced $name $path $old [read_file $path]
+    }
+    return $path
+}
+
+# A mission defined again makes every shift file made from the old one
+# stale, because its digest covers the mission file; lib refuses those.
+proc ::wearchar::mission::replaced {name path old new} {
+    if {$old eq $new} {
+        ::wearchar::progress "mission $name: defined again unchanged in $path, so its shift files stay current"
+        return
+    }
+    ::wearchar::progress "mission $name: replaces the mission in $path"
+    set stale [lsort [glob -nocomplain -directory [file join [::wearchar::work] shift] */*.$name.tcl]]
+    if {![llength $stale]} {
+        ::wearchar::progress "mission $name: no shift file was made from it"
+        return
+    }
+    set count [expr {[llength $stale] == 1 ? "1 shift file" : "[llength $stale] shift files"}]
+    ::wearchar::progress "mission $name: $count made from it now stale, and 'wearchar lib' refuses them until '[shift_command $name $stale]' runs again"
+    foreach file $stale {
+        ::wearchar::progress "stale: $file"
+    }
+}
+
+# The shift command that made the files again, with their methods and the
+# probabilities given to it. A file that cannot be read adds nothing.
+proc ::wearchar::mission::shift_command {name files} {
+    set methods {}
+    set prob [dict create]
+    foreach file $files {
+        catch {
+            set state [::wearchar::read_state $file]
+            foreach method [dict get $state methods] {
+                if {$method ni $methods} {
+                    lappend methods $method
+                }
+            }
+            dict for {pin entry} [dict get $state prob] {
+                if {[dict get $entry source] eq "given"} {
+                    dict set prob $pin [dict get $entry value]
+                }
+            }
+            foreach {pin value} [dict get $state not_applied] {
+                dict set prob $pin $value
+            }
+        }
+    }
+    set words [list shift]
+    if {[llength $methods]} {
+        lappend words -method $methods
+    }
+    lappend words -mission $name
+    if {[dict size $prob]} {
+        lappend words -prob [lsort -stride 2 $prob]
+    }
+    ::wearchar::command_line {*}$words
 }
 
 # Mission from the work area, else from the repository's missions/ script,
@@ -176,12 +245,115 @@ proc ::wearchar::mission::load {name} {
         }
     }
     set mission [::wearchar::read_state $path]
-    foreach key {name period phases years seconds extrapolated} {
+    check_file $path $name $mission
+    return $mission
+}
+
+# ---------------------------------------------------------------------------
+# Mission files
+# ---------------------------------------------------------------------------
+
+# A mission file as 'mission define' writes it. Every value is checked
+# when it is read, so an edited file stops a command before any deck runs.
+proc ::wearchar::mission::check_file {path name mission} {
+    variable year
+    variable phase_form
+    set fields {name period phases years seconds extrapolated}
+    set redo "; write it again with 'wearchar mission define $name -phase PHASE ...' (PHASE $phase_form)"
+
+    set seen {}
+    foreach {key value} $mission {
+        if {$key ni $fields} {
+            ::wearchar::fail $path "unknown key '$key'; accepted: [join $fields {, }]$redo"
+        }
+        if {$key in $seen} {
+            ::wearchar::fail $path "key '$key' is given twice$redo"
+        }
+        lappend seen $key
+    }
+    foreach key $fields {
         if {![dict exists $mission $key]} {
-            ::wearchar::fail $path "mission file lacks '$key'"
+            ::wearchar::fail $path "mission file lacks '$key'$redo"
         }
     }
-    return $mission
+    if {[dict get $mission name] ne $name} {
+        ::wearchar::fail $path "name '[dict get $mission name]' is not the file's name '$name'$redo"
+    }
+    set period [dict get $mission period]
+    if {![::wearchar::is_number $period] || $period <= 0} {
+        ::wearchar::fail $path "period '$period' is not a positive number of seconds$redo"
+    }
+
+    # each phase rebuilt from its own words
+    set phases [dict get $mission phases]
+    if {[catch {llength $phases} count]} {
+        ::wearchar::fail $path "phases is not a list$redo"
+    }
+    if {!$count} {
+        ::wearchar::fail $path "phases holds no phase$redo"
+    }
+    set keys {kind temperature kelvin years duty vdd extrapolated}
+    set years 0.0
+    set extrapolated 0
+    set number 0
+    foreach stored $phases {
+        incr number
+        if {[catch {llength $stored} size] || $size % 2} {
+            ::wearchar::fail $path "phase $number '$stored' is not a list of keys and values$redo"
+        }
+        set seen {}
+        foreach {key value} $stored {
+            if {$key ni $keys} {
+                ::wearchar::fail $path "phase $number: unknown key '$key'; accepted: [join $keys {, }]$redo"
+            }
+            if {$key in $seen} {
+                ::wearchar::fail $path "phase $number: key '$key' is given twice$redo"
+            }
+            lappend seen $key
+        }
+        foreach key {kind temperature kelvin years extrapolated} {
+            if {![dict exists $stored $key]} {
+                ::wearchar::fail $path "phase $number lacks '$key'$redo"
+            }
+        }
+        set text [list [dict get $stored kind] [dict get $stored temperature]]
+        foreach key {years duty vdd} {
+            if {[dict exists $stored $key]} {
+                lappend text $key [dict get $stored $key]
+            }
+        }
+        if {[catch {phase $text} phase]} {
+            regsub {^wearchar: -phase: } $phase {} phase
+            ::wearchar::fail $path "phase $number: $phase$redo"
+        }
+        foreach key {kelvin extrapolated} {
+            set value [dict get $stored $key]
+            if {![same $value [dict get $phase $key]]} {
+                ::wearchar::fail $path "phase $number: $key '$value' does not match its temperature [dict get $phase temperature] ([dict get $phase $key])$redo"
+            }
+        }
+        set years [expr {$years + [dict get $phase years]}]
+        set extrapolated [expr {$extrapolated || [dict get $phase extrapolated]}]
+    }
+
+    # totals
+    foreach {key expected what} [list \
+        years        $years                   "the sum of its phases' years" \
+        seconds      [expr {$years * $year}]  "its years times 365.25 days" \
+        extrapolated $extrapolated            "the extrapolated flag of its phases"] {
+        set value [dict get $mission $key]
+        if {![same $value $expected]} {
+            ::wearchar::fail $path "$key '$value' is not $what ($expected)$redo"
+        }
+    }
+}
+
+# two numbers equal to a part in 1e9
+proc ::wearchar::mission::same {value expected} {
+    if {![::wearchar::is_number $value]} {
+        return 0
+    }
+    expr {abs($value - $expected) <= 1e-9 * max(1.0, abs($expected))}
 }
 
 proc ::wearchar::mission::define_from {name args} {

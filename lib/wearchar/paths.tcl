@@ -567,7 +567,7 @@ proc ::wearchar::paths::mapped {kit corner liberty design dir rundir slew load h
 }
 
 proc ::wearchar::cmd_paths {args} {
-    set settings [options paths $args {-corner "" -kit sky130_fd_sc_hd -out build/lib
+    set settings [options paths $args {-corner "" -kit sky130_fd_sc_hd -out ""
         -verilog tests/cases/chain.v -design tests/cases/adder4.v -slew 0.05 -load 0.01 -work ""}]
     set name [dict get $settings -corner]
     if {$name eq ""} {
@@ -576,7 +576,7 @@ proc ::wearchar::cmd_paths {args} {
     set kit [kit::load [dict get $settings -kit]]
     set kitname [dict get $kit name]
     set corner [lib::corner $name $kit]
-    set dir [file join [dict get $settings -out] $kitname $name]
+    set dir [file join [library_folder [dict get $settings -out]] $kitname $name]
     set liberty [file join $dir wearchar_${kitname}__$name.lib]
     if {![file exists $liberty]} {
         fail $liberty "no library for corner $name; run 'wearchar lib' first"
@@ -589,7 +589,7 @@ proc ::wearchar::cmd_paths {args} {
     set slew [dict get $settings -slew]
     set load [dict get $settings -load]
     set header [liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
-    set rundir [file join build runs paths $kitname $name]
+    set rundir [file join [runs] paths $kitname $name]
     set lines {}
     set misses 0
 

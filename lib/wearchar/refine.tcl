@@ -209,7 +209,7 @@ proc ::wearchar::cmd_refine {args} {
                 }
             }
             if {![dict size $overrides]} continue
-            set run [file join build runs refine $kitname [dict get $corner name] pass$pass]
+            set run [file join [runs] refine $kitname [dict get $corner name] pass$pass]
             lappend prepared [lib::prepare $kit [dict keys $overrides] $corner $overrides $run]
         }
         set active [llength $prepared]

@@ -161,6 +161,12 @@ proc ::wearchar::shift::check_at_bound {path state} {
 proc ::wearchar::shift::load {kit cell mission {given ""}} {
     set kit [::wearchar::kit::load $kit]
     set path [file_of [dict get $kit name] $cell $mission]
+    if {![file exists $path]} {
+        ::wearchar::fail $path "no shift file for $cell and mission $mission; run '[::wearchar::command_line shift -mission $mission]' first"
+    }
+    if {![file exists [::wearchar::mission::file_of $mission]]} {
+        ::wearchar::fail $path "its mission '$mission' is no longer in [file dirname [::wearchar::mission::file_of $mission]]; run '[::wearchar::command_line shift -mission $mission]' again"
+    }
     set state [::wearchar::read_state $path]
     foreach key {kit cell mission methods prob not_applied devices digest} {
         if {![dict exists $state $key]} {

@@ -244,7 +244,7 @@ proc ::wearchar::stress::fractions {kit cell points prob} {
 
 proc ::wearchar::stress::run_dir {cell deck} {
     set tag [string range [::wearchar::digest $deck] 0 11]
-    file join [pwd] build runs op $cell-$tag
+    file join [::wearchar::runs] op $cell-$tag
 }
 
 # One ngspice session per call. Returns one dict per state:

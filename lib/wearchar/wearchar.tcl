@@ -100,6 +100,41 @@ proc ::wearchar::set_work {dir} {
     set work [file normalize $dir]
 }
 
+# 1 when -work or WEARCHAR_WORK names the work area
+proc ::wearchar::work_named {} {
+    variable work
+    expr {$work ne "" || ([info exists ::env(WEARCHAR_WORK)] && $::env(WEARCHAR_WORK) ne "")}
+}
+
+# A wearchar command line as it must be typed again in this work area
+proc ::wearchar::command_line {args} {
+    variable work
+    if {$work ne ""} {
+        lappend args -work $work
+    }
+    list wearchar {*}$args
+}
+
+# A named work area holds its own run and library folders. The default
+# one keeps them beside it, as build/runs and build/lib, where the gates
+# and the signoff configuration look for them.
+proc ::wearchar::runs {} {
+    if {[work_named]} {
+        return [file join [work] runs]
+    }
+    return [file join [pwd] build runs]
+}
+
+proc ::wearchar::library_folder {{out ""}} {
+    if {$out ne ""} {
+        return [file normalize $out]
+    }
+    if {[work_named]} {
+        return [file join [work] lib]
+    }
+    return [file join [pwd] build lib]
+}
+
 # ---------------------------------------------------------------------------
 # Options
 # ---------------------------------------------------------------------------
@@ -111,6 +146,7 @@ proc ::wearchar::options {command arguments defaults {switches {}}} {
     foreach flag $switches {
         dict set result $flag 0
     }
+    set chosen ""
     while {[llength $arguments]} {
         set arguments [lassign $arguments name]
         if {$name in $switches} {
@@ -126,9 +162,14 @@ proc ::wearchar::options {command arguments defaults {switches {}}} {
         }
         set arguments [lassign $arguments value]
         if {$name eq "-work"} {
-            set_work $value
+            set chosen $value
         }
         dict set result $name $value
+    }
+
+    # an option list that is refused leaves the session's work area as it was
+    if {$chosen ne ""} {
+        set_work $chosen
     }
     return $result
 }
