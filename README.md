@@ -30,7 +30,18 @@ A phase of stress fraction s and duty d is a scenario with ts = s d t and tr = (
 
 ## 2 Set-up
 
-Two commands are needed, both run from the repository's root:
+`make ext` builds the C extension of the CET map into build/ext/wearchar_cet.so under the repository's root. `shift` loads it for every method and stops with a message naming `make ext` where it is missing, and every other make target builds it first. A first run characterises one cell. It is typed in the repository's root:
+
+```
+make ext
+bin/wearchar cells sky130_fd_sc_hd__inv_1
+bin/wearchar shift -method cet -mission cabin
+bin/wearchar lib -corner fresh_typ
+```
+
+`cells` writes the cell set, `shift` runs the operating points of inv_1 and the CET map of the cabin mission and writes the cell's shift file, and `lib` characterises the cell at 25 C. The library lands in build/lib/sky130_fd_sc_hd/fresh_typ/wearchar_sky130_fd_sc_hd__fresh_typ.lib, beside the netlist sky130_fd_sc_hd__inv_1.sp that `signoff` simulates. `bin/wearchar lib -corner cabin_end_hot` then builds the aged library from the same shift file, and fresh_hot from the same decks. **[Time to be measured: the four commands took N min N s on an idle machine with 8 cores.]** Section 5 lists where every file of the run goes.
+
+The full build and the checks are two commands, both run from the repository's root:
 
 ```
 make lib     # characterise the study cells on the embedded default mission
@@ -53,16 +64,16 @@ Each command can be typed in tclsh after `package require wearchar` (start tclsh
 
 | command        | example                                                                                          | reads                                | writes |
 |----------------|--------------------------------------------------------------------------------------------------|--------------------------------------|--------|
-| cells          | `wearchar cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a21oi_2`                                 | kit netlist and Liberty              | work/cells.tcl |
-| mission define | `wearchar mission define cabin -phase {stress 400K duty 0.5 years 3} -phase {idle 300K years 7}` | nothing                              | work/missions/cabin.tcl |
-| shift          | `wearchar shift -method {powerlaw logmsa cet} -mission cabin -prob {A1 0.3 B1 0.8}`              | cells, mission, kit ageing file      | work/shift/KIT/CELL.MISSION.tcl |
-| lib            | `wearchar lib -corner {fresh_typ cabin_end_hot}`                                                 | cells, shift, kits/KIT/grids.tcl     | build/lib/KIT/CORNER/wearchar_KIT__CORNER.lib and CELL.sp, work/lib/KIT/CORNER/CELL.tcl |
-| verify         | `wearchar verify -corner fresh_hot`                                                              | work/lib/KIT/CORNER                  | report of the worst unseen-point error per table |
+| cells          | `wearchar cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a21oi_2`                                 | kit netlist and Liberty              | cell set |
+| mission define | `wearchar mission define cabin -phase {stress 400K duty 0.5 years 3} -phase {idle 300K years 7}` | the mission it replaces, if any      | mission file |
+| shift          | `wearchar shift -method {powerlaw logmsa cet} -mission cabin -prob {A1 0.3 B1 0.8}`              | cells, mission, kit ageing file      | shift file per cell, operating-point runs |
+| lib            | `wearchar lib -corner {fresh_typ cabin_end_hot}`                                                 | cells, mission, shift, kits/KIT/grids.tcl | timing decks, library with its netlists and plots, library states |
+| verify         | `wearchar verify -corner fresh_hot`                                                              | library states                       | report of the worst unseen-point error per table |
 | paths          | `wearchar paths -corner cabin_end_hot_powerlaw`                                                  | a written library and its CELL.sp    | report of OpenSTA against ngspice arrival times |
-| delays         | `wearchar delays -corner cabin_end_hot_logmsa`                                                   | work/lib/KIT/CORNER and the fresh corner | report of each cell's mean rise and fall delay change at the kit's middle slew and load |
+| delays         | `wearchar delays -corner cabin_end_hot_logmsa`                                                   | library states of the corner and the fresh corner | report of each cell's mean rise and fall delay change at the kit's middle slew and load |
 | refine         | `wearchar refine -corners {fresh_typ cabin_end_hot cabin_end_hot_powerlaw} -cells {CELL ...}`    | cells, shift, kits/KIT/grids.tcl     | kits/KIT/grids.tcl |
 
-Bad input gets a message that names the argument and the accepted form, exit status 1, and no state file is changed. Pins left out of `-prob` take 0.5, and the shift file lists them as defaulted.
+Section 5 gives the place of every file. Bad input gets a message that names the argument and the accepted form, exit status 1, and no state file is changed. Pins left out of `-prob` take 0.5, and the shift file lists them as defaulted. A key may be given once in a phase. A mission file is checked whenever a command reads it, before any deck runs: each of its keys and those of each phase must stand exactly once, each phase must read as the `-phase` it was defined with, and its totals must follow from its phases. `lib` reads the mission and every shift file of its aged corners before it makes a run folder, and where a shift file is missing it names the `shift` command to run first. `mission define` of a name that exists replaces that mission and says so. Where the phases or the period changed, it lists the shift files made from the old mission, which `lib` refuses as stale until `shift` runs again, with the `shift` command that made them.
 
 `verify` fails when a table in a library misses the ngspice value at an off-grid point (one third into every interval of both axes) by more than its bound: 5% or 2 ps, whichever is larger, for cell_rise, cell_fall, rise_transition and fall_transition, and 10% or 0.5 fJ, whichever is larger, for rise_power and fall_power. The internal energy of an edge is the supply's energy over the edge's window, less the leakage of the settled input state after the edge (from its operating point) over that window, less the capacitance times the supply times the actual swing of every output that rises in that window. A table entry is the mean of that energy over the arc's sensitising states, where a transient that switches two outputs (fa_1's SUM and COUT) gives each output half, so that a power tool which adds the tables of every toggling output counts one input edge once. `lib` leaves a cell with an arc that misses out of the library whole, so no input of a written cell lacks its arcs, and `verify` then fails unless each missing arc stands in signoff/pending as arc:KIT/CORNER/CELL/PIN/OUTPUT with its error, followed by /positive_unate or /negative_unate where the pin has a timing group per sense. An energy table that misses leaves out only that arc's internal_power group, and `verify` then needs the row power:KIT/CORNER/CELL/PIN/OUTPUT, so the cell keeps its timing. A pending row for an arc or energy table that is written fails `verify` too. `verify` takes each cell's function from the kit's Liberty, and every arc that the function gives must stand in the cell's state, kept or left out, so a state without the arcs of an input pin fails, as does an arc that the function does not give. A tie cell has none. The unseen points of each judged table must also cover its grid: every interval of index_1 crossed with every interval of index_2, the last ones included and the energy tables on their own axes, must hold a point strictly inside it. A table with an empty interval fails, named with the interval's indices and bounds, and an unseen point that is not a slew, a load, a table kind and a finite value fails its state file. `paths` times the cell chain of tests/cases/chain.v with OpenSTA (sta/paths.tcl) and simulates the same chain at transistor level in ngspice. It also maps tests/cases/adder4.v onto the library as the mapping gate does and takes the worst path of the mapped netlist. That path's cells are simulated as a chain in which each side input is tied to a state that sensitises the path, and every other cell input on a path net is copied as a load. A library arc holds the slowest of its sensitising states, so the chain is run for each combination of the path cells' states (at most 27) and the slowest delay is taken. OpenSTA times the same path through the same pins in the whole mapped netlist. Both input edges are compared in ns, and `paths` fails when an arrival time differs by more than 10%. The input transition and output load (`-slew` and `-load`, 0.05 ns and 0.01 pF by default) are given to OpenSTA in ns and pF, and to ngspice in seconds and farads. `-verilog` names another chain, and an empty `-design` times that chain without the mapped design. `refine` is a separate run that inserts index points where interpolation misses half the bound, at most 10 per axis, and writes them to kits/KIT/grids.tcl, which is committed. The timing tables and the energy tables start from the kit's index values and are refined apart, so an arc's rise_power and fall_power tables may have axes of their own; a point of those axes that lies on a timing point is not run twice. Without `-cells` every cell of the cell set is refined. With it only the cells named are, and the entries of all other cells and their comment lines are copied from the committed file unchanged. The file's header names the run that made each entry. Library builds and CI read that file and never refine.
 
@@ -104,9 +115,31 @@ The netlist written beside each library (CELL.sp) is the one that `signoff` simu
 
 ## 5 Work area
 
-State files go to build/work, unless `-work DIR` or the environment variable WEARCHAR_WORK names another folder. Every state file is a Tcl dict in text form, written to a temporary name and renamed, so an interrupted command leaves the previous file intact. A shift file stores a digest of the wearchar version, the kit file, the mission, the ageing file, the probabilities and the cell netlist it was made from. `lib` stops with an error naming a shift file whose inputs have changed since.
+A work area holds the state of one study: the cell set, the missions, the shift files and the library states that `verify` and `delays` read. It is the folder named by `-work DIR`, else the one named by the environment variable WEARCHAR_WORK, else build/work in the current folder. A work area named in either way also holds its own run folder and library folder, so two work areas used from one folder keep their decks and libraries apart. The default work area keeps them beside it, in build/runs and build/lib, where `make check`, the gates and the signoff configuration read them. In a tclsh session `-work` holds for the commands that follow it.
 
-Each ngspice run works single threaded in its own folder under build/runs (deck.sp, results.txt and deck.log, beside the cell's cell.sp). A cell with several arcs has one deck per arc, in the folders arc1, arc2 and on, so that a cell with many side states runs on several cores. Each deck steps the fresh and every aged variant of its arc, and the first one also runs the leakage. A deck prints its point count first and a progress line per arc, and appends every finished point to results.txt. The decks of one `lib` call run through `make -j` on a generated makefile. WEARCHAR_JOBS sets the number of parallel decks, which defaults to the number of cores.
+The files are placed as listed in the following table, for the default work area, for a work area WORK named by `-work WORK` or WEARCHAR_WORK=WORK, and for a library folder DIR named by `-out DIR` of `lib` and `paths`. KIT, CORNER, CELL, MISSION and LIBRARY are the names of the run, and TAG is the start of the digest of an operating-point deck.
+
+| file                                          | default work area                             | work area WORK                          | with `-out DIR` |
+|-----------------------------------------------|-----------------------------------------------|-----------------------------------------|-----------------|
+| cell set                                      | build/work/cells.tcl                          | WORK/cells.tcl                          | unchanged |
+| missions                                      | build/work/missions/MISSION.tcl               | WORK/missions/MISSION.tcl               | unchanged |
+| shift files                                   | build/work/shift/KIT/CELL.MISSION.tcl         | WORK/shift/KIT/CELL.MISSION.tcl         | unchanged |
+| library states, read by `verify` and `delays` | build/work/lib/KIT/CORNER/CELL.tcl            | WORK/lib/KIT/CORNER/CELL.tcl            | unchanged |
+| libraries                                     | build/lib/KIT/CORNER/wearchar_KIT__CORNER.lib | WORK/lib/KIT/CORNER/wearchar_KIT__CORNER.lib | DIR/KIT/CORNER/wearchar_KIT__CORNER.lib |
+| netlists that `signoff` simulates             | build/lib/KIT/CORNER/CELL.sp                  | WORK/lib/KIT/CORNER/CELL.sp             | DIR/KIT/CORNER/CELL.sp |
+| delay shift plots of aged corners             | build/lib/KIT/CORNER/CELL.shift.png           | WORK/lib/KIT/CORNER/CELL.shift.png      | DIR/KIT/CORNER/CELL.shift.png |
+| operating-point runs of `shift`               | build/runs/op/CELL-TAG                        | WORK/runs/op/CELL-TAG                   | unchanged |
+| timing decks of `lib`                         | build/runs/KIT/CORNER/CELL                    | WORK/runs/KIT/CORNER/CELL               | unchanged |
+| chains and mapped design of `paths`           | build/runs/paths/KIT/CORNER                   | WORK/runs/paths/KIT/CORNER              | unchanged |
+| refinement passes                             | build/runs/refine/KIT/CORNER/passN            | WORK/runs/refine/KIT/CORNER/passN       | unchanged |
+| maps of the mapping gate and sta/aged.tcl     | build/map/LIBRARY in the repository           | build/map/LIBRARY in the repository     | unchanged (the gate's own `-out DIR` names another folder) |
+| C extension                                   | build/ext in the repository                   | build/ext in the repository             | unchanged |
+
+The default folders lie in the current folder, which the make targets and the gates take to be the repository's root. Aged corners of one mission and temperature share the run folder MISSION_end_TEMP, and the Makefile of a `lib` call is written in the run folder of its first corner. `-out DIR` moves only the libraries with their netlists and plots, because `verify` and `delays` read the library states in the work area. sta/read_all.tcl without arguments reads every library under the repository's build/lib and every build/map/*/mapped.sdf. `make check` keeps each stage's output in build/check, and the unit tests work in build/tests.
+
+Every state file is a Tcl dict in text form, written to a temporary name and renamed, so an interrupted command leaves the previous file intact. A shift file stores a digest of the wearchar version, the kit file, the mission, the ageing file, the probabilities and the cell netlist it was made from. `lib` stops with an error naming a shift file whose inputs have changed since.
+
+Each ngspice run works single threaded in its own folder under the run folder (deck.sp, results.txt and deck.log, beside the cell's cell.sp). A cell with several arcs has one deck per arc, in the folders arc1, arc2 and on, so that a cell with many side states runs on several cores. Each deck steps the fresh and every aged variant of its arc, and the first one also runs the leakage. A deck prints its point count first and a progress line per arc, and appends every finished point to results.txt. The decks of one `lib` call run through `make -j` on a generated makefile. WEARCHAR_JOBS sets the number of parallel decks, which defaults to the number of cores.
 
 ## 6 Repository layout
 
