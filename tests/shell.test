@@ -126,7 +126,7 @@ set stops {
     shift   {cells 1 {wearchar: -prob: 'A1' is not an input of any study cell; accepted: A}}
     lib     {empty 1 {wearchar: SCRATCH/work/cells.tcl: no cell set*}}
     verify  {empty 1 {wearchar: SCRATCH/work/lib/sky130_fd_sc_hd/fresh_hot: no library state*}}
-    paths   {empty 1 {wearchar: build/lib/sky130_fd_sc_hd/cabin_end_hot_powerlaw/*: no library for corner*}}
+    paths   {empty 1 {wearchar: SCRATCH/work/lib/sky130_fd_sc_hd/cabin_end_hot_powerlaw/*: no library for corner*}}
     delays  {empty 1 {wearchar: SCRATCH/work/lib/sky130_fd_sc_hd/cabin_end_hot_logmsa: no library state*}}
     refine  {cells 1 {wearchar: -cells: 'CELL' is not in the cell set; accepted: sky130_fd_sc_hd__inv_1}}
     help    {empty 0 {lib -corner corners *}}

@@ -63,7 +63,7 @@ namespace eval ::wearchar::commands {
             options {
                 -corner {corners corners}
                 -kit    {kit     {kit name} {the kit of the cell set}}
-                -out    {dir     {folder of the libraries, written under KIT/CORNER}}
+                -out    {dir     {folder of the libraries, written under KIT/CORNER} {WORK/lib when a work area is named, else build/lib}}
                 -work   {dir     work work_default}
             }
         }
@@ -89,7 +89,7 @@ namespace eval ::wearchar::commands {
             options {
                 -corner  {corner  corner}
                 -kit     {kit     {kit name}}
-                -out     {dir     {folder of the libraries, as given to lib}}
+                -out     {dir     {folder of the libraries, as given to lib} {WORK/lib when a work area is named, else build/lib}}
                 -verilog {file    {Verilog of the cell chain to time}}
                 -design  {file    {Verilog of the design whose worst path is timed} {the chain alone}}
                 -slew    {ns      {input transition in ns, above 0}}
