@@ -566,3 +566,66 @@ A transient costs a third of what it did, because `reset` no longer runs for eve
 ========================================
 
 The committed CI sample was written again at commit 04c1648 by `wearchar cells` on the seven CI cells, `wearchar shift -method cet -mission cabin` and `wearchar lib -corner {fresh_typ cabin_end_hot}` (WEARCHAR_JOBS=6 on cores 0 to 5, 12:20 to 12:26 UTC, 327 s in all). Against the previous sample, fall_transition moved by at most 0.01 ps and cell_fall by at most 0.01 ps, because the output fall is the first edge and its transient started from the same operating point before. The output rise, which used to follow the fall in the same transient, moved most in a21oi_2's A1: cell_rise by 4.18 ps (4.8 %) and rise_transition by 2.95 ps (4.7 %), both at one point. rise_power moved by at most 0.66 fJ (3.0 %, a21oi_2's A2), and fall_power by at most 0.22 fJ, a large share of a near-zero entry (a21oi_2's A1, -0.34 fJ before and -0.12 fJ after).
+
+13 Run of 2026-12-21, 12:23 UTC, after the window change
+========================================================
+
+`make study` ran on a clean clone at commit 7e7172c with an empty HOME, on cores 2 to 7 with WEARCHAR_JOBS=6, while CI runs used cores 0 and 1, and ended at 13:13 UTC (3022 s). 30 of its 31 stages passed: every study library passed the mapping gate, the aged check, the SDF reads, the unseen-point and timed-path gates and the study chains. Signoff failed only on the rebuilt item, because the committed study samples were those of Section 9. The three aged samples were then copied from this run into doc/samples/study, and `signoff run signoff/sky130_study.toml` on the same libraries ended in SIGNOFF PASS (rebuilt 3 of 3, liberty 170 of 170, reference 1 of 1, logic 60 of 60, arcs 1380 of 1380). The characterisation took 2610.4 s, against 3786.9 s in the run of Section 10.
+
+Against the samples of Section 9, the output fall, the first edge of each point, moved by at most 0.08 ps. The output rise moved most in fa_1's A to SUM, where cell_rise grew by 10.7 ps (11.9 %) at cabin_end_hot, 12.2 ps (13.6 %) at cabin_end_hot_powerlaw and 9.7 ps (10.8 %) at cabin_end_hot_logmsa, all at one point, because SUM's rise now starts from the operating point with the carry stack settled. rise_power moved by at most 2.1 fJ (4.1 %, o211ai_4's A1) and fall_power by at most 0.33 fJ (3.4 %, fa_1's CIN to SUM).
+
+The mean delay change of each cell at the kit's middle slew and load, from `wearchar delays` on each aged corner of this run, is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fresh_hot
+     - cet
+     - powerlaw
+     - logmsa
+   * - sky130_fd_sc_hd__a21oi_2
+     - 105.984 ps
+     - +4.168 ps (+3.93 %)
+     - +7.435 ps (+7.01 %)
+     - +1.621 ps (+1.53 %)
+   * - sky130_fd_sc_hd__buf_1
+     - 126.656 ps
+     - +4.602 ps (+3.63 %)
+     - +7.768 ps (+6.13 %)
+     - +2.068 ps (+1.63 %)
+   * - sky130_fd_sc_hd__clkinv_8
+     - 63.218 ps
+     - +2.434 ps (+3.85 %)
+     - +4.038 ps (+6.39 %)
+     - +1.109 ps (+1.75 %)
+   * - sky130_fd_sc_hd__fa_1
+     - 302.648 ps
+     - +12.368 ps (+4.09 %)
+     - +21.721 ps (+7.18 %)
+     - +5.045 ps (+1.67 %)
+   * - sky130_fd_sc_hd__inv_1
+     - 102.784 ps
+     - +3.166 ps (+3.08 %)
+     - +5.346 ps (+5.20 %)
+     - +1.423 ps (+1.38 %)
+   * - sky130_fd_sc_hd__mux2i_1
+     - 140.071 ps
+     - +5.555 ps (+3.97 %)
+     - +9.475 ps (+6.76 %)
+     - +2.454 ps (+1.75 %)
+   * - sky130_fd_sc_hd__nand2_1
+     - 117.064 ps
+     - +3.281 ps (+2.80 %)
+     - +5.541 ps (+4.73 %)
+     - +1.475 ps (+1.26 %)
+   * - sky130_fd_sc_hd__nor2_1
+     - 115.230 ps
+     - +4.811 ps (+4.18 %)
+     - +8.568 ps (+7.44 %)
+     - +1.842 ps (+1.60 %)
+   * - sky130_fd_sc_hd__o211ai_4
+     - 100.884 ps
+     - +3.333 ps (+3.30 %)
+     - +5.677 ps (+5.63 %)
+     - +1.455 ps (+1.44 %)
