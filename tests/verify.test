@@ -223,6 +223,19 @@ test verify-4.15 {a power row for energy tables that are written is stale and fa
     wearchar verify -corner $corner -work $work -pending $pending
 } -returnCodes error -match glob -result "*MISS  power:sky130_fd_sc_hd/$corner/sky130_fd_sc_hd__inv_1/A/Y stands in*but the arc is written or gone*"
 
+# The repository's list names clkinv_8's energy tables, which this work
+# area lacks, so the run fails on those rows, naming the list it read.
+test verify-4.18 {without -pending, the repository's list is read wherever the command is typed} -constraints pdk -body {
+    set work [corner_area verify_inv_pass.tcl sky130_fd_sc_hd__inv_1]
+    set here [pwd]
+    cd [::tcltest::temporaryDirectory]
+    try {
+        wearchar verify -corner $corner -work $work
+    } finally {
+        cd $here
+    }
+} -returnCodes error -match glob -result "*MISS  power:sky130_fd_sc_hd/$corner/sky130_fd_sc_hd__clkinv_8/A/Y stands in [file join $::repo_root signoff pending] but*"
+
 test verify-3.4 {an energy miss keeps the arc, a timing miss does not} -body {
     set points $cell_points
     dict for {key values} $points {

@@ -76,7 +76,7 @@ namespace eval ::wearchar::commands {
             options {
                 -corner  {corner corner}
                 -kit     {kit    {kit name}}
-                -pending {file   {pending list of the arcs and energy tables left out}}
+                -pending {file   {pending list of the arcs and energy tables left out} {signoff/pending of the repository}}
                 -work    {dir    work work_default}
             }
         }

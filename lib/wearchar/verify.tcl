@@ -362,7 +362,11 @@ proc ::wearchar::verify::kit_middles {kit cell pins} {
 }
 
 proc ::wearchar::cmd_verify {args} {
-    set settings [options verify $args {-corner "" -kit sky130_fd_sc_hd -work "" -pending signoff/pending}]
+    set settings [options verify $args {-corner "" -kit sky130_fd_sc_hd -work "" -pending ""}]
+    # the repository's own list, wherever the command is typed
+    if {[dict get $settings -pending] eq ""} {
+        dict set settings -pending [file join $::wearchar::root signoff pending]
+    }
     set corner [dict get $settings -corner]
     set kitname [dict get $settings -kit]
     if {$corner eq ""} {

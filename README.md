@@ -39,7 +39,7 @@ bin/wearchar shift -method cet -mission cabin
 bin/wearchar lib -corner fresh_typ
 ```
 
-`cells` writes the cell set, `shift` runs the operating points of inv_1 and the CET map of the cabin mission and writes the cell's shift file, and `lib` characterises the cell at 25 C. The library lands in build/lib/sky130_fd_sc_hd/fresh_typ/wearchar_sky130_fd_sc_hd__fresh_typ.lib, beside the netlist sky130_fd_sc_hd__inv_1.sp that `signoff` simulates. `bin/wearchar lib -corner cabin_end_hot` then builds the aged library from the same shift file, and fresh_hot from the same decks. **[Time to be measured: the four commands took N min N s on an idle machine with 8 cores.]** Section 5 lists where every file of the run goes.
+`cells` writes the cell set, `shift` runs the operating points of inv_1 and the CET map of the cabin mission and writes the cell's shift file, and `lib` characterises the cell at 25 C. The library lands in build/lib/sky130_fd_sc_hd/fresh_typ/wearchar_sky130_fd_sc_hd__fresh_typ.lib, beside the netlist sky130_fd_sc_hd__inv_1.sp that `signoff` simulates. `bin/wearchar lib -corner cabin_end_hot` then builds the aged library from the same shift file, and fresh_hot from the same decks. The four commands took 27 s on a fresh clone at commit 9735ab6 (2026-12-21, 13:08 UTC, two cores of the machine while other runs used the other six). Section 5 lists where every file of the run goes.
 
 The full build and the checks are two commands, both run from the repository's root:
 
