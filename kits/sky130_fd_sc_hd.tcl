@@ -7,6 +7,13 @@ set models         {${PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice}
 set process        tt
 set netlist        {${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}
 set netlist_fixes  {}
+
+# The kit's tables were characterised from extracted layout, so every cell
+# is simulated from the C-only extraction that signoff extract writes of
+# the kit's layout, the netlist that signoff itself simulates. The
+# schematic above names the cells and their port order.
+set netlist_source extracted
+set extract_config {kits/sky130_fd_sc_hd/extract.toml}
 set pmos_models    {sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_hvt}
 set nmos_models    {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt}
 set spiceinit      {}

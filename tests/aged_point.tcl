@@ -20,6 +20,12 @@ set work [file join $root build tests aged_point]
 file delete -force $work
 ::wearchar::set_work [file join $work work]
 
+# inv_1 is simulated from its extraction, as lib simulates it
+if {[catch {wearchar cells $cell} message]} {
+    puts "aged point: $message"
+    exit 1
+}
+
 set kit     [::wearchar::kit::load sky130_fd_sc_hd]
 set corner  [::wearchar::lib::corner $name $kit]
 set mission [::wearchar::mission::load [dict get $corner mission]]

@@ -17,6 +17,10 @@ set cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__o211ai_
 set work [file join [pwd] build bench_deck]
 file delete -force $work
 
+# the cells' extractions in the bench's own work area
+::wearchar::set_work [file join $work work]
+wearchar cells {*}$cells
+
 set kit [::wearchar::kit::load sky130_fd_sc_hd]
 set corner [::wearchar::lib::corner fresh_typ $kit]
 set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]

@@ -27,6 +27,7 @@ proc write_shift_file {kit cell peak end {others ""}} {
 test lib-1.1 {the aged netlists use the peak shift, not the end-of-mission one} -constraints pdk -setup {
     set work [scratch_work lib]
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    wearchar cells sky130_fd_sc_hd__inv_1
     ::wearchar::mission::load cabin
     write_shift_file $kit sky130_fd_sc_hd__inv_1 0.05 0.03
 } -body {
@@ -43,6 +44,7 @@ test lib-1.1 {the aged netlists use the peak shift, not the end-of-mission one} 
 test lib-1.2 {a shift file made before the mission changed stops lib} -constraints pdk -setup {
     set work [scratch_work lib2]
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    wearchar cells sky130_fd_sc_hd__inv_1
     ::wearchar::mission::load cabin
     write_shift_file $kit sky130_fd_sc_hd__inv_1 0.05 0.05
     wearchar mission define cabin -phase {stress 400K duty 0.5 years 10} -phase {idle 300K years 7}
@@ -51,15 +53,21 @@ test lib-1.2 {a shift file made before the mission changed stops lib} -constrain
     ::wearchar::lib::prepare $kit sky130_fd_sc_hd__inv_1 $corner {} [file join $work runs]
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd__inv_1.cabin.tcl: stale*}
 
-test lib-1.3 {a fresh corner writes the unchanged kit subcircuit for signoff} -constraints pdk -setup {
+test lib-1.3 {a fresh corner writes the extraction unchanged for signoff, under a title naming it} -constraints pdk -setup {
     set work [scratch_work lib3]
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    wearchar cells sky130_fd_sc_hd__inv_1
 } -body {
     set corner [::wearchar::lib::corner fresh_typ $kit]
     set prepared [::wearchar::lib::prepare $kit sky130_fd_sc_hd__inv_1 $corner {} [file join $work runs]]
     lassign [dict get $prepared plans] cell plan signoff
-    list [dict keys $signoff] [regexp {Vage} [dict get $signoff fresh_typ]] [dict get $prepared variants]
-} -result {fresh_typ 0 {fresh 0}}
+    set text [dict get $signoff fresh_typ]
+    set extraction [::wearchar::read_file [file join $work extracted sky130_fd_sc_hd__inv_1.spice]]
+    list [dict keys $signoff] [regexp {Vage} $text] [dict get $prepared variants] \
+        [lindex [split $text \n] 0] \
+        [expr {[::wearchar::kit::split_subckts $text] eq [::wearchar::kit::split_subckts $extraction]}] \
+        [expr {[llength [lsearch -all -glob [split $text \n] Cw*]] > 0}]
+} -match glob -result {fresh_typ 0 {fresh 0} {* sky130_fd_sc_hd__inv_1 from the C-only extraction of the kit's layout by signoff extract, sha256 *} 1 1}
 
 # The aged corners of one mission and temperature share one deck, which
 # steps the four variants in one ngspice session. Output-rise delays at one
@@ -67,6 +75,7 @@ test lib-1.3 {a fresh corner writes the unchanged kit subcircuit for signoff} -c
 test lib-1.4 {one deck steps fresh, powerlaw, logmsa and cet, four rise delays of inv_1} -constraints {ngspice pdk} -setup {
     set work [scratch_work lib4]
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    wearchar cells sky130_fd_sc_hd__inv_1
     ::wearchar::mission::load cabin
     write_shift_file $kit sky130_fd_sc_hd__inv_1 0.0795 0.0795 {logmsa 0.0313 cet 0.0524}
 } -body {
@@ -92,6 +101,7 @@ test lib-1.4 {one deck steps fresh, powerlaw, logmsa and cet, four rise delays o
 test lib-1.5 {a shift file whose logmsa fit lacks at_bound stops lib naming the file} -constraints pdk -setup {
     set work [scratch_work lib5]
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    wearchar cells sky130_fd_sc_hd__inv_1
     ::wearchar::mission::load cabin
     write_shift_file $kit sky130_fd_sc_hd__inv_1 0.05 0.05 {logmsa 0.03}
     set path [::wearchar::shift::file_of sky130_fd_sc_hd sky130_fd_sc_hd__inv_1 cabin]
@@ -110,8 +120,7 @@ test lib-1.5 {a shift file whose logmsa fit lacks at_bound stops lib naming the 
 
 test lib-1.6 {lib before shift names the shift to run and leaves the work area as it was} -constraints pdk -setup {
     set work [scratch_work lib6]
-    ::wearchar::write_state [file join $work cells.tcl] \
-        [dict create kit sky130_fd_sc_hd cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1}]
+    wearchar cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1
 } -body {
     set before [tree_sum $work]
     set messages {}
@@ -119,7 +128,7 @@ test lib-1.6 {lib before shift names the shift to run and leaves the work area a
         catch {wearchar lib -corner $corners} message
         lappend messages [string map [list $work WORK] $message]
     }
-    list [expr {[tree_sum $work] eq $before}] [file exists [file join $work runs]] {*}$messages
+    list [expr {[tree_sum $work] eq $before}] [file exists [file join $work runs sky130_fd_sc_hd]] {*}$messages
 } -cleanup {
     file delete -force $work
 } -result [list 1 0 \
@@ -130,15 +139,14 @@ test lib-1.6 {lib before shift names the shift to run and leaves the work area a
 test lib-1.7 {a shift file of one cell of two, or without the corner's method, is refused before any run folder} -constraints pdk -setup {
     set work [scratch_work lib7]
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
-    ::wearchar::write_state [file join $work cells.tcl] \
-        [dict create kit sky130_fd_sc_hd cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1}]
+    wearchar cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1
     ::wearchar::mission::load cabin
     write_shift_file $kit sky130_fd_sc_hd__inv_1 0.05 0.05
 } -body {
     set sums [list [tree_sum $work]]
     catch {wearchar lib -corner {fresh_typ cabin_end_hot_powerlaw}} one
     lappend sums [tree_sum $work]
-    ::wearchar::write_state [file join $work cells.tcl] [dict create kit sky130_fd_sc_hd cells sky130_fd_sc_hd__inv_1]
+    wearchar cells sky130_fd_sc_hd__inv_1
     lappend sums [tree_sum $work]
     catch {wearchar lib -corner cabin_end_hot} two
     lappend sums [tree_sum $work]
@@ -153,6 +161,7 @@ test lib-1.7 {a shift file of one cell of two, or without the corner's method, i
 test lib-1.8 {with the shift files in place the corner is laid out, and nothing is written before its decks} -constraints pdk -setup {
     set work [scratch_work lib8]
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    wearchar cells sky130_fd_sc_hd__inv_1
     ::wearchar::mission::load cabin
     write_shift_file $kit sky130_fd_sc_hd__inv_1 0.05 0.05 {cet 0.04}
 } -body {
@@ -173,7 +182,7 @@ test lib-1.8 {with the shift files in place the corner is laid out, and nothing 
 test lib-1.9 {shift files whose mission file is gone are refused, and the default mission is not written again} -constraints pdk -setup {
     set work [scratch_work lib9]
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
-    ::wearchar::write_state [file join $work cells.tcl] [dict create kit sky130_fd_sc_hd cells sky130_fd_sc_hd__inv_1]
+    wearchar cells sky130_fd_sc_hd__inv_1
     ::wearchar::mission::load cabin
     write_shift_file $kit sky130_fd_sc_hd__inv_1 0.05 0.05
     file delete [file join $work missions cabin.tcl]
@@ -226,6 +235,7 @@ test lib-2.5 {tie cell entry without a leakage state for its variant fails namin
 test lib-2.6 {conb_1's plan: no inputs, no arcs, HI and LO with the kit's constants} -constraints pdk -setup {
     set work [scratch_work lib4]
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    wearchar cells sky130_fd_sc_hd__conb_1
 } -body {
     set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
     set plan [::wearchar::lib::plan $kit sky130_fd_sc_hd__conb_1 [::wearchar::lib::corner fresh_typ $kit] \
@@ -235,9 +245,10 @@ test lib-2.6 {conb_1's plan: no inputs, no arcs, HI and LO with the kit's consta
 
 # conb_1 through the library build at fresh_typ: one operating point, a
 # cell with its leakage and constant outputs, read by OpenSTA and Yosys
-test lib-2.7 {conb_1 library: leakage only, read by OpenSTA and Yosys} -constraints {ngspice pdk} -setup {
+test lib-2.7 {conb_1 library: leakage only, read by OpenSTA and Yosys, its state naming the extraction} -constraints {ngspice pdk} -setup {
     set work [scratch_work lib5]
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    wearchar cells sky130_fd_sc_hd__conb_1
 } -body {
     set out [file join $work lib]
     set saved [pwd]
@@ -255,7 +266,9 @@ test lib-2.7 {conb_1 library: leakage only, read by OpenSTA and Yosys} -constrai
     list [regexp -all {function : "1";} $text] [regexp -all {function : "0";} $text] \
          [regexp {cell_leakage_power : [-0-9.e]+;} $text] \
          [regexp {capacitance :|timing \(|internal_power \(|max_capacitance} $text] \
-         [regexp {without warning or error} $sta] [regexp -nocase {warning|error} $yosys]
-} -result {1 1 1 0 1 0}
+         [regexp {without warning or error} $sta] [regexp -nocase {warning|error} $yosys] \
+         [expr {[dict get [::wearchar::read_state [file join $work lib sky130_fd_sc_hd fresh_typ sky130_fd_sc_hd__conb_1.tcl]] netlist]
+                eq [dict get [::wearchar::read_state [file join $work cells.tcl]] netlists sky130_fd_sc_hd__conb_1]}]
+} -result {1 1 1 0 1 0 1}
 
 cleanupTests

@@ -182,8 +182,13 @@ test paths-4.13 {no chain fails} -body {
 } -returnCodes error -result {wearchar: paths: no chain delays to take the slowest of}
 
 # Two inverters do not invert: only the deck whose output rises after the
-# input rise measures both delays between the edges.
+# input rise measures both delays between the edges. inv_1 is simulated
+# from its extraction in this file's own work area.
 set kit [::wearchar::kit::load sky130_fd_sc_hd]
+set work [scratch_work paths]
+if {[testConstraint pdk]} {
+    wearchar cells sky130_fd_sc_hd__inv_1
+}
 set twice {top twice inputs in outputs out instances {
     {cell sky130_fd_sc_hd__inv_1 name u1 pins {A in Y mid}}
     {cell sky130_fd_sc_hd__inv_1 name u2 pins {A mid Y out}}}}
@@ -238,6 +243,6 @@ test paths-5.5 {decks from a header in ps are those from the header in ns} -cons
          [regexp -inline {pwl\([^)]*\)} [lindex $texts 0 0]]
 } -result {2 1 {{pwl(0 0 1.000000e-10 0 1.416667e-10 0.9 1.833334e-10 1.8 5.000000e-09 1.8 5.041667e-09 0.9 5.083333e-09 0)}}}
 
-file delete -force $sense_dir
+file delete -force $sense_dir $work
 
 cleanupTests

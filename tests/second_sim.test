@@ -18,7 +18,7 @@ proc run_deck {deck {log ""}} {
 proc run_hand_deck {work} {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
     set text [::wearchar::read_file [file join $::tests_dir cases second_sim_inv1.sp]]
-    set text [string map [list @MODELS@ [dict get $kit models] @NETLIST@ [dict get $kit netlist]] $text]
+    set text [string map [list @MODELS@ [dict get $kit models] @NETLIST@ [::wearchar::kit::netlist_file $kit sky130_fd_sc_hd__inv_1]] $text]
     set deck [file join $work hand.sp]
     ::wearchar::write_file $deck $text
     set log [run_deck $deck]
@@ -68,7 +68,7 @@ proc run_hand_leakage {work} {
         ::wearchar::write_file $deck [join [list \
             "* inv_1 leakage, input at $level" \
             ".lib \"[dict get $kit models]\" tt" \
-            ".include \"[dict get $kit netlist]\"" \
+            ".include \"[::wearchar::kit::netlist_file $kit sky130_fd_sc_hd__inv_1]\"" \
             ".temp 25" ".option gmin=1e-15" \
             "vdd vpwr 0 1.8" "vpb vpb 0 1.8" "vss vgnd 0 0" "vnb vnb 0 0" \
             "vin a 0 [expr {1.8 * $level}]" \
@@ -88,7 +88,8 @@ proc run_hand_leakage {work} {
 proc run_hand_energy {work slew load} {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
     set text [::wearchar::read_file [file join $::tests_dir cases second_sim_inv1_energy.sp]]
-    set text [string map [list @MODELS@ [dict get $kit models] @NETLIST@ [dict get $kit netlist] \
+    set text [string map [list @MODELS@ [dict get $kit models] \
+        @NETLIST@ [::wearchar::kit::netlist_file $kit sky130_fd_sc_hd__inv_1] \
         @PROCESS@ tt @TEMP@ 25 @SLEW@ $slew @LOAD@ $load @SUBCKT@ sky130_fd_sc_hd__inv_1] $text]
     set deck [file join $work hand_energy.sp]
     ::wearchar::write_file $deck $text
@@ -134,6 +135,7 @@ proc run_product_energy {work points} {
 
 test second-1.1 {inv_1 delays agree with an independent hand-written deck} -constraints {ngspice pdk} -setup {
     set work [scratch_work second]
+    wearchar cells sky130_fd_sc_hd__inv_1
 } -body {
     set hand [run_hand_deck $work]
     set product [run_product_point $work]
@@ -164,6 +166,7 @@ test second-1.3 {input capacitance and output-rise energy agree with the hand-wr
 
 test second-1.4 {leakage per input state agrees with hand-written operating points} -constraints {ngspice pdk} -setup {
     set work [scratch_work second4]
+    wearchar cells sky130_fd_sc_hd__inv_1
 } -body {
     set leakage [run_hand_leakage $work]
     set lines {}
@@ -183,6 +186,7 @@ test second-1.4 {leakage per input state agrees with hand-written operating poin
 # edge is caught as well.
 test second-1.5 {inv_1 output-rise energy at large loads agrees with a fully settled hand-written deck} -constraints {ngspice pdk} -setup {
     set work [scratch_work second5]
+    wearchar cells sky130_fd_sc_hd__inv_1
 } -body {
     set points {0.2024 0.0679 0.6507 0.1813}
     set product [run_product_energy $work $points]
@@ -207,7 +211,8 @@ test second-1.5 {inv_1 output-rise energy at large loads agrees with a fully set
 proc run_hand_buffer {work slew load} {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
     set text [::wearchar::read_file [file join $::tests_dir cases second_sim_buf1_energy.sp]]
-    set text [string map [list @MODELS@ [dict get $kit models] @NETLIST@ [dict get $kit netlist] \
+    set text [string map [list @MODELS@ [dict get $kit models] \
+        @NETLIST@ [::wearchar::kit::netlist_file $kit sky130_fd_sc_hd__buf_1] \
         @PROCESS@ tt @TEMP@ 25 @SLEW@ $slew @LOAD@ $load @SUBCKT@ sky130_fd_sc_hd__buf_1] $text]
     set deck [file join $work hand_buffer.sp]
     ::wearchar::write_file $deck $text
@@ -254,6 +259,7 @@ proc run_product_buffer {work slew load} {
 # 1.9 % above this deck's (8.111 fJ against 7.962 fJ).
 test second-2.1 {buf_1 energies and delays agree with a hand-written deck in the reverse edge order} -constraints {ngspice pdk} -setup {
     set work [scratch_work second_buffer]
+    wearchar cells sky130_fd_sc_hd__buf_1
 } -body {
     set slew 0.1224745
     set load 0.130015
@@ -275,12 +281,13 @@ test second-2.1 {buf_1 energies and delays agree with a hand-written deck in the
 # Split arc: mux2i_1 S to Y
 # ---------------------------------------------------------------------------
 
-# Hand deck of the given file with the kit's paths filled in; returns the
-# value of every name as the deck echoes it (name=value)
-proc run_hand_file {work file map names} {
+# Hand deck of the given file with the paths of the kit's models and the
+# cell's netlist filled in; returns the value of every name as the deck
+# echoes it (name=value)
+proc run_hand_file {work file cell map names} {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
     set text [::wearchar::read_file [file join $::tests_dir cases $file]]
-    set text [string map [list @MODELS@ [dict get $kit models] @NETLIST@ [dict get $kit netlist] {*}$map] $text]
+    set text [string map [list @MODELS@ [dict get $kit models] @NETLIST@ [::wearchar::kit::netlist_file $kit $cell] {*}$map] $text]
     set deck [file join $work [file rootname $file].sp]
     ::wearchar::write_file $deck $text
     set log [run_deck $deck]
@@ -342,10 +349,11 @@ proc run_product_mux {work slew load} {
 # and S falling first moves the hand values to 237.90 and 158.91 ps.
 test second-3.1 {mux2i_1 S to Y delays of both senses agree with a hand-written deck} -constraints {ngspice pdk} -setup {
     set work [scratch_work second_mux]
+    wearchar cells sky130_fd_sc_hd__mux2i_1
 } -body {
     set slew 0.1224745
     set load 0.0088
-    set hand [run_hand_file $work second_sim_mux2i1.sp [list @SLEW@ $slew @LOAD@ $load] \
+    set hand [run_hand_file $work second_sim_mux2i1.sp sky130_fd_sc_hd__mux2i_1 [list @SLEW@ $slew @LOAD@ $load] \
         {positive_rise_delay positive_fall_delay negative_rise_delay negative_fall_delay positive_start negative_start}]
     set product [run_product_mux $work $slew $load]
     set lines {}
@@ -412,7 +420,8 @@ proc product_state_energy {product index edge load} {
 proc run_hand_adder {work slew load} {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
     set text [::wearchar::read_file [file join $::tests_dir cases second_sim_fa1_energy.sp]]
-    set text [string map [list @MODELS@ [dict get $kit models] @NETLIST@ [dict get $kit netlist] \
+    set text [string map [list @MODELS@ [dict get $kit models] \
+        @NETLIST@ [::wearchar::kit::netlist_file $kit sky130_fd_sc_hd__fa_1] \
         @PROCESS@ tt @TEMP@ 25 @SLEW@ $slew @LOAD@ $load @SUBCKT@ sky130_fd_sc_hd__fa_1] $text]
     set deck [file join $work hand_adder.sp]
     ::wearchar::write_file $deck $text
@@ -438,6 +447,7 @@ proc run_hand_adder {work slew load} {
 # 6 % away, so a mixed-up state is caught.
 test second-4.1 {fa_1 A>SUM per-state SUM-fall energy agrees with a hand-written deck} -constraints {ngspice pdk} -setup {
     set work [scratch_work second_adder]
+    wearchar cells sky130_fd_sc_hd__fa_1
 } -body {
     set slew 0.1224745
     set load 0.00882184

@@ -100,10 +100,15 @@ test shift-2.1 {the cells command is defined once the package is loaded} -body {
     info commands ::wearchar::cmd_cells
 } -result ::wearchar::cmd_cells
 
-test shift-2.2 {cells writes the kit and the cell list} -constraints pdk -body {
+test shift-2.2 {cells writes the kit, the cell list and each extraction's digest} -constraints pdk -body {
     wearchar cells $a21oi sky130_fd_sc_hd__inv_1
-    ::wearchar::read_state $cells_file
-} -result "kit sky130_fd_sc_hd\ncells {$a21oi sky130_fd_sc_hd__inv_1}\n"
+    set state [::wearchar::read_state $cells_file]
+    set digests [lmap cell [list $a21oi sky130_fd_sc_hd__inv_1] {
+        set text [::wearchar::stress::split_blocks [::wearchar::read_file [file join $work extracted $cell.spice]]]
+        expr {[dict get $state netlists $cell] eq [list source extracted digest [::wearchar::digest [dict get $text $cell]]]}
+    }]
+    list [dict keys $state] [dict get $state kit] [dict get $state cells] $digests
+} -result [list {kit cells netlists} sky130_fd_sc_hd [list $a21oi sky130_fd_sc_hd__inv_1] {1 1}]
 
 test shift-2.3 {bad cells leave the cell set unchanged} -constraints pdk -body {
     set before [::wearchar::read_file $cells_file]
@@ -123,6 +128,39 @@ test shift-2.3 {bad cells leave the cell set unchanged} -constraints pdk -body {
     }
     list [expr {[::wearchar::read_file $cells_file] eq $before}] {*}$messages
 } -match glob -result {1 {wearchar: cell: 'sky130_fd_sc_hd__nocell_1' is not a cell of kit sky130_fd_sc_hd*} {wearchar: kit: unknown kit 'nokit'*} {wearchar: kit sg13g2_stdcell: not built yet (listed in signoff/pending)} {wearchar: kit asap7: not built yet (listed in signoff/pending)} {wearchar: sequential cell sky130_fd_sc_hd__dfxtp_1 (ff group): not built yet*} {wearchar: sequential cell sky130_fd_sc_hd__dlxtp_1 (latch group): not built yet*} {wearchar: cells: name at least one cell*} {wearchar: -kit: needs a value}}
+
+test shift-2.4 {a cell whose layout is not extracted fails by name and changes nothing} -constraints pdk -setup {
+    set path $::env(PATH)
+    set ::env(PATH) [file join $cases stand_in_signoff_no_layout]:$path
+    unset -nocomplain ::auto_execs(signoff)
+} -body {
+    set before [list [::wearchar::read_file $cells_file] [tree_sum [file join $work extracted]]]
+    set failed [catch {wearchar cells sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__inv_1} message]
+    set after [list [::wearchar::read_file $cells_file] [tree_sum [file join $work extracted]]]
+    list $failed $message [expr {$after eq $before}]
+} -cleanup {
+    set ::env(PATH) $path
+    unset -nocomplain ::auto_execs(signoff)
+} -result {1 {wearchar: sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__inv_1: layouts not extracted by signoff extract: sky130_fd_sc_hd__nand2_1: stand-in for tests: no layout of sky130_fd_sc_hd__nand2_1; sky130_fd_sc_hd__inv_1: stand-in for tests: no layout of sky130_fd_sc_hd__inv_1} 1}
+
+test shift-2.5 {an extraction changed after cells makes the cell set stale} -constraints pdk -setup {
+    set extraction [file join $work extracted $a21oi.spice]
+    set saved [::wearchar::read_file $extraction]
+} -body {
+    ::wearchar::write_file $extraction [string map {"Cw0 " "Cw0x "} $saved]
+    ::wearchar::cells::load
+} -cleanup {
+    ::wearchar::write_file $extraction $saved
+} -returnCodes error -result "wearchar: $cells_file: stale: the netlist of $a21oi changed after the cell set was written; run 'wearchar cells $a21oi sky130_fd_sc_hd__inv_1 -work $work' again"
+
+test shift-2.6 {a cell set without netlists fails naming the file} -constraints pdk -setup {
+    set saved [::wearchar::read_file $cells_file]
+} -body {
+    ::wearchar::write_state $cells_file [dict remove [::wearchar::read_state $cells_file] netlists]
+    ::wearchar::cells::load
+} -cleanup {
+    ::wearchar::write_file $cells_file $saved
+} -returnCodes error -result "wearchar: $cells_file: cell set lacks 'netlists'; run 'wearchar cells CELL ...' again"
 
 # ---------------------------------------------------------------------------
 # Shift command and shift files
@@ -178,7 +216,7 @@ test shift-3.3 {shift writes the file with stress, shift, fits and digest} -cons
         [llength [dict get $state mission_phases]] \
         [file tail [dict get $state ageing]] \
         [regexp {^[0-9a-f]{64}$} [dict get $state digest]]
-} -result {1 sky130_fd_sc_hd sky130_fd_sc_hd__a21oi_2 cabin {cet logmsa powerlaw} {A1 {value 0.3 source given} A2 {value 0.5 source default} B1 {value 0.8 source given}} {X1 0.7000 X2 0.5000 X3 0.5000 X4 0.1700 X6 0.7000 X7 0.1700} 7.947030e-02 7.947030e-02 4.270151e-02 2.474518e-02 1.216930e-02 5.972477e-03 {0.0071582 0.123 0.07004} {5417.9 0.10802 1 0.020421 0.038025 140} 20000 {trap statistics assumed, not fitted to silicon} 1 2 ageing.tcl 1}
+} -result {1 sky130_fd_sc_hd sky130_fd_sc_hd__a21oi_2 cabin {cet logmsa powerlaw} {A1 {value 0.3 source given} A2 {value 0.5 source default} B1 {value 0.8 source given}} {X4 0.1700 X5 0.7000 X6 0.1700 X7 0.5000 X8 0.5000 X9 0.7000} 7.947030e-02 7.947030e-02 4.270151e-02 2.474518e-02 1.216930e-02 5.972477e-03 {0.0071582 0.123 0.07004} {5417.9 0.10802 1 0.020421 0.038025 140} 20000 {trap statistics assumed, not fitted to silicon} 1 2 ageing.tcl 1}
 
 test shift-3.4 {the digest covers version, kit file, mission, ageing file, probabilities and cell} -constraints {ngspice pdk} -body {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
@@ -191,6 +229,24 @@ test shift-3.4 {the digest covers version, kit file, mission, ageing file, proba
         [::wearchar::stress::subckt_text $kit $a21oi]]
     expr {[dict get [::wearchar::read_state $shift_file] digest] eq $expected}
 } -result 1
+
+test shift-3.14 {the shift file records the extraction it was made from} -constraints {ngspice pdk} -body {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    list [dict get [::wearchar::read_state $shift_file] netlist] \
+        [expr {[dict get [::wearchar::read_state $shift_file] netlist] eq [dict get [::wearchar::read_state $cells_file] netlists $a21oi]}]
+} -match glob -result {{source extracted digest *} 1}
+
+test shift-3.15 {a changed extraction makes the shift file stale, the same one current again} -constraints {ngspice pdk} -setup {
+    set extraction [file join $work extracted $a21oi.spice]
+    set saved [::wearchar::read_file $extraction]
+} -body {
+    ::wearchar::write_file $extraction [regsub {(\nCw0 \S+ \S+ )\S+} $saved {\11e-16}]
+    set changed [catch {::wearchar::shift::load sky130_fd_sc_hd $a21oi cabin} message]
+    ::wearchar::write_file $extraction $saved
+    list $changed $message [dict get [::wearchar::shift::load sky130_fd_sc_hd $a21oi cabin] cell]
+} -cleanup {
+    ::wearchar::write_file $extraction $saved
+} -result [list 1 "wearchar: $shift_file: stale: the mission 'cabin', the ageing file, the probabilities or the cell changed after it was written; run 'wearchar shift' again" $a21oi]
 
 test shift-3.5 {load accepts a current file, with and without the -prob list} -constraints {ngspice pdk} -body {
     list [dict get [::wearchar::shift::load sky130_fd_sc_hd $a21oi cabin] cell] \
@@ -295,14 +351,15 @@ test shift-4.2 {fa_1 records A1 0.3 as not applied, mux2i_1 applies it} -constra
     {A {value 0.5 source default} B {value 0.5 source default} CIN {value 0.5 source default}} {A1 0.3}]
 
 # mux2i_1 is Y = !(S ? A1 : A0), inputs A0 A1 S, state index A0 A1 S in
-# binary. X7 (gate A1) is stressed when A1 = 0 and its source sits at
-# VPWR: through X4 when S = 1, or at Y = 1 when S = 0 and A0 = 0. That is
+# binary. In its extraction X2 (gate A1) is stressed when A1 = 0 and its
+# source sits at VPWR: through X5 when S = 1, or at Y = 1 when S = 0 and
+# A0 = 0. That is
 # states 0 (000), 1 (001) and 5 (101), not state 4 (100), where Y = 0.
 # Each of them weighs 0.5 x (1 - pA1) x 0.5:
 #   pA1 0.3   3 x 0.5 x 0.7 x 0.5 = 0.525
 #   pA1 0.5   3 x 0.5 x 0.5 x 0.5 = 0.375
-test shift-4.3 {mux2i_1 X7 under A1 0.3 against a hand calculation} -constraints {ngspice pdk} -body {
-    set device [dict get [::wearchar::read_state $mux2i_file] devices X7]
+test shift-4.3 {mux2i_1 X2 under A1 0.3 against a hand calculation} -constraints {ngspice pdk} -body {
+    set device [dict get [::wearchar::read_state $mux2i_file] devices X2]
     set inputs [dict get [::wearchar::read_state $mux2i_file] inputs]
     set states [::wearchar::stress::states $inputs]
     set half 0.0

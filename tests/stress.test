@@ -7,6 +7,11 @@ set work [scratch_work stress]
 set cases [file join $::tests_dir cases]
 set a21oi sky130_fd_sc_hd__a21oi_2
 
+# the cells' extractions in this file's own work area
+if {[testConstraint pdk]} {
+    wearchar cells $a21oi sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__conb_1
+}
+
 # The a21oi_2 deck loads the sky130 models (about 9 s), so it runs once
 # and every test below shares its result.
 proc a21oi_points {} {
@@ -40,17 +45,17 @@ test stress-1.3 {state weight is the product of p or 1-p} -body {
     format %.6f [::wearchar::stress::weight {A1 0 A2 1 B1 0} {A1 0.3 A2 0.5 B1 0.8}]
 } -result 0.070000
 
-test stress-1.4 {a21oi_2 inputs are the gate-only ports} -constraints pdk -body {
+test stress-1.4 {a21oi_2 inputs are the ports on gates and capacitors} -constraints pdk -body {
     ::wearchar::stress::inputs sky130_fd_sc_hd $a21oi
 } -result {A1 A2 B1}
 
 test stress-1.5 {a port on either end of a resistor is no input, the inverter's gate is} -constraints pdk -body {
-    set kit [dict replace [::wearchar::kit::load sky130_fd_sc_hd] \
+    set kit [dict replace [::wearchar::kit::load sky130_fd_sc_hd] netlist_source kit \
         netlist [file join $::tests_dir cases netlist_tie.sp]]
     ::wearchar::stress::inputs $kit tie_inverter
 } -result A
 
-test stress-1.6 {conb_1 of the kit has no inputs} -constraints pdk -body {
+test stress-1.6 {conb_1 of the kit has no inputs, its ports being on resistors and capacitors} -constraints pdk -body {
     ::wearchar::stress::inputs sky130_fd_sc_hd sky130_fd_sc_hd__conb_1
 } -result {}
 
@@ -160,14 +165,16 @@ test stress-4.5 {a missing ngspice fails naming it} -constraints pdk -body {
     unset -nocomplain ::auto_execs(ngspice)
 } -returnCodes error -match glob -result {wearchar: ngspice: not found on PATH*}
 
-test stress-4.6 {the kit subcircuit text runs from .subckt to .ends} -constraints pdk -body {
+test stress-4.6 {the extraction's subcircuit text runs from .subckt to .ends} -constraints pdk -body {
     set text [string trim [::wearchar::stress::subckt_text sky130_fd_sc_hd $a21oi]]
-    list [lindex [split $text \n] 0] [lindex [split $text \n] end] [llength [split $text \n]]
-} -result {{.subckt sky130_fd_sc_hd__a21oi_2 A1 A2 B1 VGND VNB VPB VPWR Y} .ends 14}
+    set lines [split $text \n]
+    list [lindex $lines 0] [lindex $lines end] [llength [lsearch -all -glob $lines X*]] \
+        [expr {[llength [lsearch -all -glob $lines Cw*]] + 14 == [llength $lines]}]
+} -result {{.subckt sky130_fd_sc_hd__a21oi_2 A1 A2 B1 VGND VNB VPB VPWR Y} {.ends sky130_fd_sc_hd__a21oi_2} 12 1}
 
-test stress-4.7 {a cell missing from the kit netlist fails naming it} -constraints pdk -body {
-    ::wearchar::stress::subckt_text sky130_fd_sc_hd sky130_fd_sc_hd__nocell_1
-} -returnCodes error -match glob -result {wearchar: cell: 'sky130_fd_sc_hd__nocell_1' is not a cell*}
+test stress-4.7 {a cell with no extraction in the work area fails naming it and the command to run} -constraints pdk -body {
+    ::wearchar::stress::subckt_text sky130_fd_sc_hd sky130_fd_sc_hd__nand2_1
+} -returnCodes error -result "wearchar: sky130_fd_sc_hd__nand2_1: no extraction in [file join $work extracted]; run 'wearchar cells sky130_fd_sc_hd__nand2_1 -work $work' first"
 
 # ---------------------------------------------------------------------------
 # Operating points and stress fractions from ngspice
@@ -178,12 +185,13 @@ test stress-5.1 {a21oi_2 gives one point per state with every node and supply} -
     set point [lindex $points 6]
     list [llength $points] [dict get $point pins] \
         [lsort [dict keys [dict get $point nodes]]] [lsort [dict keys [dict get $point supply]]]
-} -result {8 {A1 1 A2 1 B1 0} {A1 A2 B1 VGND VNB VPB VPWR Y a_114_47# a_27_297# a_285_47#} {VGND VNB VPB VPWR}}
+} -result {8 {A1 1 A2 1 B1 0} {A1 A2 B1 VGND VNB VPB VPWR Y a_27_297 net_0_57_0_235 net_1_425_0_235} {VGND VNB VPB VPWR}}
 
-# Stack of sky130_fd_sc_hd__a21oi_2 (node order drain gate source bulk):
-#   X1, X6  A1  between VPWR and a_27_297#
-#   X2, X3  A2  between a_27_297# and VPWR
-#   X4, X7  B1  between Y and a_27_297#
+# Stack of sky130_fd_sc_hd__a21oi_2 in its extraction (node order drain
+# gate source bulk):
+#   X5, X9  A1  between VPWR and a_27_297
+#   X7, X8  A2  between a_27_297 and VPWR
+#   X4, X6  B1  between Y and a_27_297
 # The A1 and A2 pairs sit in parallel at VPWR, and the B1 pair below them
 # drives Y. By Equation 3.6 a PMOS is stressed when its gate is low and
 # every device between it and VPWR conducts:
@@ -191,19 +199,19 @@ test stress-5.1 {a21oi_2 gives one point per state with every node and supply} -
 #   A2 PMOS  P(A2=0)                         = 1 - 0.5             = 0.5
 #   B1 PMOS  P(B1=0) x P(A1=0 or A2=0)       = 0.2 x (1 - 0.3 x 0.5)
 #                                            = 0.2 x 0.85          = 0.17
-# With A1 = A2 = 1 and B1 = 0 the output is low and a_27_297# follows it
+# With A1 = A2 = 1 and B1 = 0 the output is low and a_27_297 follows it
 # down to about a threshold, so the B1 pair is not stressed in state 6.
 test stress-5.2 {a21oi_2 stress fractions match Equation 3.6 by hand} -constraints {ngspice pdk} -body {
     set fractions [::wearchar::stress::fractions sky130_fd_sc_hd $a21oi [a21oi_points] \
         {A1 0.3 A2 0.5 B1 0.8}]
     dict map {name device} $fractions {format %.4f [dict get $device stress]}
-} -result {X1 0.7000 X2 0.5000 X3 0.5000 X4 0.1700 X6 0.7000 X7 0.1700}
+} -result {X4 0.1700 X5 0.7000 X6 0.1700 X7 0.5000 X8 0.5000 X9 0.7000}
 
 test stress-5.3 {a21oi_2 stressed states, A1 A2 B1 as bits from the top} -constraints {ngspice pdk} -body {
     set fractions [::wearchar::stress::fractions sky130_fd_sc_hd $a21oi [a21oi_points] \
         {A1 0.3 A2 0.5 B1 0.8}]
     dict map {name device} $fractions {dict get $device states}
-} -result {X1 {0 1 2 3} X2 {0 1 4 5} X3 {0 1 4 5} X4 {0 2 4} X6 {0 1 2 3} X7 {0 2 4}}
+} -result {X4 {0 2 4} X5 {0 1 2 3} X6 {0 2 4} X7 {0 1 4 5} X8 {0 1 4 5} X9 {0 1 2 3}}
 
 test stress-5.4 {a21oi_2 in state 6 has B1 PMOS Vgs well short of the limit} -constraints {ngspice pdk} -body {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]

@@ -587,4 +587,44 @@ test verify-5.7 {delays of a written cell without its fresh state fails naming t
     wearchar delays -corner cabin_end_hot -work $work
 } -returnCodes error -match glob -result {wearchar: */lib/sky130_fd_sc_hd/fresh_hot/sky130_fd_sc_hd__nand2_1.tcl: *}
 
+# Work area with nand2_1's extraction, the hand-written one of the cases,
+# and its aged and fresh states, each with the netlist record given
+proc netlist_area {aged_record fresh_record} {
+    set work [scratch_work delays-netlist]
+    ::wearchar::write_file [file join $work extracted sky130_fd_sc_hd__nand2_1.spice] \
+        [::wearchar::read_file [file join $::cases extracted_nand2.sp]]
+    foreach corner {cabin_end_hot fresh_hot} state [list $::shift_aged $::shift_fresh] record [list $aged_record $fresh_record] {
+        dict set state corner $corner
+        dict set state left_out {}
+        if {$record ne "none"} {
+            dict set state netlist $record
+        }
+        ::wearchar::write_state [file join $work lib sky130_fd_sc_hd $corner sky130_fd_sc_hd__nand2_1.tcl] $state
+    }
+    return $work
+}
+
+test verify-5.8 {delays takes states made from the cell's netlist, and refuses another netlist or none} -constraints pdk -body {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set work [netlist_area none none]
+    set current [::wearchar::cells::netlist_record $kit sky130_fd_sc_hd__nand2_1]
+    set other [dict replace $current digest [string repeat 0 64]]
+    set results {}
+    foreach {aged fresh} [list $current $current $other $current $current $other $current none] {
+        set work [netlist_area $aged $fresh]
+        if {[catch {wearchar delays -corner cabin_end_hot -work $work} report]} {
+            lappend results [string map [list $work WORK] $report]
+        } else {
+            lappend results [lindex [split $report \n] end]
+        }
+    }
+    join $results \n
+} -cleanup {
+    file delete -force [file join [::tcltest::temporaryDirectory] work-delays-netlist-[pid]]
+} -match glob -result [join [list \
+    "sky130_fd_sc_hd__nand2_1 *" \
+    "wearchar: WORK/lib/sky130_fd_sc_hd/cabin_end_hot/sky130_fd_sc_hd__nand2_1.tcl: stale: the netlist of sky130_fd_sc_hd__nand2_1 changed after the state was written; run 'wearchar lib -corner cabin_end_hot' again" \
+    "wearchar: WORK/lib/sky130_fd_sc_hd/fresh_hot/sky130_fd_sc_hd__nand2_1.tcl: stale: the netlist of sky130_fd_sc_hd__nand2_1 changed after the state was written; run 'wearchar lib -corner fresh_hot' again" \
+    "wearchar: WORK/lib/sky130_fd_sc_hd/fresh_hot/sky130_fd_sc_hd__nand2_1.tcl: no netlist record; the state was written before netlists were recorded, run 'wearchar lib' again"] \n]
+
 cleanupTests

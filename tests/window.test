@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] common.tcl]
 proc one_point {work cell corner_name pin side slew load} {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
     set corner [::wearchar::lib::corner $corner_name $kit]
+    wearchar cells $cell
     set netlist [file join $work cell.sp]
     ::wearchar::write_file $netlist [::wearchar::netlist::plain $kit $cell]
     set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]
@@ -119,6 +120,7 @@ test window-2.3 {an other output 8.99 mV from its operating-point level settles,
 proc doubled {work cell id} {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
     set corner [::wearchar::lib::corner fresh_typ $kit]
+    wearchar cells $cell
     set netlist [file join $work cell.sp]
     ::wearchar::write_file $netlist [::wearchar::netlist::plain $kit $cell]
     set header [::wearchar::liberty::read_header [lindex [dict get $kit liberty_typical] 0]]

@@ -129,7 +129,7 @@ test workarea-1.2 {the default area is build/work beside build/runs and build/li
         [files_of $folder build/work/* build/work/lib/*/*/* build/lib/*/*/* build/runs/*/*/*/deck.sp other/*/*/*]
 } -result [list FOLDER/other/$kit/fresh_typ/wearchar_${kit}__fresh_typ.lib \
     [list build/lib/$kit/fresh_typ/$conb.sp build/lib/$kit/fresh_typ/wearchar_${kit}__fresh_typ.lib \
-        build/runs/$kit/fresh_typ/$conb/deck.sp build/work/cells.tcl build/work/lib \
+        build/runs/$kit/fresh_typ/$conb/deck.sp build/work/cells.tcl build/work/extracted build/work/lib \
         build/work/lib/$kit/fresh_typ/$conb.tcl \
         other/$kit/fresh_typ/$conb.sp other/$kit/fresh_typ/wearchar_${kit}__fresh_typ.lib]]
 
@@ -234,7 +234,7 @@ test workarea-4.1 {lib before shift names the shift to run and creates nothing} 
     [list 1 "wearchar: PLACE/early/shift/$kit/$conb.cabin.tcl: no shift file for $conb and mission cabin; run 'wearchar shift -method cet -mission cabin' first" 1] \
     [list 1 "wearchar: PLACE/early/shift/$kit/$conb.cabin.tcl: no shift file for $conb and mission cabin; run 'wearchar shift -method cet -mission cabin' first" 1] \
     [list 1 "wearchar: PLACE/early/shift/$kit/$conb.cabin.tcl: no shift file for $conb and mission cabin; run 'wearchar shift -method {powerlaw cet} -mission cabin -work PLACE/early' first" 1] \
-    cells.tcl]
+    {cells.tcl extracted runs}]
 
 test workarea-4.2 {after the shift it names, lib writes the aged library} -constraints {ngspice pdk} -body {
     passes $place {WEARCHAR_WORK=early} shift -method cet -mission cabin

@@ -8,10 +8,10 @@ proc ::wearchar::cells::file_of {} {
     file join [::wearchar::work] cells.tcl
 }
 
-# A cell must be in the kit netlist and in exactly one typical Liberty file,
-# be combinational, and have the same inputs in both.
+# A cell must be in the kit's schematic and in exactly one typical
+# Liberty file, and be combinational. Returns its Liberty file.
 proc ::wearchar::cells::check {kit cell} {
-    ::wearchar::kit::subckt $kit $cell
+    ::wearchar::kit::schematic $kit $cell
     set liberty [::wearchar::kit::liberty_of $kit $cell]
     set entry [::wearchar::liberty::read_cell $liberty $cell]
     foreach group {ff latch} {
@@ -19,29 +19,51 @@ proc ::wearchar::cells::check {kit cell} {
             ::wearchar::not_built "sequential cell $cell ($group group)"
         }
     }
+    return $liberty
+}
 
+# The netlist simulated, given as its subcircuit, must give the cell the
+# same inputs as Liberty
+proc ::wearchar::cells::check_inputs {kit cell subckt liberty} {
+    set entry [::wearchar::liberty::read_cell $liberty $cell]
     set declared {}
     dict for {pin attributes} [dict get $entry pins] {
         if {[dict exists $attributes direction] && [dict get $attributes direction] eq "input"} {
             lappend declared $pin
         }
     }
-    set inputs [::wearchar::stress::inputs $kit $cell]
+    set inputs [::wearchar::stress::input_ports $kit $subckt]
     if {[lsort $declared] ne [lsort $inputs]} {
-        ::wearchar::fail $cell "Liberty inputs ([join [lsort $declared] {, }]) differ from the netlist's gate-only ports ([join [lsort $inputs] {, }])"
+        ::wearchar::fail $cell "Liberty inputs ([join [lsort $declared] {, }]) differ from the netlist's input ports ([join [lsort $inputs] {, }])"
     }
-    return $liberty
 }
 
+# Source and digest of the subcircuit that a cell is simulated from
+proc ::wearchar::cells::netlist_record {kit cell} {
+    dict create source [dict get $kit netlist_source] \
+        digest [::wearchar::digest [::wearchar::stress::subckt_text $kit $cell]]
+}
+
+# The cell set, refused once a cell's netlist differs from the one it
+# recorded
 proc ::wearchar::cells::load {} {
     set path [file_of]
     if {![file exists $path]} {
         ::wearchar::fail $path "no cell set; run 'wearchar cells CELL ...' first"
     }
     set state [::wearchar::read_state $path]
-    foreach key {kit cells} {
+    foreach key {kit cells netlists} {
         if {![dict exists $state $key]} {
-            ::wearchar::fail $path "cell set lacks '$key'"
+            ::wearchar::fail $path "cell set lacks '$key'; run 'wearchar cells CELL ...' again"
+        }
+    }
+    set kit [::wearchar::kit::load [dict get $state kit]]
+    foreach cell [dict get $state cells] {
+        if {[catch {dict get $state netlists $cell} recorded]} {
+            ::wearchar::fail $path "cell set records no netlist of $cell"
+        }
+        if {$recorded ne [netlist_record $kit $cell]} {
+            ::wearchar::fail $path "stale: the netlist of $cell changed after the cell set was written; run '[::wearchar::command_line cells {*}[dict get $state cells]]' again"
         }
     }
     return $state
@@ -68,8 +90,31 @@ proc ::wearchar::cmd_cells {args} {
     }
 
     set kit [kit::load [dict get $settings -kit]]
+    set libraries [dict create]
     foreach cell $names {
-        cells::check $kit $cell
+        dict set libraries $cell [cells::check $kit $cell]
     }
-    write_state [cells::file_of] [dict create kit [dict get $kit name] cells $names]
+
+    # one extraction run serves every cell, and its netlists replace those
+    # of the work area only once every cell has passed
+    set texts [dict create]
+    if {[dict get $kit netlist_source] eq "extracted"} {
+        set texts [kit::extract $kit $names]
+    }
+    foreach cell $names {
+        if {[dict exists $texts $cell]} {
+            set subckt [dict get [kit::split_subckts [dict get $texts $cell]] $cell]
+        } else {
+            set subckt [kit::subckt $kit $cell]
+        }
+        cells::check_inputs $kit $cell $subckt [dict get $libraries $cell]
+    }
+    dict for {cell text} $texts {
+        write_file [kit::netlist_file $kit $cell] $text
+    }
+    set netlists [dict create]
+    foreach cell $names {
+        dict set netlists $cell [cells::netlist_record $kit $cell]
+    }
+    write_state [cells::file_of] [dict create kit [dict get $kit name] cells $names netlists $netlists]
 }

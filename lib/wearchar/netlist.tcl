@@ -35,7 +35,9 @@ proc ::wearchar::netlist::source_value {name methods fixed} {
 }
 
 # Aged subcircuit: each PMOS gate is fed through a voltage source with the
-# device side positive, so a positive shift lowers the gate overdrive.
+# device side positive, so a positive shift lowers the gate overdrive. The
+# source sits between the device's gate terminal and its gate net, so the
+# net keeps every capacitor of an extraction.
 # shifts: dict device -> dict method -> volts. With -fixed METHOD the
 # values are written as numbers; otherwise as .param lines per method.
 proc ::wearchar::netlist::aged {kit cell shifts args} {
@@ -88,7 +90,7 @@ proc ::wearchar::netlist::aged {kit cell shifts args} {
     return "[join [concat $params $lines] \n]\n"
 }
 
-# plain kit subcircuit as text, for fresh corners
+# the cell's subcircuit unchanged, the kit's or its extraction, for fresh corners
 proc ::wearchar::netlist::plain {kit cell} {
     set subckt [::wearchar::kit::subckt $kit $cell]
     set lines [list ".subckt $cell [join [dict get $subckt ports] { }]"]
@@ -129,18 +131,22 @@ proc ::wearchar::netlist::check {kit text} {
         }
         set gates {}
         set others {}
+        set elements {}
         foreach device $devices {
             set nodes [dict get $device nodes]
             foreach index [lsearch -all -exact $nodes $positive] {
-                if {$index == 1} {
-                    lappend gates $device
-                } else {
-                    lappend others [dict get $device name]
+                switch -- [::wearchar::kit::terminal $kit $device $index] {
+                    gate               { lappend gates $device }
+                    diffusion - bulk   { lappend others [dict get $device name] }
+                    default            { lappend elements [dict get $device name] }
                 }
             }
         }
         if {[llength $others]} {
             ::wearchar::fail $cell "source $name reaches a diffusion or bulk of [join $others {, }]"
+        }
+        if {[llength $elements]} {
+            ::wearchar::fail $cell "source $name reaches [join $elements {, }]; its node must reach one PMOS gate only"
         }
         if {[llength $gates] != 1} {
             ::wearchar::fail $cell "source $name drives [llength $gates] gates, expected one"

@@ -109,7 +109,7 @@ proc ::wearchar::paths::decks {kit corner design netlists slew load header rundi
         if {$cell ni $cells} {
             lappend cells $cell
         }
-        set subckt [::wearchar::kit::subckt $kit $cell]
+        set subckt [::wearchar::kit::schematic $kit $cell]
         set nodes {}
         foreach port [dict get $subckt ports] {
             if {$port in [dict get $kit power]} {

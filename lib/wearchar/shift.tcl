@@ -91,6 +91,7 @@ proc ::wearchar::shift::cell {kit cell mission methods ageing given {fits ""}} {
         fits           $fits \
         statistics     "trap statistics assumed, not fitted to silicon" \
         ageing         [::wearchar::methods::ageing_file [dict get $kit name]] \
+        netlist        [::wearchar::cells::netlist_record $kit $cell] \
         digest         [digest $kit $cell $name $prob]
 }
 

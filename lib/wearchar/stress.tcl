@@ -21,10 +21,16 @@ proc ::wearchar::stress::kit_of {kit} {
 # Cell netlist
 # ---------------------------------------------------------------------------
 
-# The kit's .subckt ... .ends block of one cell, as written in the kit
+# The .subckt ... .ends block of one cell, as written in the kit's netlist
+# or in the cell's extraction
 proc ::wearchar::stress::subckt_text {kit cell} {
     variable cache
     set kit [kit_of $kit]
+    if {[dict get $kit netlist_source] ne "kit"} {
+        ::wearchar::kit::subckt $kit $cell
+        set path [::wearchar::kit::netlist_file $kit $cell]
+        return [dict get [split_blocks [::wearchar::read_file $path]] $cell]
+    }
     set path [dict get $kit netlist]
     if {![info exists cache($path)]} {
         set cache($path) [split_blocks [::wearchar::read_file $path]]
@@ -74,11 +80,15 @@ proc ::wearchar::stress::ports_of {text cell} {
     ::wearchar::fail $cell "netlist text holds no .subckt $cell"
 }
 
-# Inputs are the signal ports that reach transistor gates only. The
-# second node of a resistor (as in the tie cells) is no gate.
 proc ::wearchar::stress::inputs {kit cell} {
     set kit [kit_of $kit]
-    set subckt [::wearchar::kit::subckt $kit $cell]
+    input_ports $kit [::wearchar::kit::subckt $kit $cell]
+}
+
+# Inputs are the signal ports that reach transistor gates and otherwise
+# only capacitors. A port on a diffusion, a bulk or a resistor (as in the
+# tie cells) is none.
+proc ::wearchar::stress::input_ports {kit subckt} {
     set supplies [concat [dict get $kit power] [dict get $kit ground]]
     set inputs {}
     foreach port [dict get $subckt ports] {
@@ -88,13 +98,11 @@ proc ::wearchar::stress::inputs {kit cell} {
         set gate 0
         set other 0
         foreach device [dict get $subckt devices] {
-            set transistor [expr {[::wearchar::kit::is_pmos $kit $device]
-                                  || [::wearchar::kit::is_nmos $kit $device]}]
             foreach index [lsearch -all -exact [dict get $device nodes] $port] {
-                if {$index == 1 && $transistor} {
-                    set gate 1
-                } else {
-                    set other 1
+                switch -- [::wearchar::kit::terminal $kit $device $index] {
+                    gate      { set gate 1 }
+                    capacitor {}
+                    default   { set other 1 }
                 }
             }
         }

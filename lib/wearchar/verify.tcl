@@ -506,6 +506,17 @@ proc ::wearchar::cmd_verify {args} {
 
 # Mean delay change of every written cell of an aged corner against the
 # fresh corner at its temperature, at the kit's middle slew and load
+# A library state must record the netlist its cell was simulated from,
+# and that netlist must be the cell's current one
+proc ::wearchar::verify::check_netlist {path state current} {
+    if {![dict exists $state netlist]} {
+        ::wearchar::fail $path "no netlist record; the state was written before netlists were recorded, run 'wearchar lib' again"
+    }
+    if {[dict get $state netlist] ne $current} {
+        ::wearchar::fail $path "stale: the netlist of [dict get $state cell] changed after the state was written; run 'wearchar lib -corner [dict get $state corner]' again"
+    }
+}
+
 proc ::wearchar::cmd_delays {args} {
     set settings [options delays $args {-corner "" -kit sky130_fd_sc_hd -work ""}]
     set corner [dict get $settings -corner]
@@ -536,7 +547,12 @@ proc ::wearchar::cmd_delays {args} {
             lappend lines "$cell: left out of the library, no shift"
             continue
         }
-        set fresh [read_state [file join [work] lib $kitname $fresh_corner $cell.tcl]]
+        set fresh_path [file join [work] lib $kitname $fresh_corner $cell.tcl]
+        set fresh [read_state $fresh_path]
+        set current [cells::netlist_record $kit $cell]
+        foreach {file state} [list $path $aged $fresh_path $fresh] {
+            verify::check_netlist $file $state $current
+        }
         set pins [dict map {name record} [dict get $aged arcs] {
             list [expr {[dict exists $record pin] ? [dict get $record pin] : $name}] [dict get $record output]
         }]

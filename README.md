@@ -6,6 +6,8 @@ wearchar characterises standard cells fresh and after NBTI ageing, and writes Li
 
 A cell is aged in two steps. An operating-point deck sets every input state of the cell and gives each PMOS its stress fraction, the weighted share of states in which its gate-source voltage is at most -0.9 VDD. A mission, an ordered list of stress and idle phases, then turns the stress fraction into a threshold shift. In the timing deck every shifted PMOS has a voltage source in series with its gate, and a parameter steps the deck through the fresh and the aged values, so the fresh and aged tables of a cell come from one ngspice session.
 
+Every cell is simulated from the C-only extraction of the kit's layout that `signoff extract` writes (Magic, flat, with the schematic's port order and net names), because the kit's own tables were characterised from extracted layout and `signoff` simulates this very netlist. The kit file says so (`set netlist_source extracted`) and names the signoff configuration that the extraction is given, kits/sky130_fd_sc_hd/extract.toml, which holds only the kind and the kit. The kit's schematic netlist still names the cells and their port order, and an extraction whose ports differ from it is refused. `cells` runs the extraction once per call for all the cells it names, 1.6 s for one cell and 4.3 s for ten on a loaded 8-core machine, and writes one netlist per cell into the work area. A cell whose layout cannot be extracted fails by name with signoff's message, and then no file of the work area changes. An input is a port that reaches transistor gates and otherwise only capacitors, so a port on a diffusion, a bulk or a resistor is none. The aged netlist places each series source between the PMOS's gate terminal and its gate net, so the net keeps the extraction's capacitors and the device names are the extraction's (X0, X1 and on, in Magic's order rather than the schematic's).
+
 The power law is the static worst case that automotive teams sign off with a flat margin: every PMOS takes stress fraction 1 at the hottest phase for the whole mission, so the stress fractions reach the tables only through the other two methods. Three ageing methods are compared, following the thesis "Abstraction of Aging Models for High Level Degradation Prediction". They are listed in the following table.
 
 | method   | model                                                                                  | thesis section | state     |
@@ -39,7 +41,7 @@ bin/wearchar shift -method cet -mission cabin
 bin/wearchar lib -corner fresh_typ
 ```
 
-`cells` writes the cell set, `shift` runs the operating points of inv_1 and the CET map of the cabin mission and writes the cell's shift file, and `lib` characterises the cell at 25 C. The library lands in build/lib/sky130_fd_sc_hd/fresh_typ/wearchar_sky130_fd_sc_hd__fresh_typ.lib, beside the netlist sky130_fd_sc_hd__inv_1.sp that `signoff` simulates. `bin/wearchar lib -corner cabin_end_hot` then builds the aged library from the same shift file, and fresh_hot from the same decks. **[Time to be measured: the four commands took N min N s on an idle machine with 8 cores.]** Section 5 lists where every file of the run goes.
+`cells` extracts the cell's layout and writes the cell set, `shift` runs the operating points of inv_1 and the CET map of the cabin mission and writes the cell's shift file, and `lib` characterises the cell at 25 C. The library lands in build/lib/sky130_fd_sc_hd/fresh_typ/wearchar_sky130_fd_sc_hd__fresh_typ.lib, beside the netlist sky130_fd_sc_hd__inv_1.sp that `signoff` simulates. `bin/wearchar lib -corner cabin_end_hot` then builds the aged library from the same shift file, and fresh_hot from the same decks. **[Time to be measured: the four commands took N min N s on an idle machine with 8 cores.]** Section 5 lists where every file of the run goes.
 
 The full build and the checks are two commands, both run from the repository's root:
 
@@ -64,7 +66,7 @@ Each command can be typed in tclsh after `package require wearchar` (start tclsh
 
 | command        | example                                                                                          | reads                                | writes |
 |----------------|--------------------------------------------------------------------------------------------------|--------------------------------------|--------|
-| cells          | `wearchar cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a21oi_2`                                 | kit netlist and Liberty              | cell set |
+| cells          | `wearchar cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a21oi_2`                                 | kit schematic, layout (by `signoff extract`) and Liberty | cell set, extracted netlists |
 | mission define | `wearchar mission define cabin -phase {stress 400K duty 0.5 years 3} -phase {idle 300K years 7}` | the mission it replaces, if any      | mission file |
 | shift          | `wearchar shift -method {powerlaw logmsa cet} -mission cabin -prob {A1 0.3 B1 0.8}`              | cells, mission, kit ageing file      | shift file per cell, operating-point runs |
 | lib            | `wearchar lib -corner {fresh_typ cabin_end_hot}`                                                 | cells, mission, shift, kits/KIT/grids.tcl | timing decks, library with its netlists and plots, library states |
@@ -124,7 +126,7 @@ The cabin mission is three years of stress at 400 K with duty 0.5, then seven id
 
 For an aged corner `lib` also plots the aged minus fresh delay of every arc against load (CELL.shift.png beside the library), at the smallest, middle and largest input slew.
 
-The netlist written beside each library (CELL.sp) is the one that `signoff` simulates. For an aged corner it has the corner's shift fixed in, and for a fresh corner it is the kit's subcircuit unchanged.
+The netlist written beside each library (CELL.sp) is the one that `signoff` simulates. For a fresh corner it is the cell's extraction unchanged, and for an aged corner the aged netlist derived from it with the corner's shift fixed in. Its first line names the source and the start of the extraction's digest. `signoff` judges a netlist that holds capacitors against the kit's tables at the extracted bound of 10 %, and both signoff configurations also hold the plain bound to 10 %, so a fresh netlist written without the extraction cannot pass at 25 %.
 
 ## 5 Work area
 
@@ -135,12 +137,14 @@ The files are placed as listed in the following table, for the default work area
 | file                                          | default work area                             | work area WORK                          | with `-out DIR` |
 |-----------------------------------------------|-----------------------------------------------|-----------------------------------------|-----------------|
 | cell set                                      | build/work/cells.tcl                          | WORK/cells.tcl                          | unchanged |
+| extracted netlists                            | build/work/extracted/CELL.spice               | WORK/extracted/CELL.spice               | unchanged |
 | missions                                      | build/work/missions/MISSION.tcl               | WORK/missions/MISSION.tcl               | unchanged |
 | shift files                                   | build/work/shift/KIT/CELL.MISSION.tcl         | WORK/shift/KIT/CELL.MISSION.tcl         | unchanged |
 | library states, read by `verify` and `delays` | build/work/lib/KIT/CORNER/CELL.tcl            | WORK/lib/KIT/CORNER/CELL.tcl            | unchanged |
 | libraries                                     | build/lib/KIT/CORNER/wearchar_KIT__CORNER.lib | WORK/lib/KIT/CORNER/wearchar_KIT__CORNER.lib | DIR/KIT/CORNER/wearchar_KIT__CORNER.lib |
 | netlists that `signoff` simulates             | build/lib/KIT/CORNER/CELL.sp                  | WORK/lib/KIT/CORNER/CELL.sp             | DIR/KIT/CORNER/CELL.sp |
 | delay shift plots of aged corners             | build/lib/KIT/CORNER/CELL.shift.png           | WORK/lib/KIT/CORNER/CELL.shift.png      | DIR/KIT/CORNER/CELL.shift.png |
+| extraction run of `cells` (logs, netlists)    | build/runs/extract                            | WORK/runs/extract                       | unchanged |
 | operating-point runs of `shift`               | build/runs/op/CELL-TAG                        | WORK/runs/op/CELL-TAG                   | unchanged |
 | timing decks of `lib`                         | build/runs/KIT/CORNER/CELL                    | WORK/runs/KIT/CORNER/CELL               | unchanged |
 | chains and mapped design of `paths`           | build/runs/paths/KIT/CORNER                   | WORK/runs/paths/KIT/CORNER              | unchanged |
@@ -150,7 +154,7 @@ The files are placed as listed in the following table, for the default work area
 
 The default folders lie in the current folder, which the make targets and the gates take to be the repository's root. Aged corners of one mission and temperature share the run folder MISSION_end_TEMP, and the Makefile of a `lib` call is written in the run folder of its first corner. `-out DIR` moves only the libraries with their netlists and plots, because `verify` and `delays` read the library states in the work area. sta/read_all.tcl without arguments reads every library under the repository's build/lib and every build/map/*/mapped.sdf. `make check` keeps each stage's output in build/check, and the unit tests work in build/tests.
 
-Every state file is a Tcl dict in text form, written to a temporary name and renamed, so an interrupted command leaves the previous file intact. A shift file stores a digest of the wearchar version, the kit file, the mission, the ageing file, the probabilities and the cell netlist it was made from. `lib` stops with an error naming a shift file whose inputs have changed since.
+Every state file is a Tcl dict in text form, written to a temporary name and renamed, so an interrupted command leaves the previous file intact. A shift file stores a digest of the wearchar version, the kit file, the mission, the ageing file, the probabilities and the cell netlist it was made from. `lib` stops with an error naming a shift file whose inputs have changed since. The cell set, every shift file and every library state also record the source and digest of each cell's netlist (`netlist {source extracted digest ...}`). `shift` and `lib` refuse a cell set whose extraction has changed since `cells` wrote it, and `delays` refuses a library state whose cell now has another netlist.
 
 Each ngspice run works single threaded in its own folder under the run folder (deck.sp, results.txt and deck.log, beside the cell's cell.sp). A cell with several arcs has one deck per arc, in the folders arc1, arc2 and on, so that a cell with many side states runs on several cores. Each deck steps the fresh and every aged variant of its arc, and the first one also runs the leakage. A deck prints its point count first and a progress line per arc, and appends every finished point to results.txt. The decks of one `lib` call run through `make -j` on a generated makefile. WEARCHAR_JOBS sets the number of parallel decks, which defaults to the number of cores.
 
