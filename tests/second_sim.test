@@ -181,8 +181,8 @@ test second-1.4 {leakage per input state agrees with hand-written operating poin
 } -result {}
 
 # Two large loads, where the output still settles at the window's end.
-# 2 % of about 5 fJ catches a factor of 2, and the output-fall energy
-# (negative, about -1.4 fJ) is far from the output-rise one, so a swapped
+# 2 % of about 7 fJ catches a factor of 2, and the output-fall energy
+# (negative, about -0.4 fJ) is far from the output-rise one, so a swapped
 # edge is caught as well.
 test second-1.5 {inv_1 output-rise energy at large loads agrees with a fully settled hand-written deck} -constraints {ngspice pdk} -setup {
     set work [scratch_work second5]
@@ -253,10 +253,11 @@ proc run_product_buffer {work slew load} {
 }
 
 # At the kit's middle slew and largest load of buf_1. The fall energy is
-# about three times the rise energy, so 1 % catches a factor of 2 and a
-# swapped edge. The order that put the output rise first left 0.07 % of
-# the rise's swing to settle in the fall's window, and gave a fall energy
-# 1.9 % above this deck's (8.111 fJ against 7.962 fJ).
+# about 2.3 times the rise energy (12.35 fJ against 5.41 fJ), so 1 %
+# catches a factor of 2 and a swapped edge. On the schematic netlist the
+# order that put the output rise first left 0.07 % of the rise's swing to
+# settle in the fall's window, and gave a fall energy 1.9 % above this
+# deck's (8.111 fJ against 7.962 fJ).
 test second-2.1 {buf_1 energies and delays agree with a hand-written deck in the reverse edge order} -constraints {ngspice pdk} -setup {
     set work [scratch_work second_buffer]
     wearchar cells sky130_fd_sc_hd__buf_1
@@ -335,18 +336,19 @@ proc run_product_mux {work slew load} {
     return $groups
 }
 
-# Hand values at slew 0.1224745 ns and 8.8 fF, in ps:
+# Hand values at slew 0.1224745 ns and 8.8 fF, in ps, from the extraction:
 #
 #   state          sense      rise     fall
-#   A0=1 A1=0      S+         239.19   158.10
-#   A0=0 A1=1      S-         240.10   107.64
+#   A0=1 A1=0      S+         280.38   187.88
+#   A0=0 A1=1      S-         271.56   116.65
 #
-# S+ tables taken from the negative state miss the fall by 32 %. The rises
-# of the two states lie 0.4 % apart, so only the falls show a swap. The
-# edge history alone moves the S+ delays by up to 0.7 %: the deck starts
-# each state from its operating point and runs the second edge 1.25 ns
-# after the first, where this deck has S rise first and fall 2 ns later,
-# and S falling first moves the hand values to 237.90 and 158.91 ps.
+# S+ tables taken from the negative state miss the fall by 38 % and the
+# rise by 3.1 %, so a swap shows in both edges. Each edge of the hand deck
+# starts from the operating point of its input state, as in the product's
+# deck. A second edge run 2 ns after the first, as an earlier form of this
+# deck did, moved the S- rise by 2.5 % and the S+ fall by 0.9 % on the
+# extraction (up to 0.7 % on the schematic netlist), 3.1 % and 1.2 % from
+# the product, because internal nodes are still creeping then.
 test second-3.1 {mux2i_1 S to Y delays of both senses agree with a hand-written deck} -constraints {ngspice pdk} -setup {
     set work [scratch_work second_mux]
     wearchar cells sky130_fd_sc_hd__mux2i_1
@@ -440,11 +442,12 @@ proc run_hand_adder {work slew load} {
     return $energies
 }
 
-# State {B 0 CIN 1}: A rises, SUM falls, COUT rises. Hand 10.134 fJ, product
-# 10.044 fJ at slew 0.1224745 ns and 8.82184 fF. The gap is the slow tail
-# of the supply current: over the product's own window (1.252 ns) this
-# deck gives 10.046 fJ. The neighbouring state {B 1 CIN 0} (9.545 fJ) lies
-# 6 % away, so a mixed-up state is caught.
+# State {B 0 CIN 1}: A rises, SUM falls, COUT rises. Hand 17.208 fJ, product
+# 17.118 fJ at slew 0.1224745 ns and 8.82184 fF on the extraction. The gap
+# is the slow tail of the supply current. The neighbouring state
+# {B 1 CIN 0} (16.928 fJ) lies only 1.6 % away, inside the 2 % bound, so
+# this test does not tell the two apart (on the schematic netlist they lay
+# 6 % apart).
 test second-4.1 {fa_1 A>SUM per-state SUM-fall energy agrees with a hand-written deck} -constraints {ngspice pdk} -setup {
     set work [scratch_work second_adder]
     wearchar cells sky130_fd_sc_hd__fa_1
@@ -465,8 +468,8 @@ test second-4.1 {fa_1 A>SUM per-state SUM-fall energy agrees with a hand-written
 
 # The fall_power entry is the mean over the four states, each state's
 # energy divided by the outputs that switch in it: SUM alone in {B 0 CIN 0}
-# and {B 1 CIN 1}, SUM and COUT in the other two. Hand 10.099 fJ, product
-# 10.002 fJ; the mean without shares would be 12.56 fJ.
+# and {B 1 CIN 1}, SUM and COUT in the other two. Hand 16.108 fJ, product
+# 16.134 fJ on the extraction; the mean without shares would be 20.375 fJ.
 test second-4.2 {fa_1 A>SUM fall energy is the shared mean over the states} -constraints {ngspice pdk} -body {
     set load 8.82184e-15
     set results [dict get $adder results]
@@ -492,12 +495,12 @@ test second-4.2 {fa_1 A>SUM fall energy is the shared mean over the states} -con
     list $switching [expr {abs($plain_mean - $hand_mean) > 0.02 * abs($hand_mean)}] $lines
 } -result {{SUM {COUT SUM} {COUT SUM} SUM} 1 {}}
 
-# Every state at the same 2 %. In {B 0 CIN 0} the product's window closes
-# 0.73 ns after the A fall, once SUM has settled, but an internal node
-# still draws 0.18 fC from the supply up to 1.25 ns (2.3 % of the edge's
-# charge), so the product's 14.27 fJ lies 2.3 % below this deck's 14.60 fJ.
-# That miss stands in signoff/pending as wearchar:energy:window_tail; the
-# test passes while the miss is listed and fails once the row is stale.
+# Every state at the same 2 %. On the extraction the four states lie
+# within 0.9 % of this deck ({B 1 CIN 1} furthest, 23.278 fJ against
+# 23.083 fJ). On the schematic netlist {B 0 CIN 0} missed by 2.3 %, because
+# an internal node still drew charge after the product's window closed. A
+# miss must stand in signoff/pending as wearchar:energy:window_tail; the
+# test passes while a miss is listed and fails once the row is stale.
 test second-4.3 {fa_1 A>SUM SUM-fall energy of every state agrees with the hand-written deck, or the miss is listed} -constraints {ngspice pdk} -body {
     set load 8.82184e-15
     set lines {}

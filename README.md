@@ -58,7 +58,7 @@ A third target, `make study`, builds the power-law and logmsa libraries with the
 
 `make study` (`tclsh tests/check.tcl study`) runs `shift` with all three methods and the study's input probabilities (`-prob {A1 0.3 B1 0.8}`), and builds the seven cells of `make lib` and the study cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__fa_1 and sky130_fd_sc_hd__o211ai_4 at fresh_typ, cabin_end_hot, cabin_end_hot_powerlaw and cabin_end_hot_logmsa in one `lib` call, so each hot deck steps fresh, powerlaw, logmsa and cet in one ngspice session. It then runs the mapping gate, the aged check, the SDF reads and the unseen-point and timed-path gates on the five libraries, the timed-path gate on the chain of the study cells (tests/cases/chain_study.v, both senses of mux2i_1's select, fa_1 with its other output switching, and o211ai_4), the OpenSTA reading gate, `wearchar delays` on the three aged corners, the pending-list check and `signoff run signoff/sky130_study.toml`, which also compares the committed samples of the three aged corners. Its summary is kept in doc/study_runs.rst.
 
-Both commands first install the apt packages they use (tcl-dev, tcllib, gnuplot-nox) where one is missing, and build the C extension. `make bench` times the CET cabin mission over every PMOS of the built cells. ngspice, OpenSTA (`sta`), Yosys and the PDK under $PDK_ROOT come with the machine image, and a missing tool stops the build with its name. A gate's run of Yosys or OpenSTA, and an ngspice run of `paths` or of the second-deck tests, is stopped after 900 s, far above its normal run, and the stage then fails naming the tool (the environment variable WEARCHAR_TOOL_LIMIT sets another whole number of seconds). The project also needs `signoff`, which judges the written libraries against its own ngspice runs. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in signoff/pending, and `make check` accepts it as a passing stage without the libraries being signed off. A signoff run that exits with an error fails the stage, whatever its last line says.
+Both commands first install the apt packages they use (tcl-dev, tcllib, gnuplot-nox) where one is missing, and build the C extension. `make bench` times the CET cabin mission over every PMOS of the built cells. ngspice, OpenSTA (`sta`), Yosys and the PDK under $PDK_ROOT come with the machine image, and a missing tool stops the build with its name. A gate's run of Yosys or OpenSTA, and an ngspice run of `paths` or of the second-deck tests, is stopped after 900 s, far above its normal run, and the stage then fails naming the tool (the environment variable WEARCHAR_TOOL_LIMIT sets another whole number of seconds). The project also needs `signoff`, which judges the written libraries against its own ngspice runs, and whose `signoff extract` writes the netlists that `cells` places in the work area. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list in signoff/pending, and `make check` accepts it as a passing stage without the libraries being signed off. A signoff run that exits with an error fails the stage, whatever its last line says.
 
 ## 3 Commands
 
