@@ -306,17 +306,16 @@ test refine-6.3 {a garbled list fails} -body {
     ::wearchar::refine::chosen $study "\{sky130_fd_sc_hd__buf_1"
 } -returnCodes error -match glob -result {wearchar: -cells: '?sky130_fd_sc_hd__buf_1' is not a list of cell names}
 
-test refine-6.4 {the command refuses a cell outside the cell set before any run} -setup {
+test refine-6.4 {the command refuses a cell outside the cell set before any run} -constraints pdk -setup {
     set work [scratch_work refine6]
-    ::wearchar::write_state [file join $work cells.tcl] [dict create kit sky130_fd_sc_hd cells $study]
+    wearchar cells {*}$study
 } -body {
     wearchar refine -corners fresh_typ -cells sky130_fd_sc_hd__a21oi_2
 } -returnCodes error -match glob -result {wearchar: -cells: 'sky130_fd_sc_hd__a21oi_2' is not in the cell set*}
 
 test refine-6.5 {a named cell without timing arcs is refused before any run} -constraints pdk -setup {
     set work [scratch_work refine7]
-    ::wearchar::write_state [file join $work cells.tcl] \
-        [dict create kit sky130_fd_sc_hd cells {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__conb_1}]
+    wearchar cells sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__conb_1
 } -body {
     wearchar refine -corners fresh_typ -cells sky130_fd_sc_hd__conb_1
 } -returnCodes error -result {wearchar: -cells: sky130_fd_sc_hd__conb_1 has no timing arcs to refine}

@@ -12,31 +12,53 @@ testConstraint bash [expr {[auto_execok bash] ne ""}]
 # Runs in a scratch folder
 # ---------------------------------------------------------------------------
 
-# A fresh folder with its work area. "cells" holds a cell set of inv_1,
-# written as the cells command writes it.
+# The cell set of inv_1 and its extraction, as the cells command writes
+# them, made once and copied into each area that needs them
+proc cell_set_files {} {
+    global cell_set_area
+    if {![info exists cell_set_area]} {
+        set cell_set_area [file join $::base cell-set]
+        set saved $::wearchar::work
+        ::wearchar::set_work $cell_set_area
+        try {
+            wearchar cells sky130_fd_sc_hd__inv_1
+        } finally {
+            set ::wearchar::work $saved
+        }
+    }
+    list [file join $cell_set_area cells.tcl] [file join $cell_set_area extracted]
+}
+
+# A fresh folder with its work area. "cells" holds a cell set of inv_1
+# with its extraction.
 proc scratch_area {name kind} {
     set dir [file join $::base $name]
     file delete -force $dir
     file mkdir [file join $dir work]
     if {$kind eq "cells"} {
-        ::wearchar::write_state [file join $dir work cells.tcl] \
-            [dict create kit sky130_fd_sc_hd cells sky130_fd_sc_hd__inv_1]
+        foreach path [cell_set_files] {
+            file copy $path [file join $dir work]
+        }
     }
     return $dir
 }
 
-# relative path and text of every file under a folder
+# Relative path and text of every file under a folder. Files of run
+# folders are listed by name only, because signoff's logs name the folder
+# they ran in.
 proc area_files {dir} {
     set result {}
     set pending [list $dir]
     while {[llength $pending]} {
         set pending [lassign $pending folder]
         foreach path [lsort [glob -nocomplain -directory $folder *]] {
+            set name [string range $path [string length $dir] end]
             if {[file isdirectory $path]} {
                 lappend pending $path
+            } elseif {[string match /work/runs/* $name]} {
+                lappend result $name {}
             } else {
-                lappend result [string range $path [string length $dir] end] \
-                    [::wearchar::read_file $path]
+                lappend result $name [::wearchar::read_file $path]
             }
         }
     }
@@ -121,7 +143,7 @@ proc promised_lines {} {
 # status and first line. A cell set of inv_1 takes shift to its -prob
 # check and refine to its -cells check, past the reading of every list.
 set stops {
-    cells   {empty 0 {SCRATCH/work/cells.tcl}}
+    cells   {empty 0 {wearchar: extracting the layout of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__a21oi_2 with signoff extract in SCRATCH/work/runs/extract}}
     mission {empty 0 {SCRATCH/work/missions/cabin.tcl}}
     shift   {cells 1 {wearchar: -prob: 'A1' is not an input of any study cell; accepted: A}}
     lib     {empty 1 {wearchar: SCRATCH/work/cells.tcl: no cell set*}}
