@@ -440,3 +440,61 @@ One change to the plan was reviewed by one reviewer who had no part in it and wa
      - tests/bench_deck.tcl times both versions on one core in one run, and the figures are given in doc/study_runs.rst. A point now costs two transients and about one rerun in two.
      - window-3.2, doc/study_runs.rst
      - covered
+
+9 Review of extracted netlists and anchored trap statistics
+============================================================
+
+Two changes to the plan were reviewed by one reviewer who had no part in them and was given only the requirements (the specification of netlists from the kit's layout and of trap statistics anchored to the thesis, and the plan's Sections 3 and 6) and a description of both changes with their measurements. The first change characterises sky130 cells from the C-only extraction of the kit's layout that `signoff extract` writes: `cells` extracts each cell once into the work area, checks its ports against the schematic and records the netlist's digest in the cell set, the shift files and the library states; an input is a port that reaches transistor gates and otherwise only capacitors; the fresh netlist beside each library is the extraction and the aged one is derived from it. The second change chose the assumed trap statistics by a count-limited search against the ratios of the thesis "Abstraction of Aging Models for High Level Degradation Prediction" (Section 1.2, Figure 1.2). The reviewer found the netlist source, the port check, the failure by name of a cell that cannot be extracted, the placing of each gate source between the device and its net, and a committed, deterministic search that fails by name sound. The first change is built; the second is not, because of finding X1, and stands in signoff/pending as wearchar:kit:anchor. The findings, X1 to X7, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 28 28 18 14
+
+   * - finding
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - X1
+     - high
+     - Every target of the search is under constant stress, so recovery is free. The searched set (log10 tau_E mean 3.31, emission activation energy 0.072 eV) and a second set with log10 tau_E mean 7.31 meet the same targets, and their cabin end shifts differ elevenfold, while logmsa, whose tau_C and tau_E are the list's geometric means, fell to 0.002 mV against CET's 11 mV on a21oi_2's X4.
+     - Hold the emission statistics at stated values and search only capture, gamma and the impact, or add a recovery anchor with a stated source, and give the cabin results of a second set that meets the anchor.
+     - none yet
+     - open, wearchar:kit:anchor
+   * - X2
+     - medium
+     - The searched power-law exponent at 400 K was 0.080, below the usual 1/6 to 0.25 for NBTI, so the shift barely grows over the mission and the power law extrapolates unlike the one automotive teams use.
+     - Narrow the accepted exponent to 0.12 to 0.25, or add a growth target.
+     - none yet
+     - open, wearchar:kit:anchor
+   * - X3
+     - low
+     - The thesis gives its ratios as "up to" 8 and 2, while the searched set reached 9.3 at 1 s, and the 50 mV level is the kit file's own assumption, not the thesis's.
+     - State the level's source apart from the anchor, and decide whether the ratios are bounds or goals.
+     - none yet
+     - open, wearchar:kit:anchor
+   * - X4
+     - medium
+     - With `netlist` naming the characterised file, signoff's arcs check simulates the very netlist that was characterised, and a library built from the schematic still meets 10 % (8.78 % on the CI cells).
+     - `cells` extracts every cell afresh in each CI run and the fresh netlist beside a library is that extraction, named with its digest on its title line. signoff's `parasitics` key is a library key, so it cannot judge the fresh corners against signoff's own extraction and the aged corners against the aged netlist in one configuration. The plain bound is tightened to 10 % in both configurations.
+     - the cells stage of `make check`, kit-2.2 to kit-2.7, lib-1.3
+     - covered for the source of the netlist; signoff's own extraction is not compared
+   * - X5
+     - medium
+     - A port that reaches a gate through a resistor or a parasitic subcircuit (ASAP7's PM_ subcircuits) would not be taken as an input.
+     - Classify each port over the network it reaches through resistors and parasitic subcircuits.
+     - none yet
+     - waits for the ASAP7 kit file (wearchar:kit:asap7)
+   * - X6
+     - low
+     - Each consumer trusts the recorded digest, and `verify` does not check a state's netlist record.
+     - shift, lib, refine and delays compare the recorded digest with the cell set's, which `cells` takes from the extracted text. verify does not.
+     - shift-2.5, shift-3.15, verify-5.8
+     - open for verify
+   * - X7
+     - low
+     - The fresh_typ measurement ran signoff's reference check only.
+     - The CI run of this change runs every check of signoff on the rebuilt libraries.
+     - the signoff stage of `make check`
+     - covered
