@@ -629,3 +629,103 @@ The mean delay change of each cell at the kit's middle slew and load, from `wear
      - +3.333 ps (+3.30 %)
      - +5.677 ps (+5.63 %)
      - +1.455 ps (+1.44 %)
+
+14 Extracted netlists
+=====================
+
+From commit a1936ac on, every sky130 cell is simulated from the C-only extraction of the kit's layout that `signoff extract` writes. The committed CI sample was written again at that commit by `wearchar cells` on the seven CI cells, `wearchar shift -method cet -mission cabin` and `wearchar lib -corner {fresh_typ cabin_end_hot}` (WEARCHAR_JOBS=6 on cores 2 to 7, 14:22 to 14:31 UTC, 524 s). The unseen-point gate passed at fresh_typ, fresh_hot and cabin_end_hot with the committed grids. The CI run on a clean clone of commit 404e76d (two cores, empty HOME, TERM unset, 14:47 to 15:14 UTC, 1609 s) passed all 20 stages and signoff. `make study` on a clean clone of commit a1936ac (cores 2 to 7, WEARCHAR_JOBS=6, 14:23 to 15:25 UTC, characterisation 3150.7 s) passed 30 of its 31 stages; signoff failed only on the rebuilt item, the three aged samples were copied from that run, and `signoff run signoff/sky130_study.toml` on the same libraries then ended in SIGNOFF PASS (rebuilt 3 of 3, liberty 170 of 170, reference 1 of 1, logic 60 of 60, arcs 1380 of 1380). Its unseen-point gate passed at every corner, clkinv_8's energy tables standing in signoff/pending with their new errors.
+
+The median error of delays and slews against the kit's fresh_typ tables, from signoff's reference check, is given per cell in the following table. The plain figures come from the `make study` run of 13:16 UTC at commit af7a84f (31 of 31 stages, SIGNOFF PASS with rebuilt 3 of 3), the extracted ones from the run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - plain netlist
+     - extracted netlist
+   * - sky130_fd_sc_hd__inv_1
+     - 11.60 %
+     - 9.03 %
+   * - sky130_fd_sc_hd__clkinv_8
+     - 17.02 %
+     - 7.26 %
+   * - sky130_fd_sc_hd__a21oi_2
+     - 6.94 %
+     - 3.90 %
+   * - sky130_fd_sc_hd__buf_1
+     - 11.86 %
+     - 10.01 %
+   * - sky130_fd_sc_hd__nand2_1
+     - 6.27 %
+     - 8.43 %
+   * - sky130_fd_sc_hd__nor2_1
+     - 8.81 %
+     - 9.09 %
+   * - sky130_fd_sc_hd__mux2i_1
+     - 7.97 %
+     - 6.13 %
+   * - sky130_fd_sc_hd__fa_1
+     - 20.70 %
+     - 9.37 %
+   * - sky130_fd_sc_hd__o211ai_4
+     - 18.01 %
+     - 10.03 %
+   * - all study cells
+     - 13.79 %
+     - 8.26 %
+
+The trap statistics are those of Section 9, so each PMOS keeps its shift; the extraction names a21oi_2's PMOS X4 to X8 where the schematic named them X1 to X4 and X6. The mean delay change of each cell at the kit's middle slew and load, from `wearchar delays` on each aged corner of the two study runs, is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fresh_hot, plain / extracted
+     - cet, plain / extracted
+     - powerlaw, plain / extracted
+     - logmsa, plain / extracted
+   * - sky130_fd_sc_hd__a21oi_2
+     - 105.984 / 118.471 ps
+     - +3.93 / +3.89 %
+     - +7.01 / +6.93 %
+     - +1.53 / +1.51 %
+   * - sky130_fd_sc_hd__buf_1
+     - 126.656 / 152.233 ps
+     - +3.63 / +3.45 %
+     - +6.13 / +5.82 %
+     - +1.63 / +1.55 %
+   * - sky130_fd_sc_hd__clkinv_8
+     - 63.218 / 69.238 ps
+     - +3.85 / +3.64 %
+     - +6.39 / +6.03 %
+     - +1.75 / +1.66 %
+   * - sky130_fd_sc_hd__fa_1
+     - 302.648 / 424.209 ps
+     - +4.09 / +4.34 %
+     - +7.18 / +7.63 %
+     - +1.67 / +1.76 %
+   * - sky130_fd_sc_hd__inv_1
+     - 102.784 / 107.964 ps
+     - +3.08 / +3.11 %
+     - +5.20 / +5.25 %
+     - +1.38 / +1.40 %
+   * - sky130_fd_sc_hd__mux2i_1
+     - 140.071 / 160.921 ps
+     - +3.97 / +3.94 %
+     - +6.76 / +6.72 %
+     - +1.75 / +1.74 %
+   * - sky130_fd_sc_hd__nand2_1
+     - 117.064 / 124.632 ps
+     - +2.80 / +2.83 %
+     - +4.73 / +4.77 %
+     - +1.26 / +1.27 %
+   * - sky130_fd_sc_hd__nor2_1
+     - 115.230 / 125.137 ps
+     - +4.18 / +4.22 %
+     - +7.44 / +7.53 %
+     - +1.60 / +1.61 %
+   * - sky130_fd_sc_hd__o211ai_4
+     - 100.884 / 117.425 ps
+     - +3.30 / +3.27 %
+     - +5.63 / +5.56 %
+     - +1.44 / +1.43 %

@@ -41,7 +41,7 @@ bin/wearchar shift -method cet -mission cabin
 bin/wearchar lib -corner fresh_typ
 ```
 
-`cells` extracts the cell's layout and writes the cell set, `shift` runs the operating points of inv_1 and the CET map of the cabin mission and writes the cell's shift file, and `lib` characterises the cell at 25 C. The library lands in build/lib/sky130_fd_sc_hd/fresh_typ/wearchar_sky130_fd_sc_hd__fresh_typ.lib, beside the netlist sky130_fd_sc_hd__inv_1.sp that `signoff` simulates. `bin/wearchar lib -corner cabin_end_hot` then builds the aged library from the same shift file, and fresh_hot from the same decks. FIRST_RUN_TIME Section 5 lists where every file of the run goes.
+`cells` extracts the cell's layout and writes the cell set, `shift` runs the operating points of inv_1 and the CET map of the cabin mission and writes the cell's shift file, and `lib` characterises the cell at 25 C. The library lands in build/lib/sky130_fd_sc_hd/fresh_typ/wearchar_sky130_fd_sc_hd__fresh_typ.lib, beside the netlist sky130_fd_sc_hd__inv_1.sp that `signoff` simulates. `bin/wearchar lib -corner cabin_end_hot` then builds the aged library from the same shift file, and fresh_hot from the same decks. The four commands took 32 s on a fresh clone at commit 404e76d (2026-12-21, 15:18 UTC, two cores of the machine while a study run used the other six). Section 5 lists where every file of the run goes.
 
 The full build and the checks are two commands, both run from the repository's root:
 
