@@ -253,6 +253,20 @@ proc ::wearchar::mission::load {name} {
 # Mission files
 # ---------------------------------------------------------------------------
 
+# Every key of a key-value list accepted and given once
+proc ::wearchar::mission::distinct_keys {path pairs accepted prefix redo} {
+    set seen {}
+    foreach {key value} $pairs {
+        if {$key ni $accepted} {
+            ::wearchar::fail $path "${prefix}unknown key '$key'; accepted: [join $accepted {, }]$redo"
+        }
+        if {$key in $seen} {
+            ::wearchar::fail $path "${prefix}key '$key' is given twice$redo"
+        }
+        lappend seen $key
+    }
+}
+
 # A mission file as 'mission define' writes it. Every value is checked
 # when it is read, so an edited file stops a command before any deck runs.
 proc ::wearchar::mission::check_file {path name mission} {
@@ -261,16 +275,7 @@ proc ::wearchar::mission::check_file {path name mission} {
     set fields {name period phases years seconds extrapolated}
     set redo "; write it again with 'wearchar mission define $name -phase PHASE ...' (PHASE $phase_form)"
 
-    set seen {}
-    foreach {key value} $mission {
-        if {$key ni $fields} {
-            ::wearchar::fail $path "unknown key '$key'; accepted: [join $fields {, }]$redo"
-        }
-        if {$key in $seen} {
-            ::wearchar::fail $path "key '$key' is given twice$redo"
-        }
-        lappend seen $key
-    }
+    distinct_keys $path $mission $fields "" $redo
     foreach key $fields {
         if {![dict exists $mission $key]} {
             ::wearchar::fail $path "mission file lacks '$key'$redo"
@@ -301,16 +306,7 @@ proc ::wearchar::mission::check_file {path name mission} {
         if {[catch {llength $stored} size] || $size % 2} {
             ::wearchar::fail $path "phase $number '$stored' is not a list of keys and values$redo"
         }
-        set seen {}
-        foreach {key value} $stored {
-            if {$key ni $keys} {
-                ::wearchar::fail $path "phase $number: unknown key '$key'; accepted: [join $keys {, }]$redo"
-            }
-            if {$key in $seen} {
-                ::wearchar::fail $path "phase $number: key '$key' is given twice$redo"
-            }
-            lappend seen $key
-        }
+        distinct_keys $path $stored $keys "phase $number: " $redo
         foreach key {kind temperature kelvin years extrapolated} {
             if {![dict exists $stored $key]} {
                 ::wearchar::fail $path "phase $number lacks '$key'$redo"
