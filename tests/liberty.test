@@ -820,7 +820,7 @@ test liberty-write-20 {a non-finite corner voltage fails as a usage error} -body
     set library [small_library]
     dict set library corner voltage nan
     failure {::wearchar::liberty::write [file join $work wearchar_test_corner.lib] $library}
-} -result {{WEARCHAR USAGE} {wearchar: corner: voltage 'nan' is not a number}}
+} -result {{WEARCHAR USAGE} {wearchar: corner: voltage 'nan' is not a finite number}}
 
 # ---------------------------------------------------------------------------
 # Tie cell

@@ -181,11 +181,6 @@ proc ::wearchar::deck::count {plan} {
 }
 
 proc ::wearchar::deck::control {plan} {
-    variable missing
-    set vdd [dict get $plan corner vdd]
-    set threshold [dict get $plan thresholds]
-    set time [dict get $plan units time]
-    set cap [dict get $plan units cap]
     set results [dict get $plan results]
     set power [lmap rail [dict get $plan kit power] {string tolower "vsupply_$rail"}]
     set several [expr {[llength [outputs $plan]] > 1}]
@@ -229,7 +224,6 @@ proc ::wearchar::deck::control {plan} {
                     if {$j == 0} {
                         lappend lines "let row_delay = prev_delay" "let row_slew = prev_slew" "let row_fast = prev_fast"
                     }
-                    lappend lines {*}[release_lines]
                 }
             }
             incr state_number
@@ -270,7 +264,6 @@ proc ::wearchar::deck::point_lines {plan pin input_edge edge back state side met
     }
     variable retries
     variable missing
-    variable current_share
     set vdd [dict get $plan corner vdd]
     set threshold [dict get $plan thresholds]
     set results [dict get $plan results]
@@ -396,7 +389,10 @@ proc ::wearchar::deck::point_lines {plan pin input_edge edge back state side met
         lappend lines "let quiet = tstop - window$number/10"
         lappend lines "meas tran tail$number avg supply_current from=\$&quiet to=\$&tstop"
 
-        # keep the values past the transient's plot
+        # Every transient's plot is dropped at once, because ngspice slows as
+        # plots pile up, and a vector made in a dropped plot is gone with it.
+        # The values live on in the constants plot, where every later let
+        # of the point lands.
         set kept [list {*}$names {*}[concat {*}$edge_others]]
         foreach name $kept {
             lappend lines "set keep_$name = \"\$&$name\""
@@ -501,21 +497,6 @@ proc ::wearchar::deck::slew_lines {name output edge start lower_rise upper_rise 
         return [list "meas tran $name trig v($output) val=$lower_rise rise=1 $delay targ v($output) val=$upper_rise rise=1 $delay"]
     }
     return [list "meas tran $name trig v($output) val=$upper_fall fall=1 $delay targ v($output) val=$lower_fall fall=1 $delay"]
-}
-
-# ngspice keeps every analysis in memory and slows as they pile up, so the
-# plots of a finished point are dropped and the window state carried over.
-proc ::wearchar::deck::release_lines {} {
-    set names {prev_delay prev_slew prev_fast row_delay row_slew row_fast}
-    set lines {}
-    foreach name $names {
-        lappend lines "set keep_$name = \"\$&$name\""
-    }
-    lappend lines "destroy all"
-    foreach name $names {
-        lappend lines "let $name = \$keep_$name"
-    }
-    return $lines
 }
 
 # Leakage: one operating point per input state and variant, the power

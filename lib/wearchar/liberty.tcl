@@ -723,7 +723,7 @@ proc ::wearchar::liberty::fill_indices {file cell} {
 
 # a number spelled so that it is nan or infinite; any other word is not
 proc ::wearchar::liberty::nonfinite {value} {
-    expr {[string is double -strict $value] && ($value != $value || abs($value) == Inf)}
+    expr {[string is double -strict $value] && ![::wearchar::is_number $value]}
 }
 
 # Attributes that hold names or expressions, where inf can be a pin
@@ -842,7 +842,7 @@ proc ::wearchar::liberty::quote {value {name ""}} {
 }
 
 proc ::wearchar::liberty::number {value context} {
-    if {![string is double -strict $value] || [nonfinite $value]} {
+    if {![::wearchar::is_number $value]} {
         return -code error "$context: '$value' is not a finite number"
     }
     format %.10g $value
@@ -1082,10 +1082,10 @@ proc ::wearchar::liberty::library_text {library} {
         need $corner $key corner
     }
     foreach key {process temperature voltage} {
-        if {![::wearchar::is_number [dict get $corner $key]]} {
+        if {![string is double -strict [dict get $corner $key]]} {
             ::wearchar::usage corner "$key '[dict get $corner $key]' is not a number"
         }
-        if {[nonfinite [dict get $corner $key]]} {
+        if {![::wearchar::is_number [dict get $corner $key]]} {
             ::wearchar::usage corner "$key '[dict get $corner $key]' is not a finite number"
         }
     }
