@@ -392,7 +392,7 @@ Three changes to the plan were reviewed by one reviewer who had no part in them 
 8 Review of the timing windows
 ==============================
 
-One change to the plan was reviewed by one reviewer who had no part in it and was given only the requirements (the plan's Sections 7 to 9 and 13, and the requirement that a window close only when the supply current has settled to the leakage of the new state, with doubling every window moving no delay or slew by more than 0.1 %) and a description of the change with the measurements behind it. The change was: each input edge of a point runs in a transient of its own that starts from the DC operating point of its input state, instead of both edges in one transient; a window closes when its crossings are found, its output is at its rail, every other output is at a rail, the step is fine enough and the supply current at the window's end is within 1e-3 of the window's peak from the new state's leakage; and sources and loads are set with `alter`, with `alterparam` and `reset` kept for the variant and the leakage. The measurement behind it showed that after fa_1's A falls with B = CIN = 1, two nodes pulled high through an NMOS creep for microseconds, so a second edge in the same transient moved by about 0.15 % per doubling of the first window out to 1 us. The reviewer found the start from DC a sound reading of the requirement for delay and transition, and the use of `alter` sound. The findings, W1 to W6, are listed in the following table.
+One change to the plan was reviewed by one reviewer who had no part in it and was given only the requirements (the plan's Sections 7 to 9 and 13, and the requirement that a window close only when the supply current has settled to the leakage of the new state, with doubling every window moving no delay or slew by more than 0.1 %) and a description of the change with the measurements behind it. The change was: each input edge of a point runs in a transient of its own that starts from the DC operating point of its input state, instead of both edges in one transient; a window closes when its crossings are found, its output is at its rail, every other output is at a rail, the step is fine enough and the supply current at the window's end is within 1e-3 of the window's peak from the new state's leakage; and sources and loads are set with `alter`, with `alterparam` and `reset` kept for the variant and the leakage. The measurement behind it showed that after fa_1's A falls with B = CIN = 1, two nodes pulled high through an NMOS creep for microseconds, so a second edge in the same transient moved by about 0.15 % per doubling of the first window out to 1 us (a copy of the timing deck at commit f3d0700, run on 2026-12-21 at about 12:05 UTC). The reviewer found the start from DC a sound reading of the requirement for delay and transition, and the use of `alter` sound. The findings, W1 to W6, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -412,14 +412,14 @@ One change to the plan was reviewed by one reviewer who had no part in it and wa
      - waits for the flip-flop (wearchar:cells:study)
    * - W2
      - medium
-     - The starting state, the delay and the leakage used by the current test depend on gmin: fa_1 at A = 0, B = CIN = 1 gives 90.38 ps at gmin 1e-12 and 90.91 ps at 1e-15.
+     - The starting state, the delay and the leakage used by the current test depend on gmin: fa_1 at A = 0, B = CIN = 1 gives 90.38 ps at gmin 1e-12 and 90.91 ps at 1e-15 (the reviewer's own ngspice decks).
      - Every timing deck runs with gmin 1e-15, as the leakage does, and the transients' operating points are solved with the same options.
      - deck-5.6
      - covered for the option. The start current of a transient is not compared with the leakage of the same state.
    * - W3
      - medium
-     - The current test is relative to the window's peak, so for fa_1's creeping nodes the window closes at about 0.7 ns while 2.9 % of the edge's charge is still to flow, and the leakage of the new state plays no part.
-     - The charge after a window is counted in no window. Doubling every window moves fa_1's and mux2i_1's energies by up to 0.42 %, and the miss is listed with its figures until an energy hold that meets 0.1 % is built.
+     - The current test is relative to the window's peak, so for fa_1's creeping nodes the window closes at about 0.7 ns while 2.9 % of the edge's charge is still to flow, and the leakage of the new state plays no part (the reviewer's own ngspice decks, run to 10 us).
+     - The charge after a window is counted in no window. Doubling every window moves fa_1's and mux2i_1's energies by up to 0.42 % on the plain netlists (window-3.3 in the CI run at af7a84f) and 0.28 % on the extracted ones (the CI run at 404e76d), and the miss is listed with its figures until an energy hold that meets 0.1 % is built.
      - window-3.3
      - open, listed as wearchar:energy:creep_tail
    * - W4
@@ -458,25 +458,25 @@ Two changes to the plan were reviewed by one reviewer who had no part in them an
      - status
    * - X1
      - high
-     - Every target of the search is under constant stress, so recovery is free. The searched set (log10 tau_E mean 3.31, emission activation energy 0.072 eV) and a second set with log10 tau_E mean 7.31 meet the same targets, and their cabin end shifts differ elevenfold, while logmsa, whose tau_C and tau_E are the list's geometric means, fell to 0.002 mV against CET's 11 mV on a21oi_2's X4.
+     - Every target of the search is under constant stress, so recovery is free. The searched set (log10 tau_E mean 3.31, emission activation energy 0.072 eV, from `make anchor` on the unmerged branch i17-stats, commit 96211ea) and a second set with log10 tau_E mean 7.31 meet the same targets, and their cabin end shifts differ elevenfold (the reviewer's own recomputation of the map), while logmsa, whose tau_C and tau_E are the list's geometric means, fell to 0.002 mV against CET's 11 mV on a21oi_2's X4 (`shift` on that branch).
      - Hold the emission statistics at stated values and search only capture, gamma and the impact, or add a recovery anchor with a stated source, and give the cabin results of a second set that meets the anchor.
      - none yet
      - open, wearchar:kit:anchor
    * - X2
      - medium
-     - The searched power-law exponent at 400 K was 0.080, below the usual 1/6 to 0.25 for NBTI, so the shift barely grows over the mission and the power law extrapolates unlike the one automotive teams use.
+     - The searched power-law exponent at 400 K was 0.080 (`make anchor` on the branch i17-stats), below the usual 1/6 to 0.25 for NBTI, so the shift barely grows over the mission and the power law extrapolates unlike the one automotive teams use.
      - Narrow the accepted exponent to 0.12 to 0.25, or add a growth target.
      - none yet
      - open, wearchar:kit:anchor
    * - X3
      - low
-     - The thesis gives its ratios as "up to" 8 and 2, while the searched set reached 9.3 at 1 s, and the 50 mV level is the kit file's own assumption, not the thesis's.
+     - The thesis gives its ratios as "up to" 8 and 2, while the searched set reached 9.3 at 1 s (the same run), and the 50 mV level is the kit file's own assumption, not the thesis's.
      - State the level's source apart from the anchor, and decide whether the ratios are bounds or goals.
      - none yet
      - open, wearchar:kit:anchor
    * - X4
      - medium
-     - With `netlist` naming the characterised file, signoff's arcs check simulates the very netlist that was characterised, and a library built from the schematic still meets 10 % (8.78 % on the CI cells).
+     - With `netlist` naming the characterised file, signoff's arcs check simulates the very netlist that was characterised, and a library built from the schematic still meets 10 % (8.78 % on the CI cells in the CI run at af7a84f).
      - `cells` extracts every cell afresh in each CI run and the fresh netlist beside a library is that extraction, named with its digest on its title line. signoff's `parasitics` key is a library key, so it cannot judge the fresh corners against signoff's own extraction and the aged corners against the aged netlist in one configuration. The plain bound is tightened to 10 % in both configurations.
      - the cells stage of `make check`, kit-2.2 to kit-2.7, lib-1.3
      - covered for the source of the netlist; signoff's own extraction is not compared

@@ -102,7 +102,7 @@ The reading gate takes SDF files as `-sdf SDF NETLIST LIBERTY`, each read in its
 
 An arc is a related pin and one output. Its timing tables hold at every point the slowest of its sensitising side states, and its transition tables the largest. Where a pin drives the output positive-unate in some side states and negative-unate in others (mux2i_1's S, every input of fa_1 to SUM), the arc is written as two timing groups, positive_unate and negative_unate, each the slowest over the states of its sense, as the kit's own library writes fa_1. Such a pair is named PIN+ and PIN- in state files and reports. Internal power stays one group per related pin and output. In a cell with several outputs each arc sweeps its own output's load, and every other output carries a fixed load, the smallest load index of the kit's tables for it (0.5 fF for fa_1). Such a deck also requires every other output at a rail at the end of each edge's window. Arcs of a cell with several outputs are named PIN>OUTPUT (A>SUM) in results files and in kits/KIT/grids.tcl.
 
-Each point of a timing deck switches the input twice, and its first edge is the one that makes the output fall. An inverting arc therefore starts with its input low and a non-inverting arc (buf_1) with its input high, and the output rise is always the second edge. Each edge runs in a transient of its own that starts from the DC operating point of its input state, because internal nodes that an NMOS pulls high (fa_1's carry stacks) creep for microseconds after an edge, and a second edge in the same transient moved with the first edge's window by about 0.15 % per doubling out to 1 us. The inputs' sources and the loads are set with `alter` for each transient, and `alterparam` with `reset` is used only where the variant (fresh or an aged method) changes and for the leakage operating points. An edge's window closes when its crossings are found, its output is within 0.5 % of its rail and every other output at a rail, the time step is finer than a twelfth of its output transition, and the supply current at the window's end is within 1e-3 of the window's peak supply current from the leakage of the new state, which is the supply current at the start of the other edge's transient. A window that fails doubles (a step that is too coarse is refined instead), at most three times, and a value still missing fails the cell and corner by name. The charge that flows after a window closes is counted in no window. A cell without inputs (conb_1) has no arc. Its deck runs only its operating point, and the library gives its outputs their constant functions ("1" and "0") and the cell its leakage, with no capacitance or table on the outputs. The leakage of conb_1 is zero, because its kit netlist holds two poly resistors and no path between the rails.
+Each point of a timing deck switches the input twice, and its first edge is the one that makes the output fall. An inverting arc therefore starts with its input low and a non-inverting arc (buf_1) with its input high, and the output rise is always the second edge. Each edge runs in a transient of its own that starts from the DC operating point of its input state, because internal nodes that an NMOS pulls high (fa_1's carry stacks) creep for microseconds after an edge, and a second edge in the same transient moved with the first edge's window by about 0.15 % per doubling out to 1 us (a copy of the timing deck at commit f3d0700 for fa_1's A to SUM with B = CIN = 1 at fresh_typ, its first window stepped from 0.6 ns to 1 us, run on 2026-12-21 at about 12:05 UTC). The inputs' sources and the loads are set with `alter` for each transient, and `alterparam` with `reset` is used only where the variant (fresh or an aged method) changes and for the leakage operating points. An edge's window closes when its crossings are found, its output is within 0.5 % of its rail and every other output at a rail, the time step is finer than a twelfth of its output transition, and the supply current at the window's end is within 1e-3 of the window's peak supply current from the leakage of the new state, which is the supply current at the start of the other edge's transient. A window that fails doubles (a step that is too coarse is refined instead), at most three times, and a value still missing fails the cell and corner by name. The charge that flows after a window closes is counted in no window. A cell without inputs (conb_1) has no arc. Its deck runs only its operating point, and the library gives its outputs their constant functions ("1" and "0") and the cell its leakage, with no capacitance or table on the outputs. The leakage of conb_1 is zero, because its kit netlist holds two poly resistors and no path between the rails.
 
 While its decks run, `lib` prints for each corner the points finished of the total and the decks ended, and the deck that has run longest, at least once a minute and whenever a deck ends.
 
