@@ -13,7 +13,7 @@ PACKAGES := tcl-dev tcllib gnuplot-nox
 EXT      := build/ext/wearchar_cet.so
 TCLINC   ?= /usr/include/tcl8.6
 
-.PHONY: all install ext lib check study bench refine clean
+.PHONY: all install ext lib check study bench refine anchor clean
 
 all: lib
 
@@ -61,6 +61,10 @@ refine: install
 	$(WEARCHAR) cells $(CELLS)
 	$(WEARCHAR) shift -method "powerlaw cet" -mission cabin
 	$(WEARCHAR) refine -corners "$(GRIDS)"
+
+# trap statistics search: rewrites kits/sky130_fd_sc_hd/ageing.tcl
+anchor: ext
+	$(TCLSH) bin/anchor sky130_fd_sc_hd
 
 clean:
 	rm -rf build

@@ -48,7 +48,7 @@ test cet-1.2 {the kit's seed gives fixed first values and a fixed first trap} -b
     set ageing_kit [::wearchar::methods::ageing sky130_fd_sc_hd]
     list [::wearchar::cet::splitmix64 [dict get $ageing_kit cet_seed] 2] \
          [lmap value [lrange [::wearchar::cet::traps $ageing_kit] 0 5] {format %.10g $value}]
-} -result {{15489820226130021528 11037049325214549009} {4.313494539 5.529441749 5.505955258e-07 7.068789343 7.278397282 1.661826573e-06}}
+} -result {{15489820226130021528 11037049325214549009} {6.377627564 1.112043456 4.306868322e-05 9.798286701 3.795998522 0.0001299913982}}
 
 test cet-1.3 {the same seed gives the same traps, another seed others} -body {
     set one [::wearchar::cet::generate 7 50 2 2 3 2 0.5 1e-4]
@@ -153,7 +153,7 @@ test cet-2.5 {the kit's map keeps its weight and lies on the stated grid} -body 
         [lmap {c e w} [dict get $map bins] {set c}] [lmap {c e w} [dict get $map bins] {set e}]]]
     list [dict get $map traps] [expr {[llength $taus] <= 128}] \
          [format %.4g [lindex $taus 0]] [format %.4g [lindex $taus end]]
-} -result {20000 1 1.037e-08 8.354e+10}
+} -result {20000 1 1.197e-09 8.354e+10}
 
 # ---------------------------------------------------------------------------
 # Occupancy
@@ -406,9 +406,9 @@ test cet-5.5 {a list that is not its generator's output fails the comparison} -b
     file delete $changed
 } -result {1 {{cet point: 1.80 V peak shift differs from the plain computation by more than 1e-6 relative} {cet point: 1.98 V peak shift differs from the plain computation by more than 1e-6 relative}} {cet point: FAIL}}
 
-# The trap at log10 tau_C 3.42, log10 tau_E 13.97 carries about 30 % of
-# the end shift, so its impact raised by 4e-6 moves the end by 1.2e-6
-# relative, and raised by 2.7e-6 by 0.8e-6.
+# The trap at log10 tau_C 3.42, log10 tau_E 13.97 carries about 34 % of
+# the end shift, so its impact raised by 4e-6 moves the end by 1.35e-6
+# relative, and raised by 2.7e-6 by 0.91e-6.
 test cet-5.6 {a difference just past 1e-6 relative fails, one just inside passes} -body {
     set command {apply {{factor lines} {
         set index [lsearch -glob $lines {3.42097449899 *}]
@@ -421,7 +421,7 @@ test cet-5.6 {a difference just past 1e-6 relative fails, one just inside passes
          [lsearch -all -inline [split $output \n] {* shift differs *}] [cet_point $inside]
 } -cleanup {
     file delete $past $inside
-} -result {1 {{cet point: 1.80 V end shift differs from the plain computation by more than 1e-6 relative} {cet point: 1.98 V end shift differs from the plain computation by more than 1e-6 relative}} {0 {{cet point: 1.98 V end 0.799230607 mV product, 0.799231234 mV plain} {cet point: pass}}}}
+} -result {1 {{cet point: 1.80 V end shift differs from the plain computation by more than 1e-6 relative} {cet point: 1.98 V end shift differs from the plain computation by more than 1e-6 relative}} {0 {{cet point: 1.98 V end 0.686586883 mV product, 0.686587509 mV plain} {cet point: pass}}}}
 
 # The edge zone of the low tau_C edge ends at log10 tau_C -8.375; the
 # list's two traps there are moved just outside it and just inside it. Just

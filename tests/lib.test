@@ -20,6 +20,7 @@ proc write_shift_file {kit cell peak end {others ""}} {
         devices [dict create X1 [dict create model sky130_fd_pr__pfet_01v8_hvt stress 1.0 \
                      states {0} shift $shifts]] \
         fits $fits \
+        anchor [::wearchar::anchor::facts [::wearchar::methods::ageing [dict get $kit name]]] \
         digest [::wearchar::shift::digest $kit $cell cabin $prob]]
     ::wearchar::write_state [::wearchar::shift::file_of [dict get $kit name] $cell cabin] $state
 }
@@ -113,6 +114,19 @@ test lib-1.5 {a shift file whose logmsa fit lacks at_bound stops lib naming the 
     list [catch {::wearchar::lib::prepare $kit sky130_fd_sc_hd__inv_1 $corner {} [file join $work runs]} message] \
         [string map [list $path FILE] $message]
 } -result {1 {wearchar: FILE: shift file lacks 'at_bound' in its logmsa fit}}
+
+test lib-1.6 {a shift file without the anchor stops lib naming the file} -constraints pdk -setup {
+    set work [scratch_work lib6]
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    ::wearchar::mission::load cabin
+    write_shift_file $kit sky130_fd_sc_hd__inv_1 0.05 0.05
+    set path [::wearchar::shift::file_of sky130_fd_sc_hd sky130_fd_sc_hd__inv_1 cabin]
+    ::wearchar::write_state $path [dict remove [::wearchar::read_state $path] anchor]
+} -body {
+    set corner [::wearchar::lib::corner cabin_end_hot_powerlaw $kit]
+    list [catch {::wearchar::lib::prepare $kit sky130_fd_sc_hd__inv_1 $corner {} [file join $work runs]} message] \
+        [string map [list $path FILE] $message]
+} -result {1 {wearchar: FILE: shift file lacks 'anchor'}}
 
 # ---------------------------------------------------------------------------
 # Inputs checked first

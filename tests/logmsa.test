@@ -268,9 +268,9 @@ test logmsa-4.4 {tau_C and tau_E are the geometric means of the kit's trap list}
     }
     list [close_to [dict get $averages tau_c] [expr {10.0 ** ([lindex $sums 0] / $count)}]] \
          [close_to [dict get $averages tau_e] [expr {10.0 ** ([lindex $sums 1] / $count)}]] \
-         [expr {[dict get $averages tau_c] < [dict get $averages tau_e]}] \
+         [expr {[dict get $averages tau_c] > [dict get $averages tau_e]}] \
          [dict get $averages e0] $count
-} -result {1 1 1 0.50 20000}
+} -result {1 1 1 0.415 20000}
 
 # Curves of the law at 398.15 K with voltage coefficient c = B / (tox kB T)
 # in 1/V and the given beta, K set so that the factor at 1.8 V is that of
@@ -329,11 +329,11 @@ test logmsa-4.6 {a fit just inside each bound names no bound} -body {
 {} 1 1
 {} 1 1}
 
-test logmsa-4.7 {the kit's cabin fit holds beta at its upper bound 1 and B inside its range} -body {
+test logmsa-4.7 {the kit's cabin fit holds beta and B inside their ranges} -body {
     set fit [::wearchar::logmsa::parameters [::wearchar::methods::ageing sky130_fd_sc_hd] \
                  [::wearchar::mission::create cabin7 {{stress 400K duty 0.5 years 3} {idle 300K years 7}} 86400]]
     list [format %.5g [dict get $fit beta]] [dict get $fit at_bound]
-} -result {1 {beta {upper 1.0}}}
+} -result {0.62751 {}}
 
 # The least squares are flat at beta 1 or 0 when the curves were made
 # with it, so the search stops short of the bound by more than its share.

@@ -474,13 +474,13 @@ proc shift_with {fit} {
         [dict get [::wearchar::shift::load sky130_fd_sc_hd $::inv cabin] cell]
 }
 
-test shift-5.1 {the kit's own fit: beta on its upper bound, printed and in the shift file} -constraints {ngspice pdk} -body {
+test shift-5.1 {the kit's own fit lies on no bound: no line, and at_bound empty in the shift file} -constraints {ngspice pdk} -body {
     wearchar cells $inv
     set lines [progress_of {wearchar shift -method {powerlaw logmsa}}]
     set state [::wearchar::read_state $inv_file]
     list [lsearch -all -inline -glob $lines {*lies on its*}] \
         [dict get $state fits logmsa at_bound] [dict get $state fits powerlaw at_bound]
-} -result {{{logmsa: beta = 1 lies on its upper bound 1; the fit is constrained there}} {beta {upper 1.0}} {}}
+} -result {{} {} {}}
 
 test shift-5.2 {a logmsa fit on each bound is printed and written to the shift file} -constraints {ngspice pdk} -body {
     set results {}
@@ -547,6 +547,82 @@ test shift-5.4 {a missing or garbled at_bound stops load naming the file and fit
 
 ::wearchar::set_work $work
 file delete -force $bound_work
+
+# ---------------------------------------------------------------------------
+# Anchor
+# ---------------------------------------------------------------------------
+
+set anchor_work [scratch_work shift-anchor]
+set anchor_file [file join $anchor_work shift sky130_fd_sc_hd $inv.cabin.tcl]
+
+test shift-6.1 {shift prints the anchor beside the kit's ratios and level, and the shift file holds them} -constraints {ngspice pdk} -body {
+    wearchar cells $inv
+    set lines [progress_of {wearchar shift -method cet}]
+    set anchor [dict get [::wearchar::read_state $anchor_file] anchor]
+
+    # the ratios and level made afresh from the kit's statistics
+    set ten_years [expr {10 * 365.25 * 86400.0}]
+    set cool [::wearchar::cet::constant $ageing 300.0 1.80 $ten_years]
+    set hot [::wearchar::cet::constant $ageing 400.0 1.80 $ten_years]
+    set low [::wearchar::cet::constant $ageing 400.0 1.44 $ten_years]
+    set level [::wearchar::cet::constant $ageing 398.15 1.80 $ten_years]
+    set differ {}
+    foreach {key expected} [list {temperature ratio} [expr {$hot / $cool}] {supply ratio} [expr {$hot / $low}] \
+                                 {level volts} $level] {
+        if {abs([dict get $anchor {*}$key] / $expected - 1.0) > 1e-12} {
+            lappend differ "$key [dict get $anchor {*}$key] against $expected"
+        }
+    }
+    list [lsearch -all -inline -glob $lines {anchor:*}] $differ \
+        [dict get $anchor source] [dict get $anchor seconds] \
+        [dict remove [dict get $anchor temperature] ratio] [dict remove [dict get $anchor supply] ratio] \
+        [dict remove [dict get $anchor level] volts] \
+        [dict get [::wearchar::shift::load sky130_fd_sc_hd $inv cabin] cell]
+} -result [list \
+    {{anchor: 400 K / 300 K about 8 and 1.80 V / 1.44 V about 2 after ten years of constant stress (thesis "Abstraction of Aging Models for High Level Degradation Prediction", Section 1.2, Figure 1.2); the kit's trap statistics give 7.88 and 2.00, and 50.0 mV at 398.15 K, 1.80 V}} \
+    {} {thesis "Abstraction of Aging Models for High Level Degradation Prediction", Section 1.2, Figure 1.2} \
+    315576000.0 {hot 400.0 cool 300.0 vdd 1.80 target 8.0} {kelvin 400.0 high 1.80 low 1.44 target 2.0} \
+    {kelvin 398.15 vdd 1.80 target 0.050} $inv]
+
+test shift-6.2 {a missing or garbled anchor stops load naming the file, a tiny positive value passes} -constraints {ngspice pdk} -body {
+    set good [::wearchar::read_state $anchor_file]
+    set messages {}
+    foreach change {
+        {dict remove $good anchor}
+        {dict set good anchor "source \{"}
+        {dict set good anchor [dict remove [dict get $good anchor] source]}
+        {dict set good anchor source {}}
+        {dict set good anchor seconds 0}
+        {dict set good anchor [dict remove [dict get $good anchor] temperature]}
+        {dict set good anchor temperature [dict remove [dict get $good anchor temperature] ratio]}
+        {dict set good anchor supply ratio two}
+        {dict set good anchor supply low -1.44}
+        {dict set good anchor level volts 0}
+        {dict set good anchor level volts 1e-12}
+    } {
+        set copy $good
+        ::wearchar::write_state $anchor_file [apply [list good $change] $copy]
+        catch {dict get [::wearchar::shift::load sky130_fd_sc_hd $inv cabin] cell} message
+        lappend messages [string map [list $anchor_file FILE] $message]
+    }
+    join $messages \n
+} -cleanup {
+    ::wearchar::write_state $anchor_file $good
+} -result [join [list \
+    "wearchar: FILE: shift file lacks 'anchor'" \
+    "wearchar: FILE: anchor 'source \{' is not a dict" \
+    "wearchar: FILE: anchor names no source" \
+    "wearchar: FILE: anchor names no source" \
+    "wearchar: FILE: anchor seconds is missing or not a positive number" \
+    "wearchar: FILE: anchor temperature hot is missing or not a positive number" \
+    "wearchar: FILE: anchor temperature ratio is missing or not a positive number" \
+    "wearchar: FILE: anchor supply ratio is missing or not a positive number" \
+    "wearchar: FILE: anchor supply low is missing or not a positive number" \
+    "wearchar: FILE: anchor level volts is missing or not a positive number" \
+    $inv] \n]
+
+::wearchar::set_work $work
+file delete -force $anchor_work
 
 file delete -force $work
 cleanupTests

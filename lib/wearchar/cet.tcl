@@ -96,6 +96,12 @@ proc ::wearchar::cet::map {ageing {kelvin ""} {vdd ""}} {
     return $maps($key)
 }
 
+# drops every map kept so far
+proc ::wearchar::cet::forget {} {
+    variable maps
+    array unset maps
+}
+
 # Stress condition of a mission's map: its hottest stress phase, at that
 # phase's supply or the kit's. A mission without a stress phase takes the
 # reference condition.

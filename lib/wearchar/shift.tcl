@@ -90,6 +90,7 @@ proc ::wearchar::shift::cell {kit cell mission methods ageing given {fits ""}} {
         extrapolated   [dict get $mission extrapolated] \
         fits           $fits \
         statistics     "trap statistics assumed, not fitted to silicon" \
+        anchor         [::wearchar::anchor::facts $ageing] \
         ageing         [::wearchar::methods::ageing_file [dict get $kit name]] \
         netlist        [::wearchar::cells::netlist_record $kit $cell] \
         digest         [digest $kit $cell $name $prob]
@@ -154,6 +155,33 @@ proc ::wearchar::shift::check_at_bound {path state} {
     }
 }
 
+# The anchor a shift file holds: the thesis figure, and the ratios and
+# level that the kit's statistics give beside their targets
+proc ::wearchar::shift::check_anchor {path state} {
+    set anchor [dict get $state anchor]
+    set fields {
+        temperature {hot cool vdd target ratio}
+        supply      {kelvin high low target ratio}
+        level       {kelvin vdd target volts}
+    }
+    if {[catch {dict size $anchor}]} {
+        ::wearchar::fail $path "anchor '$anchor' is not a dict"
+    }
+    if {![dict exists $anchor source] || [dict get $anchor source] eq ""} {
+        ::wearchar::fail $path "anchor names no source"
+    }
+    if {[catch {dict get $anchor seconds} seconds] || ![::wearchar::is_number $seconds] || $seconds <= 0} {
+        ::wearchar::fail $path "anchor seconds is missing or not a positive number"
+    }
+    dict for {part keys} $fields {
+        foreach key $keys {
+            if {[catch {dict get $anchor $part $key} value] || ![::wearchar::is_number $value] || $value <= 0} {
+                ::wearchar::fail $path "anchor $part $key is missing or not a positive number"
+            }
+        }
+    }
+}
+
 # Shift file of one cell. It is refused once the mission, the ageing file
 # or the cell has changed since it was written, and, with prob given as a
 # -prob list, when other probabilities were used for the cell's own pins.
@@ -169,13 +197,14 @@ proc ::wearchar::shift::load {kit cell mission {given ""}} {
         ::wearchar::fail $path "its mission '$mission' is no longer in [file dirname [::wearchar::mission::file_of $mission]]; run '[::wearchar::command_line shift -mission $mission]' again"
     }
     set state [::wearchar::read_state $path]
-    foreach key {kit cell mission methods prob not_applied devices digest} {
+    foreach key {kit cell mission methods prob not_applied devices anchor digest} {
         if {![dict exists $state $key]} {
             ::wearchar::fail $path "shift file lacks '$key'"
         }
     }
     check_not_applied $path $state
     check_at_bound $path $state
+    check_anchor $path $state
 
     set prob [dict get $state prob]
     if {$given ne ""} {
@@ -215,8 +244,21 @@ proc ::wearchar::shift::bound_lines {method fit} {
     return $lines
 }
 
+# The anchor line: the thesis ratios after ten years beside those the
+# kit's statistics give, and the level
+proc ::wearchar::shift::anchor_line {anchor} {
+    set temperature [dict get $anchor temperature]
+    set supply [dict get $anchor supply]
+    set level [dict get $anchor level]
+    format "anchor: %g K / %g K about %g and %.2f V / %.2f V about %g after ten years of constant stress (%s); the kit's trap statistics give %.2f and %.2f, and %.1f mV at %.2f K, %.2f V" \
+        [dict get $temperature hot] [dict get $temperature cool] [dict get $temperature target] \
+        [dict get $supply high] [dict get $supply low] [dict get $supply target] \
+        [dict get $anchor source] [dict get $temperature ratio] [dict get $supply ratio] \
+        [expr {1e3 * [dict get $level volts]}] [dict get $level kelvin] [dict get $level vdd]
+}
+
 # Progress lines: the fits with their residuals and the parameters on a
-# bound, the map, and the phases above 125 C
+# bound, the map, the anchor, and the phases above 125 C
 proc ::wearchar::shift::report {state mission} {
     set fits [dict get $state fits]
     if {[dict exists $fits cet]} {
@@ -225,6 +267,7 @@ proc ::wearchar::shift::report {state mission} {
             [dict get $cet traps] [dict get $cet seed] [dict get $cet kelvin] [dict get $cet vdd] \
             [extrapolated [dict get $cet kelvin]] [dict get $cet total] [dict get $state statistics]]
     }
+    ::wearchar::progress [anchor_line [dict get $state anchor]]
     if {[dict exists $fits logmsa]} {
         set fit [dict get $fits logmsa]
         ::wearchar::progress [format "logmsa: tau_C %.4g s and tau_E %.4g s (geometric means of the trap list), E0 %.3g eV, tox %.4g nm; K = %.5g V, B = %.5g eV nm/V, beta = %.5g fitted to CET at %.2f K%s and %s V, 1 s to %.4g s (%d points): rms residual %.3f mV and worst %.3f mV" \

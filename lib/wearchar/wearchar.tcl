@@ -266,7 +266,7 @@ proc ::wearchar::not_built {name} {
 }
 
 foreach file {
-    kit liberty func mission fit cet logmsa methods stress shift cells netlist deck
+    kit liberty func mission fit cet logmsa methods anchor stress shift cells netlist deck
     measure interp tables lib refine verify paths plot synth commands
 } {
     set path [file join $::wearchar::libdir $file.tcl]
