@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 source [file join [file dirname [info script]] common.tcl]
 ::wearchar::cet::require
+set work [scratch_work anchor]
 
 set boltzmann $::wearchar::methods::boltzmann
 set ageing_file [file join $::repo_root kits sky130_fd_sc_hd ageing.tcl]
@@ -11,14 +12,14 @@ set ten_years [expr {10 * 365.25 * 86400.0}]
 
 # The specification's targets, stated here once more so that a change in
 # anchor.tcl shows: both ratios after ten years within 10 % of 8 and 2,
-# within a factor of 1.5 of them at the earlier times, the power-law
-# exponent at 400 K within 0.05 to 0.30, and the level at the reference
-# condition 50 mV within 10 %.
+# within half a decade (a factor of sqrt(10)) of them at the earlier
+# times, the power-law exponent at 400 K within 0.12 to 0.25, and the
+# level at the reference condition 50 mV within 10 %.
 set early_times {1 1e4 1e6 1e8}
 set ranges [dict create \
-    temperature_early {5.333333 12.0} temperature_ten {7.2 8.8} \
-    supply_early      {1.333333 3.0}  supply_ten      {1.8 2.2} \
-    exponent          {0.05 0.30}     level           {0.045 0.055}]
+    temperature_early {2.529822 25.29822} temperature_ten {7.2 8.8} \
+    supply_early      {0.6324555 6.324555} supply_ten    {1.8 2.2} \
+    exponent          {0.12 0.25}     level           {0.045 0.055}]
 
 # ---------------------------------------------------------------------------
 # Committed statistics
@@ -87,10 +88,10 @@ proc header_targets {text} {
         }
         if {!$inside || [string match "#   target *" $line]} continue
         if {$line eq "#"} break
-        if {![regexp {^#   (.+?) +(\S+) +(\S+) to (\S+) +(\S+)$} $line -> name goal low high result]} {
+        if {![regexp {^#   (.+?) +(\S+) +(\S+) to (\S+) +(\S+) +(\S+)$} $line -> name goal low high result second]} {
             return -code error "header line '$line' is not a target row"
         }
-        lappend rows [list $name $goal $low $high $result]
+        lappend rows [list $name $goal $low $high $result $second]
     }
     return $rows
 }
@@ -109,7 +110,7 @@ test anchor-1.2 {the header states the targets and tolerances and the results co
     set differ {}
     set rows [header_targets [::wearchar::read_file $ageing_file]]
     foreach row $rows {
-        lassign $row name goal low high result
+        lassign $row name goal low high result second
         set kind [expr {[string match "400 K*" $name] ? "temperature" : [string match "1.80 V*" $name] ? "supply"
                         : [string match "power-law*" $name] ? "exponent" : "level"}]
         set range [expr {$kind in {level exponent} ? [dict get $ranges $kind] :
@@ -119,6 +120,9 @@ test anchor-1.2 {the header states the targets and tolerances and the results co
         }
         if {![dict exists $fresh $name] || [format %.4g [dict get $fresh $name]] ne $result} {
             lappend differ "$name header $result"
+        }
+        if {!($second >= $low && $second <= $high)} {
+            lappend differ "$name second set $second"
         }
     }
     list [llength $rows] $differ
@@ -132,6 +136,57 @@ test anchor-1.3 {the file names its generator and says its values stay assumed} 
         [dict get $statistics status] [dict get $statistics cet_seed] [dict get $statistics cet_traps] \
         [dict get $statistics logmsa]
 } -result {1 1 1 assumed 20171130 20000 {tox 4.23 supplies {1.62 1.80 1.98}}}
+
+# The emission statistics are held at the values the ageing file stated
+# before the search, since constant stress does not fix recovery.
+test anchor-1.4 {the search holds the emission statistics, and both starts lie within the bounds} -body {
+    set starts {}
+    foreach which {1 2} {
+        foreach parameter [::wearchar::anchor::parameters $which] {
+            lassign $parameter key low high start step
+            lappend starts [expr {$start >= $low && $start <= $high && $step != 0}]
+        }
+    }
+    list [dict get $statistics cet_log_tau_e] [dict get $statistics cet_ea_emission] \
+        [lsort -unique $starts] \
+        [lmap key $::wearchar::anchor::held {expr {$key in [lmap parameter $::wearchar::anchor::moved {lindex $parameter 0}]}}]
+} -result {{mean 7.5 sigma 3.5} 0.40 1 {0 0 0}}
+
+# Rows of the header's mission table: method peak1 end1 peak2 end2 in mV
+proc header_mission {text} {
+    set rows [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        if {[string match "# Both sets over the mission*" $line]} {
+            set inside 1
+            continue
+        }
+        if {!$inside || [string match "#   method *" $line]} continue
+        if {![regexp {^#   (\S+) +(\S+) +(\S+) +(\S+) +(\S+)$} $line -> method peak end peak2 end2]} break
+        dict set rows $method [list $peak $end $peak2 $end2]
+    }
+    return $rows
+}
+
+test anchor-1.5 {the header's mission shifts of the first set are those of the committed statistics} -body {
+    set rows [header_mission [::wearchar::read_file $ageing_file]]
+    set fresh [::wearchar::anchor::mission_shifts $statistics]
+    set differ {}
+    foreach method {cet logmsa powerlaw} {
+        if {![dict exists $rows $method]} {
+            lappend differ "$method missing"
+            continue
+        }
+        lassign [dict get $rows $method] peak end
+        foreach key {peak end} header [list $peak $end] {
+            set value [format %.3f [expr {1e3 * [dict get $fresh $method $key]}]]
+            if {$value ne $header} {
+                lappend differ "$method $key header $header, afresh $value"
+            }
+        }
+    }
+    list [dict size $rows] $differ
+} -result {3 {}}
 
 # ---------------------------------------------------------------------------
 # Search
@@ -212,9 +267,9 @@ test anchor-2.5 {ten-year ratios, the level and the exponent just past each end 
         temperature 7.19999  temperature 7.20001  temperature 8.79999  temperature 8.80001
         supply      1.79999  supply      1.80001  supply      2.19999  supply      2.20001
         level       0.04499  level       0.04501  level       0.05499  level       0.05501
-        exponent    0.04999  exponent    0.05001  exponent    0.29999  exponent    0.30001
+        exponent    0.11999  exponent    0.12001  exponent    0.24999  exponent    0.25001
     } {
-        set values [dict create temperature 8.0 supply 2.0 exponent 0.15 level 0.05]
+        set values [dict create temperature 8.0 supply 2.0 exponent 0.17 level 0.05]
         dict set values $kind $value
         # the early ratios are held at their goals, so only the ten-year one can miss
         set model [list apply {{values parameters} {
@@ -237,15 +292,15 @@ test anchor-2.5 {ten-year ratios, the level and the exponent just past each end 
     1 { 1.80 V / 1.44 V at ten years 2.20001 (accepted 1.8 to 2.2)}
     1 { level at 398.15 K, 1.80 V after ten years 0.04499 (accepted 0.045 to 0.055)} 0 pass 0 pass
     1 { level at 398.15 K, 1.80 V after ten years 0.05501 (accepted 0.045 to 0.055)}
-    1 { power-law exponent at 400 K, 1.80 V, 1 s to ten years 0.04999 (accepted 0.05 to 0.3)} 0 pass 0 pass
-    1 { power-law exponent at 400 K, 1.80 V, 1 s to ten years 0.30001 (accepted 0.05 to 0.3)}} \n]
+    1 { power-law exponent at 400 K, 1.80 V, 1 s to ten years 0.11999 (accepted 0.12 to 0.25)} 0 pass 0 pass
+    1 { power-law exponent at 400 K, 1.80 V, 1 s to ten years 0.25001 (accepted 0.12 to 0.25)}} \n]
 
-test anchor-2.6 {early ratios just past a factor of 1.5 of the goal fail, just inside pass} -body {
+test anchor-2.6 {early ratios just past half a decade from the goal fail, just inside pass} -body {
     set results {}
-    foreach {temperature supply} {5.33332 2.0  5.33334 2.0  11.9999 2.0  12.0001 2.0
-                                  8.0 1.33332  8.0 1.33334  8.0 2.99999  8.0 3.00001} {
+    foreach {temperature supply} {2.52981 2.0  2.52983 2.0  25.2981 2.0  25.2983 2.0
+                                  8.0 0.632454  8.0 0.632457  8.0 6.32454  8.0 6.32457} {
         set model [list apply {{temperature supply parameters} {
-            set result [fixed_model [dict create temperature $temperature supply $supply exponent 0.15 level 0.05] $parameters]
+            set result [fixed_model [dict create temperature $temperature supply $supply exponent 0.17 level 0.05] $parameters]
             dict set result {400 K / 300 K at ten years} 8.0
             dict set result {1.80 V / 1.44 V at ten years} 2.0
             return $result

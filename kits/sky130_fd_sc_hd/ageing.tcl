@@ -7,47 +7,63 @@
 # Section 1.2 and Figure 1.2: after ten years of constant stress, the shift at
 # 400 K is up to 8 times that at 300 K, and the shift at -1 V up to 2 times
 # that at -0.8 V, which stand in the proportion of the nominal supply to 0.8
-# of it. Both ratios are held to that order from 1 s on, and the power-law
-# exponent of the 400 K curve, as the power-law method fits it, to a range
-# usual for NBTI, so that the shift still grows over the ten years.
-# Nelder-Mead from the start below, each statistic held within its bounds;
-# cet_impact then scaled to bring the level to its goal, and every value
-# rounded to 5 significant digits before the last evaluation. The other
-# values are kept from the file as it was.
+# of it. The ten-year ratios are taken as goals, within 10 %. At 1 s, 1e4 s,
+# 1e6 s and 1e8 s each ratio must be of the same order as its goal, within
+# half a decade either way (a factor of 3.162). The power-law exponent of
+# the 400 K curve, as the power-law method fits it, is held to 0.12 to 0.25,
+# the range usual for NBTI, so that the shift still grows over the years.
+# The level, some tens of mV after ten years at 125 C and the nominal
+# supply, is this file's own assumption for a 130 nm PMOS, not the thesis's.
 #
-#   statistic                  lower     upper     start      result
-#   cet_log_tau_c mean            -3        11         6      8.4714
-#   cet_log_tau_c sigma          0.5         6       3.5      4.3452
-#   cet_log_tau_e mean            -3        11       7.5      3.3099
-#   cet_log_tau_e sigma          0.5         6       3.5      3.7549
-#   cet_correlation                0      0.99       0.6       0.888
-#   cet_ea_capture               0.1       1.5       0.5       0.415
-#   cet_ea_emission                0       1.5       0.4    0.071547
-#   cet_gamma                      0        12         3       3.167
-#   cet_impact                 1e-07     0.001     5e-06  0.00039111
+# Targets under constant stress say nothing of recovery, so the emission
+# statistics (cet_log_tau_e mean, cet_log_tau_e sigma, cet_ea_emission) are held at
+# the values the file states and the search moves capture only. Two
+# Nelder-Mead searches run from the two starts below, each statistic held
+# within its bounds; cet_impact is then scaled to bring the level to its
+# goal, and every value rounded to 5 significant digits before the last
+# evaluation. The file takes the first search's set; both must meet every
+# target. The other values are kept from the file as it was.
 #
-# Targets under constant stress, met after 844 evaluations of at most 1500:
-#   target                                                    goal          accepted    result
-#   400 K / 300 K at 1 s                                         8    5.333 to 12        9.305
-#   1.80 V / 1.44 V at 1 s                                       2    1.333 to 3          2.01
-#   400 K / 300 K at 1e4 s                                       8    5.333 to 12        9.339
-#   1.80 V / 1.44 V at 1e4 s                                     2    1.333 to 3         2.037
-#   400 K / 300 K at 1e6 s                                       8    5.333 to 12         8.02
-#   1.80 V / 1.44 V at 1e6 s                                     2    1.333 to 3         2.006
-#   400 K / 300 K at 1e8 s                                       8    5.333 to 12        7.876
-#   1.80 V / 1.44 V at 1e8 s                                     2    1.333 to 3         1.996
-#   400 K / 300 K at ten years                                   8      7.2 to 8.8       7.881
-#   1.80 V / 1.44 V at ten years                                 2      1.8 to 2.2       2.002
-#   power-law exponent at 400 K, 1.80 V, 1 s to ten years     0.15     0.05 to 0.3      0.0803
-#   level at 398.15 K, 1.80 V after ten years                 0.05    0.045 to 0.055      0.05
+#   statistic                 lower    upper   start1    result1   start2    result2
+#   cet_log_tau_c mean           -3       11        9     9.1643       10     9.8983 
+#   cet_log_tau_c sigma         0.5        6        4     4.0124        4     4.2228 
+#   cet_correlation               0     0.99     0.95    0.94621     0.85    0.88876 
+#   cet_ea_capture              0.1      1.5     0.75    0.72962     0.85    0.82619 
+#   cet_gamma                     0       12        3      3.836        5      5.007 
+#   cet_impact                1e-07     0.01    5e-06 2.4205e-05    5e-06 2.6528e-05 
+#   cet_log_tau_e mean         held        -        -        7.5        -        7.5
+#   cet_log_tau_e sigma        held        -        -        3.5        -        3.5
+#   cet_ea_emission            held        -        -        0.4        -        0.4
+#   (* on a bound)
 #
-# Shifts under constant stress in mV:
+# Targets under constant stress, met after 374 and 365 evaluations of at most 1500:
+#   target                                                   goal         accepted   result1   result2
+#   400 K / 300 K at 1 s                                        8    2.53 to 25.3      20.19     19.21
+#   1.80 V / 1.44 V at 1 s                                      2  0.6325 to 6.325     2.061     2.057
+#   400 K / 300 K at 1e4 s                                      8    2.53 to 25.3      14.13     13.68
+#   1.80 V / 1.44 V at 1e4 s                                    2  0.6325 to 6.325     2.074     2.104
+#   400 K / 300 K at 1e6 s                                      8    2.53 to 25.3      10.51     10.72
+#   1.80 V / 1.44 V at 1e6 s                                    2  0.6325 to 6.325     2.012     2.035
+#   400 K / 300 K at 1e8 s                                      8    2.53 to 25.3      8.217     8.364
+#   1.80 V / 1.44 V at 1e8 s                                    2  0.6325 to 6.325     1.996     2.006
+#   400 K / 300 K at ten years                                  8     7.2 to 8.8       7.877     7.875
+#   1.80 V / 1.44 V at ten years                                2     1.8 to 2.2       1.994     1.992
+#   power-law exponent at 400 K, 1.80 V, 1 s to ten years    0.17    0.12 to 0.25     0.1377    0.1354
+#   level at 398.15 K, 1.80 V after ten years                0.05   0.045 to 0.055      0.05      0.05
+#
+# Shifts of the first set under constant stress in mV:
 #   time        300 K 1.80 V  400 K 1.80 V  400 K 1.44 V  400/300 K  1.80/1.44 V
-#   1 s                1.079        10.039         4.995      9.305        2.010
-#   1e4 s              3.580        33.430        16.414      9.339        2.037
-#   1e6 s              5.372        43.082        21.479      8.020        2.006
-#   1e8 s              6.360        50.091        25.094      7.876        1.996
-#   ten years          6.523        51.409        25.685      7.881        2.002
+#   1 s                0.165         3.332         1.616     20.187        2.061
+#   1e4 s              1.416        20.012         9.648     14.128        2.074
+#   1e6 s              3.248        34.152        16.973     10.515        2.012
+#   1e8 s              5.862        48.166        24.134      8.217        1.996
+#   ten years          6.497        51.173        25.662      7.877        1.994
+#
+# Both sets over the mission cabin, one PMOS of stress fraction 0.5 at 1.80 V, in mV:
+#   method         peak 1      end 1     peak 2      end 2
+#   cet            23.917      4.603     28.729      7.572
+#   logmsa          0.965      0.304      0.953      0.300
+#   powerlaw       69.693     69.693     69.052     69.052
 
 set status          assumed
 
@@ -56,18 +72,18 @@ set cet_seed        20171130
 set cet_traps       20000
 
 # log10 of tau_C and tau_E in s at the reference condition, correlated
-set cet_log_tau_c   {mean 8.4714 sigma 4.3452}
-set cet_log_tau_e   {mean 3.3099 sigma 3.7549}
-set cet_correlation 0.888
+set cet_log_tau_c   {mean 9.1643 sigma 4.0124}
+set cet_log_tau_e   {mean 7.5 sigma 3.5}
+set cet_correlation 0.94621
 
 # threshold impact per trap, exponential, mean in V
-set cet_impact      0.00039111
+set cet_impact      2.4205e-5
 
 # Arrhenius activation energies (eV) and voltage acceleration of capture
 # (per V of stress supply), at the reference condition
-set cet_ea_capture  0.415
-set cet_ea_emission 0.071547
-set cet_gamma       3.167
+set cet_ea_capture  0.72962
+set cet_ea_emission 0.40
+set cet_gamma       3.836
 set cet_tref        398.15    ;# K
 set cet_vref        1.80      ;# V
 

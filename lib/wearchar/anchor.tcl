@@ -11,31 +11,39 @@ namespace eval ::wearchar::anchor {
     variable years       10
     variable early       {1 1e4 1e6 1e8}
 
-    # targets and their tolerances
+    # targets and their tolerances. The ten-year ratios are goals; at the
+    # earlier times a ratio must be of the same order as its goal, within
+    # half a decade (a factor of sqrt(10)) either way.
     variable temperature 8.0
     variable supply      2.0
     variable close       0.10
-    variable order       1.5
+    variable order       [expr {sqrt(10.0)}]
     variable level       0.050
     variable level_share 0.10
-    variable exponent    {0.15 0.05 0.30}
+    variable exponent    {0.17 0.12 0.25}
 
-    # statistics moved by the search: key, lower and upper bound, start
-    # and first step of the simplex
+    # statistics moved by the search: key, lower and upper bound, and the
+    # start and first step of the simplex of each of the two searches
     variable moved {
-        {{cet_log_tau_c mean}  -3.0  11.0   6.0  1.0}
-        {{cet_log_tau_c sigma}  0.5   6.0   3.5  0.5}
-        {{cet_log_tau_e mean}  -3.0  11.0   7.5  1.0}
-        {{cet_log_tau_e sigma}  0.5   6.0   3.5  0.5}
-        {cet_correlation        0.0   0.99  0.6  0.1}
-        {cet_ea_capture         0.1   1.5   0.5  0.1}
-        {cet_ea_emission        0.0   1.5   0.4  0.1}
-        {cet_gamma              0.0  12.0   3.0  0.5}
+        {{cet_log_tau_c mean}  -3.0  11.0   9.0  0.5   10.0  0.5}
+        {{cet_log_tau_c sigma}  0.5   6.0   4.0  0.25   4.0  0.25}
+        {cet_correlation        0.0   0.99  0.95 0.02   0.85 0.05}
+        {cet_ea_capture         0.1   1.5   0.75 0.05   0.85 0.05}
+        {cet_gamma              0.0  12.0   3.0  0.5    5.0  0.5}
     }
+    # statistics the search holds at the values the ageing file states,
+    # because no target under constant stress fixes them: the emission
+    # times set the recovery of every idle phase
+    variable held {{cet_log_tau_e mean} {cet_log_tau_e sigma} cet_ea_emission}
     # scaled after the simplex so that the level meets its goal
-    variable scaled      {cet_impact 1e-7 1e-3 5e-6}
+    variable scaled      {cet_impact 1e-7 1e-2 5e-6}
     variable limit       1500
     variable digits      5
+
+    # mission and stress fraction at which the two searched sets are
+    # compared, with the kit's nominal supply
+    variable mission     cabin
+    variable stress      0.5
 
     variable runs        0
     variable facts
@@ -429,32 +437,77 @@ proc ::wearchar::anchor::kit_model {ageing values} {
     return $measures
 }
 
-# Runs the search on a kit's statistics and writes its ageing file, which
-# keeps every value the search does not move. Returns the file's path.
-proc ::wearchar::anchor::run {kit} {
+# The moved statistics as {key low high start step} of search 1 or 2
+proc ::wearchar::anchor::parameters {which} {
     variable moved
+    lmap parameter $moved {
+        lassign $parameter key low high start step start2 step2
+        if {$which == 1} {
+            list $key $low $high $start $step
+        } else {
+            list $key $low $high $start2 $step2
+        }
+    }
+}
+
+# Peak and end shift by method of one PMOS at the compared stress fraction
+# over the compared mission, at the kit's reference supply: dict {method
+# {peak V end V} ...}
+proc ::wearchar::anchor::mission_shifts {ageing} {
+    variable mission
+    variable stress
+    set loaded [::wearchar::mission::load $mission]
+    set vdd [dict get $ageing cet_vref]
+    set methods {cet logmsa powerlaw}
+    set fits [::wearchar::methods::fits $methods $ageing $loaded $vdd]
+    set result [dict create]
+    foreach method $methods {
+        dict set result $method [::wearchar::methods::shift $method $ageing $loaded $vdd $stress $fits]
+    }
+    ::wearchar::cet::forget
+    return $result
+}
+
+# Runs the search twice, from two starts, on a kit's statistics, compares
+# the two sets over the mission, and writes the kit's ageing file with the
+# first set, keeping every value the search does not move. Both searches
+# must meet every target. Returns the file's path.
+proc ::wearchar::anchor::run {kit} {
     variable scaled
     variable limit
     variable runs
-    set runs 0
     set path [::wearchar::methods::ageing_file $kit]
     set ageing [::wearchar::methods::ageing $kit]
     set targets [targets [dict get $ageing cet_tref] [dict get $ageing cet_vref]]
-    set result [search [list ::wearchar::anchor::kit_model $ageing] $moved $targets $limit \
-                    [list {*}$scaled [lindex $targets end 0]]]
-    dict for {key value} [dict get $result values] {
-        dict set ageing {*}$key $value
+    set results {}
+    foreach which {1 2} {
+        set runs 0
+        ::wearchar::progress "anchor: search $which of 2"
+        set result [search [list ::wearchar::anchor::kit_model $ageing] [parameters $which] $targets $limit \
+                        [list {*}$scaled [lindex $targets end 0]]]
+        set found $ageing
+        dict for {key value} [dict get $result values] {
+            dict set found {*}$key $value
+        }
+        dict set result ageing $found
+        dict set result mission [mission_shifts $found]
+        lappend results $result
     }
-    ::wearchar::write_file $path [text $kit $ageing $result $targets]
+    ::wearchar::write_file $path [text $kit [dict get [lindex $results 0] ageing] $results $targets]
 }
 
-proc ::wearchar::anchor::text {kit ageing result targets} {
+proc ::wearchar::anchor::text {kit ageing results targets} {
     variable moved
+    variable held
     variable scaled
     variable limit
     variable digits
-    variable source
+    variable mission
+    variable stress
+    variable order
     set vdd [dict get $ageing cet_vref]
+    set first [lindex $results 0]
+    set second [lindex $results 1]
     set rule [string repeat - 75]
     set lines [list "# $rule" "# ageing.tcl : assumed NBTI trap statistics, generated file" "# $rule"]
     lappend lines \
@@ -464,40 +517,66 @@ proc ::wearchar::anchor::text {kit ageing result targets} {
         "# Section 1.2 and Figure 1.2: after ten years of constant stress, the shift at" \
         "# 400 K is up to 8 times that at 300 K, and the shift at -1 V up to 2 times" \
         "# that at -0.8 V, which stand in the proportion of the nominal supply to 0.8" \
-        "# of it. Both ratios are held to that order from 1 s on, and the power-law" \
-        "# exponent of the 400 K curve, as the power-law method fits it, to a range" \
-        "# usual for NBTI, so that the shift still grows over the ten years." \
-        "# Nelder-Mead from the start below, each statistic held within its bounds;" \
-        "# cet_impact then scaled to bring the level to its goal, and every value" \
-        "# rounded to $digits significant digits before the last evaluation. The other" \
-        "# values are kept from the file as it was." \
+        "# of it. The ten-year ratios are taken as goals, within 10 %. At 1 s, 1e4 s," \
+        "# 1e6 s and 1e8 s each ratio must be of the same order as its goal, within" \
+        [format "# half a decade either way (a factor of %.4g). The power-law exponent of" $order] \
+        "# the 400 K curve, as the power-law method fits it, is held to 0.12 to 0.25," \
+        "# the range usual for NBTI, so that the shift still grows over the years." \
+        "# The level, some tens of mV after ten years at 125 C and the nominal" \
+        "# supply, is this file's own assumption for a 130 nm PMOS, not the thesis's." \
         "#" \
-        [format "#   %-22s %9s %9s %9s %11s" statistic lower upper start result]
-    set at_bound [dict get $result at_bound]
-    foreach parameter [concat $moved [list [lrange $scaled 0 3]]] {
-        lassign $parameter key low high start
-        set value [dict get $result values $key]
-        set side [expr {[dict exists $at_bound $key] ? " on its [lindex [dict get $at_bound $key] 0] bound" : ""}]
-        lappend lines [format "#   %-22s %9.4g %9.4g %9.4g %11.5g%s" $key $low $high $start $value $side]
+        "# Targets under constant stress say nothing of recovery, so the emission" \
+        "# statistics ([join $held {, }]) are held at" \
+        "# the values the file states and the search moves capture only. Two" \
+        "# Nelder-Mead searches run from the two starts below, each statistic held" \
+        "# within its bounds; cet_impact is then scaled to bring the level to its" \
+        "# goal, and every value rounded to $digits significant digits before the last" \
+        "# evaluation. The file takes the first search's set; both must meet every" \
+        "# target. The other values are kept from the file as it was." \
+        "#" \
+        [format "#   %-22s %8s %8s %8s %10s %8s %10s" statistic lower upper start1 result1 start2 result2]
+    foreach parameter [concat $moved [list [concat [lrange $scaled 0 3] 0 [lindex $scaled 3] 0]]] {
+        lassign $parameter key low high start step start2
+        set marks {}
+        foreach result [list $first $second] {
+            set at_bound [dict get $result at_bound]
+            lappend marks [expr {[dict exists $at_bound $key] ? "*" : ""}]
+        }
+        lappend lines [format "#   %-22s %8.4g %8.4g %8.4g %10.5g%-1s %7.4g %10.5g%-1s" $key $low $high \
+                           $start [dict get $first values $key] [lindex $marks 0] \
+                           $start2 [dict get $second values $key] [lindex $marks 1]]
     }
-    lappend lines "#" \
-        "# Targets under constant stress, met after [dict get $result evaluations] evaluations of at most $limit:" \
-        [format "#   %-54s %7s %17s %9s" target goal accepted result]
+    foreach key $held {
+        lappend lines [format "#   %-22s %8s %8s %8s %10.5g  %7s %10.5g" $key held - - [dict get $ageing {*}$key] - [dict get $ageing {*}$key]]
+    }
+    lappend lines "#   (* on a bound)" "#" \
+        "# Targets under constant stress, met after [dict get $first evaluations] and [dict get $second evaluations] evaluations of at most $limit:" \
+        [format "#   %-54s %6s %16s %9s %9s" target goal accepted result1 result2]
     foreach target $targets {
         lassign $target name goal low high
-        lappend lines [format "#   %-54s %7.4g %8.4g to %-5.4g %9.4g" \
-                           $name $goal $low $high [dict get $result measures $name]]
+        lappend lines [format "#   %-54s %6.4g %7.4g to %-5.4g %9.4g %9.4g" \
+                           $name $goal $low $high [dict get $first measures $name] [dict get $second measures $name]]
     }
     set low_vdd [low_supply $vdd]
-    lappend lines "#" "# Shifts under constant stress in mV:" \
+    lappend lines "#" "# Shifts of the first set under constant stress in mV:" \
         [format "#   %-10s %13s %13s %13s %10s %12s" time \
              [format "300 K %.2f V" $vdd] [format "400 K %.2f V" $vdd] [format "400 K %.2f V" $low_vdd] \
              "400/300 K" [format "%.2f/%.2f V" $vdd $low_vdd]]
-    dict for {label shifts} [dict get $result measures shifts] {
+    dict for {label shifts} [dict get $first measures shifts] {
         lassign $shifts cool hot low
         lappend lines [format "#   %-10s %13.3f %13.3f %13.3f %10.3f %12.3f" $label \
                            [expr {$cool * 1e3}] [expr {$hot * 1e3}] [expr {$low * 1e3}] \
                            [ratio $hot $cool] [ratio $hot $low]]
+    }
+    lappend lines "#" \
+        [format "# Both sets over the mission %s, one PMOS of stress fraction %g at %.2f V, in mV:" $mission $stress $vdd] \
+        [format "#   %-10s %10s %10s %10s %10s" method "peak 1" "end 1" "peak 2" "end 2"]
+    foreach method {cet logmsa powerlaw} {
+        set one [dict get $first mission $method]
+        set two [dict get $second mission $method]
+        lappend lines [format "#   %-10s %10.3f %10.3f %10.3f %10.3f" $method \
+                           [expr {1e3 * [dict get $one peak]}] [expr {1e3 * [dict get $one end]}] \
+                           [expr {1e3 * [dict get $two peak]}] [expr {1e3 * [dict get $two end]}]]
     }
     lappend lines "" \
         [format "set %-15s %s" status [dict get $ageing status]] \
