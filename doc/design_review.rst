@@ -460,20 +460,20 @@ Two changes to the plan were reviewed by one reviewer who had no part in them an
      - high
      - Every target of the search is under constant stress, so recovery is free. The searched set (log10 tau_E mean 3.31, emission activation energy 0.072 eV, from `make anchor` on the unmerged branch i17-stats, commit 96211ea) and a second set with log10 tau_E mean 7.31 meet the same targets, and their cabin end shifts differ elevenfold (the reviewer's own recomputation of the map), while logmsa, whose tau_C and tau_E are the list's geometric means, fell to 0.002 mV against CET's 11 mV on a21oi_2's X4 (`shift` on that branch).
      - Hold the emission statistics at stated values and search only capture, gamma and the impact, or add a recovery anchor with a stated source, and give the cabin results of a second set that meets the anchor.
-     - none yet
-     - open, wearchar:kit:anchor
+     - anchor-1.4, the header of kits/sky130_fd_sc_hd/ageing.tcl
+     - emission held (Section 10); the spread stays open as R1, wearchar:kit:anchor
    * - X2
      - medium
      - The searched power-law exponent at 400 K was 0.080 (`make anchor` on the branch i17-stats), below the usual 1/6 to 0.25 for NBTI, so the shift barely grows over the mission and the power law extrapolates unlike the one automotive teams use.
      - Narrow the accepted exponent to 0.12 to 0.25, or add a growth target.
-     - none yet
-     - open, wearchar:kit:anchor
+     - anchor-1.1, anchor-2.5
+     - covered, exponent 0.12 to 0.25 (Section 10, R6 on the late slope)
    * - X3
      - low
      - The thesis gives its ratios as "up to" 8 and 2, while the searched set reached 9.3 at 1 s (the same run), and the 50 mV level is the kit file's own assumption, not the thesis's.
      - State the level's source apart from the anchor, and decide whether the ratios are bounds or goals.
-     - none yet
-     - open, wearchar:kit:anchor
+     - the header of kits/sky130_fd_sc_hd/ageing.tcl, README Section 1
+     - covered, the ten-year ratios are goals and the level is the file's own (Section 10, R5)
    * - X4
      - medium
      - With `netlist` naming the characterised file, signoff's arcs check simulates the very netlist that was characterised, and a library built from the schematic still meets 10 % (8.78 % on the CI cells in the CI run at af7a84f).
@@ -497,4 +497,62 @@ Two changes to the plan were reviewed by one reviewer who had no part in them an
      - The fresh_typ measurement ran signoff's reference check only.
      - The CI run of this change runs every check of signoff on the rebuilt libraries.
      - the signoff stage of `make check`
+     - covered
+
+10 Review of the trap statistics with emission held
+===================================================
+
+The second version of the anchored statistics was reviewed by one reviewer who had no part in it and was given only the requirements (the specification of statistics anchored to the thesis's Figure 1.2, the thesis, and the plan's Section 6), the findings X1 to X3 of Section 9 and a description of the change with its measurements. The change held the emission statistics at the values the file stated (log10 tau_E mean 7.5 and spread 3.5, emission activation energy 0.40 eV) and searched the mean and spread of log10 tau_C, the correlation, the capture activation energy and gamma. It accepted the power-law exponent from 0.12 to 0.25, and it read "of that order" at 1 s, 1e4 s, 1e6 s and 1e8 s as within a factor of sqrt(10) of the goal. The measurements behind that band came from runs on the branch on 2026-12-21 between 16:35 and 17:00 UTC. Under the factor of 1.5 of Section 9, a search from the file's old values ended after 244 evaluations at an exponent of 0.79. Searches from four other starts met every ratio, but their exponents were 0.083 to 0.106. A scan over capture mean 7 to 12, spread 3 to 4 and correlation 0.8 to 0.99 bisected the capture activation energy to a ten-year temperature ratio of 8. It found the ratio at 1 s at 15 or more wherever the exponent was 0.12 or more. The reviewer reproduced the committed file byte for byte with `bin/anchor` and every figure of its header. It found the held emission values, the failure by name of a search that misses, the level's stated source and the anchor facts of the shift files sound. The findings, R1 to R7, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 28 28 18 14
+
+   * - finding
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - R1
+     - high
+     - Holding emission does not close X1. With correlation, capture activation energy and gamma free, sets that meet every target give CET cabin peaks at stress 0.5 from 1.1 to 37.9 mV (the reviewer's own runs of the product), while the power law stays at 66 to 71 mV. The chosen set was not even the search's own minimum of the cost. The thesis (Section 3.1.3) calls capture and emission times weakly correlated and usually of the same order, while the chosen set has a correlation of 0.946 and a capture mean 1.66 decades above the emission mean.
+     - The search now also looks for the least and the greatest CET peak over the cabin mission among statistics that meet every target, from starts near the reviewer's extreme sets, and the header prints the chosen set beside both: 1.31 / 0.02 mV and 37.42 / 17.44 mV against 23.92 / 4.60 mV (`make anchor` at the landing commit). No bound from Section 3.1.3 or recovery anchor with a source is built. With a correlation of at most 0.5 the reviewer found no set that met every target.
+     - anchor-2.8, anchor-2.9, the header of kits/sky130_fd_sc_hd/ageing.tcl
+     - open, wearchar:kit:anchor
+   * - R2
+     - medium
+     - The log law falls from 22.2 to 0.97 mV at the cabin peak (CET 48.4 and 23.9 mV), because its tau_C, the geometric mean of the trap list, is now 1.4e9 s. Its fit puts beta on the upper bound of 1 with an rms residual of 22.3 mV. Every set that meets the targets gives 1.5 mV or less.
+     - The miss is listed as wearchar:logmsa:beta_bound. logmsa-4.7 and shift-5.1 report it as a listed miss and fail once the row is stale, instead of pinning the new values. The reading of the thesis's averaged tau is not changed.
+     - logmsa-4.7, shift-5.1, signoff/pending
+     - open, wearchar:logmsa:beta_bound
+   * - R3
+     - medium
+     - Twelve unit tests failed at the reviewed commit: anchor-1.2, 2.2, 2.4 and 3.1, and eight in the cet, logmsa and shift tests.
+     - The header's prose no longer matches the target table's title, the expected messages follow the new bands, and the values that follow the statistics were taken again. anchor-3.1 keeps its 0.2 % against the trap-by-trap computation. At 1e4 s the map's binning misses that by 0.42 %, listed as wearchar:cet:map_binning.
+     - the unit tests of `make check`
+     - covered, wearchar:cet:map_binning open
+   * - R4
+     - medium
+     - Each ratio is taken at one level of the other variable. With the chosen set, the supply ratio at 300 K is 2.79 and the temperature ratio at 1.44 V is 11.0 after ten years, while the thesis's "up to" covers every curve of its figure.
+     - The header prints both ratios at the other condition. As targets they were met only from one start, by a set whose cabin peak was 0.52 mV (runs on the branch at about 18:20 UTC), so they are not searched for.
+     - anchor-1.6
+     - printed, not a target
+   * - R5
+     - low
+     - The early band of sqrt(10) is wider than the data force. The reviewer found a set that meets every target with every early ratio within a factor of 2, with the exponent at 0.1201 and the supply ratios at the edge. The header repeated "up to 8" above a ratio of 20.19 at 1 s.
+     - The header says that the temperature ratio can exceed the thesis's 8 at short times. Searches with a factor of 2 from three starts failed (runs on the branch at about 18:20 UTC), so the band stays the reading of "of that order".
+     - anchor-2.6
+     - covered
+   * - R6
+     - low
+     - The exponent is met only as a fit over the whole span. The local exponent of the 400 K curve is 0.053 from 1e8 s to ten years, and the power law overshoots CET at ten years by 36 %.
+     - The header prints the late local exponent and no longer says that the shift grows over the years.
+     - the header of kits/sky130_fd_sc_hd/ageing.tcl
+     - covered
+   * - R7
+     - low
+     - README pointed to a Section 10 of this record that did not exist.
+     - This section.
+     - none
      - covered

@@ -729,3 +729,146 @@ The trap statistics are those of Section 9, so each PMOS keeps its shift; the ex
      - +3.30 / +3.27 %
      - +5.63 / +5.56 %
      - +1.44 / +1.43 %
+
+15 Anchored trap statistics
+===========================
+
+From this section on, the trap statistics are the ones that `make anchor` chose against the thesis's Figure 1.2 (README Section 1). The emission statistics are those of Section 9, and capture is slower, spread wider and more strongly activated (log10 tau_C mean 9.1643 and spread 4.0124 against 6.0 and 3.5, capture activation energy 0.72962 eV against 0.50, gamma 3.836 /V against 3.0). Ten years of constant stress then give a shift at 400 K 7.88 times that at 300 K (1.35 before) and a shift at 1.80 V 1.99 times that at 1.44 V. The shifts under constant stress, from `::wearchar::cet::constant` on the committed statistics, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - 1 s
+     - 1e4 s
+     - 1e6 s
+     - 1e8 s
+     - ten years
+   * - 300 K, 1.80 V
+     - 0.17 mV
+     - 1.42 mV
+     - 3.25 mV
+     - 5.86 mV
+     - 6.50 mV
+   * - 400 K, 1.80 V
+     - 3.33 mV
+     - 20.01 mV
+     - 34.15 mV
+     - 48.17 mV
+     - 51.17 mV
+   * - 400 K, 1.60 V
+     - 2.26 mV
+     - 13.59 mV
+     - 23.55 mV
+     - 33.36 mV
+     - 35.44 mV
+   * - 400 K, 1.44 V
+     - 1.62 mV
+     - 9.65 mV
+     - 16.97 mV
+     - 24.13 mV
+     - 25.66 mV
+   * - ratio 400 K to 300 K
+     - 20.19
+     - 14.13
+     - 10.51
+     - 8.22
+     - 7.88
+   * - ratio 1.80 V to 1.60 V at 400 K
+     - 1.47
+     - 1.47
+     - 1.45
+     - 1.44
+     - 1.44
+   * - ratio 1.80 V to 1.44 V at 400 K
+     - 2.06
+     - 2.07
+     - 2.01
+     - 2.00
+     - 1.99
+
+`make study` ran on a clean clone of commit 7e0b4cc (cores 2 to 7, WEARCHAR_JOBS=6, 17:10 to 17:51 UTC). That commit holds the statistics committed since, under a header that was worded again later without a change of value. It passed 30 of its 31 stages. signoff failed only on the rebuilt item, the three aged samples were copied from that run, and `signoff run signoff/sky130_study.toml` on the same libraries then ended in SIGNOFF PASS (rebuilt 3 of 3, liberty 170 of 170, reference 1 of 1, logic 60 of 60, arcs 1380 of 1380). The unseen-point gate passed at every corner, clkinv_8's energy tables standing in signoff/pending with their new errors. The fresh corners do not depend on the statistics, so the kit medians of Section 14 stand.
+
+The peak and end shift of each PMOS of a21oi_2 over the cabin mission, with A1 at 0.3 and B1 at 0.8, from the shift file of that run, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PMOS
+     - stress fraction
+     - cet peak / end
+     - logmsa peak / end
+     - powerlaw peak / end
+   * - X5, X9
+     - 0.70
+     - 28.60 / 5.53 mV
+     - 1.49 / 0.44 mV
+     - 69.69 / 69.69 mV
+   * - X7, X8
+     - 0.50
+     - 23.92 / 4.60 mV
+     - 0.96 / 0.30 mV
+     - 69.69 / 69.69 mV
+   * - X4, X6
+     - 0.17
+     - 13.68 / 2.46 mV
+     - 0.28 / 0.10 mV
+     - 69.69 / 69.69 mV
+
+The power law (a = 4.7045 mV, b = 0.13774) treats every PMOS as stressed at 400 K for the whole ten years, so it stands about three times above CET's peak. The log law's fit puts beta on its upper bound with an rms residual of 22.3 mV, because tau_C, the geometric mean of the trap list, is now 1.4e9 s and ln(1 + t/tau_C) stays nearly linear over the mission. That miss stands in signoff/pending as wearchar:logmsa:beta_bound. The mean delay change of each cell at the kit's middle slew and load, from `wearchar delays` on each aged corner, is given in the following table beside the run of Section 14, which had the statistics of Section 9 on the same extracted netlists. fresh_hot does not depend on the statistics and is that of Section 14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fresh_hot
+     - cet, before / anchored
+     - powerlaw, before / anchored
+     - logmsa, before / anchored
+   * - sky130_fd_sc_hd__a21oi_2
+     - 118.471 ps
+     - +3.89 / +1.65 %
+     - +6.93 / +6.03 %
+     - +1.51 / +0.06 %
+   * - sky130_fd_sc_hd__buf_1
+     - 152.233 ps
+     - +3.45 / +1.67 %
+     - +5.82 / +5.06 %
+     - +1.55 / +0.07 %
+   * - sky130_fd_sc_hd__clkinv_8
+     - 69.238 ps
+     - +3.64 / +1.79 %
+     - +6.03 / +5.27 %
+     - +1.66 / +0.07 %
+   * - sky130_fd_sc_hd__fa_1
+     - 424.209 ps
+     - +4.34 / +1.90 %
+     - +7.63 / +6.60 %
+     - +1.76 / +0.07 %
+   * - sky130_fd_sc_hd__inv_1
+     - 107.964 ps
+     - +3.11 / +1.50 %
+     - +5.25 / +4.57 %
+     - +1.40 / +0.06 %
+   * - sky130_fd_sc_hd__mux2i_1
+     - 160.921 ps
+     - +3.94 / +1.88 %
+     - +6.72 / +5.83 %
+     - +1.74 / +0.07 %
+   * - sky130_fd_sc_hd__nand2_1
+     - 124.632 ps
+     - +2.83 / +1.37 %
+     - +4.77 / +4.15 %
+     - +1.27 / +0.05 %
+   * - sky130_fd_sc_hd__nor2_1
+     - 125.137 ps
+     - +4.22 / +1.75 %
+     - +7.53 / +6.53 %
+     - +1.61 / +0.06 %
+   * - sky130_fd_sc_hd__o211ai_4
+     - 117.425 ps
+     - +3.27 / +1.55 %
+     - +5.63 / +5.56 %
+     - +1.44 / +0.06 %
+
+With these statistics the seven cool idle years of the cabin mission recover most of what the three hot years built, and CET's mission-aware delay change falls to between a quarter and a third of the flat power-law margin. That ratio holds for the chosen set only. The header of the ageing file gives two other sets that meet every target, with CET cabin peaks of 1.31 and 37.42 mV at stress fraction 0.5 against 23.92 mV, while the power law stays between 66 and 70 mV, so the anchor does not yet settle how far the flat margin overshoots (wearchar:kit:anchor in signoff/pending).

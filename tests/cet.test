@@ -48,7 +48,7 @@ test cet-1.2 {the kit's seed gives fixed first values and a fixed first trap} -b
     set ageing_kit [::wearchar::methods::ageing sky130_fd_sc_hd]
     list [::wearchar::cet::splitmix64 [dict get $ageing_kit cet_seed] 2] \
          [lmap value [lrange [::wearchar::cet::traps $ageing_kit] 0 5] {format %.10g $value}]
-} -result {{15489820226130021528 11037049325214549009} {6.377627564 1.112043456 4.306868322e-05 9.798286701 3.795998522 0.0001299913982}}
+} -result {{15489820226130021528 11037049325214549009} {7.23089014 5.516491882 2.66543294e-06 10.3895601 8.162316232 8.04490244e-06}}
 
 test cet-1.3 {the same seed gives the same traps, another seed others} -body {
     set one [::wearchar::cet::generate 7 50 2 2 3 2 0.5 1e-4]
@@ -153,7 +153,7 @@ test cet-2.5 {the kit's map keeps its weight and lies on the stated grid} -body 
         [lmap {c e w} [dict get $map bins] {set c}] [lmap {c e w} [dict get $map bins] {set e}]]]
     list [dict get $map traps] [expr {[llength $taus] <= 128}] \
          [format %.4g [lindex $taus 0]] [format %.4g [lindex $taus end]]
-} -result {20000 1 1.197e-09 8.354e+10}
+} -result {20000 1 1.843e-07 8.354e+10}
 
 # ---------------------------------------------------------------------------
 # Occupancy
@@ -421,7 +421,7 @@ test cet-5.6 {a difference just past 1e-6 relative fails, one just inside passes
          [lsearch -all -inline [split $output \n] {* shift differs *}] [cet_point $inside]
 } -cleanup {
     file delete $past $inside
-} -result {1 {{cet point: 1.80 V end shift differs from the plain computation by more than 1e-6 relative} {cet point: 1.98 V end shift differs from the plain computation by more than 1e-6 relative}} {0 {{cet point: 1.98 V end 0.686586883 mV product, 0.686587509 mV plain} {cet point: pass}}}}
+} -result {1 {{cet point: 1.80 V end shift differs from the plain computation by more than 1e-6 relative} {cet point: 1.98 V end shift differs from the plain computation by more than 1e-6 relative}} {0 {{cet point: 1.98 V end 0.813015667 mV product, 0.813016294 mV plain} {cet point: pass}}}}
 
 # The edge zone of the low tau_C edge ends at log10 tau_C -8.375; the
 # list's two traps there are moved just outside it and just inside it. Just

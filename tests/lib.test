@@ -115,9 +115,10 @@ test lib-1.5 {a shift file whose logmsa fit lacks at_bound stops lib naming the 
         [string map [list $path FILE] $message]
 } -result {1 {wearchar: FILE: shift file lacks 'at_bound' in its logmsa fit}}
 
-test lib-1.6 {a shift file without the anchor stops lib naming the file} -constraints pdk -setup {
-    set work [scratch_work lib6]
+test lib-1.10 {a shift file without the anchor stops lib naming the file} -constraints pdk -setup {
+    set work [scratch_work lib10]
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    wearchar cells sky130_fd_sc_hd__inv_1
     ::wearchar::mission::load cabin
     write_shift_file $kit sky130_fd_sc_hd__inv_1 0.05 0.05
     set path [::wearchar::shift::file_of sky130_fd_sc_hd sky130_fd_sc_hd__inv_1 cabin]

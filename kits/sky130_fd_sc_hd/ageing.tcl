@@ -7,51 +7,58 @@
 # Section 1.2 and Figure 1.2: after ten years of constant stress, the shift at
 # 400 K is up to 8 times that at 300 K, and the shift at -1 V up to 2 times
 # that at -0.8 V, which stand in the proportion of the nominal supply to 0.8
-# of it. The ten-year ratios are taken as goals, within 10 %. At 1 s, 1e4 s,
-# 1e6 s and 1e8 s each ratio must be of the same order as its goal, within
-# half a decade either way (a factor of 3.162). The power-law exponent of
-# the 400 K curve, as the power-law method fits it, is held to 0.12 to 0.25,
-# the range usual for NBTI, so that the shift still grows over the years.
-# The level, some tens of mV after ten years at 125 C and the nominal
-# supply, is this file's own assumption for a 130 nm PMOS, not the thesis's.
+# of it. Both ratios after ten years are goals within 10 %, the temperature
+# ratio at the nominal supply and the supply ratio at 400 K; the ratios at
+# the other condition are printed below, not searched for. At 1 s, 1e4 s,
+# 1e6 s and 1e8 s each ratio must be
+# within a factor of 3.162 of its goal either way, so the temperature ratio
+# can exceed the thesis's 8 at short times. The power-law exponent of the
+# 400 K curve from 1 s to ten years, as the power-law method fits it, is
+# held to 0.12 to 0.25, the range usual for NBTI. The level, some tens of mV
+# after ten years at 125 C and the nominal supply, is this file's own
+# assumption for a 130 nm PMOS, not the thesis's.
 #
-# Targets under constant stress say nothing of recovery, so the emission
-# statistics (cet_log_tau_e mean, cet_log_tau_e sigma, cet_ea_emission) are held at
-# the values the file states and the search moves capture only. Two
-# Nelder-Mead searches run from the two starts below, each statistic held
-# within its bounds; cet_impact is then scaled to bring the level to its
-# goal, and every value rounded to 5 significant digits before the last
-# evaluation. The file takes the first search's set; both must meet every
-# target. The other values are kept from the file as it was.
+# Constant stress says nothing of recovery, so the emission statistics
+# (cet_log_tau_e mean, cet_log_tau_e sigma, cet_ea_emission) are held at the
+# values the file states and the search moves capture only. A Nelder-Mead
+# search from the start below gives the chosen set. Two more searches, from
+# the starts in brackets, look for the least and the greatest CET peak over
+# the mission cabin among statistics that meet every target, to show how
+# far the targets leave that result open. They are local searches, so the
+# true range is at least as wide. Each statistic is held within its
+# bounds, cet_impact is then scaled to bring the level to its goal, and
+# every value is rounded to 5 significant digits before the last
+# evaluation, which every target must pass. The other values are kept from
+# the file as it was.
 #
-#   statistic                 lower    upper   start1    result1   start2    result2
-#   cet_log_tau_c mean           -3       11        9     9.1643       10     9.8983 
-#   cet_log_tau_c sigma         0.5        6        4     4.0124        4     4.2228 
-#   cet_correlation               0     0.99     0.95    0.94621     0.85    0.88876 
-#   cet_ea_capture              0.1      1.5     0.75    0.72962     0.85    0.82619 
-#   cet_gamma                     0       12        3      3.836        5      5.007 
-#   cet_impact                1e-07     0.01    5e-06 2.4205e-05    5e-06 2.6528e-05 
-#   cet_log_tau_e mean         held        -        -        7.5        -        7.5
-#   cet_log_tau_e sigma        held        -        -        3.5        -        3.5
-#   cet_ea_emission            held        -        -        0.4        -        0.4
+#   statistic                 lower    upper    start      chosen       least (start)    greatest (start)
+#   cet_log_tau_c mean           -3       11        9     9.1643              10.761 (10.69)          11*(11)    
+#   cet_log_tau_c sigma         0.5        6        4     4.0124              4.0043 (3.94)       4.8111 (4.869) 
+#   cet_correlation               0     0.99     0.95    0.94621                0.99*(0.99)      0.61814 (0.591) 
+#   cet_ea_capture              0.1      1.5     0.75    0.72962             0.57198 (0.5709)     1.1873 (1.239) 
+#   cet_gamma                     0       12        3      3.836              1.7886 (1.784)       10.81 (10.57) 
+#   cet_impact                1e-07     0.01    5e-06 2.4205e-05           0.0016064          1.8288e-05         
+#   cet_log_tau_e mean         held        -        -        7.5                 7.5                 7.5         
+#   cet_log_tau_e sigma        held        -        -        3.5                 3.5                 3.5         
+#   cet_ea_emission            held        -        -        0.4                 0.4                 0.4         
 #   (* on a bound)
 #
-# Targets under constant stress, met after 374 and 365 evaluations of at most 1500:
-#   target                                                   goal         accepted   result1   result2
-#   400 K / 300 K at 1 s                                        8    2.53 to 25.3      20.19     19.21
-#   1.80 V / 1.44 V at 1 s                                      2  0.6325 to 6.325     2.061     2.057
-#   400 K / 300 K at 1e4 s                                      8    2.53 to 25.3      14.13     13.68
-#   1.80 V / 1.44 V at 1e4 s                                    2  0.6325 to 6.325     2.074     2.104
-#   400 K / 300 K at 1e6 s                                      8    2.53 to 25.3      10.51     10.72
-#   1.80 V / 1.44 V at 1e6 s                                    2  0.6325 to 6.325     2.012     2.035
-#   400 K / 300 K at 1e8 s                                      8    2.53 to 25.3      8.217     8.364
-#   1.80 V / 1.44 V at 1e8 s                                    2  0.6325 to 6.325     1.996     2.006
-#   400 K / 300 K at ten years                                  8     7.2 to 8.8       7.877     7.875
-#   1.80 V / 1.44 V at ten years                                2     1.8 to 2.2       1.994     1.992
-#   power-law exponent at 400 K, 1.80 V, 1 s to ten years    0.17    0.12 to 0.25     0.1377    0.1354
-#   level at 398.15 K, 1.80 V after ten years                0.05   0.045 to 0.055      0.05      0.05
+# Targets under constant stress, met after 374, 258, 481 evaluations, each of at most 1500:
+#   target                                                   goal         accepted    chosen     least  greatest
+#   400 K / 300 K at 1 s                                        8    2.53 to 25.3      20.19     20.79     22.15
+#   1.80 V / 1.44 V at 1 s                                      2  0.6325 to 6.325     2.061     2.167       3.1
+#   400 K / 300 K at 1e4 s                                      8    2.53 to 25.3      14.13     12.05     13.99
+#   1.80 V / 1.44 V at 1e4 s                                    2  0.6325 to 6.325     2.074     2.033     2.455
+#   400 K / 300 K at 1e6 s                                      8    2.53 to 25.3      10.51     9.615     11.15
+#   1.80 V / 1.44 V at 1e6 s                                    2  0.6325 to 6.325     2.012     1.995     2.317
+#   400 K / 300 K at 1e8 s                                      8    2.53 to 25.3      8.217     7.757     7.977
+#   1.80 V / 1.44 V at 1e8 s                                    2  0.6325 to 6.325     1.996     1.945     2.169
+#   400 K / 300 K at ten years                                  8     7.2 to 8.8       7.877     7.347     7.574
+#   1.80 V / 1.44 V at ten years                                2     1.8 to 2.2       1.994     1.939     2.158
+#   power-law exponent at 400 K, 1.80 V, 1 s to ten years    0.17    0.12 to 0.25     0.1377    0.1286    0.1267
+#   level at 398.15 K, 1.80 V after ten years                0.05   0.045 to 0.055      0.05      0.05      0.05
 #
-# Shifts of the first set under constant stress in mV:
+# Shifts of the chosen set under constant stress in mV:
 #   time        300 K 1.80 V  400 K 1.80 V  400 K 1.44 V  400/300 K  1.80/1.44 V
 #   1 s                0.165         3.332         1.616     20.187        2.061
 #   1e4 s              1.416        20.012         9.648     14.128        2.074
@@ -59,11 +66,15 @@
 #   1e8 s              5.862        48.166        24.134      8.217        1.996
 #   ten years          6.497        51.173        25.662      7.877        1.994
 #
-# Both sets over the mission cabin, one PMOS of stress fraction 0.5 at 1.80 V, in mV:
-#   method         peak 1      end 1     peak 2      end 2
-#   cet            23.917      4.603     28.729      7.572
-#   logmsa          0.965      0.304      0.953      0.300
-#   powerlaw       69.693     69.693     69.052     69.052
+# At the other condition after ten years the chosen set gives 400 K / 300 K at 1.44 V, ten years = 11.024
+# and 1.80 V / 1.44 V at 300 K, ten years = 2.791. The 400 K curve grows with a
+# local exponent of 0.053 from 1e8 s to ten years, below the fitted one.
+#
+# The three sets over the mission cabin, one PMOS of stress fraction 0.5 at 1.80 V, peak / end in mV:
+#   method                chosen             least          greatest
+#   cet          23.917 / 4.603     1.310 / 0.016    37.419 / 17.436
+#   logmsa        0.965 / 0.304     0.531 / 0.167     1.148 / 0.363 
+#   powerlaw     69.693 / 69.693   67.827 / 67.827   66.468 / 66.468
 
 set status          assumed
 

@@ -22,14 +22,21 @@ namespace eval ::wearchar::anchor {
     variable level_share 0.10
     variable exponent    {0.17 0.12 0.25}
 
-    # statistics moved by the search: key, lower and upper bound, and the
-    # start and first step of the simplex of each of the two searches
+    # statistics moved by the search: key, lower and upper bound, start and
+    # first step of the simplex
     variable moved {
-        {{cet_log_tau_c mean}  -3.0  11.0   9.0  0.5   10.0  0.5}
-        {{cet_log_tau_c sigma}  0.5   6.0   4.0  0.25   4.0  0.25}
-        {cet_correlation        0.0   0.99  0.95 0.02   0.85 0.05}
-        {cet_ea_capture         0.1   1.5   0.75 0.05   0.85 0.05}
-        {cet_gamma              0.0  12.0   3.0  0.5    5.0  0.5}
+        {{cet_log_tau_c mean}  -3.0  11.0   9.0  0.5}
+        {{cet_log_tau_c sigma}  0.5   6.0   4.0  0.25}
+        {cet_correlation        0.0   0.99  0.95 0.02}
+        {cet_ea_capture         0.1   1.5   0.75 0.05}
+        {cet_gamma              0.0  12.0   3.0  0.5}
+    }
+    # starts of the searches for the least and the greatest CET peak over
+    # the mission, in the order of moved; each lies where a search of the
+    # design review (Section 10, R1) found a set near that end
+    variable brackets {
+        least    {10.69 3.9403 0.99  0.5709 1.7835}
+        greatest {11.0  4.8688 0.591 1.2392 10.57}
     }
     # statistics the search holds at the values the ageing file states,
     # because no target under constant stress fixes them: the emission
@@ -85,6 +92,18 @@ proc ::wearchar::anchor::supply_name {vdd label} {
     format "%.2f V / %.2f V at %s" $vdd [low_supply $vdd] $label
 }
 
+# the ratios at the other supply and temperature, after ten years
+proc ::wearchar::anchor::cross_temperature_name {vdd} {
+    variable hot
+    variable cool
+    format "%g K / %g K at %.2f V, ten years" $hot $cool [low_supply $vdd]
+}
+
+proc ::wearchar::anchor::cross_supply_name {vdd} {
+    variable cool
+    format "%.2f V / %.2f V at %g K, ten years" $vdd [low_supply $vdd] $cool
+}
+
 proc ::wearchar::anchor::exponent_name {vdd} {
     variable hot
     format "power-law exponent at %g K, %.2f V, 1 s to ten years" $hot $vdd
@@ -109,6 +128,7 @@ proc ::wearchar::anchor::measure {ageing} {
     set hot_shifts [::wearchar::cet::constant $ageing $hot $vdd $seconds]
     set cool_shifts [::wearchar::cet::constant $ageing $cool $vdd $seconds]
     set low_shifts [::wearchar::cet::constant $ageing $hot [low_supply $vdd] $seconds]
+    set cool_low [lindex [::wearchar::cet::constant $ageing $cool [low_supply $vdd] [lindex $seconds end]] 0]
     set volts [lindex [::wearchar::cet::constant $ageing $kelvin $vdd [lindex $seconds end]] 0]
     set fit_times [::wearchar::fit::log_times [seconds]]
     set curve [::wearchar::cet::constant $ageing $hot $vdd $fit_times]
@@ -120,6 +140,8 @@ proc ::wearchar::anchor::measure {ageing} {
         dict set result [supply_name $vdd $label] [ratio $top $low]
         dict set shifts $label [list $bottom $top $low]
     }
+    dict set result [cross_temperature_name $vdd] [ratio [lindex $low_shifts end] $cool_low]
+    dict set result [cross_supply_name $vdd] [ratio [lindex $cool_shifts end] $cool_low]
     set exponent Inf
     if {[::tcl::mathfunc::min {*}$curve] > 0.0} {
         set exponent [dict get [::wearchar::fit::powerlaw $fit_times $curve] b]
@@ -313,13 +335,30 @@ proc ::wearchar::anchor::values {parameters point fixed} {
     return $values
 }
 
-# sum of squared misses of the targets a model run gives
-proc ::wearchar::anchor::cost {model parameters fixed targets point} {
+# Sum of squared misses of the targets a model run gives. With an
+# objective {name sense}, the targets only weigh once a miss passes 0.8
+# of its range, and sense times the log of the named measure is added, so
+# that the simplex finds the least (sense 1) or greatest (sense -1) value
+# of that measure among statistics that meet the targets.
+proc ::wearchar::anchor::cost {model parameters fixed targets objective point} {
     set measures [{*}$model [values $parameters $point $fixed]]
     set sum 0.0
     foreach target $targets {
         lassign $target name goal low high
-        set sum [expr {$sum + [miss [measured $measures $name] $goal $low $high] ** 2}]
+        set miss [miss [measured $measures $name] $goal $low $high]
+        if {$objective eq ""} {
+            set sum [expr {$sum + $miss ** 2}]
+        } elseif {abs($miss) > 0.8} {
+            set sum [expr {$sum + 100.0 * (abs($miss) - 0.8) ** 2}]
+        }
+    }
+    if {$objective ne ""} {
+        lassign $objective name sense
+        set value [measured $measures $name]
+        if {!($value > 0.0) || $value == Inf} {
+            return Inf
+        }
+        set sum [expr {$sum + $sense * log($value)}]
     }
     return $sum
 }
@@ -331,9 +370,11 @@ proc ::wearchar::anchor::cost {model parameters fixed targets point} {
 # during the simplex and then set, within its bounds, to bring the named
 # target, which must be proportional to it, to its goal. The values are
 # rounded to a stated count of digits before the last run, which every
-# target must pass within its range. Returns dict {values measures
+# target must pass within its range. With objective {measure sense} the
+# simplex seeks the least or greatest value of that measure among
+# statistics that meet the targets (see cost). Returns dict {values measures
 # evaluations at_bound}; fails naming each target missed and its value.
-proc ::wearchar::anchor::search {model parameters targets limit {scale ""}} {
+proc ::wearchar::anchor::search {model parameters targets limit {scale ""} {objective ""}} {
     variable digits
     foreach parameter $parameters {
         lassign $parameter key low high start step
@@ -376,7 +417,10 @@ proc ::wearchar::anchor::search {model parameters targets limit {scale ""}} {
     if {$limit < [llength $parameters] + 1 + $runs} {
         ::wearchar::fail anchor "evaluation limit $limit is below the [expr {[llength $parameters] + 1 + $runs}] runs of the first simplex and the last values"
     }
-    lassign [simplex [list ::wearchar::anchor::cost $model $parameters $fixed $searched] \
+    if {$objective ne "" && ([llength $objective] != 2 || [lindex $objective 1] ni {1 -1})} {
+        ::wearchar::fail anchor "objective '$objective' is not {measure 1} or {measure -1}"
+    }
+    lassign [simplex [list ::wearchar::anchor::cost $model $parameters $fixed $searched $objective] \
                  $start $steps [expr {$limit - $runs}]] point value count
     set values [dict map {key value} [values $parameters $point $fixed] {round $value}]
 
@@ -430,6 +474,7 @@ proc ::wearchar::anchor::kit_model {ageing values} {
         dict set ageing {*}$key $value
     }
     set measures [measure $ageing]
+    dict set measures [share_name] [mission_share $ageing $measures]
     ::wearchar::cet::forget
     if {[incr runs] % 100 == 0} {
         ::wearchar::progress "anchor: $runs evaluations"
@@ -437,16 +482,34 @@ proc ::wearchar::anchor::kit_model {ageing values} {
     return $measures
 }
 
-# The moved statistics as {key low high start step} of search 1 or 2
-proc ::wearchar::anchor::parameters {which} {
+proc ::wearchar::anchor::share_name {} {
+    variable mission
+    variable stress
+    format "CET peak over %s at stress %g, as a share of the level" $mission $stress
+}
+
+# CET peak over the compared mission as a share of the ten-year level, so
+# that it does not depend on the impact mean
+proc ::wearchar::anchor::mission_share {ageing measures} {
+    variable mission
+    variable stress
+    set loaded [::wearchar::mission::load $mission]
+    set vdd [dict get $ageing cet_vref]
+    set peak [dict get [::wearchar::cet::shift $ageing $loaded $stress $vdd] peak]
+    set level [dict get $measures [level_name [dict get $ageing cet_tref] $vdd]]
+    expr {$level > 0.0 ? $peak / $level : Inf}
+}
+
+# The moved statistics as {key low high start step}, from the stated
+# start or from the values given
+proc ::wearchar::anchor::parameters {{from ""}} {
     variable moved
     lmap parameter $moved {
-        lassign $parameter key low high start step start2 step2
-        if {$which == 1} {
-            list $key $low $high $start $step
-        } else {
-            list $key $low $high $start2 $step2
+        lassign $parameter key low high start step
+        if {$from ne ""} {
+            set start [dict get $from $key]
         }
+        list $key $low $high $start $step
     }
 }
 
@@ -468,27 +531,38 @@ proc ::wearchar::anchor::mission_shifts {ageing} {
     return $result
 }
 
-# Runs the search twice, from two starts, on a kit's statistics, compares
-# the two sets over the mission, and writes the kit's ageing file with the
-# first set, keeping every value the search does not move. Both searches
-# must meet every target. Returns the file's path.
+# Runs the search on a kit's statistics from the stated start, then two
+# more from their own starts for the least and the greatest CET peak over
+# the compared mission among statistics that meet every target, and writes
+# the kit's ageing file with the first set, keeping every value the search
+# does not move. Every search must meet every target. Returns the path.
 proc ::wearchar::anchor::run {kit} {
+    variable moved
+    variable brackets
     variable scaled
     variable limit
     variable runs
     set path [::wearchar::methods::ageing_file $kit]
     set ageing [::wearchar::methods::ageing $kit]
     set targets [targets [dict get $ageing cet_tref] [dict get $ageing cet_vref]]
+    set scale [list {*}$scaled [lindex $targets end 0]]
     set results {}
-    foreach which {1 2} {
+    foreach {label objective} [list chosen "" least [list [share_name] 1] greatest [list [share_name] -1]] {
         set runs 0
-        ::wearchar::progress "anchor: search $which of 2"
-        set result [search [list ::wearchar::anchor::kit_model $ageing] [parameters $which] $targets $limit \
-                        [list {*}$scaled [lindex $targets end 0]]]
+        ::wearchar::progress "anchor: search for the $label set"
+        set from ""
+        if {$label ne "chosen"} {
+            foreach parameter $moved start [dict get $brackets $label] {
+                dict set from [lindex $parameter 0] $start
+            }
+        }
+        set result [search [list ::wearchar::anchor::kit_model $ageing] [parameters $from] $targets $limit \
+                        $scale $objective]
         set found $ageing
         dict for {key value} [dict get $result values] {
             dict set found {*}$key $value
         }
+        dict set result label $label
         dict set result ageing $found
         dict set result mission [mission_shifts $found]
         lappend results $result
@@ -498,6 +572,7 @@ proc ::wearchar::anchor::run {kit} {
 
 proc ::wearchar::anchor::text {kit ageing results targets} {
     variable moved
+    variable brackets
     variable held
     variable scaled
     variable limit
@@ -506,8 +581,7 @@ proc ::wearchar::anchor::text {kit ageing results targets} {
     variable stress
     variable order
     set vdd [dict get $ageing cet_vref]
-    set first [lindex $results 0]
-    set second [lindex $results 1]
+    set chosen [lindex $results 0]
     set rule [string repeat - 75]
     set lines [list "# $rule" "# ageing.tcl : assumed NBTI trap statistics, generated file" "# $rule"]
     lappend lines \
@@ -517,66 +591,89 @@ proc ::wearchar::anchor::text {kit ageing results targets} {
         "# Section 1.2 and Figure 1.2: after ten years of constant stress, the shift at" \
         "# 400 K is up to 8 times that at 300 K, and the shift at -1 V up to 2 times" \
         "# that at -0.8 V, which stand in the proportion of the nominal supply to 0.8" \
-        "# of it. The ten-year ratios are taken as goals, within 10 %. At 1 s, 1e4 s," \
-        "# 1e6 s and 1e8 s each ratio must be of the same order as its goal, within" \
-        [format "# half a decade either way (a factor of %.4g). The power-law exponent of" $order] \
-        "# the 400 K curve, as the power-law method fits it, is held to 0.12 to 0.25," \
-        "# the range usual for NBTI, so that the shift still grows over the years." \
-        "# The level, some tens of mV after ten years at 125 C and the nominal" \
-        "# supply, is this file's own assumption for a 130 nm PMOS, not the thesis's." \
+        "# of it. Both ratios after ten years are goals within 10 %, the temperature" \
+        "# ratio at the nominal supply and the supply ratio at 400 K; the ratios at" \
+        "# the other condition are printed below, not searched for. At 1 s, 1e4 s," \
+        "# 1e6 s and 1e8 s each ratio must be" \
+        [format "# within a factor of %.4g of its goal either way, so the temperature ratio" $order] \
+        "# can exceed the thesis's 8 at short times. The power-law exponent of the" \
+        "# 400 K curve from 1 s to ten years, as the power-law method fits it, is" \
+        "# held to 0.12 to 0.25, the range usual for NBTI. The level, some tens of mV" \
+        "# after ten years at 125 C and the nominal supply, is this file's own" \
+        "# assumption for a 130 nm PMOS, not the thesis's." \
         "#" \
-        "# Targets under constant stress say nothing of recovery, so the emission" \
-        "# statistics ([join $held {, }]) are held at" \
-        "# the values the file states and the search moves capture only. Two" \
-        "# Nelder-Mead searches run from the two starts below, each statistic held" \
-        "# within its bounds; cet_impact is then scaled to bring the level to its" \
-        "# goal, and every value rounded to $digits significant digits before the last" \
-        "# evaluation. The file takes the first search's set; both must meet every" \
-        "# target. The other values are kept from the file as it was." \
+        "# Constant stress says nothing of recovery, so the emission statistics" \
+        "# ([join $held {, }]) are held at the" \
+        "# values the file states and the search moves capture only. A Nelder-Mead" \
+        "# search from the start below gives the chosen set. Two more searches, from" \
+        "# the starts in brackets, look for the least and the greatest CET peak over" \
+        "# the mission $mission among statistics that meet every target, to show how" \
+        "# far the targets leave that result open. They are local searches, so the" \
+        "# true range is at least as wide. Each statistic is held within its" \
+        "# bounds, cet_impact is then scaled to bring the level to its goal, and" \
+        "# every value is rounded to $digits significant digits before the last" \
+        "# evaluation, which every target must pass. The other values are kept from" \
+        "# the file as it was." \
         "#" \
-        [format "#   %-22s %8s %8s %8s %10s %8s %10s" statistic lower upper start1 result1 start2 result2]
-    foreach parameter [concat $moved [list [concat [lrange $scaled 0 3] 0 [lindex $scaled 3] 0]]] {
-        lassign $parameter key low high start step start2
-        set marks {}
-        foreach result [list $first $second] {
-            set at_bound [dict get $result at_bound]
-            lappend marks [expr {[dict exists $at_bound $key] ? "*" : ""}]
+        [format "#   %-22s %8s %8s %8s %11s %19s %19s" statistic lower upper start chosen "least (start)" "greatest (start)"]
+    set index 0
+    foreach parameter [concat $moved [list [lrange $scaled 0 3]]] {
+        lassign $parameter key low high start
+        set cells {}
+        foreach result $results label {chosen least greatest} {
+            set mark [expr {[dict exists [dict get $result at_bound] $key] ? "*" : " "}]
+            set from ""
+            if {$label ne "chosen" && $index < [llength $moved]} {
+                set from [format "(%.4g)" [lindex [dict get $brackets $label] $index]]
+            }
+            lappend cells [format "%10.5g%s%-8s" [dict get $result values $key] $mark $from]
         }
-        lappend lines [format "#   %-22s %8.4g %8.4g %8.4g %10.5g%-1s %7.4g %10.5g%-1s" $key $low $high \
-                           $start [dict get $first values $key] [lindex $marks 0] \
-                           $start2 [dict get $second values $key] [lindex $marks 1]]
+        lappend lines [format "#   %-22s %8.4g %8.4g %8.4g %s" $key $low $high $start [join $cells " "]]
+        incr index
     }
     foreach key $held {
-        lappend lines [format "#   %-22s %8s %8s %8s %10.5g  %7s %10.5g" $key held - - [dict get $ageing {*}$key] - [dict get $ageing {*}$key]]
+        set value [format "%10.5g%-9s" [dict get $ageing {*}$key] ""]
+        lappend lines [format "#   %-22s %8s %8s %8s %s" $key held - - [join [lrepeat [llength $results] $value] " "]]
     }
+    set counts [join [lmap result $results {dict get $result evaluations}] ", "]
     lappend lines "#   (* on a bound)" "#" \
-        "# Targets under constant stress, met after [dict get $first evaluations] and [dict get $second evaluations] evaluations of at most $limit:" \
-        [format "#   %-54s %6s %16s %9s %9s" target goal accepted result1 result2]
+        "# Targets under constant stress, met after $counts evaluations, each of at most $limit:" \
+        [format "#   %-54s %6s %16s %9s %9s %9s" target goal accepted chosen least greatest]
     foreach target $targets {
         lassign $target name goal low high
-        lappend lines [format "#   %-54s %6.4g %7.4g to %-5.4g %9.4g %9.4g" \
-                           $name $goal $low $high [dict get $first measures $name] [dict get $second measures $name]]
+        lappend lines [format "#   %-54s %6.4g %7.4g to %-5.4g %s" $name $goal $low $high \
+                           [join [lmap result $results {format %9.4g [dict get $result measures $name]}] " "]]
     }
     set low_vdd [low_supply $vdd]
-    lappend lines "#" "# Shifts of the first set under constant stress in mV:" \
+    lappend lines "#" "# Shifts of the chosen set under constant stress in mV:" \
         [format "#   %-10s %13s %13s %13s %10s %12s" time \
              [format "300 K %.2f V" $vdd] [format "400 K %.2f V" $vdd] [format "400 K %.2f V" $low_vdd] \
              "400/300 K" [format "%.2f/%.2f V" $vdd $low_vdd]]
-    dict for {label shifts} [dict get $first measures shifts] {
+    dict for {label shifts} [dict get $chosen measures shifts] {
         lassign $shifts cool hot low
         lappend lines [format "#   %-10s %13.3f %13.3f %13.3f %10.3f %12.3f" $label \
                            [expr {$cool * 1e3}] [expr {$hot * 1e3}] [expr {$low * 1e3}] \
                            [ratio $hot $cool] [ratio $hot $low]]
     }
+    lassign [dict get $chosen measures shifts "1e8 s"] - late_hot
+    lassign [dict get $chosen measures shifts "ten years"] - ten_hot
+    set span [expr {[seconds] / 1e8}]
     lappend lines "#" \
-        [format "# Both sets over the mission %s, one PMOS of stress fraction %g at %.2f V, in mV:" $mission $stress $vdd] \
-        [format "#   %-10s %10s %10s %10s %10s" method "peak 1" "end 1" "peak 2" "end 2"]
+        [format "# At the other condition after ten years the chosen set gives %s = %.3f" \
+             [cross_temperature_name $vdd] [dict get $chosen measures [cross_temperature_name $vdd]]] \
+        [format "# and %s = %.3f. The 400 K curve grows with a" \
+             [cross_supply_name $vdd] [dict get $chosen measures [cross_supply_name $vdd]]] \
+        [format "# local exponent of %.3f from 1e8 s to ten years, below the fitted one." \
+             [expr {log($ten_hot / $late_hot) / log($span)}]]
+    lappend lines "#" \
+        [format "# The three sets over the mission %s, one PMOS of stress fraction %g at %.2f V, peak / end in mV:" $mission $stress $vdd] \
+        [format "#   %-10s %17s %17s %17s" method chosen least greatest]
     foreach method {cet logmsa powerlaw} {
-        set one [dict get $first mission $method]
-        set two [dict get $second mission $method]
-        lappend lines [format "#   %-10s %10.3f %10.3f %10.3f %10.3f" $method \
-                           [expr {1e3 * [dict get $one peak]}] [expr {1e3 * [dict get $one end]}] \
-                           [expr {1e3 * [dict get $two peak]}] [expr {1e3 * [dict get $two end]}]]
+        set cells [lmap result $results {
+            format "%8.3f / %-6.3f" [expr {1e3 * [dict get $result mission $method peak]}] \
+                [expr {1e3 * [dict get $result mission $method end]}]
+        }]
+        lappend lines [format "#   %-10s %s" $method [join $cells " "]]
     }
     lappend lines "" \
         [format "set %-15s %s" status [dict get $ageing status]] \
