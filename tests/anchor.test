@@ -418,7 +418,8 @@ proc occupied {x} {
 # 1 s is left out. At 1e4 s on the kit's statistics it moves the
 # temperature ratio by 0.42 %, past the 0.2 % that holds from 1e6 s on;
 # that miss stands in signoff/pending as wearchar:cet:map_binning, and the
-# test passes while it is listed and fails once the row is stale. An
+# test passes while it is listed and fails once the row is stale. The
+# listing covers 1e4 s only, so a miss at a later time always fails. An
 # exchange of the two activation energies moves the 400 K / 300 K ratio
 # after ten years many times further (anchor-3.2).
 set plain_times [list 1e4 1e6 1e8 $ten_years]
@@ -445,6 +446,10 @@ test anchor-3.1 {the product's ratios match the trap list worked out by hand, to
     }
     set listed [expr {"wearchar:cet:map_binning" in
                       [::wearchar::verify::pending_rows [file join $::repo_root signoff pending]]}]
+    set later [lsearch -all -inline -not -glob $differ "* at 10000 s: *"]
+    if {[llength $later]} {
+        return [join $later "; "]
+    }
     if {[llength $differ] && $listed} {
         puts "anchor-3.1: listed miss (wearchar:cet:map_binning): [join $differ {; }]"
         return listed
