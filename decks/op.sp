@@ -1,6 +1,6 @@
 * wearchar operating-point deck @CELL@
 *----------------------------------------------------------------------------
-* op.sp : DC node voltages of one cell over its input states
+* op.sp : node voltages of one cell over its input and stored states
 *----------------------------------------------------------------------------
 .lib "@MODELS@" @PROCESS@
 .include "@NETLIST@"

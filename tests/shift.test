@@ -118,7 +118,7 @@ test shift-2.3 {bad cells leave the cell set unchanged} -constraints pdk -body {
         {-kit nokit sky130_fd_sc_hd__inv_1}
         {-kit sg13g2_stdcell sky130_fd_sc_hd__inv_1}
         {-kit asap7 sky130_fd_sc_hd__inv_1}
-        {sky130_fd_sc_hd__dfxtp_1}
+        {sky130_fd_sc_hd__dfrtp_1}
         {sky130_fd_sc_hd__dlxtp_1}
         {}
         {sky130_fd_sc_hd__inv_1 -kit}
@@ -127,7 +127,7 @@ test shift-2.3 {bad cells leave the cell set unchanged} -constraints pdk -body {
         lappend messages $message
     }
     list [expr {[::wearchar::read_file $cells_file] eq $before}] {*}$messages
-} -match glob -result {1 {wearchar: cell: 'sky130_fd_sc_hd__nocell_1' is not a cell of kit sky130_fd_sc_hd*} {wearchar: kit: unknown kit 'nokit'*} {wearchar: kit sg13g2_stdcell: not built yet (listed in signoff/pending)} {wearchar: kit asap7: not built yet (listed in signoff/pending)} {wearchar: sequential cell sky130_fd_sc_hd__dfxtp_1 (ff group): not built yet*} {wearchar: sequential cell sky130_fd_sc_hd__dlxtp_1 (latch group): not built yet*} {wearchar: cells: name at least one cell*} {wearchar: -kit: needs a value}}
+} -match glob -result {1 {wearchar: cell: 'sky130_fd_sc_hd__nocell_1' is not a cell of kit sky130_fd_sc_hd*} {wearchar: kit: unknown kit 'nokit'*} {wearchar: kit sg13g2_stdcell: not built yet (listed in signoff/pending)} {wearchar: kit asap7: not built yet (listed in signoff/pending)} {wearchar: sequential cell sky130_fd_sc_hd__dfrtp_1 (ff group) with clear "!RESET_B": not built yet*} {wearchar: sequential cell sky130_fd_sc_hd__dlxtp_1 (latch group): not built yet*} {wearchar: cells: name at least one cell*} {wearchar: -kit: needs a value}}
 
 test shift-2.4 {a cell whose layout is not extracted fails by name and changes nothing} -constraints pdk -setup {
     set path $::env(PATH)

@@ -9,17 +9,116 @@ proc ::wearchar::cells::file_of {} {
 }
 
 # A cell must be in the kit's schematic and in exactly one typical
-# Liberty file, and be combinational. Returns its Liberty file.
+# Liberty file, and be combinational or a flip-flop that the stored-state
+# deck can clock. Returns its Liberty file.
 proc ::wearchar::cells::check {kit cell} {
     ::wearchar::kit::schematic $kit $cell
     set liberty [::wearchar::kit::liberty_of $kit $cell]
+    sequential $kit $cell
+    return $liberty
+}
+
+# Stored-state facts of a flip-flop from its Liberty ff group, or an empty
+# string for a combinational cell: the clock and data pins, the output
+# that names the stored state, and every output with its polarity (1 for
+# the state, 0 for its inverse). Only a flip-flop clocked on the rising
+# edge of one pin, with one data pin and no clear, preset or other input,
+# is built.
+proc ::wearchar::cells::sequential {kit cell} {
+    set liberty [::wearchar::kit::liberty_of $kit $cell]
     set entry [::wearchar::liberty::read_cell $liberty $cell]
-    foreach group {ff latch} {
-        if {[dict exists $entry $group]} {
-            ::wearchar::not_built "sequential cell $cell ($group group)"
+    if {[dict exists $entry latch]} {
+        ::wearchar::not_built "sequential cell $cell (latch group)"
+    }
+    if {![dict exists $entry ff]} {
+        return ""
+    }
+    set group [dict get $entry ff]
+    lassign [dict get $group variables] state inverse
+    set attributes [dict get $group attributes]
+    foreach key {clocked_on next_state} {
+        if {![dict exists $attributes $key]} {
+            ::wearchar::fail $cell "ff group in [file tail $liberty] lacks $key"
         }
     }
-    return $liberty
+    dict for {key value} $attributes {
+        if {$key ni {clocked_on next_state}} {
+            ::wearchar::not_built "sequential cell $cell (ff group) with $key \"$value\""
+        }
+    }
+
+    set inputs {}
+    set outputs [dict create]
+    dict for {pin pin_attributes} [dict get $entry pins] {
+        set direction [expr {[dict exists $pin_attributes direction] ? [dict get $pin_attributes direction] : ""}]
+        set function [expr {[dict exists $pin_attributes function] ? [dict get $pin_attributes function] : ""}]
+        switch -- $direction {
+            input {
+                lappend inputs $pin
+            }
+            output {
+                if {$function eq $state} {
+                    dict set outputs $pin 1
+                } elseif {$function ne "" && $function eq $inverse} {
+                    dict set outputs $pin 0
+                } else {
+                    ::wearchar::not_built "sequential cell $cell (ff group) with output $pin of function \"$function\""
+                }
+            }
+            default {
+                ::wearchar::not_built "sequential cell $cell (ff group) with $direction pin $pin"
+            }
+        }
+    }
+    set clock [dict get $attributes clocked_on]
+    set data [dict get $attributes next_state]
+    if {$clock ni $inputs} {
+        ::wearchar::not_built "sequential cell $cell (ff group) clocked on \"$clock\""
+    }
+    if {$data ni $inputs || $data eq $clock} {
+        ::wearchar::not_built "sequential cell $cell (ff group) with next_state \"$data\""
+    }
+    foreach pin $inputs {
+        if {$pin ni [list $clock $data]} {
+            ::wearchar::not_built "sequential cell $cell (ff group) with input $pin"
+        }
+    }
+    set stored ""
+    dict for {pin polarity} $outputs {
+        if {$polarity} {
+            set stored $pin
+            break
+        }
+    }
+    if {$stored eq ""} {
+        ::wearchar::not_built "sequential cell $cell (ff group) without an output of $state"
+    }
+    dict create group ff clock $clock data $data stored $stored outputs $outputs
+}
+
+# The cells of a step that handles combinational cells only
+proc ::wearchar::cells::refuse_sequential {kit cells what} {
+    foreach cell $cells {
+        if {[sequential $kit $cell] ne ""} {
+            ::wearchar::not_built "sequential cell $cell (ff group): $what"
+        }
+    }
+}
+
+# The same for the work area's cell set, read where there is one, because
+# verify and delays read library states and not the cell set
+proc ::wearchar::cells::refuse_study {kit what} {
+    set path [file_of]
+    if {![file exists $path]} {
+        return
+    }
+    set state [::wearchar::read_state $path]
+    if {![dict exists $state cells]} {
+        ::wearchar::fail $path "cell set lacks 'cells'; run 'wearchar cells CELL ...' again"
+    }
+    if {[dict exists $state kit] && [dict get $state kit] eq [dict get $kit name]} {
+        refuse_sequential $kit [dict get $state cells] $what
+    }
 }
 
 # The netlist simulated, given as its subcircuit, must give the cell the

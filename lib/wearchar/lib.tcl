@@ -662,6 +662,7 @@ proc ::wearchar::lib::group {corners} {
 # Every corner's decks run in one make, so the cores stay busy. The
 # inputs of every corner are read before the first run folder is made.
 proc ::wearchar::lib::build {kit cells corners out} {
+    ::wearchar::cells::refuse_sequential $kit $cells "timing arcs"
     set groups [group $corners]
     set prepared [lmap corner $groups {layout $kit $cells $corner}]
     foreach item $prepared {

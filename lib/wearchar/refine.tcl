@@ -140,6 +140,7 @@ proc ::wearchar::cmd_refine {args} {
     }
     set kit [kit::load $kitname]
     set cells [refine::chosen [dict get $study cells] [dict get $settings -cells]]
+    cells::refuse_sequential $kit $cells "timing arcs"
     # aged corners of one mission and temperature share their decks
     set corners [lib::group [lmap name [dict get $settings -corners] {lib::corner $name $kit}]]
     set header [liberty::read_header [lindex [dict get $kit liberty_typical] 0]]

@@ -41,12 +41,20 @@ proc ::wearchar::shift::digest {kit cell mission prob} {
 proc ::wearchar::shift::cell {kit cell mission methods ageing given {fits ""}} {
     variable temperature
     set inputs [::wearchar::stress::inputs $kit $cell]
-    set states [::wearchar::stress::states $inputs]
-    set prob [::wearchar::stress::pin_prob $inputs $given]
+    set text [::wearchar::stress::subckt_text $kit $cell]
+    set flop [::wearchar::cells::sequential $kit $cell]
+    if {$flop eq ""} {
+        set states [::wearchar::stress::states $inputs]
+        set prob [::wearchar::stress::pin_prob $inputs $given]
+        set points [::wearchar::stress::operating_points $kit $cell $text \
+            $temperature [dict get $kit vdd] $states]
+    } else {
+        set states [::wearchar::stress::stored_states $flop]
+        set prob [::wearchar::stress::stored_prob $flop $given]
+        set points [::wearchar::stress::stored_points $kit $cell $text \
+            $temperature [dict get $kit vdd] $states $flop]
+    }
     set values [dict map {pin entry} $prob {dict get $entry value}]
-
-    set points [::wearchar::stress::operating_points $kit $cell \
-        [::wearchar::stress::subckt_text $kit $cell] $temperature [dict get $kit vdd] $states]
     set fractions [::wearchar::stress::fractions $kit $cell $points $values]
 
     # the power law treats every PMOS alike; logmsa and CET take each
@@ -180,7 +188,12 @@ proc ::wearchar::shift::load {kit cell mission {given ""}} {
     set prob [dict get $state prob]
     if {$given ne ""} {
         set values [::wearchar::stress::check_prob $given [dict keys $given]]
-        set prob [::wearchar::stress::pin_prob [dict keys $prob] $values]
+        set flop [::wearchar::cells::sequential $kit $cell]
+        if {$flop eq ""} {
+            set prob [::wearchar::stress::pin_prob [dict keys $prob] $values]
+        } else {
+            set prob [::wearchar::stress::stored_prob $flop $values]
+        }
     }
     if {[digest $kit $cell $mission $prob] ne [dict get $state digest]} {
         ::wearchar::fail $path "stale: the mission '$mission', the ageing file, the probabilities or the cell changed after it was written; run 'wearchar shift' again"
@@ -266,14 +279,19 @@ proc ::wearchar::cmd_shift {args} {
         not_built "pin map from [dict get $study kit] to [dict get $kit name]"
     }
     set pins {}
+    set fixed [dict create]
     foreach cell [dict get $study cells] {
         foreach pin [stress::inputs $kit $cell] {
             if {$pin ni $pins} {
                 lappend pins $pin
             }
         }
+        set flop [cells::sequential $kit $cell]
+        if {$flop ne ""} {
+            set fixed [dict merge [stress::fixed_pins $cell $flop] $fixed]
+        }
     }
-    set given [stress::check_prob [dict get $settings -prob] $pins]
+    set given [stress::check_prob [dict get $settings -prob] $pins $fixed]
     set mission [mission::load [dict get $settings -mission]]
     set ageing [methods::ageing [dict get $kit name]]
 

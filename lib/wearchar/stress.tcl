@@ -131,13 +131,17 @@ proc ::wearchar::stress::states {inputs} {
 # Pin probabilities
 # ---------------------------------------------------------------------------
 
-# The -prob list checked against the pins it may name. Returns pin -> value.
-proc ::wearchar::stress::check_prob {prob pins} {
+# The -prob list checked against the pins it may name and those whose
+# probability is fixed (pin -> reason). Returns pin -> value.
+proc ::wearchar::stress::check_prob {prob pins {fixed {}}} {
     if {[catch {llength $prob} count] || $count % 2} {
         ::wearchar::usage -prob "'$prob' is not a list of pin and probability pairs ({A1 0.3 B1 0.8})"
     }
     set result [dict create]
     foreach {pin value} $prob {
+        if {[dict exists $fixed $pin]} {
+            ::wearchar::usage -prob "$pin [dict get $fixed $pin]"
+        }
         if {$pin ni $pins} {
             ::wearchar::usage -prob "'$pin' is not an input of any study cell; accepted: [join [lsort $pins] {, }]"
         }
@@ -247,6 +251,276 @@ proc ::wearchar::stress::fractions {kit cell points prob} {
 }
 
 # ---------------------------------------------------------------------------
+# Stored states of a flip-flop
+# ---------------------------------------------------------------------------
+
+namespace eval ::wearchar::stress {
+    # stored-state transient in ns: clock edge, clock and data set to the
+    # state, settle check and end
+    variable stored_wave {ramp 0.1 edge 1.0 clock 2.0 data 3.0 settle 7.0 end 8.0}
+    # the stored outputs' band about their rails, as a fraction of VDD
+    variable rail_band 0.005
+}
+
+# Clock, data and stored state as bits from the top
+proc ::wearchar::stress::stored_states {flop} {
+    states [list [dict get $flop clock] [dict get $flop data] [dict get $flop stored]]
+}
+
+# The clock is high half the time and the stored state takes the
+# probability of the data pin
+proc ::wearchar::stress::stored_prob {flop given} {
+    set data [dict get $flop data]
+    set result [dict create [dict get $flop clock] [dict create value 0.5 source clock]]
+    dict set result $data [dict get [pin_prob [list $data] $given] $data]
+    dict set result [dict get $flop stored] \
+        [dict create value [dict get $result $data value] source stored from $data]
+    return $result
+}
+
+# Pins that -prob may not name, each with the reason
+proc ::wearchar::stress::fixed_pins {cell flop} {
+    dict create \
+        [dict get $flop clock] "is the clock of $cell, and its probability is fixed at 0.5" \
+        [dict get $flop stored] "is the stored state of $cell, which takes the probability of [dict get $flop data]; give [dict get $flop data] instead"
+}
+
+# Every node of a subcircuit, ports first
+proc ::wearchar::stress::nodes_of {text cell} {
+    set subckt [dict get [::wearchar::kit::split_subckts $text] $cell]
+    set nodes [dict get $subckt ports]
+    foreach device [dict get $subckt devices] {
+        foreach node [dict get $device nodes] {
+            if {$node ni $nodes} {
+                lappend nodes $node
+            }
+        }
+    }
+    return $nodes
+}
+
+# One ngspice session. Each state is reached by a transient that clocks
+# the stored level in and then sets the clock and data pins to the state
+# without another rising edge. Returns one dict per state, as
+# operating_points does, from the transient's end.
+proc ::wearchar::stress::stored_points {kit cell text temp vdd states flop {params {}}} {
+    set kit [kit_of $kit]
+    if {![::wearchar::is_number $temp]} {
+        ::wearchar::usage temp "'$temp' is not a temperature in C"
+    }
+    if {![::wearchar::is_number $vdd] || $vdd <= 0} {
+        ::wearchar::usage vdd "'$vdd' is not a positive supply in V"
+    }
+    if {[catch {dict size $params}]} {
+        ::wearchar::usage params "'$params' is not a dict of .param values"
+    }
+    set ports [ports_of $text $cell]
+    set supplies {}
+    foreach rail [concat [dict get $kit power] [dict get $kit ground]] {
+        if {$rail in $ports} {
+            lappend supplies $rail
+        }
+    }
+
+    set names [list [dict get $flop clock] [dict get $flop data] [dict get $flop stored]]
+    if {![llength $states]} {
+        ::wearchar::usage states "no stored state given for $cell"
+    }
+    foreach state $states {
+        if {[catch {dict keys $state} keys] || [lsort $keys] ne [lsort $names]} {
+            ::wearchar::usage states "state '$state' does not set exactly [join $names {, }] of $cell"
+        }
+        dict for {pin level} $state {
+            if {$level ni {0 1}} {
+                ::wearchar::usage states "$pin level '$level' is not 0 or 1"
+            }
+        }
+    }
+    set nodes [nodes_of $text $cell]
+    foreach pin [concat $names [dict keys [dict get $flop outputs]]] {
+        if {$pin ni $ports} {
+            ::wearchar::fail $cell "netlist text lacks port $pin"
+        }
+    }
+    foreach node $nodes {
+        if {![regexp {^[A-Za-z0-9_]+$} $node]} {
+            ::wearchar::fail $cell "node '$node' has a name that the stored-state deck cannot print"
+        }
+    }
+
+    set deck [stored_deck $kit $cell $ports $supplies $nodes $temp $vdd $states $flop $params]
+    set dir [run_dir $cell $deck]
+    file mkdir $dir
+    ::wearchar::write_file [file join $dir cell.sp] $text
+    ::wearchar::write_file [file join $dir op.sp] [string map [list @NETLIST@ [file join $dir cell.sp]] $deck]
+    set log [run_ngspice $kit $cell $dir]
+    set points [read_ends $cell $log $text $nodes $supplies $states]
+    check_stored $kit $cell $text $log $points $flop $vdd
+    return $points
+}
+
+proc ::wearchar::stress::stored_deck {kit cell ports supplies nodes temp vdd states flop params} {
+    variable stored_wave
+    set clock [dict get $flop clock]
+    set data [dict get $flop data]
+    set stored [dict get $flop stored]
+    set ramp [dict get $stored_wave ramp]
+    set edge_time [dict get $stored_wave edge]
+    set clock_time [dict get $stored_wave clock]
+    set data_time [dict get $stored_wave data]
+    set end [dict get $stored_wave end]
+
+    # placeholders, altered in every state to as many points as they hold
+    set inputs [lmap pin [list $clock $data] {
+        string cat "vinput_$pin $pin 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0)"
+    }]
+    set probes [lmap node $nodes {
+        expr {$node in $ports ? "v([string tolower $node])" : "v(xcell.[string tolower $node])"}
+    }]
+    set currents [lmap rail $supplies {string cat vsupply_[string tolower $rail] #branch}]
+
+    set control {}
+    set index 0
+    foreach state $states {
+        set levels [dict map {pin level} $state {format %g [expr {$level ? $vdd : 0}]}]
+        set before [dict get $levels $stored]
+        set waves [dict create \
+            $clock [list 0 0 ${edge_time}n 0 [expr {$edge_time + $ramp}]n $vdd \
+                        ${clock_time}n $vdd [expr {$clock_time + $ramp}]n [dict get $levels $clock] \
+                        ${end}n [dict get $levels $clock]] \
+            $data  [list 0 $before ${edge_time}n $before [expr {$edge_time + $ramp}]n $before \
+                        ${data_time}n $before [expr {$data_time + $ramp}]n [dict get $levels $data] \
+                        ${end}n [dict get $levels $data]]]
+        dict for {pin wave} $waves {
+            lappend control "alter @vinput_$pin\[pwl\] = \[ [join $wave { }] \]"
+        }
+
+        # only the settle check's span is kept
+        lappend control "tran 10p ${end}n [dict get $stored_wave settle]n" \
+            "let wearchar_last = length(time) - 1" \
+            "echo wearchar_state $index" \
+            "print time\[0\] [join [lmap probe $probes {string cat $probe {[0]}}] { }]" \
+            "print time\[wearchar_last\] [join [lmap probe [concat $probes $currents] {string cat $probe {[wearchar_last]}}] { }]" \
+            "echo wearchar_end $index" "destroy all"
+        incr index
+    }
+    fill_deck $kit $cell $ports [supply_sources $kit $supplies $vdd] $inputs $temp $params $control
+}
+
+# Values printed at the start and end of each state's settle check.
+# Every line of a state's block must parse and every node and supply
+# must appear at both ends where the deck printed it.
+proc ::wearchar::stress::read_ends {cell log text nodes supplies states} {
+    set spelling [dict create]
+    foreach word [regexp -all -inline {[^\s=()]+} $text] {
+        dict set spelling [string tolower $word] $word
+    }
+
+    set blocks [dict create]
+    set current ""
+    foreach line [split [::wearchar::read_file $log] \n] {
+        set line [string trim $line]
+        if {[regexp {^wearchar_state (\d+)$} $line -> current]} {
+            dict set blocks $current {}
+        } elseif {[regexp {^wearchar_end (\d+)$} $line]} {
+            set current ""
+        } elseif {$current ne "" && $line ne ""} {
+            dict lappend blocks $current $line
+        }
+    }
+
+    set points {}
+    set index 0
+    foreach state $states {
+        if {![dict exists $blocks $index]} {
+            ::wearchar::fail $cell "state $index ([state_text $state]): no end of transient printed, see $log"
+        }
+        set values [dict create start {} end {}]
+        foreach line [dict get $blocks $index] {
+            if {![regexp {^(\S+)\[(0|wearchar_last)\] = (\S+)$} $line -> name at value]
+                || ![::wearchar::is_number $value]} {
+                ::wearchar::fail $cell "state $index ([state_text $state]): unreadable line '$line', see $log"
+            }
+            set at [expr {$at eq "0" ? "start" : "end"}]
+            if {[regexp {^v\((?:xcell\.)?([^.()]+)\)$} $name -> node]} {
+                if {[dict exists $spelling $node]} {
+                    set node [dict get $spelling $node]
+                }
+                dict set values $at $node $value
+            } else {
+                dict set values $at $name $value
+            }
+        }
+        foreach at {start end} {
+            set wanted [concat time $nodes]
+            if {$at eq "end"} {
+                lappend wanted {*}[lmap rail $supplies {string cat vsupply_[string tolower $rail] #branch}]
+            }
+            foreach name $wanted {
+                if {![dict exists $values $at $name]} {
+                    ::wearchar::fail $cell "state $index ([state_text $state]): no value of $name at the $at of the settle check, see $log"
+                }
+            }
+        }
+        set supply [dict create]
+        foreach rail $supplies {
+            dict set supply $rail [expr {-[dict get $values end vsupply_[string tolower $rail]#branch]}]
+        }
+        set start [dict remove [dict get $values start] time]
+        set end [dict remove [dict get $values end] time {*}[lmap rail $supplies {string cat vsupply_[string tolower $rail] #branch}]]
+        lappend points [dict create pins $state nodes $end supply $supply start $start \
+            span [list [dict get $values start time] [dict get $values end time]]]
+        incr index
+    }
+    return $points
+}
+
+proc ::wearchar::stress::state_text {state} {
+    join [lmap {pin level} $state {string cat $pin = $level}] " "
+}
+
+# Every state must end at its own end time, with each PMOS stressed or
+# not alike at both ends of the settle check and the stored outputs
+# within the band of their rails. Nodes that two off devices isolate keep
+# the charge that the edges coupled onto them far beyond the transient,
+# so the check is made on the PMOS verdicts rather than on every node.
+proc ::wearchar::stress::check_stored {kit cell text log points flop vdd} {
+    variable stored_wave
+    variable rail_band
+    set devices [dict get [::wearchar::kit::split_subckts $text] $cell devices]
+    set index 0
+    foreach point $points {
+        set state [dict get $point pins]
+        set where "state $index ([state_text $state])"
+        lassign [dict get $point span] first last
+        if {abs($last - [dict get $stored_wave end] * 1e-9) > 1e-12} {
+            ::wearchar::fail $cell "$where: transient ended at $last s, not at [dict get $stored_wave end] ns, see $log"
+        }
+        foreach device $devices {
+            if {![::wearchar::kit::is_pmos $kit $device]} continue
+            set early [stressed $device [dict get $point start] $vdd]
+            set late [stressed $device [dict get $point nodes] $vdd]
+            if {$early != $late} {
+                set verdicts [lmap verdict [list $early $late] {expr {$verdict ? "stressed" : "not stressed"}}]
+                ::wearchar::fail $cell [format "%s: PMOS %s is %s at %.4g ns and %s at %.4g ns, so the nodes have not settled, see %s" \
+                    $where [dict get $device name] [lindex $verdicts 0] [expr {$first * 1e9}] \
+                    [lindex $verdicts 1] [expr {$last * 1e9}] $log]
+            }
+        }
+        set stored [dict get $state [dict get $flop stored]]
+        dict for {pin polarity} [dict get $flop outputs] {
+            set rail [expr {$stored == $polarity ? $vdd : 0.0}]
+            set volts [dict get $point nodes $pin]
+            if {abs($volts - $rail) > $rail_band * $vdd} {
+                ::wearchar::fail $cell [format "%s: %s is %.6g V, not within %.4g %% of its %g V rail, see %s" \
+                    $where $pin $volts [expr {$rail_band * 100}] $rail $log]
+            }
+        }
+        incr index
+    }
+}
+
+# ---------------------------------------------------------------------------
 # Operating-point runs
 # ---------------------------------------------------------------------------
 
@@ -307,16 +581,14 @@ proc ::wearchar::stress::operating_points {kit cell text temp vdd states {params
     read_points $cell $log $text $ports $supplies $states
 }
 
+proc ::wearchar::stress::supply_sources {kit supplies vdd} {
+    lmap rail $supplies {
+        string cat "vsupply_$rail $rail 0 " [expr {$rail in [dict get $kit power] ? $vdd : 0}]
+    }
+}
+
 proc ::wearchar::stress::op_deck {kit cell ports supplies pins temp vdd states params} {
-    set lines {}
-    dict for {name value} $params {
-        lappend lines ".param $name = $value"
-    }
-    set sources {}
-    foreach rail $supplies {
-        set level [expr {$rail in [dict get $kit power] ? $vdd : 0}]
-        lappend sources "vsupply_$rail $rail 0 $level"
-    }
+    set sources [supply_sources $kit $supplies $vdd]
     set inputs [lmap pin $pins {string cat "vinput_$pin $pin 0 0"}]
 
     set control {}
@@ -331,6 +603,14 @@ proc ::wearchar::stress::op_deck {kit cell ports supplies pins temp vdd states p
         incr index
     }
 
+    fill_deck $kit $cell $ports $sources $inputs $temp $params $control
+}
+
+proc ::wearchar::stress::fill_deck {kit cell ports sources inputs temp params control} {
+    set lines {}
+    dict for {name value} $params {
+        lappend lines ".param $name = $value"
+    }
     set template [::wearchar::read_file [file join $::wearchar::root decks op.sp]]
     string map [list \
         @CELL@     $cell \

@@ -373,6 +373,7 @@ proc ::wearchar::cmd_verify {args} {
         usage -corner "needs a corner name"
     }
     set kit [kit::load $kitname]
+    cells::refuse_study $kit "timing arcs"
     set dir [file join [work] lib $kitname $corner]
     set files [lsort [glob -nocomplain -directory $dir *.tcl]]
     if {![llength $files]} {
@@ -533,6 +534,7 @@ proc ::wearchar::cmd_delays {args} {
     if {[dict get $parsed fresh]} {
         usage -corner "'$corner' is a fresh corner; name an aged one"
     }
+    cells::refuse_study $kit "timing arcs"
     set fresh_corner fresh_[dict get $parsed temp_name]
     set dir [file join [work] lib $kitname $corner]
     set files [lsort [glob -nocomplain -directory $dir *.tcl]]

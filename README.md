@@ -8,6 +8,8 @@ A cell is aged in two steps. An operating-point deck sets every input state of t
 
 Every cell is simulated from the C-only extraction of the kit's layout that `signoff extract` writes (Magic, flat, with the schematic's port order and net names), because the kit's own tables were characterised from extracted layout and `signoff` simulates this very netlist. The kit file says so (`set netlist_source extracted`) and names the signoff configuration that the extraction is given, kits/sky130_fd_sc_hd/extract.toml, which holds only the kind and the kit. The kit's schematic netlist still names the cells and their port order, and an extraction whose ports differ from it is refused. `cells` runs the extraction once per call for all the cells it names, 1.6 s for one cell and 4.3 s for ten on a loaded 8-core machine, and writes one netlist per cell into the work area. A cell whose layout cannot be extracted fails by name with signoff's message, and then no file of the work area changes. An input is a port that reaches transistor gates and otherwise only capacitors, so a port on a diffusion, a bulk or a resistor is none. The aged netlist places each series source between the PMOS's gate terminal and its gate net, so the net keeps the extraction's capacitors and the device names are the extraction's (X0, X1 and on, in Magic's order rather than the schematic's).
 
+A flip-flop reaches each stored state by a transient rather than by DC sources, because its stored level has two DC solutions. The kit's Liberty ff group names the clock (clocked_on) and the data pin (next_state), and every combination of clock, data and stored level (eight for sky130_fd_sc_hd__dfxtp_1) runs as a transient of its own from a DC start in the one ngspice session. The data pin stands at the stored level while the clock rises at 1 ns, the clock moves to the state's level at 2 ns without another rising edge, and the data pin moves to the state's level at 3 ns. Every node voltage is read at 8 ns, the transient's end. Each stored output must then lie within 0.5 % of VDD of its rail, and every PMOS must be stressed or not alike at 7 ns and at 8 ns, or the cell fails with the state named. The second check is made on the PMOS verdicts rather than on every node, because nodes that two off devices isolate (a_975_413 and a_561_413 of dfxtp_1) keep the charge that the clock edges coupled onto them, up to 2.1 V, far longer than the transient. The clock has probability 0.5 and the stored level takes that of the data pin. `cells` accepts a flip-flop clocked on the rising edge of one pin with one data pin and no clear, preset or other input, and refuses every other sequential cell by name. `lib` and `refine` refuse a cell set that holds a flip-flop, as do `verify` and `delays` for the cell set of their work area, because its timing arcs are not built.
+
 The power law is the static worst case that automotive teams sign off with a flat margin: every PMOS takes stress fraction 1 at the hottest phase for the whole mission, so the stress fractions reach the tables only through the other two methods. Three ageing methods are compared, following the thesis "Abstraction of Aging Models for High Level Degradation Prediction". They are listed in the following table.
 
 | method   | model                                                                                  | thesis section | state     |
@@ -76,7 +78,7 @@ Each command can be typed in tclsh after `package require wearchar` (start tclsh
 | refine         | `wearchar refine -corners {fresh_typ cabin_end_hot cabin_end_hot_powerlaw} -cells {CELL ...}`    | cells, shift, kits/KIT/grids.tcl     | kits/KIT/grids.tcl |
 | help           | `wearchar help lib`                                                                              | nothing                              | the command's options with their forms and defaults |
 
-Section 5 gives the place of every file. Bad input gets a message that names the argument and the accepted form, exit status 1, and no state file is changed. Pins left out of `-prob` take 0.5, and the shift file lists them as defaulted. A key may be given once in a phase. A mission file is checked whenever a command reads it, before any deck runs: each of its keys and those of each phase must stand exactly once, each phase must read as the `-phase` it was defined with, and its totals must follow from its phases. `lib` reads the mission and every shift file of its aged corners before it makes a run folder, and where a shift file is missing it names the `shift` command to run first. `mission define` of a name that exists replaces that mission and says so. Where the phases or the period changed, it lists the shift files made from the old mission, which `lib` refuses as stale until `shift` runs again, with the `shift` command that made them.
+Section 5 gives the place of every file. Bad input gets a message that names the argument and the accepted form, exit status 1, and no state file is changed. Pins left out of `-prob` take 0.5, and the shift file lists them as defaulted. A flip-flop's clock is listed there with source clock and its stored output with source stored and the data pin it follows, and `-prob` naming either fails. A key may be given once in a phase. A mission file is checked whenever a command reads it, before any deck runs: each of its keys and those of each phase must stand exactly once, each phase must read as the `-phase` it was defined with, and its totals must follow from its phases. `lib` reads the mission and every shift file of its aged corners before it makes a run folder, and where a shift file is missing it names the `shift` command to run first. `mission define` of a name that exists replaces that mission and says so. Where the phases or the period changed, it lists the shift files made from the old mission, which `lib` refuses as stale until `shift` runs again, with the `shift` command that made them.
 
 `wearchar help` (or `-h` or `--help`) prints one line per command, the command's name followed by its options, with optional ones in brackets. `wearchar help CMD` adds each option of CMD with its accepted form and its default. Both take the option names and defaults from the command's own option parser. An unknown command fails with the list of commands.
 
