@@ -71,13 +71,13 @@ test sequential-1.2 {dfxbp_1 shows its state on Q and the inverse on Q_N; inv_1 
         [::wearchar::cells::sequential $kit sky130_fd_sc_hd__inv_1]
 } -result {{Q 1 Q_N 0} {}}
 
-test sequential-1.3 {a clear, an enable in next_state and a latch are refused by name} -constraints pdk -body {
+test sequential-1.3 {a clear, an enable in next_state, a latch and a clock gate are refused by name} -constraints pdk -body {
     set kit [::wearchar::kit::load sky130_fd_sc_hd]
-    lmap cell {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1} {
+    lmap cell {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_1} {
         catch {::wearchar::cells::sequential $kit $cell} message
         set message
     }
-} -result {{wearchar: sequential cell sky130_fd_sc_hd__dfrtp_1 (ff group) with clear "!RESET_B": not built yet (listed in signoff/pending)} {wearchar: sequential cell sky130_fd_sc_hd__edfxtp_1 (ff group) with next_state "(D&DE) | (IQ&!DE)": not built yet (listed in signoff/pending)} {wearchar: sequential cell sky130_fd_sc_hd__dlxtp_1 (latch group): not built yet (listed in signoff/pending)}}
+} -result {{wearchar: sequential cell sky130_fd_sc_hd__dfrtp_1 (ff group) with clear "!RESET_B": not built yet (listed in signoff/pending)} {wearchar: sequential cell sky130_fd_sc_hd__edfxtp_1 (ff group) with next_state "(D&DE) | (IQ&!DE)": not built yet (listed in signoff/pending)} {wearchar: sequential cell sky130_fd_sc_hd__dlxtp_1 (latch group): not built yet (listed in signoff/pending)} {wearchar: sequential cell sky130_fd_sc_hd__dlclkp_1 (integrated clock gate latch_posedge): not built yet (listed in signoff/pending)}}
 
 test sequential-1.4 {cells writes dfxtp_1 into the cell set with its extraction} -constraints pdk -body {
     set state [::wearchar::read_state [file join $work cells.tcl]]
@@ -118,12 +118,12 @@ test sequential-2.4 {shift -prob naming CLK or Q fails by name and changes nothi
 # Reader of the transient ends
 # ---------------------------------------------------------------------------
 
-test sequential-3.1 {the reader gives eight points in the netlist's spelling with supply currents into the cell} -body {
+test sequential-3.1 {the reader gives eight points in the netlist's spelling, without supply currents} -body {
     set points [tdff_read [file join $cases stored_ends.log] [::wearchar::stress::stored_states $tdff_flop]]
     set point [lindex $points 5]
     list [llength $points] [dict get $point pins] [dict keys [dict get $point nodes]] \
-        [dict get $point nodes Q] [dict get $point nodes m] [dict get $point supply VPWR] [dict get $point span]
-} -result {8 {CLK 1 D 0 Q 1} {CLK D VGND VNB VPB VPWR Q m} 1.800000e+00 0.000000e+00 2.1e-11 {7.005000e-09 8.000000e-09}}
+        [dict get $point nodes Q] [dict get $point nodes m] [dict exists $point supply] [dict get $point span]
+} -result {8 {CLK 1 D 0 Q 1} {CLK D VGND VNB VPB VPWR Q m} 1.800000e+00 0.000000e+00 0 {7.005000e-09 8.000000e-09}}
 
 test sequential-3.2 {a missing end-of-transient line fails by cell and state} -body {
     set log [edited_log missing "v(q)\[wearchar_last\] = 1.800000e+00\nv(xcell.m)\[wearchar_last\] = 0.000000e+00" \

@@ -30,6 +30,17 @@ proc ::wearchar::cells::sequential {kit cell} {
     if {[dict exists $entry latch]} {
         ::wearchar::not_built "sequential cell $cell (latch group)"
     }
+
+    # a state table leaves no ff or latch group, only an internal pin
+    if {[dict exists $entry attributes clock_gating_integrated_cell]} {
+        ::wearchar::not_built "sequential cell $cell (integrated clock gate [dict get $entry attributes clock_gating_integrated_cell])"
+    }
+    dict for {pin pin_attributes} [dict get $entry pins] {
+        if {[dict exists $pin_attributes state_function]
+            || ([dict exists $pin_attributes direction] && [dict get $pin_attributes direction] eq "internal")} {
+            ::wearchar::not_built "sequential cell $cell (state table, pin $pin)"
+        }
+    }
     if {![dict exists $entry ff]} {
         return ""
     }

@@ -462,13 +462,12 @@ proc ::wearchar::stress::read_ends {cell log text nodes supplies states} {
                 }
             }
         }
-        set supply [dict create]
-        foreach rail $supplies {
-            dict set supply $rail [expr {-[dict get $values end vsupply_[string tolower $rail]#branch]}]
-        }
+        # Supply currents 8 ns into a stored state are still far from its
+        # leakage (3.1 nA against 0.03 nA at 500 ns in one state), so the
+        # point carries none.
         set start [dict remove [dict get $values start] time]
         set end [dict remove [dict get $values end] time {*}[lmap rail $supplies {string cat vsupply_[string tolower $rail] #branch}]]
-        lappend points [dict create pins $state nodes $end supply $supply start $start \
+        lappend points [dict create pins $state nodes $end start $start \
             span [list [dict get $values start time] [dict get $values end time]]]
         incr index
     }
