@@ -556,3 +556,43 @@ The second version of the anchored statistics was reviewed by one reviewer who h
      - This section.
      - none
      - covered
+
+11 Review of the flip-flop's stored states and constraint searches
+==================================================================
+
+Two parts of the flip-flop sky130_fd_sc_hd__dfxtp_1 were reviewed by one reviewer who had no part in them and was given only the requirements (the specification of the flip-flop and the plan's Sections 5, 7 and 9) and a description of both parts with their measurements. The first part reaches each of the eight stored states of CLK, D and Q by its own short transient in one ngspice session, clocking Q in before CLK and D take the state's levels, and reads every node at the transient's end. CLK takes 0.5 and the stored Q the probability of D. The second part finds setup, hold and pulse width by bisection on the offset inside one ngspice session, against the criterion that the capture fails or clock-to-Q exceeds its settled value by 10 %. The reviewer ran both test files and an independent Python and ngspice search of its own. It found the offset convention, the 10 % criterion with its own reference per edge, the fixed window, the failure marker of a bracket that does not hold, the eight stored states and X9's hand sum of 0.20 under `-prob {D 0.8}` sound. The stored-state part is built; the searches are not yet part of `lib`. The findings, Y1 to Y4, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 28 28 18 14
+
+   * - finding
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - Y1
+     - high
+     - A fresh_typ deck of 36 setup and hold searches on 3 by 3 slews and 12 pulse-width searches printed 808 transients and hit the 900 s tool limit after 451. The time step of a twentieth of the fastest ramp over the whole transient costs up to 5.2 s a transient at mixed slews, each search starts from a bracket of several ns, and every step runs `reset`. The reviewer's projection adds about 84 core-minutes to CI, with a cabin_end_hot deck of about 47 minutes on the critical path.
+     - Halve at a 10 ps step until the bracket is a few ps wide, then finish at the fine step. Start each aged variant from the fresh value with a narrow bracket checked at both ends. Set the offset with `alter` on the sources. Split the deck by kind, each still stepping every variant, and derive the time limit from the transient count.
+     - none yet
+     - open, waits for the searches to join `lib` (wearchar:cells:study)
+   * - Y2
+     - low
+     - No test compares a setup and a hold value with a separately written deck and search. The reviewer's own deck gave setup 95.70 ps and hold between -64.60 and -64.75 ps against the built 95.87 and -64.78 ps at CLK 0.5 ns, D 0.5 ns and 9 fF.
+     - Commit such a deck under tests/cases and compare within 2 ps.
+     - none yet
+     - open, waits for the searches to join `lib`
+   * - Y3
+     - low
+     - sky130_fd_sc_hd__dlclkp_1, a clock gate whose latch is a state table, passed `cells` and `shift` as combinational, with X5 at a stress fraction of 0.5 where the stored enable gives 0.25.
+     - `cells` refuses a cell with clock_gating_integrated_cell, an internal pin or a state_function by name.
+     - sequential-1.3
+     - covered
+   * - Y4
+     - low
+     - The stored points carried supply currents read 8 ns into each state, 3.07 nA against 0.029 nA at 500 ns in one state, where leakage per state will be needed.
+     - The stored points carry no supply currents. Leakage per state will come from a settled run.
+     - sequential-3.1
+     - covered
