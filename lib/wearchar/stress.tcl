@@ -299,11 +299,9 @@ proc ::wearchar::stress::nodes_of {text cell} {
     return $nodes
 }
 
-# One ngspice session. Each state is reached by a transient that clocks
-# the stored level in and then sets the clock and data pins to the state
-# without another rising edge. Returns one dict per state, as
-# operating_points does, from the transient's end.
-proc ::wearchar::stress::stored_points {kit cell text temp vdd states flop {params {}}} {
+# Kit, ports and supplies of a cell's operating-point session, after the
+# conditions are checked
+proc ::wearchar::stress::session_setup {kit cell text temp vdd params} {
     set kit [kit_of $kit]
     if {![::wearchar::is_number $temp]} {
         ::wearchar::usage temp "'$temp' is not a temperature in C"
@@ -321,6 +319,16 @@ proc ::wearchar::stress::stored_points {kit cell text temp vdd states flop {para
             lappend supplies $rail
         }
     }
+    list $kit $ports $supplies
+}
+
+# One ngspice session. Each state is reached by a transient that clocks
+# the stored level in and then sets the clock and data pins to the state
+# without another rising edge. Returns one dict per state, as
+# operating_points does but without supply currents, from the
+# transient's end.
+proc ::wearchar::stress::stored_points {kit cell text temp vdd states flop {params {}}} {
+    lassign [session_setup $kit $cell $text $temp $vdd $params] kit ports supplies
 
     set names [list [dict get $flop clock] [dict get $flop data] [dict get $flop stored]]
     if {![llength $states]} {
@@ -532,23 +540,7 @@ proc ::wearchar::stress::run_dir {cell deck} {
 # {pins {pin 0/1 ...} nodes {node volts ...} supply {rail amps ...}}, with
 # supply currents positive when the source delivers current into the cell.
 proc ::wearchar::stress::operating_points {kit cell text temp vdd states {params {}}} {
-    set kit [kit_of $kit]
-    if {![::wearchar::is_number $temp]} {
-        ::wearchar::usage temp "'$temp' is not a temperature in C"
-    }
-    if {![::wearchar::is_number $vdd] || $vdd <= 0} {
-        ::wearchar::usage vdd "'$vdd' is not a positive supply in V"
-    }
-    if {[catch {dict size $params}]} {
-        ::wearchar::usage params "'$params' is not a dict of .param values"
-    }
-    set ports [ports_of $text $cell]
-    set supplies {}
-    foreach rail [concat [dict get $kit power] [dict get $kit ground]] {
-        if {$rail in $ports} {
-            lappend supplies $rail
-        }
-    }
+    lassign [session_setup $kit $cell $text $temp $vdd $params] kit ports supplies
 
     # every input set in every state, so no gate floats
     if {![llength $states]} {
