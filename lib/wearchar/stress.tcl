@@ -419,10 +419,7 @@ proc ::wearchar::stress::stored_deck {kit cell ports supplies nodes temp vdd sta
 # Every line of a state's block must parse and every node and supply
 # must appear at both ends where the deck printed it.
 proc ::wearchar::stress::read_ends {cell log text nodes supplies states} {
-    set spelling [dict create]
-    foreach word [regexp -all -inline {[^\s=()]+} $text] {
-        dict set spelling [string tolower $word] $word
-    }
+    set spelling [spelling $text]
 
     set blocks [dict create]
     set current ""
@@ -637,13 +634,19 @@ proc ::wearchar::stress::run_ngspice {kit cell dir} {
     return $log
 }
 
-# Node voltages are returned under the netlist's own spelling, because
-# ngspice prints every name in lower case.
-proc ::wearchar::stress::read_points {cell log text ports supplies states} {
-    set spelling [dict create]
+# Each word of a netlist by its lower-case form, because ngspice prints
+# every name in lower case
+proc ::wearchar::stress::spelling {text} {
+    set result [dict create]
     foreach word [regexp -all -inline {[^\s=()]+} $text] {
-        dict set spelling [string tolower $word] $word
+        dict set result [string tolower $word] $word
     }
+    return $result
+}
+
+# Node voltages are returned under the netlist's own spelling.
+proc ::wearchar::stress::read_points {cell log text ports supplies states} {
+    set spelling [spelling $text]
 
     set blocks [dict create]
     set current ""
