@@ -502,7 +502,7 @@ Two changes to the plan were reviewed by one reviewer who had no part in them an
 10 Review of the trap statistics with emission held
 ===================================================
 
-The second version of the anchored statistics was reviewed by one reviewer who had no part in it and was given only the requirements (the specification of statistics anchored to the thesis's Figure 1.2, the thesis, and the plan's Section 6), the findings X1 to X3 of Section 9 and a description of the change with its measurements. The change held the emission statistics at the values the file stated (log10 tau_E mean 7.5 and spread 3.5, emission activation energy 0.40 eV) and searched the mean and spread of log10 tau_C, the correlation, the capture activation energy and gamma. It accepted the power-law exponent from 0.12 to 0.25, and it read "of that order" at 1 s, 1e4 s, 1e6 s and 1e8 s as within a factor of sqrt(10) of the goal. The measurements behind that band came from runs on the branch on 2026-12-21 between 16:35 and 17:00 UTC. Under the factor of 1.5 of Section 9, a search from the file's old values ended after 244 evaluations at an exponent of 0.79. Searches from four other starts met every ratio, but their exponents were 0.083 to 0.106. A scan over capture mean 7 to 12, spread 3 to 4 and correlation 0.8 to 0.99 bisected the capture activation energy to a ten-year temperature ratio of 8. It found the ratio at 1 s at 15 or more wherever the exponent was 0.12 or more. The reviewer reproduced the committed file byte for byte with `bin/anchor` and every figure of its header. It found the held emission values, the failure by name of a search that misses, the level's stated source and the anchor facts of the shift files sound. The findings, R1 to R7, are listed in the following table.
+The second version of the anchored statistics was reviewed by one reviewer who had no part in it and was given only the requirements (the specification of statistics anchored to the thesis's Figure 1.2, the thesis, and the plan's Section 6), the findings X1 to X3 of Section 9 and a description of the change with its measurements. The change held the emission statistics at the values the file stated (log10 tau_E mean 7.5 and spread 3.5, emission activation energy 0.40 eV) and searched the mean and spread of log10 tau_C, the correlation, the capture activation energy and gamma. It accepted the power-law exponent from 0.12 to 0.25, and it read "of that order" at 1 s, 1e4 s, 1e6 s and 1e8 s as within a factor of sqrt(10) of the goal. The measurements behind that band came from runs on the branch on 2026-12-21 between 16:35 and 17:00 UTC. Under the factor of 1.5 of Section 9, a search from the file's old values ended after 244 evaluations at an exponent of 0.79. Searches from four other starts met every ratio, but their exponents were 0.083 to 0.106. A scan over capture mean 7 to 12, spread 3 to 4 and correlation 0.8 to 0.99 bisected the capture activation energy to a ten-year temperature ratio of 8. It found the ratio at 1 s at 15 or more wherever the exponent was 0.12 or more. The reviewer reproduced the committed file byte for byte with `bin/anchor` and every figure of its header. It found the held emission values, the failure by name of a search that misses, the level's stated source and the anchor facts of the shift files sound. It did not examine src/cet.c beyond its agreement with a plain computation, missions other than cabin, stress fractions other than 0.5, or the reading of the log law itself. The findings, R1 to R7, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -560,7 +560,7 @@ The second version of the anchored statistics was reviewed by one reviewer who h
 11 Review of the flip-flop's stored states and constraint searches
 ==================================================================
 
-Two parts of the flip-flop sky130_fd_sc_hd__dfxtp_1 were reviewed by one reviewer who had no part in them and was given only the requirements (the specification of the flip-flop and the plan's Sections 5, 7 and 9) and a description of both parts with their measurements. The first part reaches each of the eight stored states of CLK, D and Q by its own short transient in one ngspice session, clocking Q in before CLK and D take the state's levels, and reads every node at the transient's end. CLK takes 0.5 and the stored Q the probability of D. The second part finds setup, hold and pulse width by bisection on the offset inside one ngspice session, against the criterion that the capture fails or clock-to-Q exceeds its settled value by 10 %. The reviewer ran both test files and an independent Python and ngspice search of its own. It found the offset convention, the 10 % criterion with its own reference per edge, the fixed window, the failure marker of a bracket that does not hold, the eight stored states and X9's hand sum of 0.20 under `-prob {D 0.8}` sound. The stored-state part is built; the searches are not yet part of `lib`. The findings, Y1 to Y4, are listed in the following table.
+Two parts of the flip-flop sky130_fd_sc_hd__dfxtp_1 were reviewed by one reviewer who had no part in them and was given only the requirements (the specification of the flip-flop and the plan's Sections 5, 7 and 9) and a description of both parts with their measurements. The first part reaches each of the eight stored states of CLK, D and Q by its own short transient in one ngspice session, clocking Q in before CLK and D take the state's levels, and reads every node at the transient's end. CLK takes 0.5 and the stored Q the probability of D. The second part finds setup, hold and pulse width by bisection on the offset inside one ngspice session, against the criterion that the capture fails or clock-to-Q exceeds its settled value by 10 %. The reviewer ran both test files and an independent Python and ngspice search of its own. It found the offset convention, the 10 % criterion with its own reference per edge, the fixed window, the failure marker of a bracket that does not hold, the eight stored states and X9's hand sum of 0.20 under `-prob {D 0.8}` sound. It did not examine other kits, aged netlists in the constraint deck, the cold corner, the dependence on the Q load, the planned Liberty groups and gates, or a whole `make check`. The stored-state part is built; the searches are not yet part of `lib`. The findings, Y1 to Y4, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
