@@ -14,8 +14,9 @@ set netlist_fixes  {}
 # schematic above names the cells and their port order.
 set netlist_source extracted
 set extract_config {kits/sky130_fd_sc_hd/extract.toml}
-set pmos_models    {sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_hvt}
-set nmos_models    {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt}
+# the special devices sit in the flip-flops, latches and mux4 cells
+set pmos_models    {sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__special_pfet_01v8_hvt}
+set nmos_models    {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__special_nfet_01v8}
 set spiceinit      {}
 
 # supplies, power then ground, rail then bulk

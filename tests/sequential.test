@@ -85,6 +85,19 @@ test sequential-1.4 {cells writes dfxtp_1 into the cell set with its extraction}
         [::wearchar::stress::inputs sky130_fd_sc_hd $dff]
 } -result [list $dff extracted {CLK D}]
 
+test sequential-1.5 {the special NMOS of dfxtp_1's extraction is a transistor whose second terminal is its gate} -constraints pdk -body {
+    set kit [::wearchar::kit::load sky130_fd_sc_hd]
+    set text [::wearchar::stress::subckt_text sky130_fd_sc_hd $dff]
+    set special {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(x\S+)\s.*\s(sky130_fd_pr__special_nfet_01v8)\s} $line -> name model]} {
+            set device [dict create name $name model $model]
+            lappend special [list $name [::wearchar::kit::is_nmos $kit $device] [::wearchar::kit::terminal $kit $device 1]]
+        }
+    }
+    list [expr {[llength $special] > 0}] [lsort -unique [lmap entry $special {lrange $entry 1 end}]]
+} -result {1 {{1 gate}}}
+
 # ---------------------------------------------------------------------------
 # States and probabilities
 # ---------------------------------------------------------------------------
