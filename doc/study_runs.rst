@@ -733,7 +733,7 @@ The trap statistics are those of Section 9, so each PMOS keeps its shift; the ex
 15 Anchored trap statistics
 ===========================
 
-From this section on, the trap statistics are the ones that `make anchor` chose against the thesis's Figure 1.2 (README Section 1). The emission statistics are those of Section 9, and capture is slower, spread wider and more strongly activated (log10 tau_C mean 9.1643 and spread 4.0124 against 6.0 and 3.5, capture activation energy 0.72962 eV against 0.50, gamma 3.836 /V against 3.0). Ten years of constant stress then give a shift at 400 K 7.88 times that at 300 K (1.35 before) and a shift at 1.80 V 1.99 times that at 1.44 V. The shifts under constant stress, from `::wearchar::cet::constant` on the committed statistics, are given in the following table.
+From this section on, the trap statistics are the ones that `make anchor` chose against the thesis's Figure 1.2 (README Section 1). The emission statistics are those of Section 9, and capture is slower, spread wider and more strongly activated (log10 tau_C mean 9.1643 and spread 4.0124 against 6.0 and 3.5, capture activation energy 0.72962 eV against 0.50, gamma 3.836 /V against 3.0). Ten years of constant stress then give a shift at 400 K 7.88 times that at 300 K (1.35 with the statistics of Section 9, the same computation at commit 6523279) and a shift at 1.80 V 1.99 times that at 1.44 V. The shifts under constant stress, from `::wearchar::cet::constant` on the committed statistics, run at commit 893a0bf on 2026-12-21 at about 18:45 UTC, are given in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -30,12 +30,11 @@ proc dff_points {} {
 set tdff_text [::wearchar::read_file [file join $cases stored_cell.sp]]
 set tdff_flop {group ff clock CLK data D stored Q outputs {Q 1}}
 set tdff_nodes [::wearchar::stress::nodes_of $tdff_text tdff]
-set tdff_supplies {VPWR VPB VGND VNB}
 set kit_stub [dict create pmos_models {sky130_fd_pr__pfet_01v8_hvt} nmos_models {sky130_fd_pr__nfet_01v8}]
 
 proc tdff_read {log states} {
-    global tdff_text tdff_nodes tdff_supplies
-    ::wearchar::stress::read_ends tdff $log $tdff_text $tdff_nodes $tdff_supplies $states
+    global tdff_text tdff_nodes
+    ::wearchar::stress::read_ends tdff $log $tdff_text $tdff_nodes $states
 }
 
 # the committed log with one edit, written to a scratch file

@@ -562,7 +562,6 @@ proc ::wearchar::anchor::run {kit} {
         dict for {key value} [dict get $result values] {
             dict set found {*}$key $value
         }
-        dict set result label $label
         dict set result ageing $found
         dict set result mission [mission_shifts $found]
         lappend results $result

@@ -325,8 +325,8 @@ proc ::wearchar::stress::session_setup {kit cell text temp vdd params} {
 # One ngspice session. Each state is reached by a transient that clocks
 # the stored level in and then sets the clock and data pins to the state
 # without another rising edge. Returns one dict per state, as
-# operating_points does but without supply currents, from the
-# transient's end.
+# operating_points does but without supply currents (see read_ends),
+# from the transient's end.
 proc ::wearchar::stress::stored_points {kit cell text temp vdd states flop {params {}}} {
     lassign [session_setup $kit $cell $text $temp $vdd $params] kit ports supplies
 
@@ -362,7 +362,7 @@ proc ::wearchar::stress::stored_points {kit cell text temp vdd states flop {para
     ::wearchar::write_file [file join $dir cell.sp] $text
     ::wearchar::write_file [file join $dir op.sp] [string map [list @NETLIST@ [file join $dir cell.sp]] $deck]
     set log [run_ngspice $kit $cell $dir]
-    set points [read_ends $cell $log $text $nodes $supplies $states]
+    set points [read_ends $cell $log $text $nodes $states]
     check_stored $kit $cell $text $log $points $flop $vdd
     return $points
 }
@@ -385,7 +385,6 @@ proc ::wearchar::stress::stored_deck {kit cell ports supplies nodes temp vdd sta
     set probes [lmap node $nodes {
         expr {$node in $ports ? "v([string tolower $node])" : "v(xcell.[string tolower $node])"}
     }]
-    set currents [lmap rail $supplies {string cat vsupply_[string tolower $rail] #branch}]
 
     set control {}
     set index 0
@@ -408,17 +407,19 @@ proc ::wearchar::stress::stored_deck {kit cell ports supplies nodes temp vdd sta
             "let wearchar_last = length(time) - 1" \
             "echo wearchar_state $index" \
             "print time\[0\] [join [lmap probe $probes {string cat $probe {[0]}}] { }]" \
-            "print time\[wearchar_last\] [join [lmap probe [concat $probes $currents] {string cat $probe {[wearchar_last]}}] { }]" \
+            "print time\[wearchar_last\] [join [lmap probe $probes {string cat $probe {[wearchar_last]}}] { }]" \
             "echo wearchar_end $index" "destroy all"
         incr index
     }
     fill_deck $kit $cell $ports [supply_sources $kit $supplies $vdd] $inputs $temp $params $control
 }
 
-# Values printed at the start and end of each state's settle check.
-# Every line of a state's block must parse and every node and supply
-# must appear at both ends where the deck printed it.
-proc ::wearchar::stress::read_ends {cell log text nodes supplies states} {
+# Node voltages printed at the start and end of each state's settle
+# check. Every line of a state's block must parse and every node must
+# appear at both ends. Supply currents 8 ns into a stored state are still
+# far from its leakage (3.1 nA against 0.03 nA at 500 ns in one state),
+# so the deck prints none.
+proc ::wearchar::stress::read_ends {cell log text nodes states} {
     set spelling [spelling $text]
 
     set blocks [dict create]
@@ -457,21 +458,14 @@ proc ::wearchar::stress::read_ends {cell log text nodes supplies states} {
             }
         }
         foreach at {start end} {
-            set wanted [concat time $nodes]
-            if {$at eq "end"} {
-                lappend wanted {*}[lmap rail $supplies {string cat vsupply_[string tolower $rail] #branch}]
-            }
-            foreach name $wanted {
+            foreach name [concat time $nodes] {
                 if {![dict exists $values $at $name]} {
                     ::wearchar::fail $cell "state $index ([state_text $state]): no value of $name at the $at of the settle check, see $log"
                 }
             }
         }
-        # Supply currents 8 ns into a stored state are still far from its
-        # leakage (3.1 nA against 0.03 nA at 500 ns in one state), so the
-        # point carries none.
         set start [dict remove [dict get $values start] time]
-        set end [dict remove [dict get $values end] time {*}[lmap rail $supplies {string cat vsupply_[string tolower $rail] #branch}]]
+        set end [dict remove [dict get $values end] time]
         lappend points [dict create pins $state nodes $end start $start \
             span [list [dict get $values start time] [dict get $values end time]]]
         incr index
