@@ -200,11 +200,11 @@ test window-3.2 {mux2i_1 S: doubling every window moves no delay or transition b
     expr {$worst <= 0.1 ? "within" : "[format %.4f $worst] % at $where"}
 } -result within
 
-# The charge that nodes creeping through a subthreshold NMOS draw after a
-# window closes is counted in no window, so an edge's energy still moves
-# with the window. That miss stands in signoff/pending as
-# wearchar:energy:creep_tail; the test passes while the miss is listed
-# and fails once the row is stale.
+# The charge that internal nodes draw after a window closes is counted in
+# no window, so an edge's energy still moves with the window. That miss
+# stands in signoff/pending as wearchar:energy:creep_tail, which says
+# which nodes and cells; the test passes while the miss is listed and
+# fails once the row is stale.
 test window-3.3 {fa_1 and mux2i_1: doubling every window moves no energy by more than 0.1 %, or the miss is listed} -constraints {ngspice pdk} -body {
     set lines {}
     foreach {cell id} {sky130_fd_sc_hd__fa_1 A>SUM sky130_fd_sc_hd__mux2i_1 S} {
